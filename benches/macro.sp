@@ -1,0 +1,79 @@
+lark-linebuf macro bench: checkerboard and inverse at 100 MHz, reads beside writes
+.include ../build/netlist/bitcell.spice
+.include ../build/netlist/replica_cell.spice
+.include ../build/netlist/rbl_precharge.spice
+.include ../build/netlist/rbl_sense.spice
+.include ../build/netlist/wbl_precharge.spice
+.include ../build/netlist/write_driver.spice
+.include ../spice/column.spice
+.include ../spice/replica_column.spice
+.include ../spice/row_decoder.spice
+.include ../spice/write_timing.spice
+.include ../spice/read_timing.spice
+.include ../spice/port_timing.spice
+.include ../spice/linebuf.spice
+.include macro_stimulus.sp
+
+* SUPPLIES
+vmacro vdd_macro 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* MACRO
+xdut
++ clk wen waddr0 waddr1 waddr2 waddr3 wdata0 wdata1
++ wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
++ wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 ren raddr0
++ raddr1 raddr2 raddr3 rdata0 rdata1 rdata2 rdata3 rdata4
++ rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12
++ rdata13 rdata14 rdata15 trim0 trim1 trim2 vdd_macro 0
++ linebuf
+
+* RDATA LOADS
+xload0 rdata0 0 0 vdd_bench vdd_bench load0 sky130_fd_sc_hd__inv_1
+xload1 rdata1 0 0 vdd_bench vdd_bench load1 sky130_fd_sc_hd__inv_1
+xload2 rdata2 0 0 vdd_bench vdd_bench load2 sky130_fd_sc_hd__inv_1
+xload3 rdata3 0 0 vdd_bench vdd_bench load3 sky130_fd_sc_hd__inv_1
+xload4 rdata4 0 0 vdd_bench vdd_bench load4 sky130_fd_sc_hd__inv_1
+xload5 rdata5 0 0 vdd_bench vdd_bench load5 sky130_fd_sc_hd__inv_1
+xload6 rdata6 0 0 vdd_bench vdd_bench load6 sky130_fd_sc_hd__inv_1
+xload7 rdata7 0 0 vdd_bench vdd_bench load7 sky130_fd_sc_hd__inv_1
+xload8 rdata8 0 0 vdd_bench vdd_bench load8 sky130_fd_sc_hd__inv_1
+xload9 rdata9 0 0 vdd_bench vdd_bench load9 sky130_fd_sc_hd__inv_1
+xload10 rdata10 0 0 vdd_bench vdd_bench load10 sky130_fd_sc_hd__inv_1
+xload11 rdata11 0 0 vdd_bench vdd_bench load11 sky130_fd_sc_hd__inv_1
+xload12 rdata12 0 0 vdd_bench vdd_bench load12 sky130_fd_sc_hd__inv_1
+xload13 rdata13 0 0 vdd_bench vdd_bench load13 sky130_fd_sc_hd__inv_1
+xload14 rdata14 0 0 vdd_bench vdd_bench load14 sky130_fd_sc_hd__inv_1
+xload15 rdata15 0 0 vdd_bench vdd_bench load15 sky130_fd_sc_hd__inv_1
+
+.save i(vmacro)
+.save
++ v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6)
++ v(rdata7) v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14)
++ v(rdata15) v(xdut.wwl0_16) v(xdut.wwl1_16) v(xdut.wwl2_16) v(xdut.wwl3_16) v(xdut.wwl4_16) v(xdut.wwl5_16) v(xdut.wwl6_16)
++ v(xdut.wwl7_16) v(xdut.wwl8_16) v(xdut.wwl9_16) v(xdut.wwl10_16) v(xdut.wwl11_16) v(xdut.wwl12_16) v(xdut.wwl13_16) v(xdut.wwl14_16)
++ v(xdut.wwl15_16) v(xdut.rwl0_16) v(xdut.rwl1_16) v(xdut.rwl2_16) v(xdut.rwl3_16) v(xdut.rwl4_16) v(xdut.rwl5_16) v(xdut.rwl6_16)
++ v(xdut.rwl7_16) v(xdut.rwl8_16) v(xdut.rwl9_16) v(xdut.rwl10_16) v(xdut.rwl11_16) v(xdut.rwl12_16) v(xdut.rwl13_16) v(xdut.rwl14_16)
++ v(xdut.rwl15_16) v(xdut.wpre_b) v(xdut.wdrv) v(xdut.rpre_b) v(xdut.sae) v(xdut.wen_en) v(xdut.ren_en) v(xdut.xcolumn0.wbl4)
++ v(xdut.xcolumn1.wbl4) v(xdut.xcolumn2.wbl4) v(xdut.xcolumn3.wbl4) v(xdut.xcolumn4.wbl4) v(xdut.xcolumn5.wbl4) v(xdut.xcolumn6.wbl4) v(xdut.xcolumn7.wbl4) v(xdut.xcolumn8.wbl4)
++ v(xdut.xcolumn9.wbl4) v(xdut.xcolumn10.wbl4) v(xdut.xcolumn11.wbl4) v(xdut.xcolumn12.wbl4) v(xdut.xcolumn13.wbl4) v(xdut.xcolumn14.wbl4) v(xdut.xcolumn15.wbl4) v(xdut.xcolumn0.wblb4)
++ v(xdut.xcolumn1.wblb4) v(xdut.xcolumn2.wblb4) v(xdut.xcolumn3.wblb4) v(xdut.xcolumn4.wblb4) v(xdut.xcolumn5.wblb4) v(xdut.xcolumn6.wblb4) v(xdut.xcolumn7.wblb4) v(xdut.xcolumn8.wblb4)
++ v(xdut.xcolumn9.wblb4) v(xdut.xcolumn10.wblb4) v(xdut.xcolumn11.wblb4) v(xdut.xcolumn12.wblb4) v(xdut.xcolumn13.wblb4) v(xdut.xcolumn14.wblb4) v(xdut.xcolumn15.wblb4)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 100p 532n
+wrdata macro.dat i(vmacro)
++ v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6)
++ v(rdata7) v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14)
++ v(rdata15) v(xdut.wwl0_16) v(xdut.wwl1_16) v(xdut.wwl2_16) v(xdut.wwl3_16) v(xdut.wwl4_16) v(xdut.wwl5_16) v(xdut.wwl6_16)
++ v(xdut.wwl7_16) v(xdut.wwl8_16) v(xdut.wwl9_16) v(xdut.wwl10_16) v(xdut.wwl11_16) v(xdut.wwl12_16) v(xdut.wwl13_16) v(xdut.wwl14_16)
++ v(xdut.wwl15_16) v(xdut.rwl0_16) v(xdut.rwl1_16) v(xdut.rwl2_16) v(xdut.rwl3_16) v(xdut.rwl4_16) v(xdut.rwl5_16) v(xdut.rwl6_16)
++ v(xdut.rwl7_16) v(xdut.rwl8_16) v(xdut.rwl9_16) v(xdut.rwl10_16) v(xdut.rwl11_16) v(xdut.rwl12_16) v(xdut.rwl13_16) v(xdut.rwl14_16)
++ v(xdut.rwl15_16) v(xdut.wpre_b) v(xdut.wdrv) v(xdut.rpre_b) v(xdut.sae) v(xdut.wen_en) v(xdut.ren_en) v(xdut.xcolumn0.wbl4)
++ v(xdut.xcolumn1.wbl4) v(xdut.xcolumn2.wbl4) v(xdut.xcolumn3.wbl4) v(xdut.xcolumn4.wbl4) v(xdut.xcolumn5.wbl4) v(xdut.xcolumn6.wbl4) v(xdut.xcolumn7.wbl4) v(xdut.xcolumn8.wbl4)
++ v(xdut.xcolumn9.wbl4) v(xdut.xcolumn10.wbl4) v(xdut.xcolumn11.wbl4) v(xdut.xcolumn12.wbl4) v(xdut.xcolumn13.wbl4) v(xdut.xcolumn14.wbl4) v(xdut.xcolumn15.wbl4) v(xdut.xcolumn0.wblb4)
++ v(xdut.xcolumn1.wblb4) v(xdut.xcolumn2.wblb4) v(xdut.xcolumn3.wblb4) v(xdut.xcolumn4.wblb4) v(xdut.xcolumn5.wblb4) v(xdut.xcolumn6.wblb4) v(xdut.xcolumn7.wblb4) v(xdut.xcolumn8.wblb4)
++ v(xdut.xcolumn9.wblb4) v(xdut.xcolumn10.wblb4) v(xdut.xcolumn11.wblb4) v(xdut.xcolumn12.wblb4) v(xdut.xcolumn13.wblb4) v(xdut.xcolumn14.wblb4) v(xdut.xcolumn15.wblb4)
+.endc
+.end

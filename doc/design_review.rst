@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). Every fix below is in the design. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A replica that matches a data column crosses with the data, so code 0 never fails and a default code of 4 pushes ss_cold access to 4.05 to 5.56 ns.
+     - serious
+     - Three or four replica stacks are always on, so the replica crosses well ahead of any data bitline and code 0 reads wrong. The default code (3'd2) comes from the timing budget.
+     - trim bench, margin and pass at every code and the first failing code at every corner; macro bench, read access at the default code
+   * - R2
+     - The search only guarantees m_f plus one step. A 100 ps step at typical shrinks to about 70 ps at ff_hot and leaves 117 to 137 ps against 150 ps.
+     - serious
+     - The step is at least 150 ps minus m_f at ff_hot (about 200 ps at typical) and monotonic at every corner.
+     - trim bench prints the smallest step and m_f at every corner
+   * - R3
+     - The wordline enable rose on the clock edge while the registers still held the old address and data. The old row pulsed and stale data pulled the wrong write bitline low, which an NMOS-only driver can't restore.
+     - serious
+     - Each port's enable comes from the clock through a dummy register and a predecoder copy. The drivers act before the write wordline rises.
+     - macro bench prints the peak unselected wordline voltage with addresses stepping 0, 15, 1, 14; the lowest high write-bitline voltage is listed as pending
+   * - R4
+     - The write precharge turned on 0.35 to 0.7 ns before the wordline fell, so the written row saw a 6T read through its write access devices and could flip.
+     - serious
+     - The drivers release and the precharge turns on only after the far-end wordline is low.
+     - macro bench prints the gap from the far-end write wordline falling to the write precharge turning on; snm bench prints the write-port read SNM with mismatch
+   * - R5
+     - sae also ended the read, and the precharge restored the bitline while a latch that was transparent on sae was still open, so a stored 1 was lost.
+     - serious
+     - The sense latch captures on the rising edge of sae and holds. The read wordline falls and the precharge turns on at least the latch hold time plus 100 ps after sae at ff_hot.
+     - macro bench checks rdata through an idle cycle with ren low and prints the time from sae to the read precharge
+   * - R6
+     - SNM and write margin rows had samples but no corners, so they were sampled at typical only.
+     - serious
+     - Every corner is listed on the three rows.
+     - hold_snm, read_snm and write_margin rows, 30 samples at each corner and temperature
+   * - R7
+     - The corner table had sf and fs swapped for this kit, whose sf is fast NMOS with slow PMOS. The worst write corner is fs.
+     - moderate
+     - Stress column corrected. fs runs at both temperatures through the rows' temperature list.
+     - crossings run at ss and sf at 85 C (pending, before the corners are closed)
+   * - R8
+     - One minimum-length pull-up leaks 20 to 23 nA at ff_hot, so 256 cells draw 5.1 to 5.9 uA against 2 uA.
+     - serious
+     - Long pull-ups, with the length fixed from a single-cell leakage run at ff_hot.
+     - single-cell leakage run recorded in the failure notes; standby row
+   * - R9
+     - With 0.42 um pull-downs the Vt sigma is about 55 mV and a 450 mV write-margin mean leaves 259 mV at minus 3 sigma.
+     - serious
+     - Pull-downs and write access devices at least 0.55 um wide. Means target 500 mV (write) and 400 mV (SNM).
+     - snm and write_margin at every corner, 30 samples
+   * - R10
+     - A command bench runs once a sample, so a sample that re-trims itself passes by construction.
+     - serious
+     - Each sample first repeats the search with mismatch switched off (MC_MM_SWITCH = 0) to get the corner's code, then measures its own draw at that code.
+     - sense_margin_mismatch row; each sample prints the code it used
+   * - R11
+     - A trim bench with one column missed the worst crossing of the 16 columns that share sae.
+     - moderate
+     - The trim bench holds 16 column instances on the real wordline wire and takes the latest crossing.
+     - trim bench prints the column that crosses last
+   * - R12
+     - A pattern that read each row right after its own write never saw a write disturb a row already written.
+     - moderate
+     - Row k+1 is read while row k is written with the inverse, then a final read pass.
+     - macro bench pattern (52 cycles)
+   * - R13
+     - The macro run's cost was a guess, and faults rerun rows at every corner.
+     - serious
+     - The macro run is measured and the CI time is counted in macro runs. Faults aim at short benches.
+     - README, CI section
+   * - S1
+     - The trim bench left out the port timing that ends the read, so a replica wordline that rises early or a read cut short at code 7 goes unseen, and the search could reject every slow die with all rows met.
+     - serious
+     - The trim bench holds the transistor read timing with its replica wordline driver, driven only from clk, ren, raddr and trim, and runs consecutive reads at every code, code 7 included.
+     - trim bench at every corner
+   * - S2
+     - A stale or stuck BIST pass flag gives an all-pass log down to code 0, which the plan's search turned into code 1, a code that was never really tested.
+     - serious
+     - The search rejects a log in which code 0 passes, since code 0 reads wrong on every good die. Accepting bist_start must clear bist_done and bist_pass, and the tester must see bist_done low, then high, before it reads bist_pass.
+     - trim search unit test with an all-pass log; the BIST handshake is pending with the March C- controller

@@ -1,0 +1,73 @@
+.subckt replica_column rwl_rep rpre_b trim0 trim1 trim2 sae vdd vss
+
+* REPLICA STACKS
+* Four stacks are on, at the far end, so the replica crosses the trip point well ahead of any data bitline.
+xstack0 rwl_rep rbl1 vss vss replica_cell
+xstack1 rwl_rep rbl1 vss vss replica_cell
+xstack2 rwl_rep rbl1 vss vss replica_cell
+xstack3 rwl_rep rbl1 vss vss replica_cell
+xstack4 rwl_rep rbl2 vss vss replica_cell
+xstack5 rwl_rep rbl2 vss vss replica_cell
+xstack6 rwl_rep rbl2 vss vss replica_cell
+xstack7 rwl_rep rbl2 vss vss replica_cell
+xstack8 rwl_rep rbl3 vss vss replica_cell
+xstack9 rwl_rep rbl3 vss vss replica_cell
+xstack10 rwl_rep rbl3 vss vss replica_cell
+xstack11 rwl_rep rbl3 vss vss replica_cell
+xstack12 rwl_rep rbl4 vdd vss replica_cell
+xstack13 rwl_rep rbl4 vdd vss replica_cell
+xstack14 rwl_rep rbl4 vdd vss replica_cell
+xstack15 rwl_rep rbl4 vdd vss replica_cell
+
+* BITLINE WIRE
+* Same segments as a data column; capacitors are wire estimates at 0.15 fF/um.
+rrbl0 rbl rbl1 sky130_fd_pr__res_generic_m1 w=0.14 l=6
+rrbl1 rbl1 rbl2 sky130_fd_pr__res_generic_m1 w=0.14 l=12
+rrbl2 rbl2 rbl3 sky130_fd_pr__res_generic_m1 w=0.14 l=12
+rrbl3 rbl3 rbl4 sky130_fd_pr__res_generic_m1 w=0.14 l=12
+crbl0 rbl vss 0.9f
+crbl1 rbl1 vss 1.8f
+crbl2 rbl2 vss 1.8f
+crbl3 rbl3 vss 1.8f
+crbl4 rbl4 vss 0.9f
+
+* PRECHARGE AND SENSE
+* The sense latch is held open with sae tied low; only the skewed inverter is used, for its trip point.
+xprecharge rpre_b sense_out rbl vdd rbl_precharge
+xsense rbl vss sense_out latch_unused vdd vss rbl_sense
+
+* CODE DECODE
+xtrim_inverter0 trim0 vss vss vdd vdd trim0_b sky130_fd_sc_hd__inv_1
+xtrim_inverter1 trim1 vss vss vdd vdd trim1_b sky130_fd_sc_hd__inv_1
+xtrim_inverter2 trim2 vss vss vdd vdd trim2_b sky130_fd_sc_hd__inv_1
+xdecode0 trim0_b trim1_b trim2_b vss vss vdd vdd enable0 sky130_fd_sc_hd__and3_1
+xdecode1 trim0 trim1_b trim2_b vss vss vdd vdd enable1 sky130_fd_sc_hd__and3_1
+xdecode2 trim0_b trim1 trim2_b vss vss vdd vdd enable2 sky130_fd_sc_hd__and3_1
+xdecode3 trim0 trim1 trim2_b vss vss vdd vdd enable3 sky130_fd_sc_hd__and3_1
+xdecode4 trim0_b trim1_b trim2 vss vss vdd vdd enable4 sky130_fd_sc_hd__and3_1
+xdecode5 trim0 trim1_b trim2 vss vss vdd vdd enable5 sky130_fd_sc_hd__and3_1
+xdecode6 trim0_b trim1 trim2 vss vss vdd vdd enable6 sky130_fd_sc_hd__and3_1
+xdecode7 trim0 trim1 trim2 vss vss vdd vdd enable7 sky130_fd_sc_hd__and3_1
+
+* TRIM DELAY LINE
+* The replica edge enters at the stage picked by the code and runs back to stage 0, so code 0
+* adds one AND-OR and every code adds exactly one more stage than the code below it.
+xstage7 sense_out enable7 vss vss vss vdd vdd tap7 sky130_fd_sc_hd__a21o_1
+xdelay7 tap7 vss vss vdd vdd late6 sky130_fd_sc_hd__clkdlybuf4s15_1
+xstage6 sense_out enable6 late6 vss vss vdd vdd tap6 sky130_fd_sc_hd__a21o_1
+xdelay6 tap6 vss vss vdd vdd late5 sky130_fd_sc_hd__clkdlybuf4s15_1
+xstage5 sense_out enable5 late5 vss vss vdd vdd tap5 sky130_fd_sc_hd__a21o_1
+xdelay5 tap5 vss vss vdd vdd late4 sky130_fd_sc_hd__clkdlybuf4s15_1
+xstage4 sense_out enable4 late4 vss vss vdd vdd tap4 sky130_fd_sc_hd__a21o_1
+xdelay4 tap4 vss vss vdd vdd late3 sky130_fd_sc_hd__clkdlybuf4s15_1
+xstage3 sense_out enable3 late3 vss vss vdd vdd tap3 sky130_fd_sc_hd__a21o_1
+xdelay3 tap3 vss vss vdd vdd late2 sky130_fd_sc_hd__clkdlybuf4s15_1
+xstage2 sense_out enable2 late2 vss vss vdd vdd tap2 sky130_fd_sc_hd__a21o_1
+xdelay2 tap2 vss vss vdd vdd late1 sky130_fd_sc_hd__clkdlybuf4s15_1
+xstage1 sense_out enable1 late1 vss vss vdd vdd tap1 sky130_fd_sc_hd__a21o_1
+xdelay1 tap1 vss vss vdd vdd late0 sky130_fd_sc_hd__clkdlybuf4s15_1
+xstage0 sense_out enable0 late0 vss vss vdd vdd tap0 sky130_fd_sc_hd__a21o_1
+
+* SAE DRIVER
+xsae_driver tap0 vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
+.ends
