@@ -11,9 +11,11 @@ column and replica column, writes, reads at every trim code, latch setup and hol
 vvdd vdd 0 {vdd}
 
 * TIMING
-* A probe read for the latch setup and hold acts in the first 5 ns, and is searched alone in short runs.
-* The column then writes row 15 to 1 and row 0 to 0, and reads row 0 and row 15 in turn at each trim code.
-.param probe_sae=1.5n probe_end=2.5n
+* A probe read for the latch setup and hold acts in the first 8 ns, and is searched alone in short runs.
+* The replica clocks it at code 0 through the real sae driver and wire, after one read that clears the
+* probe latch. The column then writes row 15 to 1 and row 0 to 0, and reads row 0 and row 15 in turn
+* at each trim code.
+.param probe_start=-1n probe_end=1.5n
 .param write1=20n write0=30n
 * Reads start every 10 ns from 40 ns. A read lasts 1.2 ns plus 0.45 ns a code, so the wordline falls
 * soon after the latest sae, as in the read timing, and code 7 at ss_cold must let sae fall inside its cycle.
@@ -95,17 +97,14 @@ vtrip trip_in 0 {vdd}
 xtrip trip_in 0 trip_out trip_q vdd 0 rbl_sense
 
 * PROBE READ
-* One read stack on a bitline built like a data column, with sae and the end of the read
-* placed by parameters. It gives the smallest sense margin that still latches and the latch hold time.
-vprobe_rpre probe_rpre_src 0 pwl(0 0 0.6n 0 0.65n {vdd} {1n+probe_end} {vdd} {1.05n+probe_end} 0)
-vprobe_rwl probe_rwl_src 0 pwl(0 0 1n 0 1.05n {vdd} {1n+probe_end} {vdd} {1.05n+probe_end} 0)
-vprobe_sae probe_sae_src 0 pwl(0 0 0.2n 0 0.25n {vdd} 0.4n {vdd} 0.45n 0
-+ {1n+probe_sae} 0 {1.05n+probe_sae} {vdd} {1.5n+probe_sae} {vdd} {1.55n+probe_sae} 0)
+* One read stack on a bitline built like a data column, with the start and end of its read placed by
+* parameters against the replica read at 3.8 ns. It gives the smallest sense margin that still latches
+* and the latch hold time.
+vprobe_rpre probe_rpre_src 0 pwl(0 0 1.9n 0 1.95n {vdd} {3.8n+probe_end} {vdd} {3.85n+probe_end} 0)
+vprobe_rwl probe_rwl_src 0 pwl(0 0 {3.8n+probe_start} 0 {3.85n+probe_start} {vdd} {3.8n+probe_end} {vdd}
++ {3.85n+probe_end} 0)
 xprobe_buffer_rpre probe_rpre_src 0 0 vdd vdd probe_rpre_b sky130_fd_sc_hd__buf_2
-xprobe_buffer_sae probe_sae_src 0 0 vdd vdd probe_sae sky130_fd_sc_hd__clkbuf_1
-xprobe_rwl probe_rwl_src probe_rwl vdd replica_wordline
-* wire estimate for the sae branch
-cprobe_sae probe_sae 0 12f
+xprobe_rwl probe_rwl_src probe_rwl vdd read_wordline
 xprobe_on probe_rwl probe_rbl4 vdd 0 replica_cell
 xprobe_off1 0 probe_rbl1 0 0 replica_cell
 xprobe_off2 0 probe_rbl1 0 0 replica_cell
@@ -133,7 +132,7 @@ cprobe2 probe_rbl2 0 1.8f
 cprobe3 probe_rbl3 0 1.8f
 cprobe4 probe_rbl4 0 0.9f
 xprobe_precharge probe_rpre_b probe_sense_out probe_rbl vdd rbl_precharge
-xprobe_sense probe_rbl probe_sae probe_sense_out probe_q vdd 0 rbl_sense
+xprobe_sense probe_rbl sae_far probe_sense_out probe_q vdd 0 rbl_sense
 xprobe_rdata probe_q 0 0 vdd vdd probe_rdata_load sky130_fd_sc_hd__buf_1
 
 * CONTROL STIMULI
@@ -143,7 +142,8 @@ vwdrv wdrv_src 0 pwl(0 0 {write1+0.6n} 0 {write1+0.65n} {vdd} {write1+3.5n} {vdd
 + {write0+0.6n} 0 {write0+0.65n} {vdd} {write0+3.5n} {vdd} {write0+3.55n} 0)
 vd d_src 0 pwl(0 0 {write1+0.2n} 0 {write1+0.25n} {vdd} {write0+0.2n} {vdd} {write0+0.25n} 0)
 vdb db_src 0 pwl(0 {vdd} {write1+0.2n} {vdd} {write1+0.25n} 0 {write0+0.2n} 0 {write0+0.25n} {vdd})
-vrpre rpre_b_src 0 pwl(0 0 40.5n 0 40.55n {vdd} 42.1n {vdd} 42.15n 0 50.5n 0 50.55n {vdd}
+vrpre rpre_b_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.9n {vdd} 1.95n 0 3.5n 0 3.55n {vdd} 5.7n {vdd} 5.75n 0
++ 40.5n 0 40.55n {vdd} 42.1n {vdd} 42.15n 0 50.5n 0 50.55n {vdd}
 + 52.1n {vdd} 52.15n 0 60.5n 0 60.55n {vdd} 62.55n {vdd} 62.6n 0 70.5n 0 70.55n {vdd} 72.55n {vdd}
 + 72.6n 0 80.5n 0 80.55n {vdd} 83n {vdd} 83.05n 0 90.5n 0 90.55n {vdd} 93n {vdd} 93.05n 0 100.5n 0
 + 100.55n {vdd} 103.45n {vdd} 103.5n 0 110.5n 0 110.55n {vdd} 113.45n {vdd} 113.5n 0 120.5n 0
@@ -179,7 +179,8 @@ vrwl15 rwl15_src 0 pwl(0 0 50.8n 0 50.85n {vdd} 52n {vdd} 52.05n 0 70.8n 0 70.85
 + 113.35n {vdd} 113.4n 0 130.8n 0 130.85n {vdd} 133.8n {vdd} 133.85n 0 150.8n 0 150.85n {vdd}
 + 154.25n {vdd} 154.3n 0 170.8n 0 170.85n {vdd} 174.7n {vdd} 174.75n 0 190.8n 0 190.85n {vdd}
 + 195.15n {vdd} 195.2n 0)
-vrwlrep rwl_rep_src 0 pwl(0 0 40.8n 0 40.85n {vdd} 42n {vdd} 42.05n 0 50.8n 0 50.85n {vdd}
+vrwlrep rwl_rep_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.8n {vdd} 1.85n 0 3.8n 0 3.85n {vdd} 5.6n {vdd} 5.65n 0
++ 40.8n 0 40.85n {vdd} 42n {vdd} 42.05n 0 50.8n 0 50.85n {vdd}
 + 52n {vdd} 52.05n 0 60.8n 0 60.85n {vdd} 62.45n {vdd} 62.5n 0 70.8n 0 70.85n {vdd} 72.45n {vdd}
 + 72.5n 0 80.8n 0 80.85n {vdd} 82.9n {vdd} 82.95n 0 90.8n 0 90.85n {vdd} 92.9n {vdd} 92.95n 0
 + 100.8n 0 100.85n {vdd} 103.35n {vdd} 103.4n 0 110.8n 0 110.85n {vdd} 113.35n {vdd} 113.4n 0
@@ -204,7 +205,7 @@ xrdata q 0 0 vdd vdd rdata_load sky130_fd_sc_hd__buf_1
 cq q 0 3f
 
 * SAE WIRE
-* 80 um of m2 to the 16 latches; the other 15 latches are real rbl_sense cells held idle.
+* 80 um of m2 to the 16 latches: this column, the probe and 14 real rbl_sense cells held idle.
 rsae1 sae s1 sky130_fd_pr__res_generic_m2 w=0.14 l=20
 rsae2 s1 s2 sky130_fd_pr__res_generic_m2 w=0.14 l=20
 rsae3 s2 s3 sky130_fd_pr__res_generic_m2 w=0.14 l=20
@@ -228,7 +229,6 @@ xlatch11 vdd s3 so11 q11 vdd 0 rbl_sense
 xlatch12 vdd s3 so12 q12 vdd 0 rbl_sense
 xlatch13 vdd sae_far so13 q13 vdd 0 rbl_sense
 xlatch14 vdd sae_far so14 q14 vdd 0 rbl_sense
-xlatch15 vdd sae_far so15 q15 vdd 0 rbl_sense
 
 * INITIAL CELL STATES
 * Rows 1 to 14 store 1, so a read of 0 sees the most leakage; rows 0 and 15 start opposite to what is written.
@@ -261,6 +261,8 @@ let late = 0
 let middle = 0
 let ending = 0
 let clock_at = 0
+let bracket_ok = 1
+let start_at = 0
 
 * TRIP POINT
 save v(vdd) v(trip_in) v(trip_out)
@@ -277,39 +279,43 @@ echo "trip_pct = $&value"
 destroy all
 
 * SETUP SEARCH
-* Bisect the sae edge of the probe read; the late read end keeps the hold out of it.
-save v(probe_rbl) v(probe_sae) v(probe_q) v(probe_rpre_b) v(probe_sense_out)
-let early[0] = 0
-let late[0] = 2e-9
+* Bisect the start of the probe read against the fixed sae; the late read end keeps the hold out of it.
+save v(probe_rbl) v(sae_far) v(probe_q) v(probe_rpre_b) v(probe_sense_out)
+let early[0] = -1.8e-9
+let late[0] = 0.4e-9
+alterparam probe_end = 3e-9
+alterparam probe_start = $&late
+reset
+tran 20p 8n
+meas tran probe_q_end find v(probe_q) at=7.9n > /dev/null
+let bracket_ok[0] = probe_q_end lt half
+destroy all
 let step[0] = 0
 while step lt 9
   let middle[0] = (early + late)/2
-  let ending[0] = middle + 1e-9
-  alterparam probe_sae = $&middle
-  alterparam probe_end = $&ending
+  alterparam probe_start = $&middle
   reset
-  tran 20p 5n
-  meas tran probe_q_end find v(probe_q) at=4.9n > /dev/null
+  tran 20p 8n
+  meas tran probe_q_end find v(probe_q) at=7.9n > /dev/null
   if probe_q_end gt half
-    let late[0] = middle
-  else
     let early[0] = middle
+  else
+    let late[0] = middle
   end
   destroy all
   let step[0] = step + 1
 end
 
-* last passing edge, measured again
-let ending[0] = late + 1e-9
-alterparam probe_sae = $&late
-alterparam probe_end = $&ending
+* last passing start, measured again
+alterparam probe_start = $&early
 reset
-tran 20p 5n
-meas tran probe_cross when v(probe_rbl)=$&trip fall=1 td=1n > /dev/null
-meas tran probe_sense when v(probe_sense_out)=$&half rise=1 td=1n > /dev/null
-meas tran probe_clock when v(probe_sae)=$&half rise=1 td=1n > /dev/null
-meas tran probe_q_end find v(probe_q) at=4.9n > /dev/null
-let value = probe_q_end gt half
+tran 20p 8n
+meas tran probe_cross when v(probe_rbl)=$&trip fall=1 td=2n > /dev/null
+meas tran probe_sense when v(probe_sense_out)=$&half rise=1 td=2n > /dev/null
+meas tran probe_clock when v(sae_far)=$&half rise=1 td=3.5n > /dev/null
+meas tran probe_q_end find v(probe_q) at=7.9n > /dev/null
+let clock_at[0] = probe_clock
+let value = (probe_q_end gt half)*bracket_ok
 echo "setup_search_ok = $&value"
 let value = 1e12*(probe_clock - probe_cross)
 echo "m_f_ps = $&value"
@@ -318,19 +324,25 @@ echo "setup_from_sense_out_ps = $&value"
 destroy all
 
 * HOLD SEARCH
-* sae 300 ps behind the last passing edge; bisect the read end (wordline low, precharge on) behind sae.
-let clock_at[0] = late + 300e-12
-alterparam probe_sae = $&clock_at
-let early[0] = -0.4e-9
-let late[0] = 0.6e-9
+* Start the probe read 300 ps earlier than the last pass, then bisect its end (wordline low,
+* precharge on) from 0.1 ns after its start to 0.6 ns after sae.
+let start_at[0] = early - 300e-12
+alterparam probe_start = $&start_at
+let early[0] = start_at + 0.1e-9
+let late[0] = clock_at - 3.8e-9 + 0.6e-9
+alterparam probe_end = $&early
+reset
+tran 20p 8n
+meas tran probe_q_end find v(probe_q) at=7.9n > /dev/null
+let bracket_ok[0] = probe_q_end lt half
+destroy all
 let step[0] = 0
-while step lt 8
+while step lt 9
   let middle[0] = (early + late)/2
-  let ending[0] = clock_at + middle
-  alterparam probe_end = $&ending
+  alterparam probe_end = $&middle
   reset
-  tran 20p 5n
-  meas tran probe_q_end find v(probe_q) at=4.9n > /dev/null
+  tran 20p 8n
+  meas tran probe_q_end find v(probe_q) at=7.9n > /dev/null
   if probe_q_end gt half
     let late[0] = middle
   else
@@ -341,15 +353,14 @@ while step lt 8
 end
 
 * last passing read end, measured again
-let ending[0] = clock_at + late
-alterparam probe_end = $&ending
+alterparam probe_end = $&late
 reset
-tran 20p 5n
-meas tran probe_clock when v(probe_sae)=$&half rise=1 td=1n > /dev/null
-meas tran probe_precharge when v(probe_rpre_b)=$&half fall=1 td=1n > /dev/null
-meas tran probe_sense_fall when v(probe_sense_out)=$&half fall=1 td=1n > /dev/null
-meas tran probe_q_end find v(probe_q) at=4.9n > /dev/null
-let value = probe_q_end gt half
+tran 20p 8n
+meas tran probe_clock when v(sae_far)=$&half rise=1 td=3.5n > /dev/null
+meas tran probe_precharge when v(probe_rpre_b)=$&half fall=1 td=2n > /dev/null
+meas tran probe_sense_fall when v(probe_sense_out)=$&half fall=1 td=2n > /dev/null
+meas tran probe_q_end find v(probe_q) at=7.9n > /dev/null
+let value = (probe_q_end gt half)*bracket_ok
 echo "hold_search_ok = $&value"
 let value = 1e12*(probe_sense_fall - probe_clock)
 echo "hold_ps = $&value"
@@ -358,7 +369,7 @@ echo "hold_precharge_ps = $&value"
 destroy all
 
 * MAIN RUN
-save v(wdrv) v(wwl0) v(wwl15) v(xcol.wbl4) v(xcol.wblb4) v(xcol.xcell0.q) v(xcol.xcell15.q)
+save v(wdrv) v(wpre_b) v(wwl0) v(wwl15) v(xcol.wbl4) v(xcol.wblb4) v(xcol.xcell0.q) v(xcol.xcell15.q)
 + v(rwl15) v(rpre_b) v(xcol.rbl) v(sae_far) v(q)
 tran 20p 200n
 

@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The wordline enable rose on the clock edge while the registers still held the old address and data. The old row pulsed and stale data pulled the wrong write bitline low, which an NMOS-only driver can't restore.
      - serious
      - Each port's enable comes from the clock through a dummy register and a predecoder copy. The drivers act before the write wordline rises.
-     - macro bench prints the peak unselected wordline voltage with addresses stepping 0, 15, 1, 14; the lowest high write-bitline voltage is listed as pending
+     - macro bench prints the peak unselected wordline voltage, with addresses stepping 0, 15, 1, 14, and the lowest voltage on the write bitline that must stay high while the wordline is up
    * - R4
      - The write precharge turned on 0.35 to 0.7 ns before the wordline fell, so the written row saw a 6T read through its write access devices and could flip.
      - serious

@@ -5,37 +5,37 @@ V {}
 S {}
 E {}
 T {SKEWED INVERTER} -40 -360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSENSEP L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSENSEP L=0.15 W=5.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=rbl}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=sense_out}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {wide, lifts the trip point above mid-supply} -40 -300 0 0 0.2 0.2 {}
+T {wide, trip above mid-supply and a fast rising edge} -40 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MSENSEN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l5 sig_type=std_logic lab=sense_out}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l6 sig_type=std_logic lab=rbl}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {long and narrow, weak pull-down} -40 20 0 0 0.2 0.2 {}
+T {narrow and long, weak pull-down} -40 20 0 0 0.2 0.2 {}
 T {LOCAL CLOCK} 260 -360 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MCLKP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l10 sig_type=std_logic lab=sae}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l11 sig_type=std_logic lab=sae_b}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {balanced edges for the gates} 260 -300 0 0 0.2 0.2 {}
+T {twice the nfet for balanced edges} 260 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=MCLKN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l13 sig_type=std_logic lab=sae_b}
 C {devices/lab_pin.sym} 280 -40 0 0 {name=l14 sig_type=std_logic lab=sae}
 C {devices/lab_pin.sym} 320 -10 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -40 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {minimum, small load on sae} 260 20 0 0 0.2 0.2 {}
+T {minimum, small load on the shared sae} 260 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MCLKP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 sig_type=std_logic lab=sae_b}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l19 sig_type=std_logic lab=sae_buf}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {balanced edges for the gates} 560 -300 0 0 0.2 0.2 {}
+T {twice the nfet for balanced edges} 560 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=MCLKN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l21 sig_type=std_logic lab=sae_buf}
 C {devices/lab_pin.sym} 580 -40 0 0 {name=l22 sig_type=std_logic lab=sae_b}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 1220 -230 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l34 sig_type=std_logic lab=master}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l35 sig_type=std_logic lab=master_b}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {drives the slave pass gate} 1160 -300 0 0 0.2 0.2 {}
+T {twice the nfet, drives the slave pass gate} 1160 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -40 0 0 {name=MMASTERN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l37 sig_type=std_logic lab=master_b}
 C {devices/lab_pin.sym} 1180 -40 0 0 {name=l38 sig_type=std_logic lab=master}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 2420 -230 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 -200 0 0 {name=l66 sig_type=std_logic lab=slave}
 C {devices/lab_pin.sym} 2420 -170 0 1 {name=l67 sig_type=std_logic lab=slave_b}
 C {devices/lab_pin.sym} 2420 -200 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {twice the nfet, balanced edges} 2360 -300 0 0 0.2 0.2 {}
+T {twice the nfet for balanced edges} 2360 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -40 0 0 {name=MSLAVEN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -70 0 1 {name=l69 sig_type=std_logic lab=slave_b}
 C {devices/lab_pin.sym} 2380 -40 0 0 {name=l70 sig_type=std_logic lab=slave}

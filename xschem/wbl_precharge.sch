@@ -10,7 +10,7 @@ C {devices/lab_pin.sym} 20 -190 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l2 sig_type=std_logic lab=wpre_b}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=wbl}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {restores a driven-low wbl inside the write recovery} -40 -80 0 0 0.2 0.2 {}
+T {restores a driven-low wbl in about 0.2 ns at tt} -40 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -160 0 0 {name=MPRE2 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -190 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -160 0 0 {name=l6 sig_type=std_logic lab=wpre_b}

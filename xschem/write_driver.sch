@@ -10,7 +10,7 @@ C {devices/lab_pin.sym} 20 -190 0 1 {name=l1 sig_type=std_logic lab=wbl}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l2 sig_type=std_logic lab=wdrv}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {pulls a 48 um bitline low in about 0.15 ns} 80 -170 0 0 0.2 0.2 {}
+T {far end of a 48 um wbl at 10 percent in 0.08 ns at tt} 80 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MDATA1 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l5 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} -20 -20 0 0 {name=l6 sig_type=std_logic lab=db}

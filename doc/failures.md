@@ -28,4 +28,19 @@ When one flip measure failed, its vector was left undefined and the deck printed
 The first SNM bench forced q and qb through one source floating between them, which set only their difference, so both half-curves came out the same. Each node is now forced by its own ground-referenced source through a resistor that `alter` opens or closes, so both halves come from one instance with one mismatch draw.
 
 ## Macro run far too slow
-The first 50 ns of the macro bench took about 9 minutes, so the 530 ns pattern would have taken well over an hour. Three causes: the deck ran the transient twice (an `.tran` line and a `run` in the control section, since batch mode runs both), the 20 ps print step capped the internal step at 20 ps, and reltol was tightened to 1e-4. The deck now runs one `tran 100p` from its control section, the configuration uses KLU, and reltol is left at its default. On a 20 ns slice KLU alone halved the time and the 100 ps step halved it again.
+The first 50 ns of the macro bench took about 9 minutes, so the 532 ns pattern would have taken well over an hour. The deck ran the transient twice (an `.tran` line and a `run` in the control section, since batch mode runs both), and its 20 ps print step capped the internal step at 20 ps. The deck now runs one `tran 100p` from its control section, and the configuration uses KLU, which alone halved the time of a 20 ns slice.
+
+## dlygate4sd3_1 stops ngspice at ss_cold
+A delay built from sky130_fd_sc_hd__dlygate4sd3_1 stopped ngspice at the start of the ss_cold run with a model error on the hvt PMOS bin that the cell uses (W 0.42, L 0.5). It is the only cell here in that bin, so the port timing uses clkdlybuf4s50_1 and dlygate4sd1_1 for its delays instead.
+
+## Read start pulse too narrow to set the read state
+With a 0.15 ns delay into the XOR edge detector, the start pulse on a rising start was only 66 ps wide and did not set the first read-state latch (a21oi and nor2), so every other read was lost. With a NAND latch and a 0.2 ns delay the set input dipped for only 60 to 120 ps and no read started at all. A clkdlybuf4s50 delay gives a 0.3 ns pulse at tt, which sets the latch at every corner.
+
+## Read start too slow
+Clock to far-end read wordline was 1.31 ns at tt with the a21oi and nor2 latch followed by a buf_4. A NAND latch that drives ren_en and rpre_b directly brought it to 1.18 ns. Larger decoder gates saved only 15 ps and were not kept. The figure is still 0.25 to 0.36 ns over the plan's budget for this step, which the read access figure absorbs.
+
+## Write drivers too close behind the wordline
+wdrv led wen_en by only 0.23 ns at tt, less than the drivers need to pull the low write bitline down. A dlygate4sd1 in the lead delay gives 0.32 ns at tt and 0.50 ns at ss_cold.
+
+## Edge gaps moved with the simulator's tolerance
+With reltol at its default of 1e-3, gaps between control edges in the timing bench moved by up to 0.12 ns (write wordline low to write precharge on read 0.04 ns instead of 0.16 ns at tt). The same held in the macro bench, where edges moved by up to 0.2 ns over a 60 ns slice. The configuration now sets reltol=1e-4 for every bench, at about 1.8 times the run time. The timing bench then matches a run with a 20 ps step within 10 ps, and in the macro slice a further cut in the truncation tolerance (trtol=1) moved edges by under 10 ps.
