@@ -17,8 +17,8 @@ vvdd vdd 0 {vdd}
 * at each trim code.
 .param probe_start=-1n probe_end=1.5n
 .param write1=20n write0=30n
-* Reads start every 10 ns from 40 ns. A read lasts 1.2 ns plus 0.45 ns a code, so the wordline falls
-* soon after the latest sae, as in the read timing, and code 7 at ss_cold must let sae fall inside its cycle.
+* Reads start every 10 ns from 40 ns. A read lasts 1.0 ns plus 0.4 ns a code, so the wordline falls
+* soon after the latest sae, as in the read timing.
 
 * WORDLINE MODELS
 .subckt write_wordline in out vdd
@@ -142,15 +142,15 @@ vwdrv wdrv_src 0 pwl(0 0 {write1+0.6n} 0 {write1+0.65n} {vdd} {write1+3.5n} {vdd
 + {write0+0.6n} 0 {write0+0.65n} {vdd} {write0+3.5n} {vdd} {write0+3.55n} 0)
 vd d_src 0 pwl(0 0 {write1+0.2n} 0 {write1+0.25n} {vdd} {write0+0.2n} {vdd} {write0+0.25n} 0)
 vdb db_src 0 pwl(0 {vdd} {write1+0.2n} {vdd} {write1+0.25n} 0 {write0+0.2n} 0 {write0+0.25n} {vdd})
-vrpre rpre_b_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.9n {vdd} 1.95n 0 3.5n 0 3.55n {vdd} 5.7n {vdd} 5.75n 0
-+ 40.5n 0 40.55n {vdd} 42.1n {vdd} 42.15n 0 50.5n 0 50.55n {vdd}
-+ 52.1n {vdd} 52.15n 0 60.5n 0 60.55n {vdd} 62.55n {vdd} 62.6n 0 70.5n 0 70.55n {vdd} 72.55n {vdd}
-+ 72.6n 0 80.5n 0 80.55n {vdd} 83n {vdd} 83.05n 0 90.5n 0 90.55n {vdd} 93n {vdd} 93.05n 0 100.5n 0
-+ 100.55n {vdd} 103.45n {vdd} 103.5n 0 110.5n 0 110.55n {vdd} 113.45n {vdd} 113.5n 0 120.5n 0
-+ 120.55n {vdd} 123.9n {vdd} 123.95n 0 130.5n 0 130.55n {vdd} 133.9n {vdd} 133.95n 0 140.5n 0
-+ 140.55n {vdd} 144.35n {vdd} 144.4n 0 150.5n 0 150.55n {vdd} 154.35n {vdd} 154.4n 0 160.5n 0
-+ 160.55n {vdd} 164.8n {vdd} 164.85n 0 170.5n 0 170.55n {vdd} 174.8n {vdd} 174.85n 0 180.5n 0
-+ 180.55n {vdd} 185.25n {vdd} 185.3n 0 190.5n 0 190.55n {vdd} 195.25n {vdd} 195.3n 0)
+vrpre rpre_b_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.9n {vdd} 1.95n 0 3.5n 0 3.55n {vdd} 5.7n {vdd}
++ 5.75n 0 40.5n 0 40.55n {vdd} 41.9n {vdd} 41.95n 0 50.5n 0 50.55n {vdd} 51.9n {vdd} 51.95n 0
++ 60.5n 0 60.55n {vdd} 62.3n {vdd} 62.35n 0 70.5n 0 70.55n {vdd} 72.3n {vdd} 72.35n 0 80.5n 0
++ 80.55n {vdd} 82.7n {vdd} 82.75n 0 90.5n 0 90.55n {vdd} 92.7n {vdd} 92.75n 0 100.5n 0
++ 100.55n {vdd} 103.1n {vdd} 103.15n 0 110.5n 0 110.55n {vdd} 113.1n {vdd} 113.15n 0 120.5n 0
++ 120.55n {vdd} 123.5n {vdd} 123.55n 0 130.5n 0 130.55n {vdd} 133.5n {vdd} 133.55n 0 140.5n 0
++ 140.55n {vdd} 143.9n {vdd} 143.95n 0 150.5n 0 150.55n {vdd} 153.9n {vdd} 153.95n 0 160.5n 0
++ 160.55n {vdd} 164.3n {vdd} 164.35n 0 170.5n 0 170.55n {vdd} 174.3n {vdd} 174.35n 0 180.5n 0
++ 180.55n {vdd} 184.7n {vdd} 184.75n 0 190.5n 0 190.55n {vdd} 194.7n {vdd} 194.75n 0)
 vtrim0 trim0_src 0 pwl(0 0 60n 0 60.05n {vdd} 80n {vdd} 80.05n 0 100n 0 100.05n {vdd} 120n {vdd} 120.05n 0
 + 140n 0 140.05n {vdd} 160n {vdd} 160.05n 0 180n 0 180.05n {vdd})
 vtrim1 trim1_src 0 pwl(0 0 80n 0 80.05n {vdd} 120n {vdd} 120.05n 0 160n 0 160.05n {vdd})
@@ -170,24 +170,24 @@ xbuffer_trim2 trim2_src 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
 * as real cells along the wire, this column at the far end.
 vwwl15 wwl15_src 0 pwl(0 0 {write1+1.0n} 0 {write1+1.05n} {vdd} {write1+3.0n} {vdd} {write1+3.05n} 0)
 vwwl0 wwl0_src 0 pwl(0 0 {write0+1.0n} 0 {write0+1.05n} {vdd} {write0+3.0n} {vdd} {write0+3.05n} 0)
-vrwl0 rwl0_src 0 pwl(0 0 40.8n 0 40.85n {vdd} 42n {vdd} 42.05n 0 60.8n 0 60.85n {vdd} 62.45n {vdd}
-+ 62.5n 0 80.8n 0 80.85n {vdd} 82.9n {vdd} 82.95n 0 100.8n 0 100.85n {vdd} 103.35n {vdd} 103.4n 0
-+ 120.8n 0 120.85n {vdd} 123.8n {vdd} 123.85n 0 140.8n 0 140.85n {vdd} 144.25n {vdd} 144.3n 0
-+ 160.8n 0 160.85n {vdd} 164.7n {vdd} 164.75n 0 180.8n 0 180.85n {vdd} 185.15n {vdd} 185.2n 0)
-vrwl15 rwl15_src 0 pwl(0 0 50.8n 0 50.85n {vdd} 52n {vdd} 52.05n 0 70.8n 0 70.85n {vdd}
-+ 72.45n {vdd} 72.5n 0 90.8n 0 90.85n {vdd} 92.9n {vdd} 92.95n 0 110.8n 0 110.85n {vdd}
-+ 113.35n {vdd} 113.4n 0 130.8n 0 130.85n {vdd} 133.8n {vdd} 133.85n 0 150.8n 0 150.85n {vdd}
-+ 154.25n {vdd} 154.3n 0 170.8n 0 170.85n {vdd} 174.7n {vdd} 174.75n 0 190.8n 0 190.85n {vdd}
-+ 195.15n {vdd} 195.2n 0)
-vrwlrep rwl_rep_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.8n {vdd} 1.85n 0 3.8n 0 3.85n {vdd} 5.6n {vdd} 5.65n 0
-+ 40.8n 0 40.85n {vdd} 42n {vdd} 42.05n 0 50.8n 0 50.85n {vdd}
-+ 52n {vdd} 52.05n 0 60.8n 0 60.85n {vdd} 62.45n {vdd} 62.5n 0 70.8n 0 70.85n {vdd} 72.45n {vdd}
-+ 72.5n 0 80.8n 0 80.85n {vdd} 82.9n {vdd} 82.95n 0 90.8n 0 90.85n {vdd} 92.9n {vdd} 92.95n 0
-+ 100.8n 0 100.85n {vdd} 103.35n {vdd} 103.4n 0 110.8n 0 110.85n {vdd} 113.35n {vdd} 113.4n 0
-+ 120.8n 0 120.85n {vdd} 123.8n {vdd} 123.85n 0 130.8n 0 130.85n {vdd} 133.8n {vdd} 133.85n 0
-+ 140.8n 0 140.85n {vdd} 144.25n {vdd} 144.3n 0 150.8n 0 150.85n {vdd} 154.25n {vdd} 154.3n 0
-+ 160.8n 0 160.85n {vdd} 164.7n {vdd} 164.75n 0 170.8n 0 170.85n {vdd} 174.7n {vdd} 174.75n 0
-+ 180.8n 0 180.85n {vdd} 185.15n {vdd} 185.2n 0 190.8n 0 190.85n {vdd} 195.15n {vdd} 195.2n 0)
+vrwl0 rwl0_src 0 pwl(0 0 40.8n 0 40.85n {vdd} 41.8n {vdd} 41.85n 0 60.8n 0 60.85n {vdd} 62.2n {vdd}
++ 62.25n 0 80.8n 0 80.85n {vdd} 82.6n {vdd} 82.65n 0 100.8n 0 100.85n {vdd} 103n {vdd} 103.05n 0
++ 120.8n 0 120.85n {vdd} 123.4n {vdd} 123.45n 0 140.8n 0 140.85n {vdd} 143.8n {vdd} 143.85n 0
++ 160.8n 0 160.85n {vdd} 164.2n {vdd} 164.25n 0 180.8n 0 180.85n {vdd} 184.6n {vdd} 184.65n 0)
+vrwl15 rwl15_src 0 pwl(0 0 50.8n 0 50.85n {vdd} 51.8n {vdd} 51.85n 0 70.8n 0 70.85n {vdd}
++ 72.2n {vdd} 72.25n 0 90.8n 0 90.85n {vdd} 92.6n {vdd} 92.65n 0 110.8n 0 110.85n {vdd} 113n {vdd}
++ 113.05n 0 130.8n 0 130.85n {vdd} 133.4n {vdd} 133.45n 0 150.8n 0 150.85n {vdd} 153.8n {vdd}
++ 153.85n 0 170.8n 0 170.85n {vdd} 174.2n {vdd} 174.25n 0 190.8n 0 190.85n {vdd} 194.6n {vdd}
++ 194.65n 0)
+vrwlrep rwl_rep_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.8n {vdd} 1.85n 0 3.8n 0 3.85n {vdd} 5.6n {vdd}
++ 5.65n 0 40.8n 0 40.85n {vdd} 41.8n {vdd} 41.85n 0 50.8n 0 50.85n {vdd} 51.8n {vdd} 51.85n 0
++ 60.8n 0 60.85n {vdd} 62.2n {vdd} 62.25n 0 70.8n 0 70.85n {vdd} 72.2n {vdd} 72.25n 0 80.8n 0
++ 80.85n {vdd} 82.6n {vdd} 82.65n 0 90.8n 0 90.85n {vdd} 92.6n {vdd} 92.65n 0 100.8n 0
++ 100.85n {vdd} 103n {vdd} 103.05n 0 110.8n 0 110.85n {vdd} 113n {vdd} 113.05n 0 120.8n 0
++ 120.85n {vdd} 123.4n {vdd} 123.45n 0 130.8n 0 130.85n {vdd} 133.4n {vdd} 133.45n 0 140.8n 0
++ 140.85n {vdd} 143.8n {vdd} 143.85n 0 150.8n 0 150.85n {vdd} 153.8n {vdd} 153.85n 0 160.8n 0
++ 160.85n {vdd} 164.2n {vdd} 164.25n 0 170.8n 0 170.85n {vdd} 174.2n {vdd} 174.25n 0 180.8n 0
++ 180.85n {vdd} 184.6n {vdd} 184.65n 0 190.8n 0 190.85n {vdd} 194.6n {vdd} 194.65n 0)
 
 xwwl15 wwl15_src wwl15 vdd write_wordline
 xwwl0 wwl0_src wwl0 vdd write_wordline
@@ -423,7 +423,7 @@ while code lt 8
     end
   end
   if code eq 7
-    let sae_fall_ns[0] = 1e9*(one_sae_fall - start1)
+    let sae_fall_ns[0] = 1e9*(one_sae_fall - one_rwl)
   end
   let value = sae_ns[code]
   echo "sae_ns_code$&code = $&value"

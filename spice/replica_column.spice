@@ -52,29 +52,31 @@ xdecode7 trim0 trim1 trim2 vss vss vdd vdd enable7 sky130_fd_sc_hd__and3_1
 
 * TRIM DELAY LINE
 * The replica edge enters at the stage picked by the code and runs back to stage 0. Code 0 adds only
-* one AND-OR-invert, so code 0 reads wrong, and each code adds one stage to the code below it.
-xstage7 sense_out enable7 vss vss vss vdd vdd tap7_b sky130_fd_sc_hd__a21oi_1
-xdelay7 tap7_b vss vss vdd vdd slow7_b sky130_fd_sc_hd__clkdlybuf4s18_1 $ step of about 180 ps at tt
+* one OR-AND-invert, so code 0 reads wrong, and each code adds one stage to the code below it.
+* Every stage is also gated by sense_out, so sae falls as soon as the replica bitline is restored
+* rather than after the edge has run back through the line.
+xstage7 enable7 vss sense_out vss vss vdd vdd tap7_b sky130_fd_sc_hd__o21ai_1
+xdelay7 tap7_b vss vss vdd vdd slow7_b sky130_fd_sc_hd__clkdlybuf4s25_1 $ sets the step, about 220 ps at tt
 xinvert7 slow7_b vss vss vdd vdd late6 sky130_fd_sc_hd__inv_1
-xstage6 sense_out enable6 late6 vss vss vdd vdd tap6_b sky130_fd_sc_hd__a21oi_1
-xdelay6 tap6_b vss vss vdd vdd slow6_b sky130_fd_sc_hd__clkdlybuf4s18_1
+xstage6 enable6 late6 sense_out vss vss vdd vdd tap6_b sky130_fd_sc_hd__o21ai_1
+xdelay6 tap6_b vss vss vdd vdd slow6_b sky130_fd_sc_hd__clkdlybuf4s25_1
 xinvert6 slow6_b vss vss vdd vdd late5 sky130_fd_sc_hd__inv_1
-xstage5 sense_out enable5 late5 vss vss vdd vdd tap5_b sky130_fd_sc_hd__a21oi_1
-xdelay5 tap5_b vss vss vdd vdd slow5_b sky130_fd_sc_hd__clkdlybuf4s18_1
+xstage5 enable5 late5 sense_out vss vss vdd vdd tap5_b sky130_fd_sc_hd__o21ai_1
+xdelay5 tap5_b vss vss vdd vdd slow5_b sky130_fd_sc_hd__clkdlybuf4s25_1
 xinvert5 slow5_b vss vss vdd vdd late4 sky130_fd_sc_hd__inv_1
-xstage4 sense_out enable4 late4 vss vss vdd vdd tap4_b sky130_fd_sc_hd__a21oi_1
-xdelay4 tap4_b vss vss vdd vdd slow4_b sky130_fd_sc_hd__clkdlybuf4s18_1
+xstage4 enable4 late4 sense_out vss vss vdd vdd tap4_b sky130_fd_sc_hd__o21ai_1
+xdelay4 tap4_b vss vss vdd vdd slow4_b sky130_fd_sc_hd__clkdlybuf4s25_1
 xinvert4 slow4_b vss vss vdd vdd late3 sky130_fd_sc_hd__inv_1
-xstage3 sense_out enable3 late3 vss vss vdd vdd tap3_b sky130_fd_sc_hd__a21oi_1
-xdelay3 tap3_b vss vss vdd vdd slow3_b sky130_fd_sc_hd__clkdlybuf4s18_1
+xstage3 enable3 late3 sense_out vss vss vdd vdd tap3_b sky130_fd_sc_hd__o21ai_1
+xdelay3 tap3_b vss vss vdd vdd slow3_b sky130_fd_sc_hd__clkdlybuf4s25_1
 xinvert3 slow3_b vss vss vdd vdd late2 sky130_fd_sc_hd__inv_1
-xstage2 sense_out enable2 late2 vss vss vdd vdd tap2_b sky130_fd_sc_hd__a21oi_1
-xdelay2 tap2_b vss vss vdd vdd slow2_b sky130_fd_sc_hd__clkdlybuf4s18_1
+xstage2 enable2 late2 sense_out vss vss vdd vdd tap2_b sky130_fd_sc_hd__o21ai_1
+xdelay2 tap2_b vss vss vdd vdd slow2_b sky130_fd_sc_hd__clkdlybuf4s25_1
 xinvert2 slow2_b vss vss vdd vdd late1 sky130_fd_sc_hd__inv_1
-xstage1 sense_out enable1 late1 vss vss vdd vdd tap1_b sky130_fd_sc_hd__a21oi_1
-xdelay1 tap1_b vss vss vdd vdd slow1_b sky130_fd_sc_hd__clkdlybuf4s18_1
+xstage1 enable1 late1 sense_out vss vss vdd vdd tap1_b sky130_fd_sc_hd__o21ai_1
+xdelay1 tap1_b vss vss vdd vdd slow1_b sky130_fd_sc_hd__clkdlybuf4s25_1
 xinvert1 slow1_b vss vss vdd vdd late0 sky130_fd_sc_hd__inv_1
-xstage0 sense_out enable0 late0 vss vss vdd vdd tap0_b sky130_fd_sc_hd__a21oi_2 $ drives the sae driver input
+xstage0 enable0 late0 sense_out vss vss vdd vdd tap0_b sky130_fd_sc_hd__o21ai_2 $ drives the sae driver input
 
 * SAE DRIVER
 xsae_driver tap0_b vss vss vdd vdd sae sky130_fd_sc_hd__inv_8 $ 16 latch clocks and 80 um of wire

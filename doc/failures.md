@@ -44,3 +44,6 @@ wdrv led wen_en by only 0.23 ns at tt, less than the drivers need to pull the lo
 
 ## Edge gaps moved with the simulator's tolerance
 With reltol at its default of 1e-3, gaps between control edges in the timing bench moved by up to 0.12 ns (write wordline low to write precharge on read 0.04 ns instead of 0.16 ns at tt). The same held in the macro bench, where edges moved by up to 0.2 ns over a 60 ns slice. The configuration now sets reltol=1e-4 for every bench, at about 1.8 times the run time. The timing bench then matches a run with a 20 ps step within 10 ps, and in the macro slice a further cut in the truncation tolerance (trtol=1) moved edges by under 10 ps.
+
+## Sign-off runs killed for lack of memory
+The first whole sign-off run lost three of its five macro runs to the kernel's out-of-memory killer. Each macro-sized ngspice run holds about 3.4 GB whatever it saves (a 2 ns run of the macro reached the same peak), and signoff starts one run per core, so eight of them and the other benches passed 24 GB. The Makefile now runs signoff with at most four jobs.
