@@ -4,8 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bitcell replica_cell rbl_precharge rbl_sense wbl_precharge write_driver
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
-# every macro-sized ngspice run holds about 3.4 GB, so at most four run at once on a 24 GB machine
-JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# every macro-sized ngspice run holds about 3.4 GB, so at most five run at once on a 24 GB machine
+JOBS := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 
 .PHONY: all netlists generated test signoff check macro-tt clean
 

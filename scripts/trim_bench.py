@@ -24,12 +24,11 @@ class BenchError(RuntimeError):
 
 
 def schedule(codes):
-    """Reads as (code, row, word): back-to-back pairs at each code, the first code read twice over."""
+    """Reads as (code, row, word): back-to-back pairs at each code, with one more read of ones at the first code."""
     reads = []
-    for index, code in enumerate(codes):
-        pairs = 2 if index == 0 else 1
-        reads += [(code, ONES_ROW, 0xFFFF), (code, ZEROS_ROW, 0x0000)] * pairs
-    return reads
+    for code in codes:
+        reads += [(code, ONES_ROW, 0xFFFF), (code, ZEROS_ROW, 0x0000)]
+    return reads[:2] + [reads[0]] + reads[2:]
 
 
 # DECK

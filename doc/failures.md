@@ -43,7 +43,7 @@ Clock to far-end read wordline was 1.31 ns at tt with the a21oi and nor2 latch f
 wdrv led wen_en by only 0.23 ns at tt, less than the drivers need to pull the low write bitline down. A dlygate4sd1 in the lead delay gives 0.32 ns at tt and 0.50 ns at ss_cold.
 
 ## Edge gaps moved with the simulator's tolerance
-With reltol at its default of 1e-3, gaps between control edges in the timing bench moved by up to 0.12 ns (write wordline low to write precharge on read 0.04 ns instead of 0.16 ns at tt). The same held in the macro bench, where edges moved by up to 0.2 ns over a 60 ns slice. The configuration now sets reltol=1e-4 for every bench, at about 1.8 times the run time. The timing bench then matches a run with a 20 ps step within 10 ps, and in the macro slice a further cut in the truncation tolerance (trtol=1) moved edges by under 10 ps.
+With reltol at its default of 1e-3, gaps between control edges in the timing bench moved by up to 0.12 ns (write wordline low to write precharge on read 0.04 ns instead of 0.16 ns at tt). The same held in the macro bench, where edges moved by up to 0.2 ns over a 60 ns slice. With reltol=1e-4 the timing bench matches a run with a 20 ps step within 10 ps, but the macro slice took 1.8 times as long, which put a macro run near 25 CPU minutes and the whole sign-off run past CI's two hours. The configuration therefore sets reltol=3e-4, at 1.3 times the default run time, where edges in the macro slice lie within 30 ps of the reltol=1e-4 run. The timing bench keeps its own reltol=1e-4.
 
 ## Sign-off runs killed for lack of memory
-The first whole sign-off run lost three of its five macro runs to the kernel's out-of-memory killer. Each macro-sized ngspice run holds about 3.4 GB whatever it saves (a 2 ns run of the macro reached the same peak), and signoff starts one run per core, so eight of them and the other benches passed 24 GB. The Makefile now runs signoff with at most four jobs.
+The first whole sign-off run lost three of its five macro runs to the kernel's out-of-memory killer. Each macro-sized ngspice run holds about 3.4 GB whatever it saves (a 2 ns run of the macro reached the same peak), and signoff starts one run per core, so eight of them and the other benches passed 24 GB. The Makefile now runs signoff with at most five jobs.
