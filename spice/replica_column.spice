@@ -56,7 +56,7 @@ xdecode7 trim0 trim1 trim2 vss vss vdd vdd enable7 sky130_fd_sc_hd__and3_1
 * Every stage is also gated by sense_out, so sae falls as soon as the replica bitline is restored
 * rather than after the edge has run back through the line.
 xstage7 enable7 vss sense_out vss vss vdd vdd tap7_b sky130_fd_sc_hd__o21ai_1
-xdelay7 tap7_b vss vss vdd vdd slow7_b sky130_fd_sc_hd__clkdlybuf4s25_1 $ sets the step, about 220 ps at tt
+xdelay7 tap7_b vss vss vdd vdd slow7_b sky130_fd_sc_hd__clkdlybuf4s25_1 $ sets the step, 230 to 250 ps at tt
 xinvert7 slow7_b vss vss vdd vdd late6 sky130_fd_sc_hd__inv_1
 xstage6 enable6 late6 sense_out vss vss vdd vdd tap6_b sky130_fd_sc_hd__o21ai_1
 xdelay6 tap6_b vss vss vdd vdd slow6_b sky130_fd_sc_hd__clkdlybuf4s25_1

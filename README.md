@@ -22,19 +22,30 @@ Each bit is an 8T cell: a 6T latch written differentially through two access dev
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet. Each names the `signoff sim` run that made it.
+Every figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet. Each names the bench that made it under `signoff run signoff/linebuf.toml` (macro, snm, write_margin, standby) or `signoff sim` (where marked).
 
-| figure | limit | value | run |
+| figure | limit | value | bench and corner |
 |---|---|---|---|
-| errors, checkerboard and inverse with reads beside writes | 0 | 0 | macro, tt |
-| read access, clock to latched rdata | 4.0 ns (2.5 ns stretch at tt) | 2.46 ns | macro, tt |
-| power, simultaneous read and write at 100 MHz | 2.0 mW | 0.76 mW | macro, tt |
-| hold and read SNM at 1.62 V, mean minus 3 sigma, worst corner | 200 mV | 454 mV (sf_cold, -40 C) | snm, 30 samples at each corner and temperature |
-| write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot, -40 C) | write_margin, 30 samples at each corner and temperature |
-| array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | standby, ff_hot |
-| sense margin at the chosen trim code | 150 ps | see below | trim |
+| errors, checkerboard and inverse with reads beside writes | 0 | 0 at every corner | macro, all five corners |
+| read access, clock to latched rdata | 4.0 ns | 3.78 ns (ss_cold) | macro, all five corners |
+| read access at typical (stretch) | 2.5 ns | 2.36 ns | macro, tt |
+| power, simultaneous read and write at 100 MHz | 2.0 mW | 0.77 mW | macro, tt |
+| hold and read SNM at 1.62 V, mean minus 3 sigma, worst corner | 200 mV | 454 mV (sf_cold, -40 C) | snm, 30 samples at each corner and temperature (`signoff sim`) |
+| write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot, -40 C) | write_margin, 30 samples at each corner and temperature (`signoff sim`) |
+| array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | standby, ff_hot (`signoff sim`) |
+| sense margin at the chosen trim code | 150 ps | see the trim table | trim |
 
-The macro bench also prints design figures that have no limit of their own. At tt they are: peak voltage on an unselected wordline 12 mV, lowest voltage on the write bitline that stays high 1.24 V, far-end write wordline falling to the write precharge turning on 167 ps, sae to the read precharge turning on 984 ps.
+Read access and errors at each corner (macro bench, default trim code 2):
+
+| corner | read access (ns) | errors | power (mW) |
+|---|---|---|---|
+| tt | 2.36 | 0 | 0.77 |
+| ss_cold | 3.78 | 0 | 0.59 |
+| ff_hot | 1.80 | 0 | 1.02 |
+| sf_cold | 3.31 | 0 | 0.58 |
+| fs_hot | 2.89 | 0 | 0.64 |
+
+The macro bench also prints design figures that have no limit of their own. Over the five corners: the peak voltage on an unselected wordline stays at or below 16 mV, the write bitline that must stay high never falls below 1.19 V while the wordline is up, the write precharge turns on 172 ps or more after the far-end write wordline falls, and the read precharge turns on 745 ps or more after sae rises.
 
 ## Use
 
