@@ -242,6 +242,9 @@ xlatch14 vdd sae_far so14 q14 vdd 0 rbl_sense
 .ic v(xcol.xcell13.q)={vdd} v(xcol.xcell13.qb)=0 v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0
 
 .control
+* Gear integration: with the default method the main run stops at ss_cold with a time step too small
+* at the trim change from code 4 to code 5.
+option method=gear
 let supply = 0
 let half = 0
 let trip = 0

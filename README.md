@@ -33,7 +33,7 @@ Every figure below is from the schematic with estimated wire loads; nothing is d
 | hold and read SNM at 1.62 V, mean minus 3 sigma, worst corner | 200 mV | 454 mV (sf_cold, -40 C) | snm, 30 samples at each corner and temperature (`signoff sim`) |
 | write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot, -40 C) | write_margin, 30 samples at each corner and temperature (`signoff sim`) |
 | array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | standby, ff_hot (`signoff sim`) |
-| sense margin at the chosen trim code | 150 ps | see the trim table | trim |
+| sense margin at the code that the search chooses | 150 ps | 335 ps (ff_hot) | trim, all five corners (`signoff sim`) |
 
 Read access and errors at each corner (macro bench, default trim code 2):
 
@@ -46,6 +46,18 @@ Read access and errors at each corner (macro bench, default trim code 2):
 | fs_hot | 2.89 | 0 | 0.64 |
 
 The macro bench also prints design figures that have no limit of their own. Over the five corners: the peak voltage on an unselected wordline stays at or below 16 mV, the write bitline that must stay high never falls below 1.19 V while the wordline is up, the write precharge turns on 172 ps or more after the far-end write wordline falls, and the read precharge turns on 745 ps or more after sae rises.
+
+The trim bench reads back-to-back at every code from 7 down through the real read timing, decoder, 16 columns and replica, and hands the pass log to the production search (`scripts/trim_search.py`). Figures from `signoff sim signoff/linebuf.toml trim --corner X --samples 0`:
+
+| corner | trip point (mV) | first failing code | chosen code | margin at chosen code (ps) | margin at code 2 (ps) | smallest step (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1013 | 1 | 3 | 653 | 412 | 240 |
+| ss_cold | 746 | 0 | 2 | 778 | 778 | 367 |
+| ff_hot | 1320 | 0 | 2 | 335 | 335 | 182 |
+| sf_cold | 705 | 0 | 2 | 775 | 775 | 286 |
+| fs_hot | 1042 | 1 | 3 | 742 | 441 | 298 |
+
+Code 0 reads wrong at every corner and the step is monotonic. The 20-sample mismatch run at ss_cold (sense_margin_mismatch) is part of `signoff run` and was not completed here; see CI.
 
 ## Use
 
@@ -74,4 +86,6 @@ Build everything and run the tests and the sign-off, as CI does:
 
 `.ci/run` installs what it uses and runs `make check`: the netlists from the xschem schematics, a check that the generated netlists match their scripts, the pytest tests, then `signoff run` on each configuration in `signoff/`. SIGNOFF OPEN passes CI and SIGNOFF FAIL fails it.
 
-The macro bench sets the CI budget. One macro run (52 cycles, 532 ns) took 11.5 CPU minutes at tt, measured with `signoff sim signoff/linebuf.toml macro --corner tt` while other simulations shared the machine.
+The macro bench sets the CI budget. One macro run (52 cycles, 532 ns) took 11.5 CPU minutes at tt with ngspice's default reltol, measured with `signoff sim signoff/linebuf.toml macro --corner tt` while other simulations shared the machine. With reltol=3e-4, which the configuration now uses for timing accuracy, five macro runs in parallel took about 20 minutes each, so M is about 15 to 20 CPU minutes and above the 12 minutes that the plan allows. A trim run at one corner (18 read cycles) took about 8 minutes, and a mismatch sample adds a 4-cycle run to its own search.
+
+Each macro-sized ngspice run holds about 3.4 GB, so the Makefile limits signoff to five parallel runs. Estimated from these runs, a whole `signoff run` takes about 80 to 90 minutes on this 8-core machine, mostly the 20 trim samples. No whole run was completed before this was written: the first was lost to the out-of-memory killer and the second to a missing standard cell in the trim bench's cell list. On a 2-core machine the run would not fit CI's two hours, so the macro pattern and the trim schedule must be shortened further before anything else is added.

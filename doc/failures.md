@@ -47,3 +47,6 @@ With reltol at its default of 1e-3, gaps between control edges in the timing ben
 
 ## Sign-off runs killed for lack of memory
 The first whole sign-off run lost three of its five macro runs to the kernel's out-of-memory killer. Each macro-sized ngspice run holds about 3.4 GB whatever it saves (a 2 ns run of the macro reached the same peak), and signoff starts one run per core, so eight of them and the other benches passed 24 GB. The Makefile now runs signoff with at most five jobs.
+
+## Trim bench missing a standard cell
+A whole sign-off run failed the trim bench at every corner with "unknown subckt ... sky130_fd_sc_hd__o21ai_1": the replica's delay line had moved from a21oi to o21ai stages, and the trim bench, a command bench, gets only the cells that its `cell` list in `signoff/linebuf.toml` names. The list was rebuilt from the cells that the column, replica, decoder and read timing instantiate. It must be kept in step whenever those files change cells.
