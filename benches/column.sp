@@ -242,9 +242,6 @@ xlatch14 vdd sae_far so14 q14 vdd 0 rbl_sense
 .ic v(xcol.xcell13.q)={vdd} v(xcol.xcell13.qb)=0 v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0
 
 .control
-* Gear integration: with the default method the main run stops at ss_cold with a time step too small
-* at the trim change from code 4 to code 5.
-option method=gear
 let supply = 0
 let half = 0
 let trip = 0
@@ -374,6 +371,9 @@ destroy all
 * MAIN RUN
 save v(wdrv) v(wpre_b) v(wwl0) v(wwl15) v(xcol.wbl4) v(xcol.wblb4) v(xcol.xcell0.q) v(xcol.xcell15.q)
 + v(rwl15) v(rpre_b) v(xcol.rbl) v(sae_far) v(q)
+* Gear integration, set after the last reset: with the default method this run stops at ss_cold with
+* a time step too small at the trim change from code 4 to code 5.
+option method=gear
 tran 20p 200n
 
 * writes
