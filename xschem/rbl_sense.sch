@@ -10,7 +10,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=rbl}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=sense_out}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {wide, trip above mid-supply and a fast rising edge} -40 -300 0 0 0.2 0.2 {}
+T {wide, lifts the trip point and speeds the rising edge} -40 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MSENSEN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l5 sig_type=std_logic lab=sense_out}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l6 sig_type=std_logic lab=rbl}
