@@ -50,3 +50,23 @@ The first whole sign-off run lost three of its five macro runs to the kernel's o
 
 ## Trim bench missing a standard cell
 A whole sign-off run failed the trim bench at every corner with "unknown subckt ... sky130_fd_sc_hd__o21ai_1": the replica's delay line had moved from a21oi to o21ai stages, and the trim bench, a command bench, gets only the cells that its `cell` list in `signoff/linebuf.toml` names. The list was rebuilt from the cells that the column, replica, decoder and read timing instantiate. It must be kept in step whenever those files change cells.
+
+## Replica built from the old read stack
+The replica stacks were first drawn at the bitcell's first-cut read stack (0.84/0.15), so the replica bitline fell five times faster than a data bitline. The replica cell now copies the bitcell's 0.42/0.60 stack and must follow any later resize.
+
+## Keeper load slowed sensing
+A half-keeper with L=6 put 21 fF on sense_out and slowed sensing by about 200 ps. L=2 (W 0.42) keeps 3 to 8 uA against a 22 to 46 uA read stack and holds RBL against the leakage of 16 cells.
+
+## Code 0 read right at sf_cold
+With an AND-OR delay line and a buf_4 sae driver, code 0 still read correctly at sf_cold (margin 278 ps against m_f 175 ps), because the path had extra PMOS-limited rising stages. The line now enters through OAI stages, sae is driven by an inv_8, the sense PMOS is 5.0 um wide and the delay cells are clkdlybuf4s25. Code 0 then reads wrong at every corner (column bench and trim bench).
+
+## sae fell late at ss_cold, code 7
+With the first delay line, sae fell 9.2 ns into the cycle at ss_cold and code 7, too late for the next read. Every stage is now also gated by sense_out, so sae falls as soon as the replica bitline is restored, 5.3 ns after the replica wordline rises.
+
+## Column bench stopped at a trim change
+With trapezoidal integration the column bench stopped at ss_cold with a time step too small at the change from code 4 to code 5. The bench sets Gear integration after its last `reset`, since `reset` drops options set before it. A 50 ps maximum step also gave a trim step 20 % too large, so that bench runs at 20 ps.
+
+## Open points in the read path
+- The sense trip point is below mid-supply at the cold corners (47.6 % of vdd at ss_cold, 44.6 % at sf_cold, column bench), against the plan's trip point above mid-supply. The cold PMOS threshold sets it, and a long NMOS moved it by only about 10 mV.
+- m_f, the smallest margin that still latches, is above 150 ps at tt, ss_cold, fs_hot and sf_cold (175 to 310 ps, column bench), so a 150 ps margin alone does not promise a correct read. The search's rule of one guard step above the last pass is what sets the code.
+- The 80 um sae wire from the replica to the 16 latches is modeled in the column bench but in neither replica_column nor the linebuf top, so the macro and trim benches drive sae without that wire load.
