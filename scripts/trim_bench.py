@@ -16,6 +16,7 @@ ONES_ROW, ZEROS_ROW = 15, 0  # the far row reads all ones, the near row all zero
 FILLER = 1  # every other row stores 1, the most leakage against a read of zeros
 EDGE = 100e-12
 SAMPLE_BEFORE_EDGE = 0.3e-9
+BLOCKS = ("column", "replica_column", "row_decoder", "read_timing")  # levels above the leaf cells
 TRIM_SETTLE = 1e-9  # a new code is applied this long before the next clock edge
 
 
@@ -57,7 +58,7 @@ def deck(header, reads):
     lines = ["trim bench: read timing, read decoder, 16 columns and the replica",
              f'.include "{header}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in ("column", "replica_column", "row_decoder", "read_timing")]
+    lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in BLOCKS]
     lines += ["", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", ""]
 
     lines += ["* CLOCK AND PORT INPUTS"]
