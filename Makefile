@@ -7,7 +7,10 @@ PYTHON ?= python3
 # every macro-sized ngspice run holds about 3.4 GB, so at most five run at once on a 24 GB machine
 JOBS := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 
-.PHONY: all netlists generated test signoff check macro-tt clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+COLUMN_LEAVES := bitcell rbl_precharge rbl_sense wbl_precharge write_driver
+
+.PHONY: all netlists generated test signoff check macro-tt layout clean
 
 all: netlists
 
@@ -30,14 +33,39 @@ generated:
 test: netlists generated
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists generated
+signoff: netlists generated layout
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config -j $(JOBS) || exit 1; done
 
+layout: $(COLUMN_LEAVES:%=build/netlist/%.spice)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null
+	@test -s build/layout/column.mag
+
 check: test signoff
 
-macro-tt: netlists
+macro-tt: netlists layout
 	signoff sim signoff/linebuf.toml macro --corner tt
+
+# The full trim deck (16 whole columns) against the reduced one that CI runs, outside CI. The comparison
+# reads both decks' printed figures, so a run that stops early fails it.
+.PHONY: trim-compare
+trim-compare: netlists layout
+	-TRIM_DECK=full signoff sim signoff/linebuf.toml trim --corner tt,ss_cold --samples 0 -j 2 --out build/trim_compare/full
+	-TRIM_DECK=reduced signoff sim signoff/linebuf.toml trim --corner tt,ss_cold --samples 0 -j 2 --out build/trim_compare/reduced
+	$(PYTHON) scripts/trim_bench.py compare build/trim_compare/full/spec/trim build/trim_compare/reduced/spec/trim tt ss_cold
+
+# The shortest benches once at each crossing of the specification's ranges, outside CI. The column's
+# configuration also holds tt, which kind analog needs, so the corners are named here. Both
+# configurations run even when the first misses a row, and the target then fails.
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,sf_hot,fs_cold,ff_rc_high,ss_rc_low
+
+.PHONY: crossings
+crossings: netlists layout
+	@status=0; \
+	signoff sim crossings/linebuf.toml snm write_margin standby timing --corner $(CROSSINGS) -j 3 --out build/crossings/linebuf || status=1; \
+	signoff sim crossings/column.toml column --corner $(CROSSINGS) -j 3 --out build/crossings/column || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -5,7 +5,6 @@ lark-linebuf macro bench: checkerboard and inverse at 100 MHz, reads beside writ
 .include ../build/netlist/rbl_sense.spice
 .include ../build/netlist/wbl_precharge.spice
 .include ../build/netlist/write_driver.spice
-.include ../spice/column.spice
 .include ../spice/replica_column.spice
 .include ../spice/row_decoder.spice
 .include ../spice/write_timing.spice
@@ -50,15 +49,15 @@ xload15 rdata15 0 0 vdd_bench vdd_bench load15 sky130_fd_sc_hd__inv_1
 .save
 + v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6)
 + v(rdata7) v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14)
-+ v(rdata15) v(xdut.wwl0_16) v(xdut.wwl1_16) v(xdut.wwl2_16) v(xdut.wwl3_16) v(xdut.wwl4_16) v(xdut.wwl5_16) v(xdut.wwl6_16)
-+ v(xdut.wwl7_16) v(xdut.wwl8_16) v(xdut.wwl9_16) v(xdut.wwl10_16) v(xdut.wwl11_16) v(xdut.wwl12_16) v(xdut.wwl13_16) v(xdut.wwl14_16)
-+ v(xdut.wwl15_16) v(xdut.rwl0_16) v(xdut.rwl1_16) v(xdut.rwl2_16) v(xdut.rwl3_16) v(xdut.rwl4_16) v(xdut.rwl5_16) v(xdut.rwl6_16)
-+ v(xdut.rwl7_16) v(xdut.rwl8_16) v(xdut.rwl9_16) v(xdut.rwl10_16) v(xdut.rwl11_16) v(xdut.rwl12_16) v(xdut.rwl13_16) v(xdut.rwl14_16)
-+ v(xdut.rwl15_16) v(xdut.wpre_b) v(xdut.wdrv) v(xdut.rpre_b) v(xdut.sae) v(xdut.wen_en) v(xdut.ren_en) v(xdut.xcolumn0.wbl4)
-+ v(xdut.xcolumn1.wbl4) v(xdut.xcolumn2.wbl4) v(xdut.xcolumn3.wbl4) v(xdut.xcolumn4.wbl4) v(xdut.xcolumn5.wbl4) v(xdut.xcolumn6.wbl4) v(xdut.xcolumn7.wbl4) v(xdut.xcolumn8.wbl4)
-+ v(xdut.xcolumn9.wbl4) v(xdut.xcolumn10.wbl4) v(xdut.xcolumn11.wbl4) v(xdut.xcolumn12.wbl4) v(xdut.xcolumn13.wbl4) v(xdut.xcolumn14.wbl4) v(xdut.xcolumn15.wbl4) v(xdut.xcolumn0.wblb4)
-+ v(xdut.xcolumn1.wblb4) v(xdut.xcolumn2.wblb4) v(xdut.xcolumn3.wblb4) v(xdut.xcolumn4.wblb4) v(xdut.xcolumn5.wblb4) v(xdut.xcolumn6.wblb4) v(xdut.xcolumn7.wblb4) v(xdut.xcolumn8.wblb4)
-+ v(xdut.xcolumn9.wblb4) v(xdut.xcolumn10.wblb4) v(xdut.xcolumn11.wblb4) v(xdut.xcolumn12.wblb4) v(xdut.xcolumn13.wblb4) v(xdut.xcolumn14.wblb4) v(xdut.xcolumn15.wblb4)
++ v(rdata15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6)
++ v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14)
++ v(xdut.wwl15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6)
++ v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14)
++ v(xdut.rwl15) v(xdut.wpre_b) v(xdut.wdrv) v(xdut.rpre_b) v(xdut.sae) v(xdut.wen_en) v(xdut.ren_en) v(xdut.xcolumn0.wbl)
++ v(xdut.xcolumn1.wbl) v(xdut.xcolumn2.wbl) v(xdut.xcolumn3.wbl) v(xdut.xcolumn4.wbl) v(xdut.xcolumn5.wbl) v(xdut.xcolumn6.wbl) v(xdut.xcolumn7.wbl) v(xdut.xcolumn8.wbl)
++ v(xdut.xcolumn9.wbl) v(xdut.xcolumn10.wbl) v(xdut.xcolumn11.wbl) v(xdut.xcolumn12.wbl) v(xdut.xcolumn13.wbl) v(xdut.xcolumn14.wbl) v(xdut.xcolumn15.wbl) v(xdut.xcolumn0.wblb)
++ v(xdut.xcolumn1.wblb) v(xdut.xcolumn2.wblb) v(xdut.xcolumn3.wblb) v(xdut.xcolumn4.wblb) v(xdut.xcolumn5.wblb) v(xdut.xcolumn6.wblb) v(xdut.xcolumn7.wblb) v(xdut.xcolumn8.wblb)
++ v(xdut.xcolumn9.wblb) v(xdut.xcolumn10.wblb) v(xdut.xcolumn11.wblb) v(xdut.xcolumn12.wblb) v(xdut.xcolumn13.wblb) v(xdut.xcolumn14.wblb) v(xdut.xcolumn15.wblb)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -66,14 +65,14 @@ tran 100p 532n
 wrdata macro.dat i(vmacro)
 + v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6)
 + v(rdata7) v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14)
-+ v(rdata15) v(xdut.wwl0_16) v(xdut.wwl1_16) v(xdut.wwl2_16) v(xdut.wwl3_16) v(xdut.wwl4_16) v(xdut.wwl5_16) v(xdut.wwl6_16)
-+ v(xdut.wwl7_16) v(xdut.wwl8_16) v(xdut.wwl9_16) v(xdut.wwl10_16) v(xdut.wwl11_16) v(xdut.wwl12_16) v(xdut.wwl13_16) v(xdut.wwl14_16)
-+ v(xdut.wwl15_16) v(xdut.rwl0_16) v(xdut.rwl1_16) v(xdut.rwl2_16) v(xdut.rwl3_16) v(xdut.rwl4_16) v(xdut.rwl5_16) v(xdut.rwl6_16)
-+ v(xdut.rwl7_16) v(xdut.rwl8_16) v(xdut.rwl9_16) v(xdut.rwl10_16) v(xdut.rwl11_16) v(xdut.rwl12_16) v(xdut.rwl13_16) v(xdut.rwl14_16)
-+ v(xdut.rwl15_16) v(xdut.wpre_b) v(xdut.wdrv) v(xdut.rpre_b) v(xdut.sae) v(xdut.wen_en) v(xdut.ren_en) v(xdut.xcolumn0.wbl4)
-+ v(xdut.xcolumn1.wbl4) v(xdut.xcolumn2.wbl4) v(xdut.xcolumn3.wbl4) v(xdut.xcolumn4.wbl4) v(xdut.xcolumn5.wbl4) v(xdut.xcolumn6.wbl4) v(xdut.xcolumn7.wbl4) v(xdut.xcolumn8.wbl4)
-+ v(xdut.xcolumn9.wbl4) v(xdut.xcolumn10.wbl4) v(xdut.xcolumn11.wbl4) v(xdut.xcolumn12.wbl4) v(xdut.xcolumn13.wbl4) v(xdut.xcolumn14.wbl4) v(xdut.xcolumn15.wbl4) v(xdut.xcolumn0.wblb4)
-+ v(xdut.xcolumn1.wblb4) v(xdut.xcolumn2.wblb4) v(xdut.xcolumn3.wblb4) v(xdut.xcolumn4.wblb4) v(xdut.xcolumn5.wblb4) v(xdut.xcolumn6.wblb4) v(xdut.xcolumn7.wblb4) v(xdut.xcolumn8.wblb4)
-+ v(xdut.xcolumn9.wblb4) v(xdut.xcolumn10.wblb4) v(xdut.xcolumn11.wblb4) v(xdut.xcolumn12.wblb4) v(xdut.xcolumn13.wblb4) v(xdut.xcolumn14.wblb4) v(xdut.xcolumn15.wblb4)
++ v(rdata15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6)
++ v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14)
++ v(xdut.wwl15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6)
++ v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14)
++ v(xdut.rwl15) v(xdut.wpre_b) v(xdut.wdrv) v(xdut.rpre_b) v(xdut.sae) v(xdut.wen_en) v(xdut.ren_en) v(xdut.xcolumn0.wbl)
++ v(xdut.xcolumn1.wbl) v(xdut.xcolumn2.wbl) v(xdut.xcolumn3.wbl) v(xdut.xcolumn4.wbl) v(xdut.xcolumn5.wbl) v(xdut.xcolumn6.wbl) v(xdut.xcolumn7.wbl) v(xdut.xcolumn8.wbl)
++ v(xdut.xcolumn9.wbl) v(xdut.xcolumn10.wbl) v(xdut.xcolumn11.wbl) v(xdut.xcolumn12.wbl) v(xdut.xcolumn13.wbl) v(xdut.xcolumn14.wbl) v(xdut.xcolumn15.wbl) v(xdut.xcolumn0.wblb)
++ v(xdut.xcolumn1.wblb) v(xdut.xcolumn2.wblb) v(xdut.xcolumn3.wblb) v(xdut.xcolumn4.wblb) v(xdut.xcolumn5.wblb) v(xdut.xcolumn6.wblb) v(xdut.xcolumn7.wblb) v(xdut.xcolumn8.wblb)
++ v(xdut.xcolumn9.wblb) v(xdut.xcolumn10.wblb) v(xdut.xcolumn11.wblb) v(xdut.xcolumn12.wblb) v(xdut.xcolumn13.wblb) v(xdut.xcolumn14.wblb) v(xdut.xcolumn15.wblb)
 .endc
 .end

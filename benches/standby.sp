@@ -172,7 +172,7 @@ vperiphery vperiphery 0 {vdd}
 vdriver vdriver 0 0
 
 .control
-tran 10p 3n
+tran 10p 20n
 linearize i(vcell) i(vpre) i(vperiphery) i(vdriver)
 
 * FIGURES
@@ -180,7 +180,9 @@ linearize i(vcell) i(vpre) i(vperiphery) i(vdriver)
 * the bitlines. That includes the leakage of the 16 off write drivers, which is also printed
 * alone as write_driver_standby_ua, so the array figure is an upper bound. ngspice's gmin across
 * every junction adds about 3 nA more at ff_hot. Each figure is the mean over the last nanosecond.
-let settled = time ge 2n
+* At the cold corners the sense latches take over 3 ns to settle from the operating point, so
+* the run lasts 20 ns.
+let settled = time ge 19n
 let array_standby_ua = -1e6 * mean((i(vcell) + i(vpre)) * settled) / mean(settled)
 let periphery_standby_ua = -1e6 * mean(i(vperiphery) * settled) / mean(settled)
 let write_driver_standby_ua = 1e6 * mean(i(vdriver) * settled) / mean(settled)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). Every fix below is in the design. No limit was eased.
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). A second round on the revised read path, CI budget and column layout added R14 to R17. Every fix below is in the design. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R3
      - The wordline enable rose on the clock edge while the registers still held the old address and data. The old row pulsed and stale data pulled the wrong write bitline low, which an NMOS-only driver can't restore.
      - serious
-     - Each port's enable comes from the clock through a dummy register and a predecoder copy. The drivers act before the write wordline rises.
+     - Each port's enable comes from the clock through a dummy register, the same cell with the same load as an address register, then an edge detector and the port's state latch, so it enters the real predecoder two gates after the address complements settle. The first cut also had a predecoder copy in this path, which the second round removed. The drivers act before the write wordline rises.
      - macro bench prints the peak unselected wordline voltage, with addresses stepping 0, 15, 1, 14, and the lowest voltage on the write bitline that must stay high while the wordline is up
    * - R4
      - The write precharge turned on 0.35 to 0.7 ns before the wordline fell, so the written row saw a 6T read through its write access devices and could flip.
@@ -87,3 +87,23 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - serious
      - The search rejects a log in which code 0 passes, since code 0 reads wrong on every good die. Accepting bist_start must clear bist_done and bist_pass, and the tester must see bist_done low, then high, before it reads bist_pass.
      - trim search unit test with an all-pass log; the BIST handshake is pending with the March C- controller
+   * - R14
+     - A read stack of about 100 uA makes the data crossing at ss_cold 0.28 to 0.40 ns while the code-0 path keeps its fixed 0.58 ns, so code 0 reads right unless m_f is above 240 ps, and the search rejects every such die.
+     - serious
+     - The read stack grew by width only, from 0.42/0.60 to 0.55/0.60 (54 uA at tt, 43 uA at ss_cold), and the replica stacks follow it. The replica bitline carries the drawn column's extracted wiring and the sae driver carries all 16 latches, so code 0 keeps its guard.
+     - trim bench at every corner prints the margin and pass at code 0 and the first failing code; macro read access at every corner
+   * - R15
+     - A mismatch sample loses delta, the extra delay of its latest crossing, from the m_f plus one step that the search guarantees. The margin at the last passing code overstates m_f by up to one step.
+     - serious
+     - m_f + step must be at least 150 ps + delta at ss_cold. m_f comes from a bisection on one column, and every sample prints delta.
+     - sense_margin_mismatch, 20 samples at ss_cold; trim bench prints m_f, the step, m_f plus the step and each sample's delta
+   * - R16
+     - The CI table did not add up. Each sample repeats the corner's search, so 20 samples on the first deck cost about 100 CPU minutes, and a cheaper search used only in the samples could pick another code.
+     - serious
+     - A reduced trim deck simulates only what sets the read timing, and the corner runs and the samples use the same deck and search. A make target compares it once with the full deck.
+     - README, CI section (measured costs and the whole run's wall time); make trim-compare
+   * - R17
+     - With the column drawn, the trim bench still simulated the schematic column, which it included by path, and the replica kept a wire estimate that the data bitline no longer had, so the replica stopped tracking.
+     - serious
+     - Every bench takes the column from the configuration's cell list, so the macro and trim benches simulate the extracted column. The replica bitline carries the extracted data bitline's wiring capacitance, both bitlines' capacitance are printed, and the wordline, sae and control wire estimates that the drawn column holds are gone from the level above.
+     - macro and trim benches on the extracted column; trim bench prints data_bitline_ff and replica_bitline_ff

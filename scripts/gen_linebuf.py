@@ -2,9 +2,8 @@ import pathlib
 
 WORDS = 16
 BITS = 16
-CELL_WIDTH_UM = 4.6  # one column's share of a wordline
+CELL_WIDTH_UM = 4.6  # column pitch, from the drawn column
 WIRE_FF_PER_UM = 0.15
-ROW_WIRE_UM = 80.0  # control wires along the row
 
 
 def names(stem, count, suffix=""):
@@ -14,6 +13,14 @@ def names(stem, count, suffix=""):
 def wire(name, start, end, length_um, ground="vss"):
     return [f"R{name} {start} {end} sky130_fd_pr__res_generic_m1 w=0.14 l={length_um:g}",
             f"C{name} {end} {ground} {length_um * WIRE_FF_PER_UM:.3g}f"]
+
+
+def replica_wordline(ground="vss"):
+    """The replica wordline runs past the 16 drawn columns, which do not hold it, to the replica at the far end."""
+    lines = []
+    for bit in range(BITS + 1):
+        lines += wire(f"rwl_rep_{bit}", f"rwl_rep_{bit}", f"rwl_rep_{bit + 1}", CELL_WIDTH_UM, ground)
+    return lines
 
 
 def netlist():
@@ -28,28 +35,19 @@ def netlist():
                                              names("ra", 4), "ren_en rpre_b rwl_rep_0 vdd vss port_timing"]), ""]
 
     lines += ["* DECODERS",
-              "xwrite_decoder " + " ".join([names("wa", 4), "wen_en", names("wwl", WORDS, "_0"), "vdd vss row_decoder"]),
-              "xread_decoder " + " ".join([names("ra", 4), "ren_en", names("rwl", WORDS, "_0"), "vdd vss row_decoder"]), ""]
+              "xwrite_decoder " + " ".join([names("wa", 4), "wen_en", names("wwl", WORDS), "vdd vss row_decoder"]),
+              "xread_decoder " + " ".join([names("ra", 4), "ren_en", names("rwl", WORDS), "vdd vss row_decoder"]), ""]
 
+    # The drawn columns hold the wordlines, sae and the precharge and driver controls as strips
+    # that abut from column to column, so no wire estimate is added for them here.
     lines += ["* COLUMNS"]
     for bit in range(BITS):
-        tap = f"_{bit + 1}"
-        lines.append(f"xcolumn{bit} " + " ".join([names("wwl", WORDS, tap), names("rwl", WORDS, tap),
+        lines.append(f"xcolumn{bit} " + " ".join([names("wwl", WORDS), names("rwl", WORDS),
                                                   f"rpre_b sae wpre_b wdrv d{bit} db{bit} rdata{bit} vdd vss column"]))
     lines += ["", "* REPLICA AT THE FAR END OF THE ROW",
               f"xreplica rwl_rep_{BITS + 1} rpre_b trim0 trim1 trim2 sae vdd vss replica_column", ""]
 
-    lines += ["* WORDLINE WIRES, ONE SEGMENT A COLUMN"]
-    for row in range(WORDS):
-        for stem in ("wwl", "rwl"):
-            for bit in range(BITS):
-                lines += wire(f"{stem}{row}_{bit}", f"{stem}{row}_{bit}", f"{stem}{row}_{bit + 1}", CELL_WIDTH_UM)
-    for bit in range(BITS + 1):
-        lines += wire(f"rwl_rep_{bit}", f"rwl_rep_{bit}", f"rwl_rep_{bit + 1}", CELL_WIDTH_UM)
-
-    lines += ["", "* CONTROL WIRES ALONG THE ROW"]
-    for net in ("wdrv", "wpre_b", "rpre_b"):
-        lines.append(f"Cwire_{net} {net} vss {ROW_WIRE_UM * WIRE_FF_PER_UM:.3g}f")
+    lines += ["* REPLICA WORDLINE"] + replica_wordline()
     lines += [".ends linebuf", ""]
     return "\n".join(lines)
 

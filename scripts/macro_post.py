@@ -55,16 +55,36 @@ def read_access(wave, steps, edges, vdd):
     return worst
 
 
-def unselected_wordline_peak(wave, steps, edges):
-    """Highest voltage on any far-end wordline during a cycle that does not select it."""
-    peak = -math.inf
+def read_path(wave, steps, edges, vdd):
+    """Latest time from the clock edge to the enable, the read wordline and sae rising, over every read."""
+    latest = {"read_enable_ns": None, "read_wordline_ns": None, "read_sae_ns": None}
     for step, edge in zip(steps, edges):
+        if step.read_row is None:
+            continue
+        nets = {"read_enable_ns": "v(xdut.ren_en)", "read_wordline_ns": f"v(xdut.rwl{step.read_row})",
+                "read_sae_ns": "v(xdut.sae)"}
+        for name, net in nets.items():
+            moments = waves.crossings(wave["time"], wave[net], vdd / 2, rising=True, start=edge, stop=edge + macro_pattern.PERIOD)
+            if not moments:
+                raise waves.WaveError(f"cycle {step.index}: {net} never rose")
+            delay = (moments[0] - edge) * 1e9
+            latest[name] = delay if latest[name] is None else max(latest[name], delay)
+    return latest
+
+
+def unselected_wordline_peak(wave, steps, edges):
+    """Highest voltage on any wordline during a cycle that does not select it, from the second cycle on.
+
+    The port state latches power up in either state, so the first cycle can fire one read before
+    the replica clears it. That is no address race, and it is left out here."""
+    peak = -math.inf
+    for step, edge in list(zip(steps, edges))[1:]:
         for stem, selected in (("wwl", step.write_row), ("rwl", step.read_row)):
             for row in range(macro_pattern.WORDS):
                 if row == selected:
                     continue
                 stop = min(edge + macro_pattern.PERIOD, wave["time"][-1])
-                values = waves.window(wave["time"], wave[f"v(xdut.{stem}{row}_16)"], edge, stop)
+                values = waves.window(wave["time"], wave[f"v(xdut.{stem}{row})"], edge, stop)
                 peak = max(peak, float(values.max()))
     return peak
 
@@ -100,19 +120,19 @@ def rising_to_falling(wave, steps, edges, vdd, first, second, select):
 
 
 def lowest_high_write_bitline(wave, steps, vdd):
-    """Lowest voltage on the write bitline that must stay high, while the selected far-end wordline is up."""
+    """Lowest voltage on the write bitline that must stay high, while the selected wordline is up."""
     lowest = math.inf
     for step in steps:
         if step.write_row is None:
             continue
-        wordline = wave[f"v(xdut.wwl{step.write_row}_16)"]
+        wordline = wave[f"v(xdut.wwl{step.write_row})"]
         start, stop = step.edge, step.edge + macro_pattern.PERIOD
         rises = waves.crossings(wave["time"], wordline, vdd / 2, rising=True, start=start, stop=stop)
         falls = waves.crossings(wave["time"], wordline, vdd / 2, rising=False, start=start, stop=stop)
         if not rises or not falls or falls[0] < rises[0]:
             raise waves.WaveError(f"cycle {step.index}: no write wordline pulse on row {step.write_row}")
         for bit in range(macro_pattern.BITS):
-            high = "wbl4" if step.write_data >> bit & 1 else "wblb4"  # d = 1 pulls WBLB low
+            high = "wbl" if step.write_data >> bit & 1 else "wblb"  # d = 1 pulls WBLB low
             values = waves.window(wave["time"], wave[f"v(xdut.xcolumn{bit}.{high})"], rises[0], falls[0])
             lowest = min(lowest, float(values.min()))
     return lowest if math.isfinite(lowest) else None
@@ -138,10 +158,11 @@ def figures(wave, steps, vdd):
     found = {"errors": rdata_errors(wave, steps, vdd),
              "read_access_ns": access * 1e9 if access is not None else None,
              "unselected_wordline_peak_mv": unselected_wordline_peak(wave, steps, edges) * 1e3}
+    found.update(read_path(wave, steps, edges, vdd))
     writes = lambda step: step.write_row is not None
     reads = lambda step: step.read_row is not None
-    far_write = lambda step: f"v(xdut.wwl{step.write_row}_16)"
-    far_read = lambda step: f"v(xdut.rwl{step.read_row}_16)"
+    far_write = lambda step: f"v(xdut.wwl{step.write_row})"
+    far_read = lambda step: f"v(xdut.rwl{step.read_row})"
     low = lowest_high_write_bitline(wave, steps, vdd)
     found["high_write_bitline_min_mv"] = low * 1e3 if low is not None else None
     power = average_power(wave, steps, vdd)

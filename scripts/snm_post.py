@@ -4,8 +4,9 @@ import pathlib
 import sys
 
 FIGURES = (("hold_snm_mv", "hold"), ("read_snm_mv", "read"), ("wp_read_snm_mv", "write_port"))
-COLUMNS = ("v-sweep", "v(vdd)", "v(xc.q)", "v(xc.qb)")
+COLUMNS = ("time", "v(sweep)", "v(vdd)", "v(xc.q)", "v(xc.qb)")
 FORCING_TOLERANCE = 1e-3  # volts off the line q - qb = c
+SWEEP_TOLERANCE = 1e-9  # of vdd, between the two half-curves
 
 
 class CurveError(ValueError):
@@ -40,8 +41,10 @@ def read_curve(path):
 
 def butterfly_snm(forced_q, forced_qb):
     """Side of the largest square in the smaller lobe, in volts, from the two forced half-curves."""
-    sweep = forced_q["v-sweep"]
-    if sweep != forced_qb["v-sweep"]:
+    # Both files are interpolated onto one time grid, so their c values differ by rounding alone
+    sweep = forced_q["v(sweep)"]
+    other = forced_qb["v(sweep)"]
+    if len(sweep) != len(other) or any(abs(a - b) > SWEEP_TOLERANCE for a, b in zip(sweep, other)):
         raise CurveError("the two half-curves are not on the same sweep")
     vdd = forced_q["v(vdd)"][0]
     if vdd <= 0 or any(value != vdd for value in forced_q["v(vdd)"] + forced_qb["v(vdd)"]):

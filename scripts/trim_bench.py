@@ -12,16 +12,36 @@ import waves
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORDS = BITS = 16
 PERIOD = 10e-9
+FIRST_EDGE = 2e-9  # the idle cycle's edge; the operating point already holds the stored data
 ONES_ROW, ZEROS_ROW = 15, 0  # the far row reads all ones, the near row all zeros
 FILLER = 1  # every other row stores 1, the most leakage against a read of zeros
 EDGE = 100e-12
 SAMPLE_BEFORE_EDGE = 0.3e-9
-BLOCKS = ("column", "replica_column", "row_decoder", "read_timing")  # levels above the leaf cells
+BLOCKS = ("replica_column", "row_decoder", "read_timing")  # levels above the leaf cells
 TRIM_SETTLE = 1e-9  # a new code is applied this long before the next clock edge
+# Largest time step. At ss_cold, 100 ps put sae 100 to 240 ps later than a 10 ps run did and moved it by up to
+# 40 ps from run to run. 50 ps took no more time, and its margins are 20 to 55 ps above the 10 ps run's.
+STEP = 50e-12
+DECKS = ("reduced", "full")
+
+# m_f bisection: sae from 0 to 1.28 ns behind the crossing, 8 steps to 5 ps
+MF_WINDOW = 1280e-12
+MF_STEPS = 8
+MF_PRECHARGE_OFF = 1.0e-9
+MF_WORDLINE = 1.2e-9
+MF_REFERENCE_DELAY = 3.0e-9
+MF_HOLD = 1.5e-9
+
+CAPACITANCE_HZ = 1e9  # far above the keeper's corner, far below the bitline wire's
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def read_edge(index):
+    """The clock edge of read number index, after the idle cycle."""
+    return FIRST_EDGE + (index + 1) * PERIOD
 
 
 def schedule(codes):
@@ -30,6 +50,116 @@ def schedule(codes):
     for code in codes:
         reads += [(code, ONES_ROW, 0xFFFF), (code, ZEROS_ROW, 0x0000)]
     return reads[:2] + [reads[0]] + reads[2:]
+
+
+def sample_schedule(code):
+    """A sample's reads: as in the search, the read of ones at the corner's code follows a read of zeros at the code above.
+
+    A read right after a code change crossed 75 ps (tt) to 130 ps (ss_cold) later than one without, which
+    would bias delta."""
+    if code == trim_search.TOP:
+        return schedule([code])
+    return [(code + 1, ZEROS_ROW, 0x0000), (code, ONES_ROW, 0xFFFF), (code, ZEROS_ROW, 0x0000)]
+
+
+# REDUCED COLUMN
+
+# Column ports that every deck here holds at a rail: the supplies and the idle write port.
+STATIC = {"vdd", "vss", "wpre_b", "wdrv", "d", "db"} | {f"wwl{row}" for row in range(WORDS)}
+UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_value(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)f?", word.lower())
+    if not match:
+        raise BenchError(f"{word!r} is not a SPICE value")
+    return float(match[1]) * UNITS[match[2]]
+
+
+def netlist_text(netlist):
+    try:
+        return pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"no netlist: {error}") from None
+
+
+def column_subcircuit(text):
+    """The port list and the lines of the netlist's column, the extracted one once the column is drawn."""
+    match = re.search(r"(?ims)^\.subckt\s+column\s(.*?)^\.ends\b", text)
+    if not match:
+        raise BenchError("the netlist holds no column; list it in the trim bench's cells")
+    lines = []
+    for line in match[1].splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return lines[0].split(), lines[1:]
+
+
+def cell_nodes(lines, row):
+    """The storage nodes of a row in the netlist's column: x.q and x.qb in the schematic, x_q and x_qb once extracted."""
+    words = {word.lower() for line in lines for word in line.split()[1:]}
+    if f"xcell{row}_q" in words and f"xcell{row}_qb" in words:
+        return f"xcell{row}_q", f"xcell{row}_qb"
+    if any(line.lower().startswith(f"xcell{row} ") for line in lines):
+        return f"xcell{row}.q", f"xcell{row}.qb"
+    raise BenchError(f"the column in the netlist has no storage nodes for row {row}")
+
+
+def stored(row):
+    return {ONES_ROW: 1, ZEROS_ROW: 0}.get(row, FILLER)
+
+
+def reduced_column(text):
+    """The netlist's column with every row but 15 and 0 cut down to its read stack, on its stored value.
+
+    In the schematic a cut row becomes a replica_cell. In the extracted column its latch and write access
+    devices go, and its storage nodes join the rail that they would hold, with their wire capacitance.
+    Capacitors to nets that never move are summed into one to vss for each node."""
+    ports, lines = column_subcircuit(text)
+    cut = [row for row in range(WORDS) if row not in (ZEROS_ROW, ONES_ROW)]
+    kept, removed, lumped = [], {row: 0 for row in cut}, {}
+    rails = {}
+    for row in cut:
+        q, qb = cell_nodes(lines, row)
+        if "." not in q:
+            rails[q], rails[qb] = ("vdd", "vss") if stored(row) else ("vss", "vdd")
+    for line in lines:
+        words = line.split()
+        cell = re.fullmatch(r"(?i)xcell(\d+)", words[0])
+        if cell and int(cell[1]) in removed and words[-1] == "bitcell":
+            row = int(cell[1])
+            kept.append(f"xstack{row} {words[2]} {words[5]} {'vdd' if stored(row) else 'vss'} {words[7]} replica_cell")
+            removed[row] = 6
+            continue
+        if words[0][0] in "xX" and any(words[index].lower() in rails for index in (1, 3)):
+            row = int(re.search(r"xcell(\d+)_", (words[1] + " " + words[3]).lower())[1])
+            removed[row] += 1
+            continue
+        words = [rails.get(word.lower(), word) for word in words]
+        if words[0][0] in "cC" and len(words) == 4:
+            ends = [word for word in words[1:3] if word.lower() not in STATIC]
+            if len(ends) == 1:
+                lumped[ends[0]] = lumped.get(ends[0], 0.0) + spice_value(words[3])
+            if len(ends) < 2:
+                continue
+        kept.append(" ".join(words))
+    wrong = {row: count for row, count in removed.items() if count != 6}
+    if wrong:
+        raise BenchError(f"cutting the column left rows with other than six devices removed: {wrong}")
+    kept += [f"clump_{index} {node} vss {value * 1e15:.6g}f" for index, (node, value) in enumerate(sorted(lumped.items()))]
+    return "\n".join([".subckt reduced_column " + " ".join(ports), *kept, ".ends reduced_column", ""])
+
+
+def stored_nodes(netlist):
+    """The storage nodes of the two rows that are read."""
+    lines = column_subcircuit(netlist_text(netlist))[1]
+    return {row: cell_nodes(lines, row) for row in (ONES_ROW, ZEROS_ROW)}
+
+
+def reduced_from(netlist):
+    return reduced_column(netlist_text(netlist))
 
 
 # DECK
@@ -44,27 +174,42 @@ def pwl(name, levels, moments):
     for moment, level in zip(moments[1:], levels[1:]):
         if level != points[-1][1]:
             points += [(moment, points[-1][1]), (moment + EDGE, level)]
-    return f"v{name} in_{name} 0 pwl(" + " ".join(f"{moment * 1e9:.3f}n {level}" for moment, level in points) + ")"
+    return f"v{name} in_{name} 0 pwl(" + " ".join(f"{moment * 1e9:.4f}n {level}" for moment, level in points) + ")"
 
 
-def deck(header, reads):
-    """One idle cycle, then the reads, one a cycle. The trim code moves just before the edge of a read at a new code."""
+def level(on):
+    return "{vdd}" if on else "0"
+
+
+def includes(header, netlist, kind):
+    lines = [f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in BLOCKS]
+    if kind == "full":
+        column_subcircuit(netlist_text(netlist))  # the whole columns come from the netlist, so it must hold one
+    else:
+        lines += ["", reduced_from(netlist)]
+    return lines
+
+
+def deck(header, netlist, reads, kind="reduced"):
+    """One idle cycle, then the reads, one a cycle, up to the edge after the last read.
+
+    The trim code moves just before the edge of a read at a new code."""
+    if kind not in DECKS:
+        raise BenchError(f"unknown deck {kind!r}, not one of {', '.join(DECKS)}")
     names = gen_linebuf.names
     cycles = [None] + reads + [None]
-    edges = [(index + 1) * PERIOD for index in range(len(cycles))]
+    edges = [FIRST_EDGE + index * PERIOD for index in range(len(cycles))]
     inputs = [0.0] + [edge - PERIOD / 2 for edge in edges[1:]]
-    stop = edges[-1] + PERIOD / 2
+    stop = edges[-1]
 
-    lines = ["trim bench: read timing, read decoder, 16 columns and the replica",
-             f'.include "{header}"',
-             f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in BLOCKS]
+    lines = [f"trim bench: read timing, read decoder, 16 {kind} columns and the replica"]
+    lines += includes(header, netlist, kind)
     lines += ["", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", ""]
 
     lines += ["* CLOCK AND PORT INPUTS"]
     period = PERIOD * 1e9
-    lines += [f"vclk in_clk 0 pulse(0 {{vdd}} {period:g}n 0.1n 0.1n {period / 2 - 0.1:g}n {period:g}n)", buffer("clk")]
-    level = lambda on: "{vdd}" if on else "0"
+    lines += [f"vclk in_clk 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e9:g}n 0.1n 0.1n {period / 2 - 0.1:g}n {period:g}n)", buffer("clk")]
     lines += [pwl("ren", [level(cycle is not None) for cycle in cycles], inputs), buffer("ren")]
     for bit in range(4):
         rows = [cycle[1] if cycle else 0 for cycle in cycles]
@@ -81,37 +226,31 @@ def deck(header, reads):
 
     lines += ["", "* READ PORT",
               "xread clk ren " + names("raddr", 4) + " sae " + names("ra", 4) + " ren_en rpre_b rwl_rep_0 vdd 0 read_timing",
-              "xdecoder " + names("ra", 4) + " ren_en " + names("rwl", WORDS, "_0") + " vdd 0 row_decoder"]
+              "xdecoder " + names("ra", 4) + " ren_en " + names("rwl", WORDS) + " vdd 0 row_decoder"]
 
     lines += ["", "* COLUMNS, WRITE PORT IDLE"]
     idle_writes = " ".join(["0"] * WORDS)
     for bit in range(BITS):
-        lines.append(f"xcolumn{bit} {idle_writes} " + names("rwl", WORDS, f"_{bit + 1}") + f" rpre_b sae 0 0 0 0 rdata{bit} vdd 0 column")
+        wordlines = names("rwl", WORDS)
+        name = "column" if kind == "full" else "reduced_column"
+        lines.append(f"xcolumn{bit} {idle_writes} {wordlines} rpre_b sae 0 0 0 0 rdata{bit} vdd 0 {name}")
         lines.append(f"xload{bit} rdata{bit} 0 0 vdd_bench vdd_bench load{bit} sky130_fd_sc_hd__inv_1")
-    lines += ["xreplica rwl_rep_17 rpre_b trim0 trim1 trim2 sae vdd 0 replica_column", ""]
+    lines += [f"xreplica rwl_rep_{BITS + 1} rpre_b trim0 trim1 trim2 sae vdd 0 replica_column", ""]
 
-    lines += ["* WORDLINE WIRES"]
-    for row in range(WORDS):
-        for bit in range(BITS):
-            lines += gen_linebuf.wire(f"rwl{row}_{bit}", f"rwl{row}_{bit}", f"rwl{row}_{bit + 1}", gen_linebuf.CELL_WIDTH_UM, ground="0")
-    for bit in range(BITS + 1):
-        lines += gen_linebuf.wire(f"rwl_rep_{bit}", f"rwl_rep_{bit}", f"rwl_rep_{bit + 1}", gen_linebuf.CELL_WIDTH_UM, ground="0")
-    lines += [f"Cwire_rpre_b rpre_b 0 {gen_linebuf.ROW_WIRE_UM * gen_linebuf.WIRE_FF_PER_UM:.3g}f", ""]
-
-    # The trip point comes from a spare sense stage on a slow ramp, so its own delay moves the figure by a few mV.
-    lines += ["* SENSE TRIP POINT", f"vtrip trip_in 0 pwl(0 {{vdd}} {stop * 1e9:g}n 0)",
-              "xtrip trip_in 0 trip_out trip_q vdd 0 rbl_sense", ""]
+    # The drawn columns hold the wordlines, sae and rpre_b, as in the linebuf top.
+    lines += ["* REPLICA WORDLINE"] + gen_linebuf.replica_wordline(ground="0") + [""]
 
     lines += ["* STORED DATA"]
-    for row in range(WORDS):
-        one = {ONES_ROW: 1, ZEROS_ROW: 0}.get(row, FILLER)
+    column = column_subcircuit(netlist_text(netlist))[1]
+    for row in range(WORDS) if kind == "full" else (ZEROS_ROW, ONES_ROW):
+        q, qb = cell_nodes(column, row)
         for bit in range(BITS):
-            lines.append(f".ic v(xcolumn{bit}.xcell{row}.q)={level(one)} v(xcolumn{bit}.xcell{row}.qb)={level(not one)}")
+            lines.append(f".ic v(xcolumn{bit}.{q})={level(stored(row))} v(xcolumn{bit}.{qb})={level(not stored(row))}")
 
-    saved = ["v(clk)", "v(sae)", "v(trip_in)", "v(trip_out)"] + [f"v(rdata{bit})" for bit in range(BITS)]
-    saved += [f"v(xcolumn{bit}.rbl)" for bit in range(BITS)]
+    saved = ["v(sae)"]
+    saved += [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(xcolumn{bit}.rbl)" for bit in range(BITS)]
     lines += ["", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 100p {stop * 1e9:g}n", "wrdata trim.dat " + " ".join(saved), ".endc", ".end", ""]
+              f"tran {STEP * 1e12:g}p {stop * 1e9:g}n", "wrdata trim.dat " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -123,22 +262,42 @@ def simulate(folder, name, text):
     output = (folder / f"{name}.log").read_text()
     if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", output):
         raise BenchError(f"ngspice failed in {name}; see {folder / name}.log")
+    return output
 
 
 # MEASUREMENT
 
-def measure(wave, reads, vdd):
-    """Per code: whether every read came back right, the sense margin and the column that crosses last."""
-    time = wave["time"]
-    trips = waves.crossings(time, wave["v(trip_out)"], vdd / 2, rising=True)
-    if len(trips) != 1:
-        raise BenchError(f"the spare sense stage switched {len(trips)} times on its ramp")
-    trip = waves.value_at(time, wave["v(trip_in)"], trips[0])
+def trip_deck(header, netlist, vdd):
+    """A spare sense stage with its bitline input swept, so the trip point is static and no run's length moves it."""
+    return "\n".join(["sense trip point: a spare sense stage, bitline input swept",
+                      f'.include "{header}"', f'.include "{netlist}"', "",
+                      "vsupply vdd 0 {vdd}", "vtrip trip_in 0 0", "xtrip trip_in 0 trip_out trip_q vdd 0 rbl_sense", "",
+                      ".control", f"dc vtrip 0 {vdd:.6g} 0.5m",
+                      f"meas dc trip_point find v(trip_in) when v(trip_out)={vdd / 2:.6g}", ".endc", ".end", ""])
 
+
+def trip_from(output, vdd):
+    value = printed(output, "trip_point")
+    if not 0 < value < vdd:
+        raise BenchError(f"the sense trip point {value:.4g} V lies outside the supply")
+    return value
+
+
+def trip_point(folder, header, netlist, vdd):
+    return trip_from(simulate(folder, "trip", trip_deck(header, netlist, vdd)), vdd)
+
+
+def measure(wave, reads, vdd, trip):
+    """Per code: whether every read came back right, the sense margin, and the latest crossing and its column.
+
+    The margin is sae behind the latest bitline crossing of the 16 columns, and that crossing is timed
+    from the read's clock edge."""
+    time = wave["time"]
     results = {}
     for index, (code, row, word) in enumerate(reads):
-        edge = (index + 2) * PERIOD
-        found = results.setdefault(code, {"trip": trip, "margin": math.inf, "last_column": None, "correct": True})
+        edge = read_edge(index)
+        found = results.setdefault(code, {"trip": trip, "margin": math.inf, "latest": -math.inf,
+                                          "last_column": None, "correct": True})
         sample = edge + PERIOD - SAMPLE_BEFORE_EDGE
         for bit in range(BITS):
             if (waves.value_at(time, wave[f"v(rdata{bit})"], sample) > vdd / 2) != bool(word >> bit & 1):
@@ -150,17 +309,27 @@ def measure(wave, reads, vdd):
             raise BenchError(f"sae never rose in the read at {edge * 1e9:.0f} ns")
         for bit in range(BITS):
             falls = waves.crossings(time, wave[f"v(xcolumn{bit}.rbl)"], trip, rising=False, start=edge, stop=edge + PERIOD)
-            margin = sae[0] - (falls[0] if falls else math.inf)
-            if margin < found["margin"]:
-                found["margin"], found["last_column"] = margin, bit
+            fall = falls[0] if falls else math.inf
+            found["margin"] = min(found["margin"], sae[0] - fall)
+            if fall - edge > found["latest"]:
+                found["latest"], found["last_column"] = fall - edge, bit
     return results
 
 
-def search(folder, header, vdd):
+def delta(sample, nominal):
+    """Extra delay of the sample's latest bitline crossing over the mismatch-free run's, at the same code."""
+    for name, found in (("sample", sample), ("mismatch-free run", nominal)):
+        if not math.isfinite(found.get("latest", math.nan)):
+            raise BenchError(f"the {name} has no bitline crossing to compare")
+    return sample["latest"] - nominal["latest"]
+
+
+def search(folder, header, netlist, vdd, kind="reduced"):
     """Read at every code from the top down, then let the production search pick from the pass log."""
     reads = schedule(range(trim_search.TOP, -1, -1))
-    simulate(folder, "search", deck(header, reads))
-    results = measure(waves.read(folder / "trim.dat"), reads, vdd)
+    trip = trip_point(folder, header, netlist, vdd)
+    simulate(folder, "search", deck(header, netlist, reads, kind))
+    results = measure(waves.read(folder / "trim.dat"), reads, vdd, trip)
     log = []
     for code in range(trim_search.TOP, -1, -1):
         log.append(f"{code} {'pass' if results[code]['correct'] else 'fail'}")
@@ -170,46 +339,267 @@ def search(folder, header, vdd):
     return results, trim_search.choose(trim_search.read_log("\n".join(log)))
 
 
+def smallest_step(results):
+    """The smallest margin step between neighbouring codes, in seconds, or None."""
+    finite = [each for each in sorted(results) if math.isfinite(results[each]["margin"])]
+    steps = [results[high]["margin"] - results[low]["margin"] for low, high in zip(finite, finite[1:]) if high == low + 1]
+    return (min(steps), max(steps)) if steps else None
+
+
 def report(results, code):
     print(f"trip_point_mv = {results[code]['trip'] * 1e3:.6g}")
     for each in sorted(results, reverse=True):
         print(f"margin_code{each}_ps = {results[each]['margin'] * 1e12:.6g}")
         print(f"pass_code{each} = {int(results[each]['correct'])}")
-    finite = [each for each in sorted(results) if math.isfinite(results[each]["margin"])]
-    steps = [(results[high]["margin"] - results[low]["margin"]) * 1e12 for low, high in zip(finite, finite[1:]) if high == low + 1]
+    steps = smallest_step(results)
     if steps:
-        print(f"trim_step_ps = {min(steps):.6g}")
-        print(f"trim_step_max_ps = {max(steps):.6g}")
+        print(f"trim_step_ps = {steps[0] * 1e12:.6g}")
+        print(f"trim_step_max_ps = {steps[1] * 1e12:.6g}")
     passing = [results[each]["margin"] for each in results if results[each]["correct"]]
     if passing:
-        print(f"m_f_ps = {min(passing) * 1e12:.6g}")  # smallest margin that still read right, an upper bound on m_f
+        print(f"margin_last_pass_ps = {min(passing) * 1e12:.6g}")  # an upper bound on m_f, by up to one step
     failing = [each for each in sorted(results, reverse=True) if not results[each]["correct"]]
     print(f"first_fail_code = {failing[0] if failing else -1}")
     print(f"trim_code = {code}")
 
 
+# M_F BISECTION
+
+def bisect(passes, low, high, steps):
+    """The smallest passing value, to (high - low) / 2**steps: low must fail, high must pass, and passes is monotonic."""
+    if passes(low):
+        raise BenchError(f"the bisection's low end {low:.4g} already passes")
+    if not passes(high):
+        raise BenchError(f"the bisection's high end {high:.4g} fails")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def latch_deck(header, netlist, delay):
+    """One reduced column reading ones. sae is a bench edge through a buffer, delay after the wordline's."""
+    stop = MF_WORDLINE + delay + MF_HOLD
+    # A first sae pulse on the precharged bitline latches a zero, so a one at the end was latched by the last edge.
+    sae = [(0.0, "0"), (0.2e-9, "{vdd}"), (0.6e-9, "0"), (MF_WORDLINE + delay, "{vdd}")]
+    lines = ["m_f bench: one reduced column, sae from a delayed edge through a buffer",
+             f'.include "{header}"', f'.include "{netlist}"', "", reduced_from(netlist),
+             "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "",
+             "* BENCH EDGES THROUGH BUFFERS",
+             pwl("rpre_b", ["0", "{vdd}"], [0.0, MF_PRECHARGE_OFF]), buffer("rpre_b"),
+             pwl("rwl", ["0", "{vdd}"], [0.0, MF_WORDLINE]), buffer("rwl"),
+             pwl("sae", [each[1] for each in sae], [each[0] for each in sae]), buffer("sae"), "",
+             # The other 15 columns load sae and rpre_b, so that the buffer's edge at the latch is about as slow as the real driver's.
+             "* COLUMN, ITS LOAD AND THE IDLE COLUMNS",
+             "xcolumn " + " ".join(["0"] * WORDS + ["rwl" if row == ONES_ROW else "0" for row in range(WORDS)])
+             + " rpre_b sae 0 0 0 0 q vdd 0 reduced_column",
+             *[f"xidle{bit} " + " ".join(["0"] * 2 * WORDS) + f" rpre_b sae 0 0 0 0 idle_q{bit} vdd 0 reduced_column"
+               for bit in range(1, BITS)],
+             "xload q 0 0 vdd_bench vdd_bench load sky130_fd_sc_hd__inv_1", "",
+             *[f".ic v(xcolumn.{q})={level(stored(row))} v(xcolumn.{qb})={level(not stored(row))}"
+               for row, (q, qb) in stored_nodes(netlist).items()],
+             ".save v(sae) v(q) v(xcolumn.rbl)", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 5p {stop * 1e9:.4f}n", "wrdata latch.dat v(sae) v(q) v(xcolumn.rbl)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def latch_result(wave, vdd, trip, delay):
+    """(read right, margin) of one bisection run: sae at the latch behind the bitline crossing."""
+    time = wave["time"]
+    start = MF_WORDLINE
+    before = waves.value_at(time, wave["v(q)"], start)
+    if before > vdd / 2:
+        raise BenchError("the latch did not hold a zero before the read")
+    falls = waves.crossings(time, wave["v(xcolumn.rbl)"], trip, rising=False, start=start)
+    if not falls:
+        raise BenchError("the bitline never crossed the trip point")
+    sae = waves.crossings(time, wave["v(sae)"], vdd / 2, rising=True, start=start)
+    if len(sae) != 1:
+        raise BenchError(f"sae rose {len(sae)} times after the wordline, not once")
+    right = waves.value_at(time, wave["v(q)"], time[-1]) > vdd / 2
+    return right, sae[0] - falls[0]
+
+
+def smallest_margin(folder, header, netlist, vdd, trip):
+    """m_f: a bisection on sae's delay between zero margin and MF_WINDOW, by a fixed count of steps."""
+    runs = {}
+
+    def run(delay):
+        simulate(folder, "latch", latch_deck(header, netlist, delay))
+        runs[delay] = latch_result(waves.read(folder / "latch.dat"), vdd, trip, delay)
+        return runs[delay][0]
+
+    if not run(MF_REFERENCE_DELAY):
+        raise BenchError(f"the latch read wrong with sae {MF_REFERENCE_DELAY * 1e9:g} ns after the wordline")
+    zero = MF_REFERENCE_DELAY - runs[MF_REFERENCE_DELAY][1]
+    found = bisect(run, zero, zero + MF_WINDOW, MF_STEPS)
+    return runs[found][1]
+
+
+# BITLINE CAPACITANCE
+
+def capacitance(real, imaginary, frequency):
+    """The capacitance of a node from its impedance to ground, C = Im(1/Z) / (2 pi f), which drops a parallel conductance."""
+    magnitude = real * real + imaginary * imaginary
+    if not magnitude or not math.isfinite(magnitude) or frequency <= 0:
+        raise BenchError(f"no capacitance from Z = {real} + j{imaginary} at {frequency} Hz")
+    value = -imaginary / magnitude / (2 * math.pi * frequency)
+    if value <= 0:
+        raise BenchError(f"the node is not capacitive at {frequency:g} Hz (Z = {real:.4g} + j{imaginary:.4g})")
+    return value
+
+
+BITLINES = {"data": "xwhole.rbl", "reduced": "xreduced.rbl", "replica": "xreplica.rbl"}
+
+
+def capacitance_deck(header, netlist):
+    """The whole column, a reduced column and the replica, precharged with the precharge off, each bitline fed 1 A AC."""
+    column_subcircuit(netlist_text(netlist))
+    lines = ["bitline capacitance: whole column, reduced column and replica, precharged",
+             f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{ROOT / "spice" / "replica_column"}.spice"', "", reduced_from(netlist),
+             "vsupply vdd 0 {vdd}", "",
+             "* READ PRECHARGE OFF, WORDLINES LOW, WRITE PORT IDLE",
+             "xwhole " + " ".join(["0"] * 2 * WORDS) + " vdd 0 0 0 0 0 q_whole vdd 0 column",
+             "xreduced " + " ".join(["0"] * 2 * WORDS) + " vdd 0 0 0 0 0 q_reduced vdd 0 reduced_column",
+             "xreplica 0 vdd 0 0 0 sae vdd 0 replica_column", ""]
+    lines += [f"i{name} 0 {node} dc 0 ac 1" for name, node in BITLINES.items()]
+    lines += [".nodeset " + " ".join(f"v({node})={{vdd}}" for node in BITLINES.values()), "",
+              ".control", "op", "print " + " ".join(f"v({node})" for node in BITLINES.values()),
+              f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+              "print " + " ".join(f"real(v({node})) imag(v({node}))" for node in BITLINES.values()),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def printed(output, name):
+    """The last value that ngspice printed as 'name = value'."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", output)
+    if not found:
+        raise BenchError(f"ngspice printed no {name}")
+    try:
+        return float(found[-1].rstrip(","))
+    except ValueError:
+        raise BenchError(f"ngspice printed {name} = {found[-1]!r}, not a number") from None
+
+
+def bitline_capacitances(folder, header, netlist, vdd):
+    output = simulate(folder, "capacitance", capacitance_deck(header, netlist))
+    found = {}
+    for name, node in BITLINES.items():
+        if printed(output, f"v({node})") < 0.9 * vdd:
+            raise BenchError(f"the {name} bitline is not precharged at the operating point")
+        found[name] = capacitance(printed(output, f"real(v({node}))"), printed(output, f"imag(v({node}))"), CAPACITANCE_HZ)
+    return found
+
+
+# COMPARISON OF THE FULL AND REDUCED DECKS
+
+def figures(path):
+    """The 'name = number' lines of a bench's printed output."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"no bench output: {error}") from None
+    found = {}
+    for match in re.finditer(r"(?m)^(\w+) = (\S+)$", text):
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise BenchError(f"{path}: {match[1]} = {match[2]!r} is not a number") from None
+    return found
+
+
+COMPARED = ("first_fail_code", "trim_code", "sense_margin_ps")
+MARGIN_TOLERANCE_PS = 20
+
+
+def compare(full_folder, reduced_folder, corners):
+    """Print both decks' figures at each corner, and return the differences that fail the comparison."""
+    problems = []
+    print(f"{'corner':8} {'deck':8} " + " ".join(f"{name:>16}" for name in COMPARED))
+    for corner in corners:
+        found = {}
+        for kind, folder in (("full", full_folder), ("reduced", reduced_folder)):
+            found[kind] = figures(pathlib.Path(folder) / corner / "command.log")
+            missing = [name for name in COMPARED if name not in found[kind]]
+            if missing:
+                raise BenchError(f"the {kind} deck printed no {', '.join(missing)} at {corner}")
+            print(f"{corner:8} {kind:8} " + " ".join(f"{found[kind][name]:>16.6g}" for name in COMPARED))
+        if found["full"]["first_fail_code"] != found["reduced"]["first_fail_code"]:
+            problems.append(f"{corner}: first failing code {found['full']['first_fail_code']:g} (full) "
+                            f"against {found['reduced']['first_fail_code']:g} (reduced)")
+        difference = found["reduced"]["sense_margin_ps"] - found["full"]["sense_margin_ps"]
+        if not abs(difference) <= MARGIN_TOLERANCE_PS:
+            problems.append(f"{corner}: margins differ by {difference:.1f} ps, more than {MARGIN_TOLERANCE_PS} ps")
+    return problems
+
+
+def compare_main(arguments):
+    if len(arguments) < 3:
+        print("usage: trim_bench.py compare FULL_RUNS REDUCED_RUNS CORNER...", file=sys.stderr)
+        return 2
+    try:
+        problems = compare(arguments[0], arguments[1], arguments[2:])
+    except BenchError as error:
+        print(f"trim compare: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"trim compare: {problem}", file=sys.stderr)
+    print("trim compare: " + ("FAIL" if problems else "PASS"))
+    return 1 if problems else 0
+
+
+# MAIN
+
+def nominal_header(folder, header):
+    """A copy of the sample's header with mismatch switched off."""
+    text = header.read_text()
+    nominal, count = re.subn(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)1\b", r"\g<1>0", text)
+    if count != 1:
+        raise BenchError("the sample's header has no MC_MM_SWITCH=1 line to switch off")
+    path = folder / "header_nominal.spice"
+    path.write_text(nominal)
+    return path
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     sample = bool(os.environ.get("SIGNOFF_SEED"))
+    kind = os.environ.get("TRIM_DECK", "reduced")
     try:
+        if kind not in DECKS:
+            raise BenchError(f"TRIM_DECK={kind!r} is not one of {', '.join(DECKS)}")
         if not sample:
-            results, code = search(folder, header, vdd)
+            results, code = search(folder, header, netlist, vdd, kind)
             report(results, code)
             chosen = results[code]
+            if kind == "reduced":
+                m_f = smallest_margin(folder, header, netlist, vdd, chosen["trip"])
+                print(f"m_f_ps = {m_f * 1e12:.6g}")
+                steps = smallest_step(results)
+                if not steps:
+                    raise BenchError("no two neighbouring codes have a margin, so there is no step")
+                print(f"m_f_plus_step_ps = {(m_f + steps[0]) * 1e12:.6g}")
+                bitlines = bitline_capacitances(folder, header, netlist, vdd)
+                print(f"data_bitline_ff = {bitlines['data'] * 1e15:.6g}")
+                print(f"reduced_bitline_ff = {bitlines['reduced'] * 1e15:.6g}")
+                print(f"replica_bitline_ff = {bitlines['replica'] * 1e15:.6g}")
         else:
-            # The corner's code comes from a search with mismatch off, then this sample is measured at that code.
-            text = header.read_text()
-            nominal, count = re.subn(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)1\b", r"\g<1>0", text)
-            if count != 1:
-                raise BenchError("the sample's header has no MC_MM_SWITCH=1 line to switch off")
-            (folder / "header_nominal.spice").write_text(nominal)
-            results, code = search(folder, folder / "header_nominal.spice", vdd)
+            # The corner's code comes from the same search with mismatch off, then this sample is measured at that code.
+            results, code = search(folder, nominal_header(folder, header), netlist, vdd, kind)
             print(f"trim_code = {code}")
-            reads = schedule([code])
-            simulate(folder, "sample", deck(header, reads))
-            chosen = measure(waves.read(folder / "trim.dat"), reads, vdd)[code]
+            reads = sample_schedule(code)
+            trip = trip_point(folder, header, netlist, vdd)
+            simulate(folder, "sample", deck(header, netlist, reads, kind))
+            chosen = measure(waves.read(folder / "trim.dat"), reads, vdd, trip)[code]
+            print(f"delta_ps = {delta(chosen, results[code]) * 1e12:.6g}")
         if not chosen["correct"]:
             raise BenchError(f"the read at the chosen code {code} came back wrong")
         print(f"last_column = {chosen['last_column']}")
@@ -221,4 +611,6 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["compare"]:
+        sys.exit(compare_main(sys.argv[2:]))
     sys.exit(main())

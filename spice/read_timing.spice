@@ -1,30 +1,26 @@
 .subckt read_timing clk ren raddr0 raddr1 raddr2 raddr3 sae ra0 ra1 ra2 ra3 ren_en rpre_b rwl_rep vdd vss
 
 * CLOCK
-xclock clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_2 $ six registers
+xclock clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_4 $ six registers, a faster edge for the read
 
 * REGISTERS
-xreg_ren clk_buf ren vss vss vdd vdd ren_q sky130_fd_sc_hd__dfxtp_1
-xreg_addr0 clk_buf raddr0 vss vss vdd vdd ra0 sky130_fd_sc_hd__dfxtp_1
-xreg_addr1 clk_buf raddr1 vss vss vdd vdd ra1 sky130_fd_sc_hd__dfxtp_1
-xreg_addr2 clk_buf raddr2 vss vss vdd vdd ra2 sky130_fd_sc_hd__dfxtp_1
-xreg_addr3 clk_buf raddr3 vss vss vdd vdd ra3 sky130_fd_sc_hd__dfxtp_1
+xreg_ren clk_buf ren vss vss vdd vdd ren_q sky130_fd_sc_hd__dfxtp_2
+xreg_addr0 clk_buf raddr0 vss vss vdd vdd ra0 sky130_fd_sc_hd__dfxtp_2
+xreg_addr1 clk_buf raddr1 vss vss vdd vdd ra1 sky130_fd_sc_hd__dfxtp_2
+xreg_addr2 clk_buf raddr2 vss vss vdd vdd ra2 sky130_fd_sc_hd__dfxtp_2
+xreg_addr3 clk_buf raddr3 vss vss vdd vdd ra3 sky130_fd_sc_hd__dfxtp_2
 
 * DUMMY REGISTER
-xreg_toggle clk_buf toggle_next vss vss vdd vdd toggle sky130_fd_sc_hd__dfxtp_1
+xreg_toggle clk_buf toggle_next vss vss vdd vdd toggle sky130_fd_sc_hd__dfxtp_2
 xinv_toggle toggle vss vss vdd vdd toggle_next sky130_fd_sc_hd__inv_1
 xload_toggle vdd vdd toggle vss vss vdd vdd load_toggle_b sky130_fd_sc_hd__nand3_1
 cwire_toggle toggle vss 5f $ wire estimate, 30 um to the decoder
 
-* PREDECODER COPY
-xcopy_inv toggle vss vss vdd vdd copy_a_b sky130_fd_sc_hd__inv_1
-xcopy_nand vdd vdd copy_a_b vss vss vdd vdd copy_line_b sky130_fd_sc_hd__nand3_1
-xcopy_line copy_line_b vss vss vdd vdd start sky130_fd_sc_hd__inv_2
-cwire_start start vss 7f $ wire estimate, a predecode line
-
 * START PULSE
-xdelay_start start vss vss vdd vdd start_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ 0.3 ns pulse at tt, a 0.1 ns pulse did not set the state
-xpulse start start_late vss vss vdd vdd start_pulse sky130_fd_sc_hd__xor2_1
+* The pulse, the set NAND and the state NAND put three gates between the dummy register and the
+* predecoder, against one inverter on the address complements, so en arrives two gates later.
+xdelay_start toggle vss vss vdd vdd toggle_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ 0.3 ns pulse at tt, a 0.1 ns pulse did not set the state
+xpulse toggle toggle_late vss vss vdd vdd start_pulse sky130_fd_sc_hd__xor2_2
 xset ren_q start_pulse vss vss vdd vdd set_b sky130_fd_sc_hd__nand2_2 $ drives the two large gates below
 
 * READ STATE

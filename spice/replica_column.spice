@@ -20,16 +20,18 @@ xstack14 rwl_rep rbl4 vdd vss replica_cell
 xstack15 rwl_rep rbl4 vdd vss replica_cell
 
 * BITLINE WIRE
-* Same segments as a data column; capacitors are wire estimates at 0.15 fF/um.
+* The replica is not drawn, so its bitline takes the wiring of the drawn data column's rbl:
+* 20.8 fF extracted (9.0 fF to the rails, the rest to the write bitlines and vdd), spread
+* over four segments of four stacks.
 rrbl0 rbl rbl1 sky130_fd_pr__res_generic_m1 w=0.14 l=6
 rrbl1 rbl1 rbl2 sky130_fd_pr__res_generic_m1 w=0.14 l=12
 rrbl2 rbl2 rbl3 sky130_fd_pr__res_generic_m1 w=0.14 l=12
 rrbl3 rbl3 rbl4 sky130_fd_pr__res_generic_m1 w=0.14 l=12
-crbl0 rbl vss 0.9f
-crbl1 rbl1 vss 1.8f
-crbl2 rbl2 vss 1.8f
-crbl3 rbl3 vss 1.8f
-crbl4 rbl4 vss 0.9f
+crbl0 rbl vss 2.6f
+crbl1 rbl1 vss 5.2f
+crbl2 rbl2 vss 5.2f
+crbl3 rbl3 vss 5.2f
+crbl4 rbl4 vss 2.6f
 
 * PRECHARGE AND SENSE
 * The latch of this sense cell is unused (sae tied low). The cell is there for its skewed inverter,
@@ -56,25 +58,25 @@ xdecode7 trim0 trim1 trim2 vss vss vdd vdd enable7 sky130_fd_sc_hd__and3_1
 * Every stage is also gated by sense_out, so sae falls as soon as the replica bitline is restored
 * rather than after the edge has run back through the line.
 xstage7 enable7 vss sense_out vss vss vdd vdd tap7_b sky130_fd_sc_hd__o21ai_1
-xdelay7 tap7_b vss vss vdd vdd slow7_b sky130_fd_sc_hd__clkdlybuf4s25_1 $ sets the step, 230 to 250 ps at tt
+xdelay7 tap7_b vss vss vdd vdd slow7_b sky130_fd_sc_hd__buf_1 $ sets the step, 110 to 170 ps at tt
 xinvert7 slow7_b vss vss vdd vdd late6 sky130_fd_sc_hd__inv_1
 xstage6 enable6 late6 sense_out vss vss vdd vdd tap6_b sky130_fd_sc_hd__o21ai_1
-xdelay6 tap6_b vss vss vdd vdd slow6_b sky130_fd_sc_hd__clkdlybuf4s25_1
+xdelay6 tap6_b vss vss vdd vdd slow6_b sky130_fd_sc_hd__buf_1
 xinvert6 slow6_b vss vss vdd vdd late5 sky130_fd_sc_hd__inv_1
 xstage5 enable5 late5 sense_out vss vss vdd vdd tap5_b sky130_fd_sc_hd__o21ai_1
-xdelay5 tap5_b vss vss vdd vdd slow5_b sky130_fd_sc_hd__clkdlybuf4s25_1
+xdelay5 tap5_b vss vss vdd vdd slow5_b sky130_fd_sc_hd__buf_1
 xinvert5 slow5_b vss vss vdd vdd late4 sky130_fd_sc_hd__inv_1
 xstage4 enable4 late4 sense_out vss vss vdd vdd tap4_b sky130_fd_sc_hd__o21ai_1
-xdelay4 tap4_b vss vss vdd vdd slow4_b sky130_fd_sc_hd__clkdlybuf4s25_1
+xdelay4 tap4_b vss vss vdd vdd slow4_b sky130_fd_sc_hd__buf_1
 xinvert4 slow4_b vss vss vdd vdd late3 sky130_fd_sc_hd__inv_1
 xstage3 enable3 late3 sense_out vss vss vdd vdd tap3_b sky130_fd_sc_hd__o21ai_1
-xdelay3 tap3_b vss vss vdd vdd slow3_b sky130_fd_sc_hd__clkdlybuf4s25_1
+xdelay3 tap3_b vss vss vdd vdd slow3_b sky130_fd_sc_hd__buf_1
 xinvert3 slow3_b vss vss vdd vdd late2 sky130_fd_sc_hd__inv_1
 xstage2 enable2 late2 sense_out vss vss vdd vdd tap2_b sky130_fd_sc_hd__o21ai_1
-xdelay2 tap2_b vss vss vdd vdd slow2_b sky130_fd_sc_hd__clkdlybuf4s25_1
+xdelay2 tap2_b vss vss vdd vdd slow2_b sky130_fd_sc_hd__buf_1
 xinvert2 slow2_b vss vss vdd vdd late1 sky130_fd_sc_hd__inv_1
 xstage1 enable1 late1 sense_out vss vss vdd vdd tap1_b sky130_fd_sc_hd__o21ai_1
-xdelay1 tap1_b vss vss vdd vdd slow1_b sky130_fd_sc_hd__clkdlybuf4s25_1
+xdelay1 tap1_b vss vss vdd vdd slow1_b sky130_fd_sc_hd__buf_1
 xinvert1 slow1_b vss vss vdd vdd late0 sky130_fd_sc_hd__inv_1
 xstage0 enable0 late0 sense_out vss vss vdd vdd tap0_b sky130_fd_sc_hd__o21ai_2 $ drives the sae driver input
 

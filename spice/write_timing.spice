@@ -74,17 +74,11 @@ xinv_toggle toggle vss vss vdd vdd toggle_next sky130_fd_sc_hd__inv_1
 xload_toggle vdd vdd toggle vss vss vdd vdd load_toggle_b sky130_fd_sc_hd__nand3_1
 cwire_toggle toggle vss 5f $ wire estimate, 30 um to the decoder
 
-* PREDECODER COPY
-xcopy_inv toggle vss vss vdd vdd copy_a_b sky130_fd_sc_hd__inv_1
-xcopy_nand vdd vdd copy_a_b vss vss vdd vdd copy_line_b sky130_fd_sc_hd__nand3_1
-xcopy_line copy_line_b vss vss vdd vdd start sky130_fd_sc_hd__inv_2
-cwire_start start vss 7f $ wire estimate, a predecode line
-
 * WINDOW DELAYS
 * dlygate4sd3_1 is not used because its 0.42/0.5 PMOS falls in a model bin that stops
 * ngspice at ss and -40 C.
 * bitline fall ahead of the wordline, about 0.35 ns at tt
-xdelay_lead1 start vss vss vdd vdd start_lead1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay_lead1 toggle vss vss vdd vdd start_lead1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay_lead2 start_lead1 vss vss vdd vdd start_lead sky130_fd_sc_hd__dlygate4sd1_1
 xdelay_write1 start_lead vss vss vdd vdd start_mid sky130_fd_sc_hd__clkdlybuf4s50_1 $ wordline window, 0.5 ns at tt and 0.83 ns at ss_cold, far end
 xdelay_write2 start_mid vss vss vdd vdd start_end sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -92,7 +86,7 @@ xdelay_release start_end vss vss vdd vdd start_release sky130_fd_sc_hd__clkdlybu
 
 * The windows are XORs of one toggle edge and its delayed copies, so every write
 * cycle gets a window, also back to back, and nothing depends on the clock's fall.
-xwindow_drive start start_release vss vss vdd vdd window_drive sky130_fd_sc_hd__xor2_1
+xwindow_drive toggle start_release vss vss vdd vdd window_drive sky130_fd_sc_hd__xor2_1
 xwindow_wordline start_lead start_end vss vss vdd vdd window_wordline sky130_fd_sc_hd__xor2_1
 
 * PORT ENABLES

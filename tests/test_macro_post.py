@@ -68,6 +68,45 @@ def test_access_ignores_a_crossing_the_wrong_way():
     assert macro_post.read_access(wave, steps, edges, VDD) == pytest.approx(1.0e-9, abs=5e-12)
 
 
+# READ PATH
+
+def read_path_wave(time, steps, delays):
+    """Enable, far wordline and sae each rising at its own delay after every read's edge."""
+    wave = {"time": time}
+    for name, net in (("enable", "v(xdut.ren_en)"), ("sae", "v(xdut.sae)")):
+        wave[net] = sum(np.where((time > step.edge + delay[name]) & (time < step.edge + 6e-9), VDD, 0.0)
+                        for step, delay in zip(steps, delays))
+    for row in range(WORDS):
+        wave[f"v(xdut.rwl{row})"] = np.zeros_like(time)
+    for step, delay in zip(steps, delays):
+        inside = (time > step.edge + delay["wordline"]) & (time < step.edge + 6e-9)
+        wave[f"v(xdut.rwl{step.read_row})"] = np.where(inside, VDD, wave[f"v(xdut.rwl{step.read_row})"])
+    return wave
+
+
+def test_read_path_takes_the_latest_of_each_step_in_either_order():
+    time = timeline(2)
+    early = {"enable": 0.8e-9, "wordline": 1.3e-9, "sae": 2.1e-9}
+    late = {"enable": 1.1e-9, "wordline": 1.9e-9, "sae": 2.6e-9}
+    for delays in ((early, late), (late, early)):
+        steps = reads(0x0000, 0xFFFF)
+        wave = read_path_wave(time, steps, delays)
+        found = macro_post.read_path(wave, steps, [step.edge for step in steps], VDD)
+        assert found["read_enable_ns"] == pytest.approx(1.1, abs=0.02)
+        assert found["read_wordline_ns"] == pytest.approx(1.9, abs=0.02)
+        assert found["read_sae_ns"] == pytest.approx(2.6, abs=0.02)
+
+
+def test_read_path_fails_when_sae_never_rises():
+    time = timeline(2)
+    steps = reads(0x0000, 0xFFFF)
+    delays = [{"enable": 0.8e-9, "wordline": 1.3e-9, "sae": 2.1e-9}] * 2
+    wave = read_path_wave(time, steps, delays)
+    wave["v(xdut.sae)"] = np.where(time < steps[1].edge, wave["v(xdut.sae)"], 0.0)
+    with pytest.raises(waves.WaveError, match="cycle 1"):
+        macro_post.read_path(wave, steps, [step.edge for step in steps], VDD)
+
+
 # ERRORS
 
 def test_errors_count_each_wrong_bit():
@@ -106,16 +145,30 @@ def test_gap_between_falling_edges_is_the_smallest():
 
 
 def test_unselected_wordline_peak_skips_the_selected_row():
-    steps = [Cycle(0, write_row=2, read_row=7)]
-    time = timeline(1)
+    steps = [Cycle(0), Cycle(1, write_row=2, read_row=7)]
+    time = timeline(2)
     wave = {"time": time}
     for stem in ("wwl", "rwl"):
         for row in range(WORDS):
-            wave[f"v(xdut.{stem}{row}_16)"] = np.zeros_like(time)
-    wave["v(xdut.wwl2_16)"] = np.full(time.shape, VDD)
-    wave["v(xdut.rwl7_16)"] = np.full(time.shape, VDD)
-    wave["v(xdut.rwl3_16)"][np.searchsorted(time, steps[0].edge + 5e-9)] = 0.25
-    assert macro_post.unselected_wordline_peak(wave, steps, [steps[0].edge]) == pytest.approx(0.25)
+            wave[f"v(xdut.{stem}{row})"] = np.zeros_like(time)
+    wave["v(xdut.wwl2)"] = np.full(time.shape, VDD)
+    wave["v(xdut.rwl7)"] = np.full(time.shape, VDD)
+    wave["v(xdut.rwl3)"][np.searchsorted(time, steps[1].edge + 5e-9)] = 0.25
+    edges = [step.edge for step in steps]
+    assert macro_post.unselected_wordline_peak(wave, steps, edges) == pytest.approx(0.25)
+
+
+def test_unselected_wordline_peak_leaves_out_the_power_up_cycle():
+    steps = [Cycle(0), Cycle(1)]
+    time = timeline(2)
+    wave = {"time": time}
+    for stem in ("wwl", "rwl"):
+        for row in range(WORDS):
+            wave[f"v(xdut.{stem}{row})"] = np.zeros_like(time)
+    wave["v(xdut.rwl0)"][np.searchsorted(time, steps[0].edge + 5e-9)] = VDD
+    wave["v(xdut.rwl5)"][np.searchsorted(time, steps[1].edge + 5e-9)] = 0.1
+    edges = [step.edge for step in steps]
+    assert macro_post.unselected_wordline_peak(wave, steps, edges) == pytest.approx(0.1)
 
 
 def test_missing_clock_edge_fails():
@@ -158,10 +211,10 @@ def write_wave(time, step, dip_column, dip_volts, dip_moment):
     wave = {"time": time}
     pulse = (time > step.edge + 1e-9) & (time < step.edge + 3e-9)
     for row in range(WORDS):
-        wave[f"v(xdut.wwl{row}_16)"] = np.where(pulse, VDD, 0.0) if row == step.write_row else np.zeros_like(time)
+        wave[f"v(xdut.wwl{row})"] = np.where(pulse, VDD, 0.0) if row == step.write_row else np.zeros_like(time)
     for bit in range(BITS):
         one = step.write_data >> bit & 1
-        high, low = ("wbl4", "wblb4") if one else ("wblb4", "wbl4")
+        high, low = ("wbl", "wblb") if one else ("wblb", "wbl")
         wave[f"v(xdut.xcolumn{bit}.{low})"] = np.where(pulse, 0.0, VDD)
         level = np.full(time.shape, VDD)
         if bit == dip_column:

@@ -6,7 +6,8 @@ import snm_post
 
 VDD = 1.6
 STEPS = [index * 0.0025 - 1.15 for index in range(921)]
-HEADER = "v-sweep v(vdd) v(xc.q) v(xc.qb)"
+HEADER = "time v(sweep) v(vdd) v(xc.q) v(xc.qb)"
+RAMP_STEP = 1e-7  # seconds a grid point
 
 
 def inverter(trip, low=0.0, width=0.0005):
@@ -28,12 +29,13 @@ def solve(function, start, stop):
 def write_curves(folder, prefix, q_to_qb, qb_to_q):
     """Write the two forced half-curves as the snm bench does, for two given inverters."""
     forced_q, forced_qb = [HEADER], [HEADER]
-    for step in STEPS:
+    for index, step in enumerate(STEPS):
+        time = index * RAMP_STEP
         line = step * VDD
         q = solve(lambda x: x - q_to_qb(x) - line, line - 1, line + VDD + 1)
-        forced_q.append(f"{step:.6e} {VDD:.6e} {q:.9e} {q_to_qb(q):.9e}")
+        forced_q.append(f"{time:.6e} {step:.6e} {VDD:.6e} {q:.9e} {q_to_qb(q):.9e}")
         qb = solve(lambda y: y - qb_to_q(y) + line, -line - 1, VDD - line + 1)
-        forced_qb.append(f"{step:.6e} {VDD:.6e} {qb_to_q(qb):.9e} {qb:.9e}")
+        forced_qb.append(f"{time:.6e} {step:.6e} {VDD:.6e} {qb_to_q(qb):.9e} {qb:.9e}")
     (folder / f"{prefix}_q.txt").write_text("\n".join(forced_q) + "\n")
     (folder / f"{prefix}_qb.txt").write_text("\n".join(forced_qb) + "\n")
 
@@ -103,6 +105,17 @@ def test_each_figure_comes_from_its_own_files(tmp_path, capsys):
     assert values["wp_read_snm_mv"] == pytest.approx(400, abs=15)
 
 
+def test_rounding_in_the_sweep_column_is_accepted(tmp_path):
+    # Interpolation leaves rounding of order 1e-14 in the c column near zero
+    write_curves(tmp_path, "hold", inverter(0.8), inverter(0.8))
+    path = tmp_path / "hold_qb.txt"
+    lines = path.read_text().split("\n")
+    time, step, vdd, q, qb = lines[461].split()
+    lines[461] = f"{time} {float(step) + 7e-15:.10e} {vdd} {q} {qb}"
+    path.write_text("\n".join(lines))
+    assert snm_mv(tmp_path) == pytest.approx(800, abs=15)
+
+
 # MISSING OR GARBLED INPUT
 
 def fails(folder, capsys):
@@ -158,10 +171,21 @@ def test_curve_off_the_forcing_line_fails(tmp_path, capsys):
     write_run(tmp_path, inverter(0.8), inverter(0.8))
     path = tmp_path / "read_q.txt"
     lines = path.read_text().split("\n")
-    step, vdd, q, qb = lines[300].split()
-    lines[300] = f"{step} {vdd} {float(q) + 0.05:.9e} {qb}"
+    time, step, vdd, q, qb = lines[300].split()
+    lines[300] = f"{time} {step} {vdd} {float(q) + 0.05:.9e} {qb}"
     path.write_text("\n".join(lines))
     assert fails(tmp_path, capsys)
+
+
+def test_sweeps_a_step_apart_fail(tmp_path, capsys):
+    write_run(tmp_path, inverter(0.8), inverter(0.8))
+    path = tmp_path / "read_qb.txt"
+    lines = path.read_text().split("\n")
+    time, step, vdd, q, qb = lines[500].split()
+    lines[500] = f"{time} {float(step) + 0.0025:.10e} {vdd} {q} {qb}"
+    path.write_text("\n".join(lines))
+    assert snm_post.main(["snm_post.py", str(tmp_path)]) != 0
+    assert "not on the same sweep" in capsys.readouterr().err
 
 
 def test_short_sweep_fails(tmp_path, capsys):

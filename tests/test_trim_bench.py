@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -9,23 +11,19 @@ TRIP = 1.0
 STEP = 5e-12
 
 
-def edge_wave(time, moment, rising):
-    return np.where(time >= moment, VDD, 0.0) if rising else np.where(time >= moment, 0.0, VDD)
-
-
 def bench_wave(reads, crossings, sae_delay=2.0e-9, wrong_bit=None):
     """A run of reads with each column's bitline crossing the trip point at crossings[read][column] after the edge."""
-    stop = (len(reads) + 3) * PERIOD
+    stop = trim_bench.read_edge(len(reads))
     time = np.arange(0, stop, STEP)
-    wave = {"time": time, "v(trip_in)": VDD * (1 - time / stop)}
-    wave["v(trip_out)"] = np.where(wave["v(trip_in)"] < TRIP, VDD, 0.0)
+    wave = {"time": time}
     sae = np.zeros_like(time)
     rbl = {bit: np.full(time.shape, VDD) for bit in range(BITS)}
     rdata = {bit: np.zeros_like(time) for bit in range(BITS)}
     for index, (code, row, word) in enumerate(reads):
-        edge = (index + 2) * PERIOD
+        edge = trim_bench.read_edge(index)
         inside = (time >= edge) & (time < edge + PERIOD)
-        sae = np.where(inside & (time >= edge + sae_delay) & (time < edge + sae_delay + 1e-9), VDD, sae)
+        rise = edge + sae_delay
+        sae = np.where(inside & (time >= rise) & (time < rise + 1e-9), VDD, sae)
         for bit in range(BITS):
             level = VDD * (word >> bit & 1)
             if bit == wrong_bit and index == len(reads) - 1:
@@ -44,52 +42,75 @@ def bench_wave(reads, crossings, sae_delay=2.0e-9, wrong_bit=None):
     return wave
 
 
-def crossings_with(late_read, late_column, reads):
+def crossings_with(late_read, late_column, reads, late=1.5e-9):
     table = [[1.0e-9 + bit * 10e-12 for bit in range(BITS)] for _ in reads]
-    table[late_read][late_column] = 1.5e-9
+    table[late_read][late_column] = late
     return table
 
+
+# SCHEDULE
 
 def test_schedule_reads_ones_again_at_the_top_code():
     assert trim_bench.schedule([7, 6]) == [(7, 15, 0xFFFF), (7, 0, 0), (7, 15, 0xFFFF), (6, 15, 0xFFFF), (6, 0, 0)]
 
 
+def test_sample_reads_its_code_after_the_code_above_as_the_search_does():
+    assert trim_bench.sample_schedule(2) == [(3, 0, 0), (2, 15, 0xFFFF), (2, 0, 0)]
+    search = trim_bench.schedule(range(7, -1, -1))
+    at_two = search.index((2, 15, 0xFFFF))
+    assert search[at_two - 1: at_two + 2] == trim_bench.sample_schedule(2)
+    assert trim_bench.sample_schedule(7) == trim_bench.schedule([7])
+
+
+# MARGIN AND LATEST CROSSING
+
 def test_margin_is_sae_behind_the_latest_crossing_in_either_read():
     reads = trim_bench.schedule([2])
     for late_read in (0, 2):
-        found = trim_bench.measure(bench_wave(reads, crossings_with(late_read, 7, reads)), reads, VDD)[2]
+        found = trim_bench.measure(bench_wave(reads, crossings_with(late_read, 7, reads)), reads, VDD, TRIP)[2]
         assert found["trip"] == pytest.approx(TRIP, abs=0.01)
         assert found["margin"] == pytest.approx(0.5e-9, abs=10e-12)
+        assert found["latest"] == pytest.approx(1.5e-9, abs=10e-12)
         assert found["last_column"] == 7
         assert found["correct"]
 
 
+def test_latest_column_is_found_in_either_order():
+    reads = trim_bench.schedule([2])
+    for late, early in ((3, 12), (12, 3)):
+        table = crossings_with(0, late, reads, late=1.6e-9)
+        table[2][early] = 1.4e-9
+        found = trim_bench.measure(bench_wave(reads, table), reads, VDD, TRIP)[2]
+        assert found["last_column"] == late
+        assert found["latest"] == pytest.approx(1.6e-9, abs=10e-12)
+
+
 def test_a_wrong_bit_fails_the_code():
     reads = trim_bench.schedule([2])
-    found = trim_bench.measure(bench_wave(reads, crossings_with(0, 3, reads), wrong_bit=4), reads, VDD)[2]
+    found = trim_bench.measure(bench_wave(reads, crossings_with(0, 3, reads), wrong_bit=4), reads, VDD, TRIP)[2]
     assert not found["correct"]
 
 
 def test_margin_goes_negative_when_sae_leads_the_bitline():
     reads = trim_bench.schedule([0])
-    found = trim_bench.measure(bench_wave(reads, crossings_with(0, 3, reads), sae_delay=1.2e-9), reads, VDD)[0]
+    found = trim_bench.measure(bench_wave(reads, crossings_with(0, 3, reads), sae_delay=1.2e-9), reads, VDD, TRIP)[0]
     assert found["margin"] == pytest.approx(-0.3e-9, abs=10e-12)
 
 
 def test_missing_sae_fails():
     reads = trim_bench.schedule([2])
     wave = bench_wave(reads, crossings_with(0, 3, reads))
-    wave["v(sae)"] = np.zeros_like(wave["time"])
+    wave["v(sae)"] = np.where(wave["time"] < trim_bench.read_edge(1), wave["v(sae)"], 0.0)
     with pytest.raises(BenchError, match="sae never rose"):
-        trim_bench.measure(wave, reads, VDD)
+        trim_bench.measure(wave, reads, VDD, TRIP)
 
 
-def test_trip_stage_that_switches_twice_fails():
-    reads = trim_bench.schedule([2])
-    wave = bench_wave(reads, crossings_with(0, 3, reads))
-    wave["v(trip_out)"][len(wave["time"]) // 10: len(wave["time"]) // 10 + 100] = VDD
-    with pytest.raises(BenchError, match="switched"):
-        trim_bench.measure(wave, reads, VDD)
+def test_trip_point_is_read_from_the_sweep_and_checked():
+    assert trim_bench.trip_from("trip_point          =  1.012840e+00\n", VDD) == pytest.approx(1.01284)
+    with pytest.raises(BenchError, match="outside the supply"):
+        trim_bench.trip_from("trip_point = 2.1\n", VDD)
+    with pytest.raises(BenchError, match="printed no trip_point"):
+        trim_bench.trip_from("Error: measure trip_point failed\n", VDD)
 
 
 def test_missing_vector_fails():
@@ -97,4 +118,234 @@ def test_missing_vector_fails():
     wave = bench_wave(reads, crossings_with(0, 3, reads))
     del wave["v(xcolumn9.rbl)"]
     with pytest.raises(KeyError):
-        trim_bench.measure(wave, reads, VDD)
+        trim_bench.measure(wave, reads, VDD, TRIP)
+
+
+# DELTA
+
+def test_delta_is_the_sample_crossing_later_than_the_mismatch_free_run():
+    reads = trim_bench.schedule([3])
+    nominal = trim_bench.measure(bench_wave(reads, crossings_with(0, 2, reads, late=1.30e-9)), reads, VDD, TRIP)[3]
+    sample = trim_bench.measure(bench_wave(reads, crossings_with(2, 9, reads, late=1.42e-9)), reads, VDD, TRIP)[3]
+    assert trim_bench.delta(sample, nominal) == pytest.approx(120e-12, abs=10e-12)
+    assert trim_bench.delta(nominal, sample) == pytest.approx(-120e-12, abs=10e-12)
+
+
+def test_delta_without_a_crossing_fails():
+    with pytest.raises(BenchError, match="sample has no bitline crossing"):
+        trim_bench.delta({"latest": -math.inf}, {"latest": 1e-9})
+    with pytest.raises(BenchError, match="mismatch-free run has no bitline crossing"):
+        trim_bench.delta({"latest": 1e-9}, {})
+
+
+# M_F BISECTION
+
+def counted(threshold):
+    calls = []
+
+    def passes(value):
+        calls.append(value)
+        return value >= threshold
+    return passes, calls
+
+
+def test_bisection_finds_the_smallest_pass_within_one_step():
+    for threshold in (123e-12, 517e-12, 2e-12):
+        passes, calls = counted(threshold)
+        found = trim_bench.bisect(passes, 0.0, 640e-12, 7)
+        assert threshold <= found < threshold + 5e-12 + 1e-18
+        assert len(calls) == 9
+
+
+def test_bisection_with_a_passing_low_end_fails():
+    passes, _ = counted(-1.0)
+    with pytest.raises(BenchError, match="low end"):
+        trim_bench.bisect(passes, 0.0, 640e-12, 7)
+
+
+def test_bisection_with_a_failing_high_end_fails():
+    passes, _ = counted(700e-12)
+    with pytest.raises(BenchError, match="high end"):
+        trim_bench.bisect(passes, 0.0, 640e-12, 7)
+
+
+def test_bisection_of_a_swapped_rule_fails():
+    with pytest.raises(BenchError):
+        trim_bench.bisect(lambda value: value < 300e-12, 0.0, 640e-12, 7)
+
+
+def latch_wave(crossing, sae_rise, latched, start_q=0.0, extra_sae=None):
+    time = np.arange(0, trim_bench.MF_WORDLINE + 4e-9, STEP)
+    rbl = np.clip(VDD - (time - (crossing - 50e-12)) / 100e-12 * (VDD - TRIP) * 2, 0, VDD)
+    rbl = np.where(time < crossing - 50e-12, VDD, rbl)
+    sae = np.where((time >= 0.2e-9) & (time < 0.6e-9), VDD, 0.0)
+    sae = np.where(time >= sae_rise, VDD, sae)
+    if extra_sae:
+        sae = np.where((time >= extra_sae) & (time < extra_sae + 0.1e-9), VDD, sae)
+    q = np.where(time >= sae_rise + 0.1e-9, VDD if latched else 0.0, start_q)
+    return {"time": time, "v(xcolumn.rbl)": rbl, "v(sae)": sae, "v(q)": q}
+
+
+def test_latch_run_gives_sae_behind_the_crossing():
+    crossing = trim_bench.MF_WORDLINE + 0.4e-9
+    right, margin = trim_bench.latch_result(latch_wave(crossing, crossing + 0.23e-9, True), VDD, TRIP, 0.0)
+    assert right and margin == pytest.approx(0.23e-9, abs=6e-12)
+    right, margin = trim_bench.latch_result(latch_wave(crossing, crossing - 0.1e-9, False), VDD, TRIP, 0.0)
+    assert not right and margin == pytest.approx(-0.1e-9, abs=6e-12)
+
+
+def test_latch_run_that_held_a_one_before_the_read_fails():
+    crossing = trim_bench.MF_WORDLINE + 0.4e-9
+    with pytest.raises(BenchError, match="did not hold a zero"):
+        trim_bench.latch_result(latch_wave(crossing, crossing + 0.2e-9, True, start_q=VDD), VDD, TRIP, 0.0)
+
+
+def test_latch_run_with_two_sae_edges_fails():
+    crossing = trim_bench.MF_WORDLINE + 0.4e-9
+    wave = latch_wave(crossing, crossing + 0.5e-9, True, extra_sae=crossing + 0.1e-9)
+    with pytest.raises(BenchError, match="rose 2 times"):
+        trim_bench.latch_result(wave, VDD, TRIP, 0.0)
+
+
+# BITLINE CAPACITANCE
+
+def test_capacitance_of_a_pure_capacitor():
+    frequency = 1e9
+    impedance = 1 / (2j * math.pi * frequency * 25e-15)
+    assert trim_bench.capacitance(impedance.real, impedance.imag, frequency) == pytest.approx(25e-15, rel=1e-6)
+
+
+def test_capacitance_drops_a_parallel_conductance():
+    frequency = 1e9
+    admittance = 1 / 20e3 + 2j * math.pi * frequency * 30e-15
+    impedance = 1 / admittance
+    assert trim_bench.capacitance(impedance.real, impedance.imag, frequency) == pytest.approx(30e-15, rel=1e-6)
+
+
+def test_inductive_or_missing_impedance_fails():
+    with pytest.raises(BenchError, match="not capacitive"):
+        trim_bench.capacitance(10.0, 6000.0, 1e9)
+    with pytest.raises(BenchError):
+        trim_bench.capacitance(0.0, 0.0, 1e9)
+    with pytest.raises(BenchError):
+        trim_bench.capacitance(math.nan, -6000.0, 1e9)
+
+
+def test_printed_value_is_read_and_garbage_fails():
+    output = "v(xcolumn.rbl) = 1.799e+00\nimag(v(xcolumn.rbl)) = -6.3e+03\n"
+    assert trim_bench.printed(output, "imag(v(xcolumn.rbl))") == pytest.approx(-6.3e3)
+    with pytest.raises(BenchError, match="printed no"):
+        trim_bench.printed(output, "real(v(xcolumn.rbl))")
+    with pytest.raises(BenchError, match="not a number"):
+        trim_bench.printed("v(q) = nan?\n", "v(q)")
+
+
+# REDUCED COLUMN
+
+PORTS = "wwl0 rwl0 rpre_b sae wpre_b wdrv d db q vdd vss"
+
+
+def flat_column(rows=range(16), short_row=None):
+    """A column in the flat form that extraction writes: eight devices a row and some wire capacitors."""
+    lines = [".subckt column " + PORTS]
+    for row in rows:
+        q, qb, mid = f"xcell{row}_q", f"xcell{row}_qb", f"xcell{row}_rmid"
+        devices = [f"{q} {qb} vdd vdd pfet", f"{q} {qb} vss vss nfet", f"{qb} {q} vdd vdd pfet",
+                   f"{qb} {q} vss vss nfet", f"wbl wwl{row} {q} vss nfet", f"wblb wwl{row} {qb} vss nfet",
+                   f"{mid} rwl{row} rbl vss nfet", f"vss {q} {mid} vss nfet"]
+        if row == short_row:
+            devices = devices[1:]
+        lines += [f"X{row}_{index} {device} w=0.55 l=0.15" for index, device in enumerate(devices)]
+        lines += [f"Cq{row} rwl{row} {q} 0.12f", f"Cqb{row} {qb} vss 0.3f", f"Cr{row} rbl {mid} 0.002f"]
+    lines += ["Cw0 rbl vss 9f", "Cw1 rbl rpre_b 0.13f", ".ends", ""]
+    return "\n".join(lines)
+
+
+def test_reduced_column_cuts_every_row_but_the_two_read_to_its_stack():
+    reduced = trim_bench.reduced_column(flat_column())
+    devices = [line.split() for line in reduced.splitlines() if line.startswith("X")]
+    assert len(devices) == 2 * 16 + 2 * 6
+    assert ["X3_7", "vss", "vdd", "xcell3_rmid", "vss", "nfet", "w=0.55", "l=0.15"] in devices
+    assert all(len([device for device in devices if device[0].startswith(f"X{row}_")]) == 8 for row in (0, 15))
+    lumps = {words[1]: trim_bench.spice_value(words[3]) for words in map(str.split, reduced.splitlines())
+             if words[0].startswith("clump_")}
+    assert lumps["rwl3"] == pytest.approx(0.12e-15)  # from the cut row's q, now on vdd
+    assert lumps["rbl"] == pytest.approx(9e-15)
+    assert lumps["xcell0_qb"] == pytest.approx(0.3e-15)
+    assert "Cqb3 " not in reduced and "xcell3_q " not in reduced
+    assert "Cq0 rwl0 xcell0_q 0.12f" in reduced
+    assert "Cw1 rbl rpre_b 0.13f" in reduced and "Cr7 rbl xcell7_rmid 0.002f" in reduced
+    assert reduced.startswith(".subckt reduced_column " + PORTS + "\n")
+
+
+def test_spice_values_with_and_without_units():
+    assert trim_bench.spice_value("4.5e-17") == pytest.approx(4.5e-17)
+    assert trim_bench.spice_value("2.2f") == pytest.approx(2.2e-15)
+    assert trim_bench.spice_value("1p") == pytest.approx(1e-12)
+    with pytest.raises(BenchError, match="not a SPICE value"):
+        trim_bench.spice_value("1.2.3f")
+
+
+def test_storage_nodes_follow_the_netlist_form():
+    extracted = trim_bench.column_subcircuit(flat_column())[1]
+    assert trim_bench.cell_nodes(extracted, 0) == ("xcell0_q", "xcell0_qb")
+    schematic = trim_bench.column_subcircuit(trim_bench.netlist_text(trim_bench.ROOT / "spice" / "column.spice"))[1]
+    assert trim_bench.cell_nodes(schematic, 15) == ("xcell15.q", "xcell15.qb")
+    with pytest.raises(BenchError, match="no storage nodes for row 3"):
+        trim_bench.cell_nodes(trim_bench.column_subcircuit(flat_column(rows=[0, 15]))[1], 3)
+
+
+def test_schematic_column_cut_to_replica_stacks():
+    reduced = trim_bench.reduced_column(trim_bench.netlist_text(trim_bench.ROOT / "spice" / "column.spice"))
+    assert reduced.count(" bitcell\n") == 2
+    assert reduced.count(" replica_cell\n") == 14
+    assert "xstack7 rwl7 rbl vdd vss replica_cell" in reduced
+
+
+def test_column_that_cannot_be_cut_fails():
+    with pytest.raises(BenchError, match="other than six"):
+        trim_bench.reduced_column(flat_column(short_row=9))
+    with pytest.raises(BenchError, match="no column"):
+        trim_bench.reduced_column(".subckt other rbl vss\nC1 rbl vss 1p\n.ends\n")
+
+
+def test_unknown_deck_fails():
+    with pytest.raises(BenchError, match="unknown deck"):
+        trim_bench.deck("header", "netlist", trim_bench.schedule([1]), "half")
+
+
+# FULL AGAINST REDUCED
+
+def write_runs(folder, corner, first_fail, code, margin):
+    path = folder / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(f"trip_point_mv = 900\nfirst_fail_code = {first_fail}\ntrim_code = {code}\nsense_margin_ps = {margin}\n")
+
+
+def test_comparison_passes_close_decks_and_fails_a_far_margin(tmp_path):
+    write_runs(tmp_path / "full", "tt", 1, 3, 400.0)
+    write_runs(tmp_path / "reduced", "tt", 1, 3, 415.0)
+    assert trim_bench.compare(tmp_path / "full", tmp_path / "reduced", ["tt"]) == []
+    write_runs(tmp_path / "full", "ss_cold", 0, 2, 400.0)
+    write_runs(tmp_path / "reduced", "ss_cold", 0, 2, 375.0)
+    assert len(trim_bench.compare(tmp_path / "full", tmp_path / "reduced", ["ss_cold"])) == 1
+    assert len(trim_bench.compare(tmp_path / "reduced", tmp_path / "full", ["ss_cold"])) == 1
+
+
+def test_comparison_fails_a_different_first_failing_code(tmp_path):
+    write_runs(tmp_path / "full", "tt", 1, 3, 400.0)
+    write_runs(tmp_path / "reduced", "tt", 0, 2, 400.0)
+    assert "first failing code" in trim_bench.compare(tmp_path / "full", tmp_path / "reduced", ["tt"])[0]
+
+
+def test_comparison_with_a_missing_or_garbled_run_fails(tmp_path):
+    write_runs(tmp_path / "full", "tt", 1, 3, 400.0)
+    with pytest.raises(BenchError, match="no bench output"):
+        trim_bench.compare(tmp_path / "full", tmp_path / "reduced", ["tt"])
+    (tmp_path / "reduced" / "tt").mkdir(parents=True)
+    (tmp_path / "reduced" / "tt" / "command.log").write_text("first_fail_code = 1\ntrim_code = 3\n")
+    with pytest.raises(BenchError, match="printed no sense_margin_ps"):
+        trim_bench.compare(tmp_path / "full", tmp_path / "reduced", ["tt"])
+    (tmp_path / "reduced" / "tt" / "command.log").write_text("first_fail_code = 1\ntrim_code = 3\nsense_margin_ps = x1\n")
+    with pytest.raises(BenchError, match="not a number"):
+        trim_bench.compare(tmp_path / "full", tmp_path / "reduced", ["tt"])

@@ -2,7 +2,7 @@
 
 lark-linebuf is a 16-word by 16-bit SRAM macro with one write port and one read port, for the line buffer of an image sensor's pixel pipeline. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, with sky130_fd_sc_hd cells for its registers and timing logic, and runs at 100 MHz from 1.62 to 1.98 V over -40 to 85 C. Both ports sample on the rising clock edge. A read of the row that is written in the same cycle is undefined.
 
-Each bit is an 8T cell: a 6T latch written differentially through two access devices, and a two-transistor read stack on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A read is self-timed. A replica bitline with four always-on stacks crosses the sense trip point well ahead of any data bitline, and a delay set by a 3-bit trim code (lower is earlier) turns that crossing into the sense-latch clock, sae.
+Each bit is an 8T cell: a 6T latch written differentially through two access devices, and a two-transistor read stack (0.55/0.60 um) on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A read is self-timed. A replica bitline with four always-on stacks crosses the sense trip point well ahead of any data bitline, and a delay set by a 3-bit trim code (lower is earlier) turns that crossing into the sense-latch clock, sae. The default code on the pins is 4.
 
 ```
  clk  wen waddr[3:0] wdata[15:0]          ren raddr[3:0]        trim[2:0]
@@ -12,7 +12,7 @@ Each bit is an 8T cell: a 6T latch written differentially through two access dev
  +----------------------------------------------------------------------+
    | wen_en, wa        | wdrv, d/db, wpre_b   | ren_en, ra     | rpre_b   | rwl_rep
  +---------+   +--------------------------------+   +---------+  +-------------+
- | write   |   | column x16: 16 bitcells,       |   | read    |  | replica     |
+ | write   |   | column x16 (drawn): 16 bitcells|   | read    |  | replica     |
  | decoder |-->| write precharge and driver,    |<--| decoder |  | column,     |
  +---------+   | read precharge, half-keeper,   |   +---------+  | trim delay  |
                | skewed inverter, sense latch   |<------ sae -----+-------------+
@@ -20,44 +20,45 @@ Each bit is an 8T cell: a 6T latch written differentially through two access dev
                                v rdata[15:0]
 ```
 
+The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance only) into every bench that simulates it. The replica column, decoders and port timing stay schematic, with estimated wires where the drawn column does not hold them.
+
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet. Each names the bench that made it under `signoff run signoff/linebuf.toml` (macro, snm, write_margin, standby) or `signoff sim` (where marked).
+Figures come from the extracted column wherever a bench simulates one (macro and trim) and from the schematic elsewhere. Each names its bench: `signoff sim signoff/linebuf.toml BENCH` for the macro, trim, snm, write_margin and standby benches, and `signoff run signoff/column.toml` for the drawn column. The runs were made on this tree on 2026-12-24.
 
-| figure | limit | value | bench and corner |
-|---|---|---|---|
-| errors, checkerboard and inverse with reads beside writes | 0 | 0 at every corner | macro, all five corners |
-| read access, clock to latched rdata | 4.0 ns | 3.78 ns (ss_cold) | macro, all five corners |
-| read access at typical (stretch) | 2.5 ns | 2.36 ns | macro, tt |
-| power, simultaneous read and write at 100 MHz | 2.0 mW | 0.77 mW | macro, tt |
-| hold and read SNM at 1.62 V, mean minus 3 sigma, worst corner | 200 mV | 454 mV (sf_cold, -40 C) | snm, 30 samples at each corner and temperature (`signoff sim`) |
-| write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot, -40 C) | write_margin, 30 samples at each corner and temperature (`signoff sim`) |
-| array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | standby, ff_hot (`signoff sim`) |
-| sense margin at the code that the search chooses | 150 ps | 335 ps (ff_hot) | trim, all five corners (`signoff sim`) |
+| figure | limit | value | source | bench and corner |
+|---|---|---|---|---|
+| errors, checkerboard and inverse with reads beside writes | 0 | 0 at every corner | extracted column | macro, all five corners |
+| read access, clock to latched rdata, default code 4 | 4.0 ns | 3.87 ns (ss_cold) | extracted column | macro, all five corners |
+| read access at typical (stretch) | 2.5 ns | 2.40 ns | extracted column | macro, tt |
+| power, simultaneous read and write at 100 MHz | 2.0 mW | 0.94 mW | extracted column | macro, tt |
+| hold and read SNM at 1.62 V, mean minus 3 sigma, worst corner | 200 mV | 454 mV (sf_cold) | schematic | snm, 30 samples at each corner and temperature |
+| write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot) | schematic | write_margin, 30 samples at each corner and temperature |
+| array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | schematic | standby, ff_hot |
+| sense margin at the code that the search chooses | 150 ps | @@SENSE@@ | extracted column | trim, all five corners |
+| drawn column, DRC, LVS and function | 0 errors | SIGNOFF PASS, 0 errors at tt, ss_cold, ff_hot | extracted column | `signoff run signoff/column.toml` |
 
-Read access and errors at each corner (macro bench, default trim code 2):
+The read path at each corner, from the same macro runs (extracted column, default code 4). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin.
 
-| corner | read access (ns) | errors | power (mW) |
-|---|---|---|---|
-| tt | 2.36 | 0 | 0.77 |
-| ss_cold | 3.78 | 0 | 0.59 |
-| ff_hot | 1.80 | 0 | 1.02 |
-| sf_cold | 3.31 | 0 | 0.58 |
-| fs_hot | 2.89 | 0 | 0.64 |
+| corner | to ren_en (ns) | to read wordline (ns) | to sae (ns) | to rdata, read access (ns) | power (mW) |
+|---|---|---|---|---|---|
+| tt | 0.64 | 1.03 | 2.11 | 2.40 | 0.94 |
+| ss_cold | 1.11 | 1.72 | 3.37 | 3.87 | 0.73 |
+| ff_hot | 0.50 | 0.81 | 1.63 | 1.82 | 1.24 |
+| sf_cold | 0.93 | 1.48 | 2.90 | 3.26 | 0.72 |
+| fs_hot | 0.79 | 1.26 | 2.61 | 2.94 | 0.78 |
 
-The macro bench also prints design figures that have no limit of their own. Over the five corners: the peak voltage on an unselected wordline stays at or below 16 mV, the write bitline that must stay high never falls below 1.19 V while the wordline is up, the write precharge turns on 172 ps or more after the far-end write wordline falls, and the read precharge turns on 745 ps or more after sae rises.
+The architecture's budget (section Budgets) asks for 3.2 ns or less on the schematic before layout, so that extraction has 20 % of the limit to use. That is not met. The schematic macro with the bitline wire estimates, the predecoder copy removed and the old trim step read in 3.62 ns at ss_cold and 2.22 ns at tt at code 2, and once the drawn column's 35 fF read bitline was in, code 2 read wrong at tt, ss_cold and ff_hot and fs_hot needed code 4. The extracted read access at ss_cold is 3.87 ns, under the 4.0 ns limit by 0.13 ns. The trim bench shows where the time goes: m_f, the smallest margin that still latches, is @@MF@@, and fs_hot needs four steps above code 0 because its read stack is the slowest while the replica's logic path is not. This is in `signoff/pending` as `read_access_budget`.
 
-The trim bench reads back-to-back at every code from 7 down through the real read timing, decoder, 16 columns and replica, and hands the pass log to the production search (`scripts/trim_search.py`). Figures from `signoff sim signoff/linebuf.toml trim --corner X --samples 0`:
+The macro bench also prints design figures that have no limit of their own. Over the five corners, from the second cycle on, the peak voltage on an unselected wordline stays at or below 24 mV, the write bitline that must stay high never falls below 1.10 V while the wordline is up, the write precharge turns on 165 ps or more after the write wordline falls, and the read precharge turns on 762 ps or more after sae rises. In the first cycle after power-up the read state latch can come up set and fire one read (seen at ss_cold), which the replica clears within the cycle.
 
-| corner | trip point (mV) | first failing code | chosen code | margin at chosen code (ps) | margin at code 2 (ps) | smallest step (ps) |
-|---|---|---|---|---|---|---|
-| tt | 1013 | 1 | 3 | 653 | 412 | 240 |
-| ss_cold | 746 | 0 | 2 | 778 | 778 | 367 |
-| ff_hot | 1320 | 0 | 2 | 335 | 335 | 182 |
-| sf_cold | 705 | 0 | 2 | 775 | 775 | 286 |
-| fs_hot | 1042 | 1 | 3 | 742 | 441 | 298 |
+@@TRIM@@
 
-Code 0 reads wrong at every corner and the step is monotonic. The 20-sample mismatch run at ss_cold (sense_margin_mismatch) is part of `signoff run` and was not completed here; see CI.
+The drawn column is 4.60 um wide and 70.91 um tall (326.2 um2, from LVS). The bitcell is 4.60 by 3.22 um (14.8 um2). Its read bitline carries 20.8 fF of extracted wiring, against 7.2 fF estimated on the schematic, and 35 fF in all with the devices.
+
+![Drawn column](doc/column_layout.png)
+
+The crossings outside the sign-off corners are in `doc/crossings.md` (`make crossings`). Every row held at all seven.
 
 ## Use
 

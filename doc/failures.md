@@ -19,7 +19,7 @@ A single-cell run at ff_hot (1.98 V, 85 C, schematic, no mismatch) counted the s
 At minimum length the pull-up alone leaks 3.7 nA, so 256 cells would take about 1 uA of the 2 uA limit. From 0.35 um on, the off nfets dominate (pull-down 12.9 pA, write access 15.2 pA, read access 4.3 pA). We chose 0.40 um, which stays clear of the short-channel knee and keeps some SNM that longer devices give up.
 
 ## Write-margin DC sweep landed on either branch
-A DC sweep of the write bitline reported 1589 mV at tt. signoff runs ngspice with ngbehavior=hsa, under which each sweep point is solved afresh, so the latch settled on either branch. The bench now writes a known state and ramps each write bitline down over 800 ns in a transient. The flip lags the static trip by about 5 mV, which lowers the figure slightly.
+A DC sweep of the write bitline reported 1589 mV at tt. signoff runs ngspice with ngbehavior=hsa, under which each sweep point is solved afresh, so the latch settled on either branch. The bench now writes a known state and ramps each write bitline down over 800 ns in a transient. The flip lags the static trip by 4 to 9 mV (against an 800 us ramp on six samples), which lowers the figure slightly on the safe side.
 
 ## Failed write-margin measure printed the other side
 When one flip measure failed, its vector was left undefined and the deck printed the other side's value as the margin. Each flip point now starts at -1, and a failed measure ends the run with an error line and no figure.
@@ -58,15 +58,46 @@ The replica stacks were first drawn at the bitcell's first-cut read stack (0.84/
 A half-keeper with L=6 put 21 fF on sense_out and slowed sensing by about 200 ps. L=2 (W 0.42) keeps 3 to 8 uA against a 22 to 46 uA read stack and holds RBL against the leakage of 16 cells.
 
 ## Code 0 read right at sf_cold
-With an AND-OR delay line and a buf_4 sae driver, code 0 still read correctly at sf_cold (margin 278 ps against m_f 175 ps), because the path had extra PMOS-limited rising stages. The line now enters through OAI stages, sae is driven by an inv_8, the sense PMOS is 5.0 um wide and the delay cells are clkdlybuf4s25. Code 0 then reads wrong at every corner (column bench and trim bench).
+With an AND-OR delay line and a buf_4 sae driver, code 0 still read correctly at sf_cold (margin 278 ps against m_f 175 ps), because the path had extra PMOS-limited rising stages. The line now enters through OAI stages, sae is driven by an inv_8, the sense PMOS is 5.0 um wide and the delay cells were clkdlybuf4s25 (now buf_1, below). Code 0 then read wrong at every corner (the first cut's column bench and the trim bench).
 
 ## sae fell late at ss_cold, code 7
 With the first delay line, sae fell 9.2 ns into the cycle at ss_cold and code 7, too late for the next read. Every stage is now also gated by sense_out, so sae falls as soon as the replica bitline is restored, 5.3 ns after the replica wordline rises.
 
 ## Column bench stopped at a trim change
-With trapezoidal integration the column bench stopped at ss_cold with a time step too small at the change from code 4 to code 5. The bench sets Gear integration after its last `reset`, since `reset` drops options set before it. A 50 ps maximum step also gave a trim step 20 % too large, so that bench runs at 20 ps.
+With trapezoidal integration the first cut's column bench stopped at ss_cold with a time step too small at the change from code 4 to code 5. The bench sets Gear integration after its last `reset`, since `reset` drops options set before it. A 50 ps maximum step also gave a trim step 20 % too large, so that bench runs at 20 ps.
 
 ## Open points in the read path
-- The sense trip point is below mid-supply at the cold corners (47.6 % of vdd at ss_cold, 44.6 % at sf_cold, column bench), against the plan's trip point above mid-supply. The cold PMOS threshold sets it, and a long NMOS moved it by only about 10 mV.
-- m_f, the smallest margin that still latches, is above 150 ps at tt, ss_cold, fs_hot and sf_cold (175 to 310 ps, column bench), so a 150 ps margin alone does not promise a correct read. The search's rule of one guard step above the last pass is what sets the code.
-- The 80 um sae wire from the replica to the 16 latches is modeled in the column bench but in neither replica_column nor the linebuf top, so the macro and trim benches drive sae without that wire load.
+- The sense trip point is below mid-supply at the cold corners (769 mV, 47.5 % of vdd at ss_cold, and 717 mV, 44.2 % at sf_cold, trim bench), against the plan's trip point above mid-supply. The cold PMOS threshold sets it, and a long NMOS moved it by only about 10 mV.
+- m_f is above 150 ps at every corner but ff_hot (140 ps), and 340 ps at ss_cold, so a 150 ps margin alone does not promise a correct read. The search's rule of one guard step above the last pass is what sets the code.
+- The sae wire used to be modeled only in the old column bench. It is now the metal3 strip of the drawn column, which abuts from column to column, so the macro and trim benches carry its extracted capacitance.
+
+## Bitcell layout rule failures
+The first bitcell drawn in layout/column.tcl failed Magic's DRC in four places, each fixed in the script:
+- The N-well tap sat too near the cell's top edge, where the cell's own N-well stops, so the well did not enclose it. The tap moved down to y = 2.79 um.
+- The write wordline's poly contact pad, drawn tall, came within 0.195 um of the read stack's gate contact pad (poly.2). The pad now runs along x.
+- The N-tap's local interconnect was 0.14 um from the vdd local interconnect (li.3). The two are now joined.
+- The right write access device's contact pad was 0.19 um from the read stack's gate (poly.2). The latch diffusion moved 0.02 um left.
+
+## Column assembly
+- The read precharge cell's N-well started 0.2 um above its bottom edge while the sense cell's N-well runs to its top edge, which left a notch under the 1.27 um minimum well spacing (nwell.2a). The read precharge's well now reaches its bottom edge, so the two wells merge.
+- Sourcing the sense cell's part of the script inside a Tcl procedure made its size array local, and the script stopped. That part is now read at global level.
+- Magic's findlabel needs a window and fails in batch, so the column reads the sense cell's sae and q label positions from its saved .mag file.
+
+## Sense cell layout
+- `save DIR/rbl_sense` renamed the cell to the whole path, so the GDS structure carried the folder name. The script now sets the cell's file path with `cellname filepath` and saves under the plain name.
+- A gate contact helper that defaulted its local interconnect to y = 0 would have shorted the gate to the cell's bottom row. It now defaults to the contact's own extent.
+
+## Extracted read bitline heavier than its estimate
+The schematic column estimated 7.2 fF of read bitline wiring (48 um at 0.15 fF/um). The drawn column's rbl carries 20.8 fF: 9.0 fF to the rails and the rest as coupling, 6.7 fF to vdd and 5.2 fF to the two write bitlines that share the metal2 track pitch. The replica bitline, which is not drawn, now carries the same 20.8 fF, so that the replica keeps tracking the data bitline.
+
+## SNM sweeps converged only by stepping
+The SNM bench's DC sweeps reached most points through gmin and source stepping: 60 samples at tt logged 21,866 gmin-stepping and 19,248 source-stepping starts and one operating point that fell back to a transient, and a run took about 25 s. Each sweep is now a 92 us transient ramp of the same forcing source, so every point starts from the last, and a `.nodeset` gives the first operating point its state. 600 runs at every corner and temperature then logged no stepping and no fallback, a run takes about 0.6 s, and every SNM figure of the 60 tt samples moved by 0.1 mV or less. A 920 ns ramp read 0.6 mV low, 92 us matched DC. `linearize` left the two half-curves' sweep values a few 1e-15 apart near zero, which the post-processor's exact comparison refused, so it now compares them within 1e-9.
+
+## Write-margin time step
+An 8 us write-margin ramp with a 10 ns step read up to 97 mV high at sf_cold. Just below the trip, with the wordline open, the cell has a real intermediate stable state (q = 0.780 V, qb = 0.683 V with wbl at 0.80 V, sf_cold, -40 C, one sample), and a large step jumps past it. The bench keeps its 0.2 ns step, which agrees with 0.1 ns and 0.05 ns within 0.2 mV on the affected samples. Only the top of the ramp, above any flip, was cut.
+
+## Read path after the predecoder copy was removed
+Removing the predecoder copy from the read enable path, and moving the read registers and the dummy register to dfxtp_2 behind a clkbuf_4, brought clock to ren_en at ss_cold from 1.20 ns to 1.04 ns (timing bench) while the enable still reaches the predecoder 0.24 ns after the address complements settle. In the first macro runs after the change, the read state latch powered up set at ss_cold and fired one read of row 0 in the first cycle, with ren low. The replica cleared it within the cycle. The macro bench's unselected wordline figure now leaves out the first cycle after power-up, since this is no address race, and the read state has no reset.
+
+## Default trim code moved by the drawn column
+With the trim step cut from about 240 ps to 110 to 170 ps at tt (a buf_1 in each stage in place of clkdlybuf4s25_1), the default code 2 read row 10 wrong at ss_cold in the macro on the extracted column (8 errors, one read), and the trim bench showed code 2 failing at tt, ss_cold and ff_hot and code 3 failing at fs_hot. The drawn column's read bitline carries 35 fF in all, where the schematic column had about 26 fF, and m_f, the smallest margin that still latches, is 140 to 340 ps over the corners (bisection on one column). fs_hot needs the most steps above code 0, because its read stack is the slowest while the replica's logic path is not. The default code is now 4, the lowest that reads right at every corner with at least 150 ps. A replica with two stacks on in place of four raised every corner's margin at code 0 by 120 to 310 ps but moved fs_hot no closer to the others, left code 0 only 62 ps short of reading right at sf_cold, and still needed code 3, with 765 ps at ss_cold against 780 ps at code 4 with four stacks, so it was not kept.
