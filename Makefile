@@ -4,8 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bitcell replica_cell rbl_precharge rbl_sense wbl_precharge write_driver
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
-# every macro-sized ngspice run holds about 3.4 GB, so at most five run at once on a 24 GB machine
-JOBS := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
+# A macro run on the extracted column holds 3.5 GB, so signoff gets one job for each 3.6 GB of memory,
+# and never more jobs than cores: six on the 24 GB, 8-core CI machine.
+JOBS := $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2 / 3600000)}' /proc/meminfo); j=$$(( n < m ? n : m )); echo $$(( j < 1 ? 1 : j )))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_LEAVES := bitcell rbl_precharge rbl_sense wbl_precharge write_driver

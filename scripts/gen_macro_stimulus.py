@@ -3,7 +3,7 @@ import pathlib
 from macro_pattern import BITS, PERIOD, cycles
 
 EDGE = 100e-12  # input and clock transition at the PWL source, before the buffer
-DEFAULT_TRIM = 4
+DEFAULT_TRIM = 3
 
 
 def pwl(name, levels, times):

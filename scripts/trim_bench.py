@@ -384,15 +384,17 @@ def latch_deck(header, netlist, delay):
     """One reduced column reading ones. sae is a bench edge through a buffer, delay after the wordline's."""
     stop = MF_WORDLINE + delay + MF_HOLD
     # A first sae pulse on the precharged bitline latches a zero, so a one at the end was latched by the last edge.
-    sae = [(0.0, "0"), (0.2e-9, "{vdd}"), (0.6e-9, "0"), (MF_WORDLINE + delay, "{vdd}")]
-    lines = ["m_f bench: one reduced column, sae from a delayed edge through a buffer",
+    # The edges are inverted, since an inv_8 like the replica's sae driver drives sae from them.
+    sae_b = [(0.0, "{vdd}"), (0.1e-9, "0"), (0.7e-9, "{vdd}"), (MF_WORDLINE + delay, "0")]
+    lines = ["m_f bench: one reduced column, sae from a delayed edge through the sae driver",
              f'.include "{header}"', f'.include "{netlist}"', "", reduced_from(netlist),
              "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "",
              "* BENCH EDGES THROUGH BUFFERS",
              pwl("rpre_b", ["0", "{vdd}"], [0.0, MF_PRECHARGE_OFF]), buffer("rpre_b"),
              pwl("rwl", ["0", "{vdd}"], [0.0, MF_WORDLINE]), buffer("rwl"),
-             pwl("sae", [each[1] for each in sae], [each[0] for each in sae]), buffer("sae"), "",
-             # The other 15 columns load sae and rpre_b, so that the buffer's edge at the latch is about as slow as the real driver's.
+             pwl("sae_b", [each[1] for each in sae_b], [each[0] for each in sae_b]), buffer("sae_b"),
+             "xsae_driver sae_b 0 0 vdd vdd sae sky130_fd_sc_hd__inv_8", "",
+             # The other 15 columns load sae and rpre_b, so that sae's edge at the latch is as slow as in the macro.
              "* COLUMN, ITS LOAD AND THE IDLE COLUMNS",
              "xcolumn " + " ".join(["0"] * WORDS + ["rwl" if row == ONES_ROW else "0" for row in range(WORDS)])
              + " rpre_b sae 0 0 0 0 q vdd 0 reduced_column",

@@ -100,4 +100,22 @@ An 8 us write-margin ramp with a 10 ns step read up to 97 mV high at sf_cold. Ju
 Removing the predecoder copy from the read enable path, and moving the read registers and the dummy register to dfxtp_2 behind a clkbuf_4, brought clock to ren_en at ss_cold from 1.20 ns to 1.04 ns (timing bench) while the enable still reaches the predecoder 0.24 ns after the address complements settle. In the first macro runs after the change, the read state latch powered up set at ss_cold and fired one read of row 0 in the first cycle, with ren low. The replica cleared it within the cycle. The macro bench's unselected wordline figure now leaves out the first cycle after power-up, since this is no address race, and the read state has no reset.
 
 ## Default trim code moved by the drawn column
-With the trim step cut from about 240 ps to 110 to 170 ps at tt (a buf_1 in each stage in place of clkdlybuf4s25_1), the default code 2 read row 10 wrong at ss_cold in the macro on the extracted column (8 errors, one read), and the trim bench showed code 2 failing at tt, ss_cold and ff_hot and code 3 failing at fs_hot. The drawn column's read bitline carries 35 fF in all, where the schematic column had about 26 fF, and m_f, the smallest margin that still latches, is 140 to 340 ps over the corners (bisection on one column). fs_hot needs the most steps above code 0, because its read stack is the slowest while the replica's logic path is not. The default code is now 4, the lowest that reads right at every corner with at least 150 ps. A replica with two stacks on in place of four raised every corner's margin at code 0 by 120 to 310 ps but moved fs_hot no closer to the others, left code 0 only 62 ps short of reading right at sf_cold, and still needed code 3, with 765 ps at ss_cold against 780 ps at code 4 with four stacks, so it was not kept.
+With the trim step cut from about 240 ps to 130 to 160 ps at tt (a buf_1 in each stage in place of clkdlybuf4s25_1), the default code 2 read row 10 wrong at ss_cold in the macro on the extracted column (8 errors, one read), and the trim bench showed code 2 failing at tt, ss_cold, ff_hot and fs_hot. The drawn column's read bitline carries 35 fF in all, where the schematic column had about 26 fF. The default code is now 3, the lowest that reads right at every corner with at least 150 ps in the trim bench. For a while the trim deck still carried the wordline, sae and rpre_b wire estimates on top of the extracted column (below), which made code 3 fail at fs_hot and the macro runs were made at code 4. A replica with two stacks on in place of four, tried while the estimates were still counted twice, raised every corner's margin at code 0 by 120 to 310 ps but left code 0 only 62 ps short of reading right at sf_cold, and was not kept.
+
+## m_f bench driven too weakly
+The m_f bisection first drove sae through a buf_2 into the sae of 16 columns. At sf_cold the 0.4 ns pulse that clears the latch reached only 0.96 V, so the run stopped with the latch holding a one, and at the other corners the slow edge clocked the latch late and made m_f look up to 100 ps smaller than the search's pass and fail showed. sae now comes from an inv_8 like the replica's sae driver, behind a buf_2, with a 0.6 ns clearing pulse.
+
+## Trim bench time step
+With a 100 ps maximum time step the trim bench's margins at ss_cold came out 100 to 240 ps larger than with a 10 ps step and moved by up to 40 ps from run to run, the step figure too. The bench now runs at 50 ps, at the same cost, and is still 20 to 55 ps optimistic against 10 ps. A 20 ps step would close most of that gap at about 1.75 times the CPU time.
+
+## Trip point moved with the run's length
+The trip point came from a spare sense stage on a ramp as long as the run, so it read 745 mV in the 182 ns search run and 706 mV in a 62 ns sample run at ss_cold. It is now a DC sweep of the spare stage.
+
+## Read just after a code change crossed late
+A read right after the trim code changed crossed 75 ps (tt) to 130 ps (ss_cold) later than the next one, which would have biased each sample's delta. A sample now reads in the same order as the search: zeros at the code above, then ones and zeros at the corner's code.
+
+## Reduced column from leaf cells missed the extracted loads
+A first reduced column built from leaf cells and the extracted read bitline's capacitance left out the extracted loads on rwl, rpre_b, sae and the sense nodes, and its margins were 125 to 227 ps off the full deck's. The reduced column is now cut from the netlist's own column: rows 0 and 15 and the periphery whole, the other rows' read stacks with their storage nodes tied to the rail they hold. The full deck's `.ic` lines also failed on the extracted column, whose nodes are named xcell0_q rather than xcell0.q, so node names now come from the netlist.
+
+## Wire estimates counted twice after the column was drawn
+After the linebuf top had dropped them, the trim deck still added 4.6 um of wordline wire a column, an 80 um sae wire and a lumped rpre_b wire estimate on top of the drawn column's own strips in its extracted netlist. It now adds only the replica wordline, which the columns do not hold, as the linebuf top does.
