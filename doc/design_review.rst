@@ -20,7 +20,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R2
      - The search only guarantees m_f plus one step. A 100 ps step at typical shrinks to about 70 ps at ff_hot and leaves 117 to 137 ps against 150 ps.
      - serious
-     - The step is at least 150 ps minus m_f at ff_hot (about 200 ps at typical) and monotonic at every corner.
+     - The step is at least 150 ps minus m_f at ff_hot and monotonic at every corner. With the drawn column it is 92 ps at ff_hot, where m_f is 125 ps, and 131 ps at typical.
      - trim bench prints the smallest step and m_f at every corner
    * - R3
      - The wordline enable rose on the clock edge while the registers still held the old address and data. The old row pulsed and stale data pulled the wrong write bitline low, which an NMOS-only driver can't restore.
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The corner table had sf and fs swapped for this kit, whose sf is fast NMOS with slow PMOS. The worst write corner is fs.
      - moderate
      - Stress column corrected. fs runs at both temperatures through the rows' temperature list.
-     - crossings run at ss and sf at 85 C (pending, before the corners are closed)
+     - crossings run at ss and sf at 85 C and fs at -40 C (make crossings, doc/crossings.md)
    * - R8
      - One minimum-length pull-up leaks 20 to 23 nA at ff_hot, so 256 cells draw 5.1 to 5.9 uA against 2 uA.
      - serious
@@ -90,7 +90,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R14
      - A read stack of about 100 uA makes the data crossing at ss_cold 0.28 to 0.40 ns while the code-0 path keeps its fixed 0.58 ns, so code 0 reads right unless m_f is above 240 ps, and the search rejects every such die.
      - serious
-     - The read stack grew by width only, from 0.42/0.60 to 0.55/0.60 (54 uA at tt, 43 uA at ss_cold), and the replica stacks follow it. The replica bitline carries the drawn column's extracted wiring and the sae driver carries all 16 latches, so code 0 keeps its guard.
+     - The read stack grew by width only, from 0.42/0.60 to 0.55/0.60 (54 uA at tt, 43 uA at ss_cold), and the replica stacks follow it. The replica bitline carries the drawn column's extracted wiring and the sae driver carries all 16 latches. Code 0 reads wrong at every corner, its sae at least 118 ps ahead of the crossing and 333 ps short of m_f.
      - trim bench at every corner prints the margin and pass at code 0 and the first failing code; macro read access at every corner
    * - R15
      - A mismatch sample loses delta, the extra delay of its latest crossing, from the m_f plus one step that the search guarantees. The margin at the last passing code overstates m_f by up to one step.

@@ -2,7 +2,7 @@
 
 lark-linebuf is a 16-word by 16-bit SRAM macro with one write port and one read port, for the line buffer of an image sensor's pixel pipeline. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, with sky130_fd_sc_hd cells for its registers and timing logic, and runs at 100 MHz from 1.62 to 1.98 V over -40 to 85 C. Both ports sample on the rising clock edge. A read of the row that is written in the same cycle is undefined.
 
-Each bit is an 8T cell: a 6T latch written differentially through two access devices, and a two-transistor read stack (0.55/0.60 um) on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A read is self-timed. A replica bitline with four always-on stacks crosses the sense trip point well ahead of any data bitline, and a delay set by a 3-bit trim code (lower is earlier) turns that crossing into the sense-latch clock, sae. The default code on the pins is 4.
+Each bit is an 8T cell: a 6T latch written differentially through two access devices, and a two-transistor read stack (0.55/0.60 um) on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A read is self-timed. A replica bitline with four always-on stacks crosses the sense trip point well ahead of any data bitline, and a delay set by a 3-bit trim code (lower is earlier) turns that crossing into the sense-latch clock, sae. The default code on the pins is 3.
 
 ```
  clk  wen waddr[3:0] wdata[15:0]          ren raddr[3:0]        trim[2:0]
@@ -24,35 +24,52 @@ The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance o
 
 ## Results
 
-Figures come from the extracted column wherever a bench simulates one (macro and trim) and from the schematic elsewhere. Each names its bench: `signoff sim signoff/linebuf.toml BENCH` for the macro, trim, snm, write_margin and standby benches, and `signoff run signoff/column.toml` for the drawn column. The runs were made on this tree on 2026-12-24.
+Figures come from the extracted column wherever a bench simulates one (macro and trim) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of this tree on 2026-12-24 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`), bench and corner as named.
 
 | figure | limit | value | source | bench and corner |
 |---|---|---|---|---|
 | errors, checkerboard and inverse with reads beside writes | 0 | 0 at every corner | extracted column | macro, all five corners |
-| read access, clock to latched rdata, default code 4 | 4.0 ns | 3.87 ns (ss_cold) | extracted column | macro, all five corners |
-| read access at typical (stretch) | 2.5 ns | 2.40 ns | extracted column | macro, tt |
-| power, simultaneous read and write at 100 MHz | 2.0 mW | 0.94 mW | extracted column | macro, tt |
-| hold and read SNM at 1.62 V, mean minus 3 sigma, worst corner | 200 mV | 454 mV (sf_cold) | schematic | snm, 30 samples at each corner and temperature |
-| write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot) | schematic | write_margin, 30 samples at each corner and temperature |
+| read access, clock to latched rdata, default code 3 | 4.0 ns | 3.64 ns (ss_cold) | extracted column | macro, all five corners |
+| read access at typical (stretch) | 2.5 ns | 2.25 ns | extracted column | macro, tt |
+| power, simultaneous read and write at 100 MHz | 2.0 mW | 0.93 mW | extracted column | macro, tt |
+| hold and read SNM at 1.62 V, mean minus 3 sigma, worst corner | 200 mV | 454 mV (sf_cold, -40 C) | schematic | snm, 30 samples at each corner and temperature |
+| write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot, -40 C) | schematic | write_margin, 30 samples at each corner and temperature |
 | array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | schematic | standby, ff_hot |
-| sense margin at the code that the search chooses | 150 ps | @@SENSE@@ | extracted column | trim, all five corners |
-| drawn column, DRC, LVS and function | 0 errors | SIGNOFF PASS, 0 errors at tt, ss_cold, ff_hot | extracted column | `signoff run signoff/column.toml` |
+| sense margin at the code that the search chooses | 150 ps | 338 ps (ff_hot) | extracted column | trim, all five corners |
+| sense margin in the mismatch run, every sample | 150 ps | 575 ps (sample 10 of 20) | extracted column | trim, 20 samples at ss_cold |
+| drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
 
-The read path at each corner, from the same macro runs (extracted column, default code 4). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin.
+The read path at each corner, from the same macro runs (extracted column, default code 3). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin.
 
 | corner | to ren_en (ns) | to read wordline (ns) | to sae (ns) | to rdata, read access (ns) | power (mW) |
 |---|---|---|---|---|---|
-| tt | 0.64 | 1.03 | 2.11 | 2.40 | 0.94 |
-| ss_cold | 1.11 | 1.72 | 3.37 | 3.87 | 0.73 |
-| ff_hot | 0.50 | 0.81 | 1.63 | 1.82 | 1.24 |
-| sf_cold | 0.93 | 1.48 | 2.90 | 3.26 | 0.72 |
-| fs_hot | 0.79 | 1.26 | 2.61 | 2.94 | 0.78 |
+| tt | 0.65 | 1.03 | 1.97 | 2.25 | 0.93 |
+| ss_cold | 1.11 | 1.72 | 3.14 | 3.64 | 0.73 |
+| ff_hot | 0.50 | 0.81 | 1.52 | 1.72 | 1.23 |
+| sf_cold | 0.93 | 1.47 | 2.73 | 3.10 | 0.72 |
+| fs_hot | 0.79 | 1.27 | 2.44 | 2.77 | 0.77 |
 
-The architecture's budget (section Budgets) asks for 3.2 ns or less on the schematic before layout, so that extraction has 20 % of the limit to use. That is not met. The schematic macro with the bitline wire estimates, the predecoder copy removed and the old trim step read in 3.62 ns at ss_cold and 2.22 ns at tt at code 2, and once the drawn column's 35 fF read bitline was in, code 2 read wrong at tt, ss_cold and ff_hot and fs_hot needed code 4. The extracted read access at ss_cold is 3.87 ns, under the 4.0 ns limit by 0.13 ns. The trim bench shows where the time goes: m_f, the smallest margin that still latches, is @@MF@@, and fs_hot needs four steps above code 0 because its read stack is the slowest while the replica's logic path is not. This is in `signoff/pending` as `read_access_budget`.
+The architecture's budget (section Budgets) asks for 3.2 ns or less on the schematic, with the sae wire in, before layout, so that extraction has 20 % of the limit to use. That is not met, and the extracted read access at ss_cold is 3.64 ns, under the 4.0 ns limit by 0.36 ns. Before the column was drawn, the schematic macro with the bitline wire estimates and the predecoder copy removed read in 3.62 ns at ss_cold and 2.22 ns at tt at the old code 2 and trim step (`signoff sim`, schematic). At ss_cold the extracted read spends 1.11 ns to the enable, 0.61 ns to the wordline, 1.43 ns to sae and 0.50 ns in the sense latch and its output. The drawn column's read bitline carries 35 fF where the schematic's had about 26 fF, and m_f, the smallest margin that still latches, is 125 to 280 ps over the corners (280 ps at ss_cold), so the default code sits three steps above code 0. This is in `signoff/pending` as `read_access_budget`.
 
-The macro bench also prints design figures that have no limit of their own. Over the five corners, from the second cycle on, the peak voltage on an unselected wordline stays at or below 24 mV, the write bitline that must stay high never falls below 1.10 V while the wordline is up, the write precharge turns on 165 ps or more after the write wordline falls, and the read precharge turns on 762 ps or more after sae rises. In the first cycle after power-up the read state latch can come up set and fire one read (seen at ss_cold), which the replica clears within the cycle.
+The macro bench also prints design figures that have no limit of their own. Over the five corners, from the second cycle on, the peak voltage on an unselected wordline stays at or below 25 mV, the write bitline that must stay high never falls below 1.10 V while the wordline is up, the write precharge turns on 163 ps or more after the write wordline falls, and the read precharge turns on 762 ps or more after sae rises. In the first cycle after power-up the read state latch can come up set and fire one read (seen at ss_cold), which the replica clears within the cycle.
 
-@@TRIM@@
+The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`scripts/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver. Figures from the same CI run:
+
+| corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 3 (ps) | m_f (ps) | smallest step (ps) | data and replica bitline (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1016 | -193 | 2 | 4 | 383 | 241 | 155 | 131 | 35.2, 35.4 |
+| ss_cold | 769 | -194 | 2 | 4 | 643 | 439 | 280 | 195 | 35.7, 36.0 |
+| ff_hot | 1322 | -124 | 2 | 4 | 338 | 228 | 125 | 92 | 35.6, 35.6 |
+| sf_cold | 717 | -118 | 1 | 3 | 461 | 461 | 215 | 176 | 34.6, 34.8 |
+| fs_hot | 1045 | -297 | 2 | 4 | 410 | 237 | 225 | 161 | 36.3, 36.5 |
+
+Code 0 reads wrong at every corner, with sae at least 118 ps ahead of the latest crossing and 333 ps short of m_f, and the step is monotonic. m_f plus the smallest step is 475 ps at ss_cold. Each of the 20 mismatch samples at ss_cold repeats the corner's search with mismatch off, gets code 4 as the corner run does, and reads at its own draw: delta, the extra delay of its latest crossing over the mismatch-free run, lies between -74 and +76 ps, and the margins between 575 and 703 ps.
+
+The default code 3 is the lowest with at least 150 ps at every corner, but at fs_hot its 237 ps is only 12 ps above that corner's m_f, so an untrimmed part at fs_hot has almost no guard against mismatch. A trimmed part gets one guard step above its last pass. This is in `signoff/pending` as `default_code_guard`.
+
+`make trim-compare` runs the full deck (16 whole extracted columns) and the reduced one at tt and ss_cold without mismatch. Run at 07:25 UTC on the same tree, both decks find the first failing code 2 and choose code 4 at both corners, and the reduced deck's margin at that code lies 6.0 ps below the full deck's at tt (383.1 against 389.1 ps) and 0.1 ps below at ss_cold (642.6 against 642.8 ps), inside the 20 ps that the target allows.
+
+signoff's report marks every row "met on the schematic", though the macro and trim benches simulate the column that Magic extracted (their cells.spice lists "column, extracted by Magic"). The other cells are schematic.
 
 The drawn column is 4.60 um wide and 70.91 um tall (326.2 um2, from LVS). The bitcell is 4.60 by 3.22 um (14.8 um2). Its read bitline carries 20.8 fF of extracted wiring, against 7.2 fF estimated on the schematic, and 35 fF in all with the devices.
 
@@ -62,9 +79,13 @@ The crossings outside the sign-off corners are in `doc/crossings.md` (`make cros
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every open item is on the pending list, `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice, xschem, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every open item is on the pending list, `signoff/pending`.
 
-Run the whole macro at the typical corner:
+Draw the column and write its GDS into `build/layout`:
+
+    make layout
+
+Run the whole macro at the typical corner, on the extracted column:
 
     make macro-tt
 
@@ -72,21 +93,38 @@ Build everything and run the tests and the sign-off, as CI does:
 
     make check
 
+Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, and `make trim-compare` checks the reduced trim deck against the full one at tt and ss_cold.
+
 ## Files
 
 | folder | contents |
 |---|---|
 | xschem | leaf cells: bitcell, replica_cell, rbl_precharge, rbl_sense, wbl_precharge, write_driver |
 | spice | hand-written levels above: column, replica_column, row_decoder, write_timing, read_timing, port_timing; linebuf is typed out by scripts/gen_linebuf.py |
-| benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, column, timing |
-| scripts | bench post-processing, the trim bench and the production trim search |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design review and design failure notes |
+| layout | column.tcl, the Magic script that draws the bitcell, the periphery cells and the column |
+| benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, column_function, timing |
+| scripts | bench post-processing, the trim bench, the production trim search and the layout plot |
+| signoff | the configurations, the locked limits and the pending list |
+| crossings | the configurations of the crossings run, outside CI |
+| doc | design review, design failures, crossings and the column plot |
 
 ## CI
 
-`.ci/run` installs what it uses and runs `make check`: the netlists from the xschem schematics, a check that the generated netlists match their scripts, the pytest tests, then `signoff run` on each configuration in `signoff/`. SIGNOFF OPEN passes CI and SIGNOFF FAIL fails it.
+`.ci/run` installs what it uses and runs `make check`: the netlists from the xschem schematics, a check that the generated netlists match their scripts, the pytest tests, the column's layout, then `signoff run` on each configuration in `signoff/`. SIGNOFF OPEN passes CI and SIGNOFF FAIL fails it.
 
-The macro bench sets the CI budget. One macro run (52 cycles, 532 ns) took 11.5 CPU minutes at tt with ngspice's default reltol, measured with `signoff sim signoff/linebuf.toml macro --corner tt` while other simulations shared the machine. With reltol=3e-4, which the configuration now uses for timing accuracy, five macro runs in parallel took about 20 minutes each, so M is about 15 to 20 CPU minutes and above the 12 minutes that the plan allows. A trim run at one corner (18 read cycles) took about 8 minutes, and a mismatch sample adds a 4-cycle run to its own search.
+We measured each bench with `/usr/bin/time -v` on `signoff sim`, and the whole run on a clean clone with an empty HOME:
 
-Each macro-sized ngspice run holds about 3.4 GB, so the Makefile limits signoff to five parallel runs. Estimated from these runs, a whole `signoff run` takes about 80 to 90 minutes on this 8-core machine, mostly the 20 trim samples. No whole run was completed before this was written: the first was lost to the out-of-memory killer and the second to a missing standard cell in the trim bench's cell list. On a 2-core machine the run would not fit CI's two hours, so the macro pattern and the trim schedule must be shortened further before anything else is added.
+| bench | runs in CI | CPU a run | memory a run |
+|---|---|---|---|
+| macro (extracted column, 52 cycles, reltol 3e-4) | 5 | 19 to 20 min | 3.5 GB |
+| trim, corner run (search, m_f bisection, capacitance) | 5 | about 5.5 min | 1.6 GB |
+| trim, mismatch sample (the corner's search without mismatch, then its own draw) | 20 | about 4 min | 1.6 GB |
+| snm (transient ramps) | 300 | 0.6 s | small |
+| write_margin | 300 | 0.45 s | small |
+| standby (20 ns) | 1 | 1.3 min | small |
+| column configuration (DRC, LVS, extraction, 3 corners of its bench, its fault) | 1 | under 1 min | small |
+| faults of linebuf (standby at ff_hot) | 1 | 1.3 min | small |
+
+The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` took 36.5 minutes of wall time and 203 CPU minutes on the clean clone, against CI's 60-minute aim. The macro runs (about 100 CPU minutes) and the trim samples (about 80) are most of it. On a 2-core machine the same work would take about 1 hour 45 minutes, inside CI's two hours but with little room, so the next additions (the model and the faults it brings) must come with a cheaper macro pattern or trim schedule.
+
+The SNM bench used to take about 25 s a run, since its DC sweeps converged only through gmin and source stepping, and the first trim deck took 7 to 10 CPU minutes a run with 16 whole columns. The reduced deck moves the margin at the chosen code by 6 ps or less at tt and ss_cold (`make trim-compare`).
