@@ -21,8 +21,8 @@ xstack15 rwl_rep rbl4 vdd vss replica_cell
 
 * BITLINE WIRE
 * The replica is not drawn, so its bitline takes the wiring of the drawn data column's rbl:
-* 20.8 fF extracted (9.0 fF to the rails, the rest to the write bitlines and vdd), spread
-* over four segments of four stacks.
+* 20.8 fF extracted, 9.0 fF of it to the rails and the rest to the write bitlines, wordlines
+* and other nets, spread over four segments of four stacks.
 rrbl0 rbl rbl1 sky130_fd_pr__res_generic_m1 w=0.14 l=6
 rrbl1 rbl1 rbl2 sky130_fd_pr__res_generic_m1 w=0.14 l=12
 rrbl2 rbl2 rbl3 sky130_fd_pr__res_generic_m1 w=0.14 l=12

@@ -88,7 +88,7 @@ The first bitcell drawn in layout/column.tcl failed Magic's DRC in four places, 
 - A gate contact helper that defaulted its local interconnect to y = 0 would have shorted the gate to the cell's bottom row. It now defaults to the contact's own extent.
 
 ## Extracted read bitline heavier than its estimate
-The schematic column estimated 7.2 fF of read bitline wiring (48 um at 0.15 fF/um). The drawn column's rbl carries 20.8 fF: 9.0 fF to the rails and the rest as coupling, 6.7 fF to vdd and 5.2 fF to the two write bitlines that share the metal2 track pitch. The replica bitline, which is not drawn, now carries the same 20.8 fF, so that the replica keeps tracking the data bitline.
+The schematic column estimated 7.2 fF of read bitline wiring (48 um at 0.15 fF/um). The drawn column's rbl carries 20.8 fF of wiring: 9.0 fF to the rails (6.7 fF of it to vdd), 5.2 fF to the two write bitlines that share the metal2 track pitch, 3.7 fF to the 32 wordlines that cross it and 3.0 fF to other nets. The replica bitline, which is not drawn, now carries the same 20.8 fF, so that the replica keeps tracking the data bitline.
 
 ## SNM sweeps converged only by stepping
 The SNM bench's DC sweeps reached most points through gmin and source stepping: 60 samples at tt logged 21,866 gmin-stepping and 19,248 source-stepping starts and one operating point that fell back to a transient, and a run took about 25 s. Each sweep is now a 92 us transient ramp of the same forcing source, so every point starts from the last, and a `.nodeset` gives the first operating point its state. 600 runs at every corner and temperature then logged no stepping and no fallback, a run takes about 0.6 s, and every SNM figure of the 60 tt samples moved by 0.1 mV or less. A 920 ns ramp read 0.6 mV low, 92 us matched DC. `linearize` left the two half-curves' sweep values a few 1e-15 apart near zero, which the post-processor's exact comparison refused, so it now compares them within 1e-9.
