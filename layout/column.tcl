@@ -466,16 +466,6 @@ set sense_size(out_n_width)    0.64
 set sense_size(length)         0.15
 
 # SENSE CELL DRAWING
-proc sense_rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc sense_square {layer xc yc size} {
-    set half [expr {$size / 2.0}]
-    sense_rect $layer [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
-}
-
 # Contact centres 0.34 um apart across a diffusion
 proc sense_contact_columns {x_left width} {
     set count [expr {int(($width - 0.12 + 0.17) / 0.34 + 1e-6)}]
@@ -492,9 +482,9 @@ proc sense_contact_columns {x_left width} {
 proc sense_diff_contacts {type x_left width yc} {
     set columns [sense_contact_columns $x_left $width]
     foreach xc $columns {
-        sense_square $type $xc $yc 0.17
+        square $type $xc $yc 0.085
     }
-    sense_rect locali [expr {[lindex $columns 0] - 0.175}] [expr {$yc - 0.085}] \
+    rect locali [expr {[lindex $columns 0] - 0.175}] [expr {$yc - 0.085}] \
         [expr {[lindex $columns end] + 0.175}] [expr {$yc + 0.085}]
     return $columns
 }
@@ -514,9 +504,9 @@ proc sense_strip {type side x_edge y0 widths lengths} {
                 $below $y [expr {$y + $sd - 0.075}] $above [expr {$y + 0.075}] [expr {$y + $sd}]] {
             if {$width == 0} continue
             if {$side eq "left"} {
-                sense_rect $type [expr {$x_edge - $width}] $y1 $x_edge $y2
+                rect $type [expr {$x_edge - $width}] $y1 $x_edge $y2
             } else {
-                sense_rect $type $x_edge $y1 [expr {$x_edge + $width}] $y2
+                rect $type $x_edge $y1 [expr {$x_edge + $width}] $y2
             }
         }
         lappend rows [list [expr {$y + $sd / 2.0}] $narrow]
@@ -524,9 +514,9 @@ proc sense_strip {type side x_edge y0 widths lengths} {
         if {$i < $count} {
             set length [lindex $lengths $i]
             if {$side eq "left"} {
-                sense_rect $type [expr {$x_edge - $above}] $y $x_edge [expr {$y + $length}]
+                rect $type [expr {$x_edge - $above}] $y $x_edge [expr {$y + $length}]
             } else {
-                sense_rect $type $x_edge $y [expr {$x_edge + $above}] [expr {$y + $length}]
+                rect $type $x_edge $y [expr {$x_edge + $above}] [expr {$y + $length}]
             }
             lappend rows [list [expr {$y + $length / 2.0}] $length]
             set y [expr {$y + $length}]
@@ -539,22 +529,22 @@ proc sense_strip {type side x_edge y0 widths lengths} {
 proc sense_gate_contact {xc yc {y1 ""} {y2 ""}} {
     if {$y1 eq ""} {set y1 [expr {$yc - 0.165}]}
     if {$y2 eq ""} {set y2 [expr {$yc + 0.165}]}
-    sense_rect poly [expr {$xc - 0.165}] [expr {$yc - 0.135}] [expr {$xc + 0.165}] [expr {$yc + 0.135}]
-    sense_square polycont $xc $yc 0.17
-    sense_rect locali [expr {$xc - 0.085}] [expr {min($y1, $yc - 0.165)}] \
+    rect poly [expr {$xc - 0.165}] [expr {$yc - 0.135}] [expr {$xc + 0.165}] [expr {$yc + 0.135}]
+    square polycont $xc $yc 0.085
+    rect locali [expr {$xc - 0.085}] [expr {min($y1, $yc - 0.165)}] \
         [expr {$xc + 0.085}] [expr {max($y2, $yc + 0.165)}]
 }
 
 # Horizontal metal1 bar with contacts down to local interconnect at the listed columns
 proc sense_strap {yc x1 x2 columns} {
-    sense_rect metal1 $x1 [expr {$yc - 0.13}] $x2 [expr {$yc + 0.13}]
+    rect metal1 $x1 [expr {$yc - 0.13}] $x2 [expr {$yc + 0.13}]
     foreach xc $columns {
-        sense_square viali $xc $yc 0.17
+        square viali $xc $yc 0.085
     }
 }
 
 proc sense_via1 {xc yc} {
-    sense_square via1 $xc $yc 0.26
+    square via1 $xc $yc 0.13
 }
 
 proc draw_rbl_sense {directory} {
@@ -641,47 +631,47 @@ proc draw_rbl_sense {directory} {
     set height [expr {[lindex $skew_rows end] + 0.165 + 0.22}]
 
     # WELLS AND TAPS
-    sense_rect nwell $well_edge 0 $width $height
+    rect nwell $well_edge 0 $width $height
     foreach {type contact x} [list psubdiff psubdiffcont $ptap_x nsubdiff nsubdiffcont $ntap_x] {
-        sense_rect $type [expr {$x - 0.205}] [expr {$yc(supply2) - 0.125}] \
+        rect $type [expr {$x - 0.205}] [expr {$yc(supply2) - 0.125}] \
             [expr {$x + 0.205}] [expr {$yc(supply2) + 0.125}]
-        sense_square $contact $x $yc(supply2) 0.17
+        square $contact $x $yc(supply2) 0.085
     }
 
     # GATES
     set out_n $sense_size(out_n_width)
     set out_p $sense_size(out_p_width)
-    sense_rect poly [expr {$n_edge - $out_n - 0.13}] [expr {$yc(out) - $l / 2}] \
+    rect poly [expr {$n_edge - $out_n - 0.13}] [expr {$yc(out) - $l / 2}] \
         [expr {$p_edge + $out_p + 0.13}] [expr {$yc(out) + $l / 2}]
     foreach {name n_w p_w} [list slave_inv $sense_size(stage_n_width) $sense_size(stage_p_width) \
             master_inv $sense_size(stage_n_width) $sense_size(stage_p_width) \
             feed2 $sense_size(hold_n_width) $sense_size(hold_p_width) \
             feed1 $sense_size(hold_n_width) $sense_size(hold_p_width) \
             clock1 $sense_size(clock_n_width) $sense_size(clock_p_width)] {
-        sense_rect poly [expr {$n_edge - $n_w - 0.13}] [expr {$yc($name) - $l / 2}] \
+        rect poly [expr {$n_edge - $n_w - 0.13}] [expr {$yc($name) - $l / 2}] \
             [expr {$p_edge + $p_w + 0.13}] [expr {$yc($name) + $l / 2}]
     }
-    sense_rect poly [expr {$left_inner - 0.165}] [expr {$yc(clock2) - $l / 2}] \
+    rect poly [expr {$left_inner - 0.165}] [expr {$yc(clock2) - $l / 2}] \
         [expr {$p_edge + $sense_size(clock_p_width) + 0.13}] [expr {$yc(clock2) + $l / 2}]
 
     # Each pass gate is split, its nfet half contacted left of the strips and its pfet half right of them
     foreach {name n_x p_x} [list in $left_inner $right_inner hold1 $left_outer $right_outer \
             pass $left_outer $right_outer hold2 $left_inner $right_inner] {
-        sense_rect poly [expr {$n_x - 0.165}] [expr {$yc($name) - $l / 2}] $n_end [expr {$yc($name) + $l / 2}]
-        sense_rect poly $p_end [expr {$yc($name) - $l / 2}] [expr {$p_x + 0.165}] [expr {$yc($name) + $l / 2}]
+        rect poly [expr {$n_x - 0.165}] [expr {$yc($name) - $l / 2}] $n_end [expr {$yc($name) + $l / 2}]
+        rect poly $p_end [expr {$yc($name) - $l / 2}] [expr {$p_x + 0.165}] [expr {$yc($name) + $l / 2}]
     }
 
     # Skewed inverter gates meet on one poly spine beside the pfet strip
     for {set i 1} {$i < [llength $skew_rows]} {incr i 2} {
         set yg [lindex $skew_rows $i]
-        sense_rect poly [expr {$skew_spine - 0.165}] [expr {$yg - $l / 2}] \
+        rect poly [expr {$skew_spine - 0.165}] [expr {$yg - $l / 2}] \
             [expr {$p_edge + $finger_width + 0.13}] [expr {$yg + $l / 2}]
     }
     set half_n [expr {$sense_size(skew_n_length) / 2}]
-    sense_rect poly [expr {$n_edge - $sense_size(skew_n_width) - 0.13}] [expr {$skew_n_gate - $half_n}] \
+    rect poly [expr {$n_edge - $sense_size(skew_n_width) - 0.13}] [expr {$skew_n_gate - $half_n}] \
         [expr {$skew_spine + 0.165}] [expr {$skew_n_gate + $half_n}]
     set skew_top [lindex $skew_rows end]
-    sense_rect poly [expr {$skew_spine - 0.165}] [expr {[lindex $skew_rows 1] - $l / 2}] \
+    rect poly [expr {$skew_spine - 0.165}] [expr {[lindex $skew_rows 1] - $l / 2}] \
         [expr {$skew_spine + 0.165}] [expr {$skew_top + 0.135}]
 
     # SOURCE AND DRAIN CONTACTS
@@ -710,9 +700,9 @@ proc draw_rbl_sense {directory} {
     sense_diff_contacts ndcontact [expr {$n_edge - $skew_n_width}] $skew_n_width $skew_n_vss
 
     # Taps share the supply row's local interconnect
-    sense_rect locali [expr {$ptap_x - 0.175}] [expr {$yc(supply2) - 0.085}] \
+    rect locali [expr {$ptap_x - 0.175}] [expr {$yc(supply2) - 0.085}] \
         [lindex $n_col(supply2) 0] [expr {$yc(supply2) + 0.085}]
-    sense_rect locali [lindex $p_col(supply2) end] [expr {$yc(supply2) - 0.085}] \
+    rect locali [lindex $p_col(supply2) end] [expr {$yc(supply2) - 0.085}] \
         [expr {$ntap_x + 0.175}] [expr {$yc(supply2) + 0.085}]
 
     # GATE CONTACTS
@@ -731,13 +721,13 @@ proc draw_rbl_sense {directory} {
     sense_gate_contact $skew_spine [lindex $skew_rows end]
 
     # sae_b and sae_buf rails beside both strips
-    sense_rect locali [expr {$left_outer - 0.085}] [expr {$yc(pass) - 0.165}] \
+    rect locali [expr {$left_outer - 0.085}] [expr {$yc(pass) - 0.165}] \
         [expr {$left_outer + 0.085}] [expr {$yc(sae_buf) + 0.085}]
-    sense_rect locali [expr {$left_inner - 0.085}] [expr {$yc(hold2) - 0.165}] \
+    rect locali [expr {$left_inner - 0.085}] [expr {$yc(hold2) - 0.165}] \
         [expr {$left_inner + 0.085}] [expr {$yc(clock2) + 0.165}]
-    sense_rect locali [expr {$right_inner - 0.085}] [expr {$yc(hold2) - 0.165}] \
+    rect locali [expr {$right_inner - 0.085}] [expr {$yc(hold2) - 0.165}] \
         [expr {$right_inner + 0.085}] [expr {$yc(sae_buf) + 0.085}]
-    sense_rect locali [expr {$right_outer - 0.085}] [expr {$yc(pass) - 0.165}] \
+    rect locali [expr {$right_outer - 0.085}] [expr {$yc(pass) - 0.165}] \
         [expr {$right_outer + 0.085}] [expr {$yc(sae_b) + 0.085}]
 
     # METAL1 STRAPS
@@ -781,34 +771,34 @@ proc draw_rbl_sense {directory} {
     sense_strap [lindex $skew_rows 2] [expr {$sense_out_x - 0.16}] [expr {[lindex $skew_col(2) 0] + 0.145}] \
         [list [lindex $skew_n_col end] [lindex $skew_col(2) 0]]
     sense_strap [lindex $skew_rows 6] $skew_out_x [expr {[lindex $skew_col(6) 0] + 0.145}] [list [lindex $skew_col(6) 0]]
-    sense_rect metal1 $skew_out_x [expr {[lindex $skew_rows 2] - 0.13}] [expr {$skew_out_x + 0.14}] [expr {[lindex $skew_rows 6] + 0.13}]
+    rect metal1 $skew_out_x [expr {[lindex $skew_rows 2] - 0.13}] [expr {$skew_out_x + 0.14}] [expr {[lindex $skew_rows 6] + 0.13}]
 
     # sae lands from metal3 on the first clock inverter
-    sense_square viali $sae_x $yc(supply3) 0.17
-    sense_rect metal1 [expr {$sae_x - 0.16}] [expr {$yc(supply3) - 0.145}] [expr {$sae_x + 0.16}] [expr {$yc(supply3) + 0.145}]
+    square viali $sae_x $yc(supply3) 0.085
+    rect metal1 [expr {$sae_x - 0.16}] [expr {$yc(supply3) - 0.145}] [expr {$sae_x + 0.16}] [expr {$yc(supply3) + 0.145}]
     sense_via1 $sae_x $yc(supply3)
-    sense_rect metal2 [expr {$sae_x - 0.185}] [expr {$yc(supply3) - 0.16}] [expr {$sae_x + 0.185}] [expr {$yc(supply3) + 0.16}]
-    sense_square via2 $sae_x $yc(supply3) 0.28
-    sense_rect metal3 0 [expr {$yc(supply3) - 0.165}] $width [expr {$yc(supply3) + 0.165}]
+    rect metal2 [expr {$sae_x - 0.185}] [expr {$yc(supply3) - 0.16}] [expr {$sae_x + 0.185}] [expr {$yc(supply3) + 0.16}]
+    square via2 $sae_x $yc(supply3) 0.14
+    rect metal3 0 [expr {$yc(supply3) - 0.165}] $width [expr {$yc(supply3) + 0.165}]
 
     # rbl lands on the spine
-    sense_square viali $skew_spine $skew_top 0.17
-    sense_rect metal1 [expr {$skew_spine - 0.14}] [expr {$skew_top - 0.16}] [expr {$skew_spine + 0.14}] [expr {$skew_top + 0.16}]
+    square viali $skew_spine $skew_top 0.085
+    rect metal1 [expr {$skew_spine - 0.14}] [expr {$skew_top - 0.16}] [expr {$skew_spine + 0.14}] [expr {$skew_top + 0.16}]
     sense_via1 $rbl_x $skew_top
 
     # METAL2 TRACKS
-    sense_rect metal2 [expr {$vss_x - 0.2}] 0 [expr {$vss_x + 0.2}] $height
-    sense_rect metal2 [expr {$vdd_x - 0.2}] 0 [expr {$vdd_x + 0.2}] $height
-    sense_rect metal2 [expr {$rbl_x - 0.13}] [expr {$skew_top - 0.16}] [expr {$rbl_x + 0.13}] [expr {$skew_top + 0.16}]
-    sense_rect metal2 [expr {$rbl_x - 0.1}] $skew_top [expr {$rbl_x + 0.1}] $height
+    rect metal2 [expr {$vss_x - 0.2}] 0 [expr {$vss_x + 0.2}] $height
+    rect metal2 [expr {$vdd_x - 0.2}] 0 [expr {$vdd_x + 0.2}] $height
+    rect metal2 [expr {$rbl_x - 0.13}] [expr {$skew_top - 0.16}] [expr {$rbl_x + 0.13}] [expr {$skew_top + 0.16}]
+    rect metal2 [expr {$rbl_x - 0.1}] $skew_top [expr {$rbl_x + 0.1}] $height
     foreach yr [list $yc(sense_out) $skew_n_out] {
         sense_via1 $sense_out_x $yr
-        sense_rect metal2 [expr {$sense_out_x - 0.13}] [expr {$yr - 0.16}] [expr {$sense_out_x + 0.13}] [expr {$yr + 0.16}]
+        rect metal2 [expr {$sense_out_x - 0.13}] [expr {$yr - 0.16}] [expr {$sense_out_x + 0.13}] [expr {$yr + 0.16}]
     }
-    sense_rect metal2 [expr {$sense_out_x - 0.1}] $yc(sense_out) [expr {$sense_out_x + 0.1}] $height
+    rect metal2 [expr {$sense_out_x - 0.1}] $yc(sense_out) [expr {$sense_out_x + 0.1}] $height
     sense_via1 $q_x $yc(q)
-    sense_rect metal2 [expr {$q_x - 0.13}] [expr {$yc(q) - 0.16}] [expr {$q_x + 0.13}] [expr {$yc(q) + 0.16}]
-    sense_rect metal2 [expr {$q_x - 0.1}] 0 [expr {$q_x + 0.1}] $yc(q)
+    rect metal2 [expr {$q_x - 0.13}] [expr {$yc(q) - 0.16}] [expr {$q_x + 0.13}] [expr {$yc(q) + 0.16}]
+    rect metal2 [expr {$q_x - 0.1}] 0 [expr {$q_x + 0.1}] $yc(q)
 
     # PORTS
     set index 1
