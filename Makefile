@@ -68,5 +68,18 @@ crossings: netlists layout
 	signoff sim crossings/column.toml column --corner $(CROSSINGS) -j 3 --out build/crossings/column || status=1; \
 	exit $$status
 
+# The self-test bench on the model, as signoff runs it
+.PHONY: bist
+bist:
+	$(PYTHON) scripts/bist_bench.py build/bist
+
+# Datasheet plots from a finished sign-off run, outside CI (needs matplotlib)
+.PHONY: datasheet-plots macro-area
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/linebuf doc
+
+macro-area: layout
+	$(PYTHON) scripts/macro_area.py
+
 clean:
 	rm -rf build

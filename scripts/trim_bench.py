@@ -191,7 +191,7 @@ def includes(header, netlist, kind):
     return lines
 
 
-def deck(header, netlist, reads, kind="reduced"):
+def deck(header, netlist, reads, kind="reduced", extra_saved=()):
     """One idle cycle, then the reads, one a cycle, up to the edge after the last read.
 
     The trim code moves just before the edge of a read at a new code."""
@@ -247,7 +247,7 @@ def deck(header, netlist, reads, kind="reduced"):
         for bit in range(BITS):
             lines.append(f".ic v(xcolumn{bit}.{q})={level(stored(row))} v(xcolumn{bit}.{qb})={level(not stored(row))}")
 
-    saved = ["v(sae)"]
+    saved = ["v(sae)", *extra_saved]
     saved += [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(xcolumn{bit}.rbl)" for bit in range(BITS)]
     lines += ["", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP * 1e12:g}p {stop * 1e9:g}n", "wrdata trim.dat " + " ".join(saved), ".endc", ".end", ""]

@@ -1,0 +1,99 @@
+// Real-number model of the lark-linebuf macro: 16 words of 16 bits, one write port, one self-timed read port.
+`timescale 1ns / 1ps
+
+module linebuf #(
+  // Defaults are the typical corner. A corner's set comes from the model bench and is passed as plusargs
+  // of the same names in lower case (+t_enable_ns=1.11), which override these.
+  parameter real T_ENABLE_NS   = 0.65,  // clock to read enable at the predecoder
+  parameter real T_WORDLINE_NS = 0.38,  // read enable to the far end of the selected read wordline
+  parameter real C_BITLINE_FF  = 35.0,  // read bitline, extracted column
+  parameter real V_SWING_V     = 0.80,  // precharge level to the sense trip point
+  parameter real I_READ_UA     = 60.0,  // read stack less the half-keeper, averaged over the swing
+  parameter real T_SAE_BASE_NS = 0.90,  // read enable to sae at code 0, through the replica
+  parameter real T_STEP_NS     = 0.131, // trim step
+  parameter real M_F_NS        = 0.155, // smallest margin at which the latch still reads right
+  parameter real T_LATCH_NS    = 0.28   // sae to rdata at one standard-cell input
+) (
+  input  logic        clk,
+  input  logic        wen,
+  input  logic [3:0]  waddr,
+  input  logic [15:0] wdata,
+  input  logic        ren,
+  input  logic [3:0]  raddr,
+  input  logic [2:0]  trim,
+  output logic [15:0] rdata
+);
+
+  // PARAMETERS OF THIS RUN
+  real t_enable, t_wordline, c_bitline, v_swing, i_read, t_sae_base, t_step, m_f, t_latch;
+
+  initial begin
+    if (!$value$plusargs("t_enable_ns=%f", t_enable)) t_enable = T_ENABLE_NS;
+    if (!$value$plusargs("t_wordline_ns=%f", t_wordline)) t_wordline = T_WORDLINE_NS;
+    if (!$value$plusargs("c_bitline_ff=%f", c_bitline)) c_bitline = C_BITLINE_FF;
+    if (!$value$plusargs("v_swing_v=%f", v_swing)) v_swing = V_SWING_V;
+    if (!$value$plusargs("i_read_ua=%f", i_read)) i_read = I_READ_UA;
+    if (!$value$plusargs("t_sae_base_ns=%f", t_sae_base)) t_sae_base = T_SAE_BASE_NS;
+    if (!$value$plusargs("t_step_ns=%f", t_step)) t_step = T_STEP_NS;
+    if (!$value$plusargs("m_f_ns=%f", m_f)) m_f = M_F_NS;
+    if (!$value$plusargs("t_latch_ns=%f", t_latch)) t_latch = T_LATCH_NS;
+  end
+
+  // READ TIMING
+  // fF x V / uA is ns
+  function automatic real t_bitline();
+    return c_bitline * v_swing / i_read;
+  endfunction
+
+  function automatic real t_crossing();
+    return t_enable + t_wordline + t_bitline();
+  endfunction
+
+  function automatic real t_sae(input logic [2:0] code);
+    return t_enable + t_sae_base + code * t_step;
+  endfunction
+
+  function automatic real sense_margin(input logic [2:0] code);
+    return t_sae(code) - t_crossing();
+  endfunction
+
+  // access = enable + wordline + bitline + margin + latch
+  function automatic real read_access(input logic [2:0] code);
+    return t_crossing() + sense_margin(code) + t_latch;
+  endfunction
+
+  // ARRAY
+  logic [15:0] array [16];
+
+  initial
+    for (int row = 0; row < 16; row++)
+      array[row] = 'x;
+
+  // PORTS
+  // A latch clocked before its bitline has crossed by m_f still sees the precharged bitline and reads 0.
+  // A read of the row written at the same edge is undefined and returns X. Icarus 13 gives 1 for $isunknown
+  // of a concatenation of known vectors, so each vector is tested alone.
+  always @(posedge clk) begin
+    logic [15:0] word;
+    real access;
+
+    if (ren) begin
+      word = array[raddr];
+      if ($isunknown(raddr) || $isunknown(trim) || (wen !== 1'b0 && waddr == raddr))
+        word = 'x;
+      else if (sense_margin(trim) < m_f)
+        word = '0;
+      access = read_access(trim);
+      rdata <= #(access) word;
+    end
+
+    if (wen === 1'bx || (wen && $isunknown(waddr)))
+      for (int row = 0; row < 16; row++)
+        array[row] <= 'x;
+    else if (wen)
+      array[waddr] <= wdata;
+  end
+
+  initial rdata = 'x;
+
+endmodule

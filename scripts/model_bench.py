@@ -1,0 +1,385 @@
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import gen_linebuf
+import trim_bench
+import waves
+from trim_bench import BenchError, buffer, level, pwl, simulate
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+WORDS = BITS = 16
+PERIOD = trim_bench.PERIOD
+FIRST_EDGE = trim_bench.FIRST_EDGE
+ROW = trim_bench.ONES_ROW
+CODES = range(7, -1, -1)
+DEFAULT_CODE = 3  # the macro's untrimmed code, as in scripts/gen_macro_stimulus.py
+STEP = trim_bench.STEP
+LOAD_HZ = trim_bench.CAPACITANCE_HZ
+CURRENT_STEP_V = 5e-3
+PARAMETERS = ("t_enable_ns", "t_wordline_ns", "c_bitline_ff", "v_swing_v", "i_read_ua",
+              "t_sae_base_ns", "t_step_ns", "m_f_ns", "t_latch_ns")
+
+
+# COLUMN LOADS
+
+LOADED = ("rwl15", "sae", "rpre_b")
+
+
+def load_deck(header, netlist, bias):
+    """One whole column with the read port's inputs biased at one rail through 1 Gohm, each fed 1 A AC."""
+    ports = {port: port if port in LOADED else "0" for port in trim_bench.column_subcircuit(trim_bench.netlist_text(netlist))[0]
+             if port not in ("vdd", "vss")}
+    ports["q"] = "q"
+    lines = [f"column loads on the read port, inputs at {bias}",
+             f'.include "{header}"', f'.include "{netlist}"', "", "vsupply vdd 0 {vdd}", "",
+             "xcolumn " + " ".join(ports.values()) + " vdd 0 column"]
+    for node in LOADED:
+        lines += [f"rbias_{node} {node} bias 1e9", f"i{node} 0 {node} dc 0 ac 1"]
+    lines += [f"vbias bias 0 {level(bias == 'vdd')}", "", ".control", "op",
+              f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
+              "print " + " ".join(f"real(v({node})) imag(v({node}))" for node in LOADED), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def column_loads(folder, header, netlist):
+    """Each read-port input's capacitance in one column, the mean of its values at the two rails.
+
+    A gate's charge over a full swing lies between its small-signal capacitance off and on."""
+    found = {node: 0.0 for node in LOADED}
+    for bias in ("0", "vdd"):
+        output = simulate(folder, f"loads_{bias}", load_deck(header, netlist, bias))
+        for node in LOADED:
+            found[node] += 0.5 * trim_bench.capacitance(trim_bench.printed(output, f"real(v({node}))"),
+                                                        trim_bench.printed(output, f"imag(v({node}))"), LOAD_HZ)
+    return found
+
+
+# BITLINE CURRENT
+
+def probed_column(text):
+    """The netlist's column with its read bitline brought out as a last port."""
+    ports, lines = trim_bench.column_subcircuit(text)
+    if not any(re.search(r"(?i)(^|\s)rbl(\s|$)", line) for line in lines):
+        raise BenchError("the netlist's column has no node rbl")
+    return "\n".join([".subckt probed_column " + " ".join(ports) + " rbl", *lines, ".ends probed_column", ""])
+
+
+RAMP_START, RAMP_STOP = 10e-9, 410e-9  # slow enough that the bitline's own capacitance draws under 0.1 uA
+
+
+def current_deck(header, netlist, vdd, trip, swept):
+    """Row 15 reading a one with the precharge off, either the bitline ramped from vdd to the trip point with the
+    wordline high, or the wordline ramped up with the bitline halfway down the swing.
+
+    Ramps in a transient, from an operating point that holds the stored data: a DC sweep flipped a cell at one
+    point of the sweep. The other rows hold ones behind low wordlines, as in the trim bench, so their leakage is in."""
+    text = trim_bench.netlist_text(netlist)
+    ramp = f"pwl(0 {{0}} {RAMP_START * 1e9:g}n {{0}} {RAMP_STOP * 1e9:g}n {{1}})"
+    if swept == "bitline":
+        sources = [f"vforce rbl 0 {ramp.format(vdd, trip)}", f"vwordline wordline 0 {vdd:.6g}"]
+    else:
+        sources = [f"vforce rbl 0 {(vdd + trip) / 2:.6g}", f"vwordline wordline 0 {ramp.format(0, vdd)}"]
+    lines = [f"read bitline current: one column, row 15 reading a one, {swept} ramped",
+             f'.include "{header}"', f'.include "{netlist}"', "", probed_column(text),
+             "vsupply vdd 0 {vdd}", *sources, "",
+             "xcolumn " + " ".join(["0"] * WORDS + ["wordline" if row == ROW else "0" for row in range(WORDS)])
+             + " vdd 0 0 0 0 0 q vdd 0 rbl probed_column"]
+    column = trim_bench.column_subcircuit(text)[1]
+    sets = []
+    for row in range(WORDS):
+        q, qb = trim_bench.cell_nodes(column, row)
+        sets += [f"v(xcolumn.{q})={level(trim_bench.stored(row))}", f"v(xcolumn.{qb})={level(not trim_bench.stored(row))}"]
+    node = "rbl" if swept == "bitline" else "wordline"
+    lines += [".nodeset " + " ".join(sets), "", ".save v(rbl) v(wordline) i(vforce)", ".control",
+              "set wr_singlescale", "set wr_vecnames", f"tran 1n {RAMP_STOP * 1e9:g}n",
+              f"wrdata {swept}.dat v({node}) i(vforce)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ramp(folder, name):
+    """(swept voltage, current) over the ramp, in the order of the ramp."""
+    wave = waves.read(folder / f"{name}.dat")
+    node = "v(rbl)" if name == "bitline" else "v(wordline)"
+    points = [(volts, amps) for moment, volts, amps in zip(wave["time"], wave[node], wave["i(vforce)"]) if moment >= RAMP_START]
+    if len(points) < 10:
+        raise BenchError(f"the {name} ramp has {len(points)} points")
+    return [each[0] for each in points], [each[1] for each in points]
+
+
+def half_current_voltage(voltage, current):
+    """The wordline voltage at which the bitline's net current reaches half its value with the wordline at the top.
+
+    A current that ramps up linearly removes the same charge as one switched fully on when it reaches half, so the
+    bitline's fall is timed from the wordline's crossing of this voltage."""
+    sunk = [-value for value in current]
+    half = sunk[-1] / 2
+    if not half > 0:
+        raise BenchError("the read stack does not pull the bitline down with its wordline at the top")
+    for index in range(1, len(sunk)):
+        if sunk[index - 1] < half <= sunk[index]:
+            share = (half - sunk[index - 1]) / (sunk[index] - sunk[index - 1])
+            return voltage[index - 1] + share * (voltage[index] - voltage[index - 1])
+    raise BenchError("the bitline current never reaches half its full value in the wordline sweep")
+
+
+def bitline_time_per_farad(voltage, current):
+    """The integral of dV / I over the swing, so that the fall takes C times it. The source sinks the stack's current."""
+    total = 0.0
+    for index in range(1, len(voltage)):
+        low, high = -current[index - 1], -current[index]
+        if low <= 0 or high <= 0:
+            raise BenchError(f"the read stack does not pull the bitline down at {voltage[index]:.3f} V")
+        total += abs(voltage[index] - voltage[index - 1]) * 0.5 * (1 / low + 1 / high)
+    if not total > 0:
+        raise BenchError("no swing to integrate over")
+    return total
+
+
+def read_current(folder, header, netlist, vdd, trip):
+    """The current that the equation C dV / I needs (the swing over the integral of dV / I), and the wordline's
+    half-current voltage."""
+    for swept in ("bitline", "wordline"):
+        simulate(folder, swept, current_deck(header, netlist, vdd, trip, swept))
+    voltage, current = ramp(folder, "bitline")
+    wordline, at_wordline = ramp(folder, "wordline")
+    return (vdd - trip) / bitline_time_per_farad(voltage, current), half_current_voltage(wordline, at_wordline)
+
+
+# PORT TIMING AND REPLICA
+
+def port_deck(header, netlist, loads):
+    """Read timing, read decoder and the replica, reading rows 15 and 0 at each code from 7 down.
+
+    The 16 columns are their read-port capacitances, from column_loads."""
+    names = gen_linebuf.names
+    reads = [(code, row) for code in CODES for row in (ROW, trim_bench.ZEROS_ROW)]
+    cycles = [None] + reads + [None]
+    edges = [FIRST_EDGE + index * PERIOD for index in range(len(cycles))]
+    inputs = [0.0] + [edge - PERIOD / 2 for edge in edges[1:]]
+    lines = ["model port bench: read timing, read decoder and replica, the columns as their loads",
+             f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in trim_bench.BLOCKS]
+    lines += ["", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "", "* CLOCK AND PORT INPUTS",
+              f"vclk in_clk 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e9:g}n 0.1n 0.1n {PERIOD * 5e8 - 0.1:g}n {PERIOD * 1e9:g}n)",
+              buffer("clk"), pwl("ren", [level(cycle is not None) for cycle in cycles], inputs), buffer("ren")]
+    for bit in range(4):
+        rows = [cycle[1] if cycle else 0 for cycle in cycles]
+        lines += [pwl(f"raddr{bit}", [level(row >> bit & 1) for row in rows], inputs), buffer(f"raddr{bit}")]
+    codes = list(CODES)
+    moments = [0.0] + [edges[1 + 2 * index] - trim_bench.TRIM_SETTLE for index in range(1, len(codes))]
+    for bit in range(3):
+        lines += [pwl(f"trim{bit}", [level(code >> bit & 1) for code in codes], moments), buffer(f"trim{bit}")]
+    lines += ["", "* READ PORT",
+              "xread clk ren " + names("raddr", 4) + " sae " + names("ra", 4) + " ren_en rpre_b rwl_rep_0 vdd 0 read_timing",
+              "xdecoder " + names("ra", 4) + " ren_en " + names("rwl", WORDS) + " vdd 0 row_decoder",
+              f"xreplica rwl_rep_{BITS + 1} rpre_b trim0 trim1 trim2 sae vdd 0 replica_column", "",
+              "* REPLICA WORDLINE"] + gen_linebuf.replica_wordline(ground="0")
+    lines += ["", "* THE 16 COLUMNS' LOADS"]
+    lines += [f"cload_rwl{row} rwl{row} 0 {BITS * loads['rwl15'] * 1e15:.6g}f" for row in range(WORDS)]
+    lines += [f"cload_sae sae 0 {BITS * loads['sae'] * 1e15:.6g}f", f"cload_rpre_b rpre_b 0 {BITS * loads['rpre_b'] * 1e15:.6g}f"]
+    saved = ["v(clk)", "v(ren_en)", f"v(rwl{ROW})", f"v(rwl{trim_bench.ZEROS_ROW})", "v(sae)"]
+    lines += ["", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP * 1e12:g}p {edges[-1] * 1e9:g}n", "wrdata port.dat " + " ".join(saved), ".endc", ".end", ""]
+    return "\n".join(lines), list(zip(reads, edges[1:-1]))
+
+
+def first_rise(wave, net, threshold, start):
+    found = waves.crossings(wave["time"], wave[net], threshold, rising=True, start=start, stop=start + PERIOD)
+    if not found:
+        raise BenchError(f"{net} never rose through {threshold:.3g} V in the read at {start * 1e9:.0f} ns")
+    return found[0]
+
+
+def fit_line(points):
+    """Least-squares (intercept, slope, largest residual) of (x, y) points."""
+    count = len(points)
+    if count < 2:
+        raise BenchError("a line needs two points")
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if not spread:
+        raise BenchError("the points share one x")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    intercept = mean_y - slope * mean_x
+    return intercept, slope, max(abs(y - intercept - slope * x) for x, y in points)
+
+
+def port_timing(folder, header, netlist, vdd, loads, wordline_on):
+    """Clock to enable, enable to the wordline's half-current voltage, and enable to sae at each code, the latest
+    over the reads of both rows."""
+    text, reads = port_deck(header, netlist, loads)
+    simulate(folder, "port", text)
+    wave = waves.read(folder / "port.dat")
+    enable, wordline, sae = [], [], {}
+    for (code, row), nominal in reads:
+        clock = first_rise(wave, "v(clk)", vdd / 2, nominal - PERIOD / 4)
+        ren_en = first_rise(wave, "v(ren_en)", vdd / 2, clock)
+        enable.append(ren_en - clock)
+        wordline.append(first_rise(wave, f"v(rwl{row})", wordline_on, clock) - ren_en)
+        sae[code] = max(sae.get(code, -math.inf), first_rise(wave, "v(sae)", vdd / 2, clock) - ren_en)
+    base, step, residual = fit_line(list(sae.items()))
+    if step <= 0:
+        raise BenchError(f"sae comes earlier at a higher code (step {step * 1e12:.1f} ps)")
+    return {"t_enable": max(enable), "t_wordline": max(wordline), "t_sae_base": base, "t_step": step,
+            "sae_residual": residual, "sae": sae}
+
+
+# LATCH
+
+# A read of ones, then of zeros: (wordline up, sae up) in ns, each behind its own precharge
+LATCH_READS = {trim_bench.ONES_ROW: (1.2, 2.8), trim_bench.ZEROS_ROW: (4.7, 6.3)}
+LATCH_PRECHARGE = [(0.0, "0"), (1.0, "{vdd}"), (3.5, "0"), (4.5, "{vdd}")]
+LATCH_STOP = 8.0
+
+
+def latch_deck(header, netlist):
+    """One reduced column reading a one, then a zero, each long after its bitline has settled. sae comes from a bench
+    edge through an inv_8 like the replica's sae driver, and the other 15 columns load sae and rpre_b."""
+    # A first sae pulse on the precharged bitline latches a zero, so the read of ones moves rdata up.
+    sae_b = [(0.0, "{vdd}"), (0.1, "0"), (0.6, "{vdd}")]
+    wordlines = {}
+    for row, (rise, clock) in LATCH_READS.items():
+        sae_b += [(clock, "0"), (clock + 0.5, "{vdd}")]
+        wordlines[row] = pwl(f"rwl{row}", ["0", "{vdd}", "0"], [0.0, rise * 1e-9, (clock + 0.2) * 1e-9])
+    lines = ["model latch bench: one reduced column reading a one and a zero, sae from the sae driver",
+             f'.include "{header}"', f'.include "{netlist}"', "", trim_bench.reduced_from(netlist),
+             "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "", "* BENCH EDGES THROUGH BUFFERS",
+             pwl("rpre_b", [each[1] for each in LATCH_PRECHARGE], [each[0] * 1e-9 for each in LATCH_PRECHARGE]),
+             buffer("rpre_b"),
+             pwl("sae_b", [each[1] for each in sae_b], [each[0] * 1e-9 for each in sae_b]), buffer("sae_b"),
+             "xsae_driver sae_b 0 0 vdd vdd sae sky130_fd_sc_hd__inv_8"]
+    for row, text in wordlines.items():
+        lines += [text, buffer(f"rwl{row}")]
+    lines += ["", "* COLUMN, ITS LOAD AND THE IDLE COLUMNS",
+              "xcolumn " + " ".join(["0"] * WORDS + [f"rwl{row}" if row in LATCH_READS else "0" for row in range(WORDS)])
+              + " rpre_b sae 0 0 0 0 q vdd 0 reduced_column",
+              *[f"xidle{bit} " + " ".join(["0"] * 2 * WORDS) + f" rpre_b sae 0 0 0 0 idle_q{bit} vdd 0 reduced_column"
+                for bit in range(1, BITS)],
+              "xload q 0 0 vdd_bench vdd_bench load sky130_fd_sc_hd__inv_1", "",
+              *[f".ic v(xcolumn.{q})={level(trim_bench.stored(row))} v(xcolumn.{qb})={level(not trim_bench.stored(row))}"
+                for row, (q, qb) in trim_bench.stored_nodes(netlist).items()],
+              ".save v(sae) v(q)", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 5p {LATCH_STOP:g}n", "wrdata latch.dat v(sae) v(q)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def latch_delay(folder, header, netlist, vdd):
+    """sae at the latch to rdata, the slower of a rising and a falling output."""
+    simulate(folder, "latch", latch_deck(header, netlist))
+    wave = waves.read(folder / "latch.dat")
+    delays = []
+    for row, (_, clock) in LATCH_READS.items():
+        sae = first_rise(wave, "v(sae)", vdd / 2, clock * 1e-9 - 0.5e-9)
+        rising = trim_bench.stored(row) == 1
+        moves = waves.crossings(wave["time"], wave["v(q)"], vdd / 2, rising=rising, start=sae, stop=sae + 1.5e-9)
+        if not moves:
+            raise BenchError(f"rdata did not {'rise' if rising else 'fall'} after sae in the read of row {row}")
+        delays.append(moves[0] - sae)
+    return max(delays), delays
+
+
+# TRANSISTOR READ PATH
+
+def transistor_read(folder, header, netlist, vdd, trip, code):
+    """The trim bench's deck, reading zeros, ones and zeros at one code: read access as the macro bench times it."""
+    reads = [(code, trim_bench.ZEROS_ROW, 0x0000), (code, ROW, 0xFFFF), (code, trim_bench.ZEROS_ROW, 0x0000)]
+    simulate(folder, "read", trim_bench.deck(header, netlist, reads, extra_saved=["v(clk)"]))
+    wave = waves.read(folder / "trim.dat")
+    found = trim_bench.measure(wave, reads, vdd, trip)[code]
+    if not found["correct"]:
+        raise BenchError(f"the transistors read wrong at code {code}")
+    worst = 0.0
+    for index in (1, 2):
+        clock = first_rise(wave, "v(clk)", vdd / 2, trim_bench.read_edge(index) - PERIOD / 4)
+        rising = reads[index][2] == 0xFFFF
+        for bit in range(BITS):
+            moments = waves.crossings(wave["time"], wave[f"v(rdata{bit})"], vdd / 2, rising=rising,
+                                      start=clock, stop=clock + PERIOD)
+            if not moments:
+                raise BenchError(f"rdata{bit} never changed in read {index}")
+            worst = max(worst, moments[-1] - clock)
+    crossing = found["latest"] - (first_rise(wave, "v(clk)", vdd / 2, trim_bench.read_edge(1) - PERIOD / 4) - trim_bench.read_edge(1))
+    return {"read_access": worst, "sense_margin": found["margin"], "crossing": crossing}
+
+
+# MODEL IN ICARUS
+
+def model_arguments(parameters):
+    return [f"+{name}={parameters[name]:.6g}" for name in PARAMETERS]
+
+
+def run_model(folder, parameters, code):
+    """The model's read of zeros, ones and zeros at the code, in Icarus: its printed figures."""
+    program = folder / "read_access.vvp"
+    sources = [ROOT / "benches" / "model" / "read_access.sv", ROOT / "model" / "linebuf.sv"]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
+                              capture_output=True, text=True)
+    if compiled.returncode:
+        raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(program), f"+code={code}", *model_arguments(parameters)],
+                         capture_output=True, text=True, timeout=60)
+    (folder / "model.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode or not re.search(r"(?m)^done$", ran.stdout):
+        raise BenchError(f"the model run did not finish; see {folder / 'model.log'}")
+    found = {name: trim_bench.printed(ran.stdout, name) for name in ("errors", "read_access_ns", "crossing_ns", "sense_margin_ns")}
+    if found["errors"]:
+        raise BenchError(f"the model read wrong at code {code}")
+    return found
+
+
+# MAIN
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        trip = trim_bench.trip_point(folder, header, netlist, vdd)
+        loads = column_loads(folder, header, netlist)
+        bitline = trim_bench.bitline_capacitances(folder, header, netlist, vdd)["data"]
+        current, wordline_on = read_current(folder, header, netlist, vdd, trip)
+        port = port_timing(folder, header, netlist, vdd, loads, wordline_on)
+        latch, latch_both = latch_delay(folder, header, netlist, vdd)
+        m_f = trim_bench.smallest_margin(folder, header, netlist, vdd, trip)
+        parameters = {"t_enable_ns": port["t_enable"] * 1e9, "t_wordline_ns": port["t_wordline"] * 1e9,
+                      "c_bitline_ff": bitline * 1e15, "v_swing_v": vdd - trip, "i_read_ua": current * 1e6,
+                      "t_sae_base_ns": port["t_sae_base"] * 1e9, "t_step_ns": port["t_step"] * 1e9,
+                      "m_f_ns": m_f * 1e9, "t_latch_ns": latch * 1e9}
+        (folder / "model.args").write_text("\n".join(model_arguments(parameters)) + "\n")
+        for name in PARAMETERS:
+            print(f"{name} = {parameters[name]:.6g}")
+        for code, moment in sorted(port["sae"].items()):
+            print(f"sae_code{code}_ns = {moment * 1e9:.6g}")
+        print(f"latch_rise_ns = {latch_both[0] * 1e9:.6g}")
+        print(f"latch_fall_ns = {latch_both[1] * 1e9:.6g}")
+        print(f"wordline_half_current_v = {wordline_on:.6g}")
+        print(f"sae_fit_residual_ps = {port['sae_residual'] * 1e12:.6g}")
+        for node, value in loads.items():
+            print(f"column_{node}_ff = {value * 1e15:.6g}")
+
+        model = run_model(folder, parameters, DEFAULT_CODE)
+        transistors = transistor_read(folder, header, netlist, vdd, trip, DEFAULT_CODE)
+        access = transistors["read_access"] * 1e9
+        error = (model["read_access_ns"] - access) / access * 100
+        print(f"transistor_read_access_ns = {access:.6g}")
+        print(f"model_read_access_ns = {model['read_access_ns']:.6g}")
+        print(f"transistor_sense_margin_ps = {transistors['sense_margin'] * 1e12:.6g}")
+        print(f"model_sense_margin_ps = {model['sense_margin_ns'] * 1e3:.6g}")
+        print(f"transistor_crossing_ns = {transistors['crossing'] * 1e9:.6g}")
+        print(f"model_crossing_ns = {model['crossing_ns']:.6g}")
+        print(f"read_access_signed_error_pct = {error:.6g}")
+        print(f"read_access_error_pct = {abs(error):.6g}")
+    except (BenchError, waves.WaveError, subprocess.TimeoutExpired) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,19 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO sky130_fd_sc_hd__inv_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.720 ;
+  SITE unithd ;
+END sky130_fd_sc_hd__inv_1
+
+MACRO sky130_fd_sc_hd__nand2_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 2.720 ;
+  SITE unithd ;
+END sky130_fd_sc_hd__nand2_1
+
+END LIBRARY

@@ -38,6 +38,9 @@ Figures come from the extracted column wherever a bench simulates one (macro and
 | sense margin at the code that the search chooses | 150 ps | 338 ps (ff_hot) | extracted column | trim, all five corners |
 | sense margin in the mismatch run, every sample | 150 ps | 575 ps (sample 10 of 20) | extracted column | trim, 20 samples at ss_cold |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
+| model read access against the transistors, default code 3 | 10 % | 1.96 % (ss_cold), 0.62 % at tt | model against extracted column | model at tt and ss_cold (`signoff sim`, 14:35 and 14:43 UTC); ff_hot 1.03 %, sf_cold 0.07 %, fs_hot 0.81 % came from the bench before its bitline sweep became a ramp and its latch run gained a second read |
+| March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist (`make bist`) |
+| reset test: unknown logic outputs | 0 | 0 | RTL in Icarus | bist (`make bist`) |
 
 The read path at each corner, from the same macro runs (extracted column, default code 3). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin.
 
@@ -79,7 +82,7 @@ The crossings outside the sign-off corners are in `doc/crossings.md` (`make cros
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice, xschem, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every open item is on the pending list, `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice, xschem, Magic, Netgen, Icarus Verilog (iverilog and vvp), patch and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every open item is on the pending list, `signoff/pending`.
 
 Draw the column and write its GDS into `build/layout`:
 
@@ -102,11 +105,13 @@ Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/
 | xschem | leaf cells: bitcell, replica_cell, rbl_precharge, rbl_sense, wbl_precharge, write_driver |
 | spice | hand-written levels above: column, replica_column, row_decoder, write_timing, read_timing, port_timing; linebuf is typed out by scripts/gen_linebuf.py |
 | layout | column.tcl, the Magic script that draws the bitcell, the periphery cells and the column |
-| benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, column_function, timing |
+| benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, column_function, timing; the model's read bench (model/) and the March C- bench and reset test (bist/) |
 | scripts | bench post-processing, the trim bench, the production trim search and the layout plot |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configurations of the crossings run, outside CI |
-| doc | design review, design failures, crossings and the column plot |
+| doc | datasheet and its plots, design review, design failures, crossings and the column plot |
+| model | linebuf.sv, the real-number model of the macro |
+| rtl | the March C- controller, the test wrapper linebuf_test and the simulation top linebuf_top |
 
 ## CI
 
@@ -123,7 +128,9 @@ We measured each bench with `/usr/bin/time -v` on `signoff sim`, and the whole r
 | write_margin | 300 | 0.45 s | small |
 | standby (20 ns) | 1 | 1.3 min | small |
 | column configuration (DRC, LVS, extraction, 3 corners of its bench, its fault) | 1 | under 1 min | small |
-| faults of linebuf (standby at ff_hot) | 1 | 1.3 min | small |
+| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 3.5 to 4.5 min | 1.6 GB |
+| bist (March C- bench on the model, four planted cell faults, reset test) | 1 | 0.4 s | small |
+| faults of linebuf (standby at ff_hot, March element order) | 2 | 1.3 min | small |
 
 The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` took 36.5 minutes of wall time and 203 CPU minutes on the clean clone, against CI's 60-minute aim. The macro runs (about 100 CPU minutes) and the trim samples (about 80) are most of it. On a 2-core machine the same work would take about 1 hour 45 minutes, inside CI's two hours but with little room, so the next additions (the model and the faults it brings) must come with a cheaper macro pattern or trim schedule.
 

@@ -1,0 +1,173 @@
+# lark-linebuf datasheet
+
+lark-linebuf is a 16-word by 16-bit SRAM macro with one write port and one read port, built in SKY130 for the line buffer of an image sensor's pixel pipeline. It runs at 100 MHz from 1.62 to 1.98 V over -40 to 85 C. Each bit is an 8T cell, a 6T latch written differentially through two access devices, with a two-transistor read stack on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A word is one row, so a write always writes all 16 cells of its row and no cell is ever half-selected. The registers and timing logic are sky130_fd_sc_hd cells.
+
+Every figure below names its source: the extracted column (the column drawn in Magic, extracted with capacitance only, inside the schematic of the rest of the macro), the schematic, or the model. Unless a figure says otherwise it comes from the clean-clone CI run of cce43ad, which ran `signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`. The macro and trim benches simulate the extracted column, as their cells.spice shows ("column, extracted by Magic"), although signoff's table marks every row "met on the schematic". The snm, write_margin and standby benches simulate the schematic.
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | clock, both ports sample on its rising edge |
+| wen | in | write enable, active high |
+| waddr[3:0] | in | write row |
+| wdata[15:0] | in | write data |
+| ren | in | read enable, active high |
+| raddr[3:0] | in | read row |
+| rdata[15:0] | out | latched read data, drives one standard-cell input |
+| trim[2:0] | in | sense-timing code, lower clocks the sense latch earlier, 3 by default |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The test wrapper adds these pins around the macro.
+
+| pin | direction | function |
+|---|---|---|
+| test_mode | in | test mode, active high |
+| bist_start | in | starts the March C- self-test |
+| test_trim[2:0] | in | sense-timing code in test mode, in place of trim |
+| bist_done | out | self-test finished |
+| bist_pass | out | self-test passed, to be read once bist_done has risen |
+
+## Operation
+
+### Write cycle
+
+With wen high at a rising clock edge, waddr and wdata are registered. The write drivers pull one write bitline of each column low before the row's write wordline rises, the wordline opens for a window set by delay cells in the port timing, and the write precharge turns on again only after the far-end wordline is low. The whole row is written within the cycle.
+
+### Read cycle
+
+With ren high at a rising clock edge, raddr is registered and the read runs self-timed:
+
+1. The read enable rises and the read-bitline precharge turns off.
+2. The selected read wordline rises together with the replica wordline.
+3. Each read bitline falls through its read stack or is held high by its half-keeper, and a skewed inverter senses the fall.
+4. The replica bitline crosses the sense trip point first. The trim delay turns that crossing into sae, which clocks the 16 sense latches.
+5. The read wordline falls, then the precharge turns on.
+
+rdata changes only after sae and holds until the next read's sae, also through cycles with ren low. The macro bench checks rdata 0.3 ns before the next rising edge. A read of the row that is written in the same cycle is undefined. The macro bench's pattern reads a row no sooner than three cycles after writing it, so a read in the cycle after a write to the same row has not been simulated.
+
+### Trim code
+
+trim[2:0] sets the delay from the replica's crossing to sae. Code 0 is designed to read wrong at every corner, and each higher code adds one delay stage. The default code 3 is the lowest that gives at least 150 ps of sense margin at every corner without trimming.
+
+In production the trim search steps the code down from 7 and stops at the first code whose read fails, then sets the code one guard step above the last pass. The die is rejected when its pass log is empty or garbled, when code 7 fails, when the last pass is at code 7, or when code 0 passes.
+
+### Test mode
+
+With test_mode high, test_trim overrides trim and the March C- controller drives both ports. Accepting bist_start clears bist_done and bist_pass, so the tester must see bist_done low, then high, before it reads bist_pass. The controller and its wrapper were not in the tree of cce43ad, and no figure on this sheet comes from them.
+
+## Timing
+
+The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. The source is the extracted column at the default code 3, macro bench, clean-clone CI run of cce43ad.
+
+| corner | process | vdd (V) | temp (C) | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | limit (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | 0.65 | 1.03 | 1.97 | 2.25 | 4.0 |
+| ss_cold | ss, res and cap high | 1.62 | -40 | 1.11 | 1.72 | 3.14 | 3.64 | 4.0 |
+| ff_hot | ff, res and cap low | 1.98 | 85 | 0.50 | 0.81 | 1.52 | 1.72 | 4.0 |
+| sf_cold | sf | 1.62 | -40 | 0.93 | 1.47 | 2.73 | 3.10 | 4.0 |
+| fs_hot | fs | 1.62 | 85 | 0.79 | 1.27 | 2.44 | 2.77 | 4.0 |
+
+The worst read access is 3.64 ns at ss_cold, 0.36 ns inside the limit. At tt it is 2.25 ns, inside the specification's stretch figure of 2.5 ns.
+
+![Read access by corner](read_access.png)
+
+Both ports run every cycle at 100 MHz. The macro bench runs 52 cycles at a 10 ns period, with every input changed on the falling clock edge through a sky130_fd_sc_hd__buf_2 from 100 ps edges. Input setup and hold times have not been characterized beyond that.
+
+The same macro runs print design figures that have no limit of their own, each the worst over the five corners.
+
+| figure | worst | corner |
+|---|---|---|
+| peak voltage on an unselected wordline, from the second cycle on | 24.4 mV | ff_hot |
+| lowest voltage on the write bitline that must stay high, while the wordline is up | 1.105 V | sf_cold |
+| far-end write wordline falling to the write precharge turning on | 163.7 ps | ff_hot |
+| sae rising to the read wordline falling | 534.5 ps | ff_hot |
+| sae rising to the read precharge turning on | 762.5 ps | ff_hot |
+
+The read state latch has no reset, and rdata is undefined until the first read after power-up. Earlier macro runs at ss_cold saw the latch come up set and fire one read in the first cycle, which the replica cleared within the cycle (Design failures, section Read path after the predecoder copy was removed). In the clean-clone CI run of cce43ad no read enable, read wordline or sae rose in the first 30 ns at any corner.
+
+## Power and standby
+
+Power is the macro's own supply averaged over the 16 cycles of the pattern that write and read at once, with a checkerboard and its inverse at 100 MHz. The input buffers and rdata loads of the bench are on a separate supply. The source is the extracted column, macro bench, clean-clone CI run of cce43ad. The limit of 2.0 mW applies at tt.
+
+| corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| power (mW) | 0.93 | 0.73 | 1.23 | 0.72 | 0.77 |
+
+The array standby current is 0.0135 uA at ff_hot (1.98 V, 85 C) against a limit of 2.0 uA, from the schematic (standby bench, clean-clone CI run of cce43ad). It counts the 256 cells' supply and everything that the precharge cells feed into the bitlines, with the wordlines low and the bitlines precharged. That includes the leakage of the 16 off write drivers (0.0020 uA), so it is an upper bound. The sense cells and wordline drivers draw 3.34 uA more in the same run. The decoders' other gates and the port timing are not in the standby bench, so no standby figure for the whole macro is given.
+
+## Cell margins
+
+The snm and write_margin benches run one schematic bitcell at 1.62 V, with 30 fixed-seed mismatch samples at each of the five corners at both -40 C and 85 C. Write margin is the highest write-bitline voltage that still writes. The table gives the worst corner of each figure (clean-clone CI run of cce43ad).
+
+| figure | worst corner | mean (mV) | sigma (mV) | mean minus 3 sigma (mV) | limit (mV) |
+|---|---|---|---|---|---|
+| hold SNM | sf_cold, -40 C | 523.3 | 23.1 | 454.1 | 200 |
+| read SNM, read wordline high | sf_cold, -40 C | 523.3 | 23.0 | 454.1 | 200 |
+| write margin | fs_hot, -40 C | 571.0 | 34.9 | 466.1 | 250 |
+
+![Butterfly curves](butterfly.png)
+
+The plot shows the hold and read butterfly curves of five of the 30 samples at sf_cold and -40 C, from the lowest hold SNM to the highest.
+
+The snm bench also prints the SNM with the write wordline high and both write bitlines at vdd, which has no limit. Its lowest sample is 78 mV, at sf_cold and 85 C. A written row never sees that state, because the write drivers act before the write wordline rises and the write precharge turns on only after it is low.
+
+## Sense margin and trim codes
+
+The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column. The source is the extracted column, trim bench, clean-clone CI run of cce43ad. The limit is 150 ps at the code that the search chooses.
+
+| corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 3 (ps) | m_f (ps) | step, smallest to largest (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1016 | -193 | 2 | 4 | 383 | 241 | 155 | 131 to 157 |
+| ss_cold | 769 | -194 | 2 | 4 | 643 | 439 | 280 | 195 to 233 |
+| ff_hot | 1322 | -124 | 2 | 4 | 338 | 228 | 125 | 92 to 126 |
+| sf_cold | 717 | -118 | 1 | 3 | 461 | 461 | 215 | 176 to 208 |
+| fs_hot | 1045 | -297 | 2 | 4 | 410 | 237 | 225 | 161 to 196 |
+
+![Sense margin by trim code](sense_margin.png)
+
+In the mismatch run, 20 fixed-seed samples at ss_cold each repeat the corner's search without mismatch, get code 4, and read at their own draw. Their margins lie between 575 and 703 ps, and delta, the extra delay of a sample's latest crossing over the mismatch-free run, between -74 and +76 ps.
+
+Code 0 reads wrong at every corner, with sae at least 118 ps ahead of the latest crossing. The default code 3 gives at least 228 ps at every corner, but at fs_hot its 237 ps is only 12 ps above that corner's m_f, so an untrimmed part at fs_hot has almost no guard against mismatch.
+
+## Area
+
+The column is drawn and measured from its layout. The rest of the macro is not drawn, and its area is the sum of its cells' areas, so it leaves out routing, well taps and the replica wordline wire. The replica column is built from the same leaf cells as a data column and is counted as one more drawn column, plus its standard cells. Standard-cell areas are the SIZE of each sky130_fd_sc_hd cell in the kit's LEF, counted from the instances in the SPICE netlists.
+
+| block | copies | source | area each (um2) | area (um2) |
+|---|---|---|---|---|
+| port_timing | 1 | 94 standard cells | 980.9 | 980.9 |
+| row_decoder | 2 | 52 standard cells | 245.2 | 490.5 |
+| column | 16 | drawn | 326.2 | 5219.0 |
+| replica_column | 1 | one drawn column and 34 standard cells | 495.1 | 495.1 |
+| total | | | | 7185.5 |
+
+The drawn column is 4.60 um wide and 70.91 um tall (326.2 um2, which the column's sign-off run also reports), of which 19.39 um is the periphery below row 0. The bitcell is 4.60 um wide at a row pitch of 3.22 um (14.81 um2), since mirrored pairs share their contacts. The table comes from `python3 scripts/macro_area.py` on the netlists of cce43ad after `make layout`.
+
+## Operating range
+
+| parameter | range |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| clock | 100 MHz |
+
+The five corners of the timing table are the sign-off corners. Beside them, the snm, write_margin, standby, timing and column benches were run once at seven crossings of the ranges that the sign-off corners leave out (`make crossings`, recorded in Crossings, section Results), and every row held there. The macro and trim benches were not run at the crossings, so read access, sense margin and power are known only at the five sign-off corners.
+
+## Model
+
+The real-number model (model/linebuf.sv) times a read as the sum of its steps: clock to read enable, enable to the wordline's half-current voltage, the bitline's fall to the sense trip point (C dV / I), the sense margin at the code and the latch. sae(code) is the replica's time at code 0 plus code times the step, and a read whose margin is below m_f returns 0 where 1 is stored, as the transistors do. The model bench takes every parameter from block runs at the same corner (the read port with the columns as their capacitances, one extracted column's bitline current and capacitance, the latch, and an m_f bisection) and compares the model with the transistor read path at code 3.
+
+| corner | transistors (ns) | model (ns) | error |
+|---|---|---|---|
+| tt | 2.237 | 2.223 | 0.62 % |
+| ss_cold | 3.423 | 3.490 | 1.96 % |
+
+Both rows are from `signoff sim signoff/linebuf.toml model` on 2026-12-24 (model against extracted column). The transistor figure here is the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern (3.64 ns at ss_cold). The other corners' figures from the CI run are in the sign-off report.
+
+## Open items
+
+- The sense trip point is below mid-supply at ss_cold (769 mV) and sf_cold (717 mV).
+- At fs_hot the default code's margin is only 12 ps above m_f, as described above.
+- The read access missed the design's budget of 3.2 ns on the schematic before layout, although the extracted figure meets the limit.
+- The March C- controller, the model and the logic's flow are not finished, and their rows were not measured in the clean-clone CI run of cce43ad.
