@@ -73,6 +73,11 @@ crossings: netlists layout
 bist:
 	$(PYTHON) scripts/bist_bench.py build/bist
 
+# The stock OpenROAD flow on the self-test logic, as signoff runs it
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow_bench.py
+
 # Datasheet plots from a finished sign-off run, outside CI (needs matplotlib)
 .PHONY: datasheet-plots macro-area
 datasheet-plots:

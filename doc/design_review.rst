@@ -90,7 +90,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R14
      - A read stack of about 100 uA makes the data crossing at ss_cold 0.28 to 0.40 ns while the code-0 path keeps its fixed 0.58 ns, so code 0 reads right unless m_f is above 240 ps, and the search rejects every such die.
      - serious
-     - The read stack grew by width only, from 0.42/0.60 to 0.55/0.60 (54 uA at tt, 43 uA at ss_cold), and the replica stacks follow it. The replica bitline carries the drawn column's extracted wiring and the sae driver carries all 16 latches. Code 0 reads wrong at every corner, its sae at least 118 ps ahead of the crossing and 333 ps short of m_f.
+     - The read stack grew by width only, from 0.42/0.60 to 0.55/0.60 (54 uA at tt, 43 uA at ss_cold), and the replica stacks follow it. The replica bitline carries the drawn column's extracted wiring and the sae driver carries all 16 latches. Code 0 reads wrong at every corner, its sae at least 118 ps ahead of the crossing and at least 249 ps short of m_f (ff_hot).
      - trim bench at every corner prints the margin and pass at code 0 and the first failing code; macro read access at every corner
    * - R15
      - A mismatch sample loses delta, the extra delay of its latest crossing, from the m_f plus one step that the search guarantees. The margin at the last passing code overstates m_f by up to one step.

@@ -41,6 +41,7 @@ Figures come from the extracted column wherever a bench simulates one (macro and
 | model read access against the transistors, default code 3 | 10 % | 1.96 % (ss_cold), 0.62 % at tt | model against extracted column | model at tt and ss_cold (`signoff sim`, 14:35 and 14:43 UTC); ff_hot 1.03 %, sf_cold 0.07 %, fs_hot 0.81 % came from the bench before its bitline sweep became a ramp and its latch run gained a second read |
 | March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist (`make bist`) |
 | reset test: unknown logic outputs | 0 | 0 | RTL in Icarus | bist (`make bist`) |
+| self-test logic through the stock OpenROAD flow: setup, hold slack at slow and fast Liberty with 5 % derate, route violations | 0 ns, 0 ns, 0 | 1.705 ns, 0.139 ns, 0 | routed logic | flow (`signoff sim` of the flow bench, 2026-12-24) |
 
 The read path at each corner, from the same macro runs (extracted column, default code 3). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin.
 
@@ -54,7 +55,7 @@ The read path at each corner, from the same macro runs (extracted column, defaul
 
 The architecture's budget (section Budgets) asks for 3.2 ns or less on the schematic, with the sae wire in, before layout, so that extraction has 20 % of the limit to use. That is not met, and the extracted read access at ss_cold is 3.64 ns, under the 4.0 ns limit by 0.36 ns. Before the column was drawn, the schematic macro with the bitline wire estimates and the predecoder copy removed read in 3.62 ns at ss_cold and 2.22 ns at tt at the old code 2 and trim step (`signoff sim`, schematic). At ss_cold the extracted read spends 1.11 ns to the enable, 0.61 ns to the wordline, 1.43 ns to sae and 0.50 ns in the sense latch and its output. The drawn column's read bitline carries 35 fF where the schematic's had about 26 fF, and m_f, the smallest margin that still latches, is 125 to 280 ps over the corners (280 ps at ss_cold), so the default code sits three steps above code 0. This is in `signoff/pending` as `read_access_budget`.
 
-The macro bench also prints design figures that have no limit of their own. Over the five corners, from the second cycle on, the peak voltage on an unselected wordline stays at or below 25 mV, the write bitline that must stay high never falls below 1.10 V while the wordline is up, the write precharge turns on 163 ps or more after the write wordline falls, and the read precharge turns on 762 ps or more after sae rises. In the first cycle after power-up the read state latch can come up set and fire one read (seen at ss_cold), which the replica clears within the cycle.
+The macro bench also prints design figures that have no limit of their own. Over the five corners, from the second cycle on, the peak voltage on an unselected wordline stays at or below 25 mV, the write bitline that must stay high never falls below 1.10 V while the wordline is up, the write precharge turns on 163 ps or more after the write wordline falls, and the read precharge turns on 762 ps or more after sae rises. In the first cycle after power-up the read state latch can come up set and fire one read, which the replica clears within the cycle. This was seen at ss_cold in a run before the column was drawn; in the clean-clone run of cce43ad no ren_en, read wordline or sae rose in the first 30 ns at any corner.
 
 The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`scripts/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver. Figures from the same CI run:
 
@@ -66,7 +67,7 @@ The trim bench reads back-to-back at every code from 7 down to 0 through the rea
 | sf_cold | 717 | -118 | 1 | 3 | 461 | 461 | 215 | 176 | 34.6, 34.8 |
 | fs_hot | 1045 | -297 | 2 | 4 | 410 | 237 | 225 | 161 | 36.3, 36.5 |
 
-Code 0 reads wrong at every corner, with sae at least 118 ps ahead of the latest crossing and 333 ps short of m_f, and the step is monotonic. m_f plus the smallest step is 475 ps at ss_cold. Each of the 20 mismatch samples at ss_cold repeats the corner's search with mismatch off, gets code 4 as the corner run does, and reads at its own draw: delta, the extra delay of its latest crossing over the mismatch-free run, lies between -74 and +76 ps, and the margins between 575 and 703 ps.
+Code 0 reads wrong at every corner, with sae at least 118 ps ahead of the latest crossing and at least 249 ps short of m_f (ff_hot), and the step is monotonic. m_f plus the smallest step is 475 ps at ss_cold. Each of the 20 mismatch samples at ss_cold repeats the corner's search with mismatch off, gets code 4 as the corner run does, and reads at its own draw: delta, the extra delay of its latest crossing over the mismatch-free run, lies between -74 and +76 ps, and the margins between 575 and 703 ps.
 
 The default code 3 is the lowest with at least 150 ps at every corner, but at fs_hot its 237 ps is only 12 ps above that corner's m_f, so an untrimmed part at fs_hot has almost no guard against mismatch. A trimmed part gets one guard step above its last pass. This is in `signoff/pending` as `default_code_guard`.
 
@@ -82,7 +83,7 @@ The crossings outside the sign-off corners are in `doc/crossings.md` (`make cros
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice, xschem, Magic, Netgen, Icarus Verilog (iverilog and vvp), patch and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every open item is on the pending list, `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice, xschem, Magic, Netgen, Icarus Verilog (iverilog and vvp), patch, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every open item is on the pending list, `signoff/pending`.
 
 Draw the column and write its GDS into `build/layout`:
 
@@ -112,6 +113,7 @@ Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/
 | doc | datasheet and its plots, design review, design failures, crossings and the column plot |
 | model | linebuf.sv, the real-number model of the macro |
 | rtl | the March C- controller, the test wrapper linebuf_test and the simulation top linebuf_top |
+| flow | the stock OpenROAD flow's configuration and SDC for linebuf_test, run by scripts/flow_bench.py |
 
 ## CI
 
@@ -130,6 +132,7 @@ We measured each bench with `/usr/bin/time -v` on `signoff sim`, and the whole r
 | column configuration (DRC, LVS, extraction, 3 corners of its bench, its fault) | 1 | under 1 min | small |
 | model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 3.5 to 4.5 min | 1.6 GB |
 | bist (March C- bench on the model, four planted cell faults, reset test) | 1 | 0.4 s | small |
+| flow (stock OpenROAD flow on the self-test logic, 213 cells) | 1 | 1.5 min | 0.6 GB |
 | faults of linebuf (standby at ff_hot, March element order) | 2 | 1.3 min | small |
 
 The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` took 36.5 minutes of wall time and 203 CPU minutes on the clean clone, against CI's 60-minute aim. The macro runs (about 100 CPU minutes) and the trim samples (about 80) are most of it. On a 2-core machine the same work would take about 1 hour 45 minutes, inside CI's two hours but with little room, so the next additions (the model and the faults it brings) must come with a cheaper macro pattern or trim schedule.

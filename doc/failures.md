@@ -68,7 +68,7 @@ With trapezoidal integration the first cut's column bench stopped at ss_cold wit
 
 ## Open points in the read path
 - The sense trip point is below mid-supply at the cold corners (769 mV, 47.5 % of vdd at ss_cold, and 717 mV, 44.2 % at sf_cold, trim bench), against the plan's trip point above mid-supply. The cold PMOS threshold sets it, and a long NMOS moved it by only about 10 mV.
-- m_f is above 150 ps at every corner but ff_hot (140 ps), and 340 ps at ss_cold, so a 150 ps margin alone does not promise a correct read. The search's rule of one guard step above the last pass is what sets the code.
+- m_f is above 150 ps at every corner but ff_hot (125 ps in the clean-clone run of cce43ad), and 280 ps at ss_cold, so a 150 ps margin alone does not promise a correct read. The search's rule of one guard step above the last pass is what sets the code.
 - The sae wire used to be modeled only in the old column bench. It is now the metal3 strip of the drawn column, which abuts from column to column, so the macro and trim benches carry its extracted capacitance.
 
 ## Bitcell layout rule failures
@@ -119,3 +119,20 @@ A first reduced column built from leaf cells and the extracted read bitline's ca
 
 ## Wire estimates counted twice after the column was drawn
 After the linebuf top had dropped them, the trim deck still added 4.6 um of wordline wire a column, an 80 um sae wire and a lumped rpre_b wire estimate on top of the drawn column's own strips in its extracted netlist. It now adds only the replica wordline, which the columns do not hold, as the linebuf top does.
+
+## Model bench: a DC sweep flipped a cell
+
+The model's bitline current first came from a DC sweep of the read bitline. At ss_cold one point of the sweep (1.579 V) found a solution with the read cell flipped and the stack off, and the bench stopped on a current of the wrong sign. The sweep is now a 400 ns transient ramp from an operating point that holds the stored data, which converges at every corner. The ramp's own capacitive current is under 0.1 uA against 30 to 60 uA.
+
+## Model bench: latch read from its power-up state
+
+The model's latch run read a one, then a zero. At ss_cold the latch came up holding a one, so the read of ones never moved rdata and the bench stopped. A first sae pulse on the precharged bitline now latches a zero before the reads, as the trim bench's m_f run does.
+
+## Model crossing early by 76 ps
+
+The first model timed the bitline's fall from the wordline's 50 % point with the stack's full current, and crossed 76 ps ahead of the transistors at tt, which put its margin 100 ps high and its first failing code one below the transistors'. A stack whose current ramps up linearly removes the same charge as one switched fully on when its current reaches half, so the fall is now timed from the wordline's crossing of the voltage at which the stack draws half its current (1.36 V at tt, from a wordline ramp). The crossing then agreed within 10 ps at tt and ss_cold.
+
+## Icarus and $isunknown
+
+Icarus 13 returns 1 for $isunknown of a concatenation of known vectors, so the model returned X for every read. Each vector is now tested alone.
+
