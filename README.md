@@ -38,7 +38,7 @@ Figures come from the extracted column wherever a bench simulates one (macro and
 | sense margin at the code that the search chooses | 150 ps | 338 ps (ff_hot) | extracted column | trim, all five corners |
 | sense margin in the mismatch run, every sample | 150 ps | 575 ps (sample 10 of 20) | extracted column | trim, 20 samples at ss_cold |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
-| model read access against the transistors, default code 3 | 10 % | 1.96 % (ss_cold), 0.62 % at tt | model against extracted column | model at tt and ss_cold (`signoff sim`, 14:35 and 14:43 UTC); ff_hot 1.03 %, sf_cold 0.07 %, fs_hot 0.81 % came from the bench before its bitline sweep became a ramp and its latch run gained a second read |
+| model read access against the transistors, default code 3 | 10 % | 1.96 % (ss_cold), 0.62 % at tt, 1.03 % ff_hot, 0.07 % sf_cold, 0.81 % fs_hot | model against extracted column | model, all five corners (clean-clone `.ci/run` of 8d9d541) |
 | March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist (`make bist`) |
 | reset test: unknown logic outputs | 0 | 0 | RTL in Icarus | bist (`make bist`) |
 | self-test logic through the stock OpenROAD flow: setup, hold slack at slow and fast Liberty with 5 % derate, route violations | 0 ns, 0 ns, 0 | 1.705 ns, 0.139 ns, 0 | routed logic | flow (`signoff sim` of the flow bench, 2026-12-24) |
@@ -135,6 +135,6 @@ We measured each bench with `/usr/bin/time -v` on `signoff sim`, and the whole r
 | flow (stock OpenROAD flow on the self-test logic, 213 cells) | 1 | 1.5 min | 0.6 GB |
 | faults of linebuf (standby at ff_hot, March element order) | 2 | 1.3 min | small |
 
-The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` took 36.5 minutes of wall time and 203 CPU minutes on the clean clone, against CI's 60-minute aim. The macro runs (about 100 CPU minutes) and the trim samples (about 80) are most of it. On a 2-core machine the same work would take about 1 hour 45 minutes, inside CI's two hours but with little room, so the next additions (the model and the faults it brings) must come with a cheaper macro pattern or trim schedule.
+The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` of 8d9d541 (the model and self-test in, the flow not yet) took 43.0 minutes of wall time and 238 CPU minutes on a clean clone with an empty HOME, against CI's 60-minute aim. The flow adds about 1.5 CPU minutes. The macro runs (about 100 CPU minutes) and the trim samples (about 80) are most of it. On a 2-core machine the same work would take about 1 hour 45 minutes, inside CI's two hours but with little room, so the next additions (the model and the faults it brings) must come with a cheaper macro pattern or trim schedule.
 
 The SNM bench used to take about 25 s a run, since its DC sweeps converged only through gmin and source stepping, and the first trim deck took 7 to 10 CPU minutes a run with 16 whole columns. The reduced deck moves the margin at the chosen code by 6 ps or less at tt and ss_cold (`make trim-compare`).
