@@ -19,7 +19,6 @@ CODES = range(7, -1, -1)
 DEFAULT_CODE = 3  # the macro's untrimmed code, as in scripts/gen_macro_stimulus.py
 STEP = trim_bench.STEP
 LOAD_HZ = trim_bench.CAPACITANCE_HZ
-CURRENT_STEP_V = 5e-3
 PARAMETERS = ("t_enable_ns", "t_wordline_ns", "c_bitline_ff", "v_swing_v", "i_read_ua",
               "t_sae_base_ns", "t_step_ns", "m_f_ns", "t_latch_ns")
 
