@@ -162,8 +162,11 @@ The real-number model (model/linebuf.sv) times a read as the sum of its steps: c
 |---|---|---|---|
 | tt | 2.237 | 2.223 | 0.62 % |
 | ss_cold | 3.423 | 3.490 | 1.96 % |
+| ff_hot | 1.709 | 1.691 | 1.03 % |
+| sf_cold | 3.044 | 3.042 | 0.07 % |
+| fs_hot | 2.741 | 2.719 | 0.81 % |
 
-Both rows are from `signoff sim signoff/linebuf.toml model` on 2026-12-24 (model against extracted column). The transistor figure here is the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern (3.64 ns at ss_cold). The other corners' figures from the CI run are in the sign-off report.
+Every row is from the model bench in the clean-clone CI run of 8d9d541 (model against extracted column). The transistor figure here comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern (3.64 ns at ss_cold). The model's sense margin at code 3 is within 35 ps of the transistors' at every corner except fs_hot, where it is 101 ps high.
 
 ## Open items
 
