@@ -78,6 +78,15 @@ bist:
 flow:
 	$(PYTHON) scripts/flow_bench.py
 
+# The model's records, outside CI: the model and trim benches at every corner, model/corners/*.args typed
+# out from that run's model benches, then a whole March C- on the model at every corner and code, and the
+# tester loop's pass log through the production search against the trim bench's code on the transistors.
+.PHONY: model-records
+model-records: netlists layout
+	signoff sim signoff/linebuf.toml model trim --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 5 --out build/records
+	$(PYTHON) scripts/model_records.py corners build/records
+	$(PYTHON) scripts/model_records.py build/records build/model_records
+
 # Datasheet plots from a finished sign-off run, outside CI (needs matplotlib)
 .PHONY: datasheet-plots macro-area
 datasheet-plots:

@@ -86,7 +86,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - A stale or stuck BIST pass flag gives an all-pass log down to code 0, which the plan's search turned into code 1, a code that was never really tested.
      - serious
      - The search rejects a log in which code 0 passes, since code 0 reads wrong on every good die. Accepting bist_start must clear bist_done and bist_pass, and the tester must see bist_done low, then high, before it reads bist_pass.
-     - trim search unit test with an all-pass log; the BIST handshake is pending with the March C- controller
+     - trim search unit test with an all-pass log; bist bench checks that bist_done and bist_pass are low in the cycle after a second start; the tester loop (benches/bist/tester_tb.sv) reads bist_pass only after bist_done low, then high, and a controller copy that keeps its flags gets no log line (tests/test_model_records.py)
    * - R14
      - A read stack of about 100 uA makes the data crossing at ss_cold 0.28 to 0.40 ns while the code-0 path keeps its fixed 0.58 ns, so code 0 reads right unless m_f is above 240 ps, and the search rejects every such die.
      - serious

@@ -2,17 +2,18 @@
 `timescale 1ns / 1ps
 
 module linebuf #(
-  // Defaults are the typical corner. A corner's set comes from the model bench and is passed as plusargs
-  // of the same names in lower case (+t_enable_ns=1.11), which override these.
-  parameter real T_ENABLE_NS   = 0.65,  // clock to read enable at the predecoder
-  parameter real T_WORDLINE_NS = 0.38,  // read enable to the far end of the selected read wordline
-  parameter real C_BITLINE_FF  = 35.0,  // read bitline, extracted column
-  parameter real V_SWING_V     = 0.80,  // precharge level to the sense trip point
-  parameter real I_READ_UA     = 60.0,  // read stack less the half-keeper, averaged over the swing
-  parameter real T_SAE_BASE_NS = 0.90,  // read enable to sae at code 0, through the replica
-  parameter real T_STEP_NS     = 0.131, // trim step
+  // Defaults are the typical corner, model/corners/tt.args rounded. A corner's set comes from the model bench
+  // (model/corners/CORNER.args) and is passed as plusargs of the same names in lower case (+t_enable_ns=1.03),
+  // which override these.
+  parameter real T_ENABLE_NS   = 0.64,  // clock to read enable at the predecoder
+  parameter real T_WORDLINE_NS = 0.47,  // read enable to the selected wordline's half-current voltage
+  parameter real C_BITLINE_FF  = 35.2,  // read bitline, extracted column
+  parameter real V_SWING_V     = 0.784, // precharge level to the sense trip point
+  parameter real I_READ_UA     = 50.3,  // read stack less the half-keeper, over the swing
+  parameter real T_SAE_BASE_NS = 0.87,  // read enable to sae at code 0, through the replica
+  parameter real T_STEP_NS     = 0.143, // trim step
   parameter real M_F_NS        = 0.155, // smallest margin at which the latch still reads right
-  parameter real T_LATCH_NS    = 0.28   // sae to rdata at one standard-cell input
+  parameter real T_LATCH_NS    = 0.29   // sae to rdata at one standard-cell input
 ) (
   input  logic        clk,
   input  logic        wen,

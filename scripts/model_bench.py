@@ -154,29 +154,14 @@ def port_deck(header, netlist, loads):
     """Read timing, read decoder and the replica, reading rows 15 and 0 at each code from 7 down.
 
     The 16 columns are their read-port capacitances, from column_loads."""
-    names = gen_linebuf.names
     reads = [(code, row) for code in CODES for row in (ROW, trim_bench.ZEROS_ROW)]
-    cycles = [None] + reads + [None]
-    edges = [FIRST_EDGE + index * PERIOD for index in range(len(cycles))]
-    inputs = [0.0] + [edge - PERIOD / 2 for edge in edges[1:]]
+    cycles, edges, inputs = trim_bench.port_cycles(reads)
     lines = ["model port bench: read timing, read decoder and replica, the columns as their loads",
              f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in trim_bench.BLOCKS]
-    lines += ["", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "", "* CLOCK AND PORT INPUTS",
-              f"vclk in_clk 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e9:g}n 0.1n 0.1n {PERIOD * 5e8 - 0.1:g}n {PERIOD * 1e9:g}n)",
-              buffer("clk"), pwl("ren", [level(cycle is not None) for cycle in cycles], inputs), buffer("ren")]
-    for bit in range(4):
-        rows = [cycle[1] if cycle else 0 for cycle in cycles]
-        lines += [pwl(f"raddr{bit}", [level(row >> bit & 1) for row in rows], inputs), buffer(f"raddr{bit}")]
-    codes = list(CODES)
-    moments = [0.0] + [edges[1 + 2 * index] - trim_bench.TRIM_SETTLE for index in range(1, len(codes))]
-    for bit in range(3):
-        lines += [pwl(f"trim{bit}", [level(code >> bit & 1) for code in codes], moments), buffer(f"trim{bit}")]
-    lines += ["", "* READ PORT",
-              "xread clk ren " + names("raddr", 4) + " sae " + names("ra", 4) + " ren_en rpre_b rwl_rep_0 vdd 0 read_timing",
-              "xdecoder " + names("ra", 4) + " ren_en " + names("rwl", WORDS) + " vdd 0 row_decoder",
-              f"xreplica rwl_rep_{BITS + 1} rpre_b trim0 trim1 trim2 sae vdd 0 replica_column", "",
-              "* REPLICA WORDLINE"] + gen_linebuf.replica_wordline(ground="0")
+    lines += ["", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "", "* CLOCK, PORT INPUTS AND TRIM CODE"]
+    lines += trim_bench.port_inputs(cycles, edges, inputs)
+    lines += ["", "* READ PORT AND REPLICA"] + trim_bench.read_port()
     lines += ["", "* THE 16 COLUMNS' LOADS"]
     lines += [f"cload_rwl{row} rwl{row} 0 {BITS * loads['rwl15'] * 1e15:.6g}f" for row in range(WORDS)]
     lines += [f"cload_sae sae 0 {BITS * loads['sae'] * 1e15:.6g}f", f"cload_rpre_b rpre_b 0 {BITS * loads['rpre_b'] * 1e15:.6g}f"]
@@ -237,34 +222,18 @@ LATCH_STOP = 8.0
 
 
 def latch_deck(header, netlist):
-    """One reduced column reading a one, then a zero, each long after its bitline has settled. sae comes from a bench
-    edge through an inv_8 like the replica's sae driver, and the other 15 columns load sae and rpre_b."""
+    """One reduced column reading a one, then a zero, each long after its bitline has settled."""
     # A first sae pulse on the precharged bitline latches a zero, so the read of ones moves rdata up.
     sae_b = [(0.0, "{vdd}"), (0.1, "0"), (0.6, "{vdd}")]
-    wordlines = {}
+    wordlines = []
     for row, (rise, clock) in LATCH_READS.items():
         sae_b += [(clock, "0"), (clock + 0.5, "{vdd}")]
-        wordlines[row] = pwl(f"rwl{row}", ["0", "{vdd}", "0"], [0.0, rise * 1e-9, (clock + 0.2) * 1e-9])
-    lines = ["model latch bench: one reduced column reading a one and a zero, sae from the sae driver",
-             f'.include "{header}"', f'.include "{netlist}"', "", trim_bench.reduced_from(netlist),
-             "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "", "* BENCH EDGES THROUGH BUFFERS",
-             pwl("rpre_b", [each[1] for each in LATCH_PRECHARGE], [each[0] * 1e-9 for each in LATCH_PRECHARGE]),
-             buffer("rpre_b"),
-             pwl("sae_b", [each[1] for each in sae_b], [each[0] * 1e-9 for each in sae_b]), buffer("sae_b"),
-             "xsae_driver sae_b 0 0 vdd vdd sae sky130_fd_sc_hd__inv_8"]
-    for row, text in wordlines.items():
-        lines += [text, buffer(f"rwl{row}")]
-    lines += ["", "* COLUMN, ITS LOAD AND THE IDLE COLUMNS",
-              "xcolumn " + " ".join(["0"] * WORDS + [f"rwl{row}" if row in LATCH_READS else "0" for row in range(WORDS)])
-              + " rpre_b sae 0 0 0 0 q vdd 0 reduced_column",
-              *[f"xidle{bit} " + " ".join(["0"] * 2 * WORDS) + f" rpre_b sae 0 0 0 0 idle_q{bit} vdd 0 reduced_column"
-                for bit in range(1, BITS)],
-              "xload q 0 0 vdd_bench vdd_bench load sky130_fd_sc_hd__inv_1", "",
-              *[f".ic v(xcolumn.{q})={level(trim_bench.stored(row))} v(xcolumn.{qb})={level(not trim_bench.stored(row))}"
-                for row, (q, qb) in trim_bench.stored_nodes(netlist).items()],
-              ".save v(sae) v(q)", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 5p {LATCH_STOP:g}n", "wrdata latch.dat v(sae) v(q)", ".endc", ".end", ""]
-    return "\n".join(lines)
+        wordlines.append(pwl(f"rwl{row}", ["0", "{vdd}", "0"], [0.0, rise * 1e-9, (clock + 0.2) * 1e-9]))
+    sources = [pwl("rpre_b", [each[1] for each in LATCH_PRECHARGE], [each[0] * 1e-9 for each in LATCH_PRECHARGE]),
+               pwl("sae_b", [each[1] for each in sae_b], [each[0] * 1e-9 for each in sae_b]), *wordlines]
+    return trim_bench.latch_column_deck("model latch bench: one reduced column reading a one and a zero, sae from the sae driver",
+                                        header, netlist, sources, {row: f"rwl{row}" for row in LATCH_READS},
+                                        ["v(sae)", "v(q)"], LATCH_STOP * 1e-9)
 
 
 def latch_delay(folder, header, netlist, vdd):
@@ -290,11 +259,13 @@ def transistor_read(folder, header, netlist, vdd, trip, code):
     simulate(folder, "read", trim_bench.deck(header, netlist, reads, extra_saved=["v(clk)"]))
     wave = waves.read(folder / "trim.dat")
     found = trim_bench.measure(wave, reads, vdd, trip)[code]
+    clocks = {index: first_rise(wave, "v(clk)", vdd / 2, trim_bench.read_edge(index) - PERIOD / 4) for index in (1, 2)}
+    # measure times the crossing from the bench's nominal edge; the model times it from the clock at the macro
+    crossing = found["latest"] - (clocks[1] - trim_bench.read_edge(1))
     if not found["correct"]:
-        raise BenchError(f"the transistors read wrong at code {code}")
+        return {"correct": False, "sense_margin": found["margin"], "crossing": crossing}
     worst = 0.0
-    for index in (1, 2):
-        clock = first_rise(wave, "v(clk)", vdd / 2, trim_bench.read_edge(index) - PERIOD / 4)
+    for index, clock in clocks.items():
         rising = reads[index][2] == 0xFFFF
         for bit in range(BITS):
             moments = waves.crossings(wave["time"], wave[f"v(rdata{bit})"], vdd / 2, rising=rising,
@@ -302,8 +273,7 @@ def transistor_read(folder, header, netlist, vdd, trip, code):
             if not moments:
                 raise BenchError(f"rdata{bit} never changed in read {index}")
             worst = max(worst, moments[-1] - clock)
-    crossing = found["latest"] - (first_rise(wave, "v(clk)", vdd / 2, trim_bench.read_edge(1) - PERIOD / 4) - trim_bench.read_edge(1))
-    return {"read_access": worst, "sense_margin": found["margin"], "crossing": crossing}
+    return {"correct": True, "read_access": worst, "sense_margin": found["margin"], "crossing": crossing}
 
 
 # MODEL IN ICARUS
@@ -326,9 +296,31 @@ def run_model(folder, parameters, code):
     if ran.returncode or not re.search(r"(?m)^done$", ran.stdout):
         raise BenchError(f"the model run did not finish; see {folder / 'model.log'}")
     found = {name: trim_bench.printed(ran.stdout, name) for name in ("errors", "read_access_ns", "crossing_ns", "sense_margin_ns")}
-    if found["errors"]:
-        raise BenchError(f"the model read wrong at code {code}")
+    found["correct"] = found["errors"] == 0
     return found
+
+
+# AGREEMENT
+
+def agreement(model, transistors):
+    """The figures that compare the model's read at the default code with the transistors', and the reason when
+    read access has no value to compare.
+
+    Read access is the time to the right word, so when either side reads wrong the error is not printed, and
+    signoff fails the row for its missing figure."""
+    figures = [("transistor_read_correct", int(transistors["correct"])), ("model_read_correct", int(model["correct"])),
+               ("transistor_sense_margin_ps", transistors["sense_margin"] * 1e12),
+               ("model_sense_margin_ps", model["sense_margin_ns"] * 1e3),
+               ("transistor_crossing_ns", transistors["crossing"] * 1e9), ("model_crossing_ns", model["crossing_ns"])]
+    wrong = [name for name, found in (("transistors", transistors), ("model", model)) if not found["correct"]]
+    if wrong:
+        return figures, (f"the {' and the '.join(wrong)} read wrong at the default code {DEFAULT_CODE}, "
+                         "so read access has no value to compare")
+    access = transistors["read_access"] * 1e9
+    error = (model["read_access_ns"] - access) / access * 100
+    figures += [("transistor_read_access_ns", access), ("model_read_access_ns", model["read_access_ns"]),
+                ("read_access_signed_error_pct", error), ("read_access_error_pct", abs(error))]
+    return figures, None
 
 
 # MAIN
@@ -364,16 +356,11 @@ def main():
 
         model = run_model(folder, parameters, DEFAULT_CODE)
         transistors = transistor_read(folder, header, netlist, vdd, trip, DEFAULT_CODE)
-        access = transistors["read_access"] * 1e9
-        error = (model["read_access_ns"] - access) / access * 100
-        print(f"transistor_read_access_ns = {access:.6g}")
-        print(f"model_read_access_ns = {model['read_access_ns']:.6g}")
-        print(f"transistor_sense_margin_ps = {transistors['sense_margin'] * 1e12:.6g}")
-        print(f"model_sense_margin_ps = {model['sense_margin_ns'] * 1e3:.6g}")
-        print(f"transistor_crossing_ns = {transistors['crossing'] * 1e9:.6g}")
-        print(f"model_crossing_ns = {model['crossing_ns']:.6g}")
-        print(f"read_access_signed_error_pct = {error:.6g}")
-        print(f"read_access_error_pct = {abs(error):.6g}")
+        figures, reason = agreement(model, transistors)
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
+        if reason:
+            print(f"model bench: {reason}", file=sys.stderr)
     except (BenchError, waves.WaveError, subprocess.TimeoutExpired) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -191,31 +191,24 @@ def includes(header, netlist, kind):
     return lines
 
 
-def deck(header, netlist, reads, kind="reduced", extra_saved=()):
-    """One idle cycle, then the reads, one a cycle, up to the edge after the last read.
-
-    The trim code moves just before the edge of a read at a new code."""
-    if kind not in DECKS:
-        raise BenchError(f"unknown deck {kind!r}, not one of {', '.join(DECKS)}")
-    names = gen_linebuf.names
-    cycles = [None] + reads + [None]
+def port_cycles(reads):
+    """One idle cycle, the reads, one a cycle, and one idle cycle: the cycles, their clock edges and the moments at
+    which the port's inputs move, half a period before each edge."""
+    cycles = [None] + list(reads) + [None]
     edges = [FIRST_EDGE + index * PERIOD for index in range(len(cycles))]
     inputs = [0.0] + [edge - PERIOD / 2 for edge in edges[1:]]
-    stop = edges[-1]
+    return cycles, edges, inputs
 
-    lines = [f"trim bench: read timing, read decoder, 16 {kind} columns and the replica"]
-    lines += includes(header, netlist, kind)
-    lines += ["", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", ""]
 
-    lines += ["* CLOCK AND PORT INPUTS"]
+def port_inputs(cycles, edges, inputs):
+    """Clock, ren, raddr and the trim code from bench sources through buffers. A cycle is (code, row, ...); the code
+    moves TRIM_SETTLE before the edge of the first read at a new code."""
     period = PERIOD * 1e9
-    lines += [f"vclk in_clk 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e9:g}n 0.1n 0.1n {period / 2 - 0.1:g}n {period:g}n)", buffer("clk")]
+    lines = [f"vclk in_clk 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e9:g}n 0.1n 0.1n {period / 2 - 0.1:g}n {period:g}n)", buffer("clk")]
     lines += [pwl("ren", [level(cycle is not None) for cycle in cycles], inputs), buffer("ren")]
+    rows = [cycle[1] if cycle else 0 for cycle in cycles]
     for bit in range(4):
-        rows = [cycle[1] if cycle else 0 for cycle in cycles]
         lines += [pwl(f"raddr{bit}", [level(row >> bit & 1) for row in rows], inputs), buffer(f"raddr{bit}")]
-
-    lines += ["", "* TRIM CODE"]
     codes, moments = [], []
     for edge, cycle in zip(edges, cycles):
         if cycle and (not codes or cycle[0] != codes[-1]):
@@ -223,10 +216,34 @@ def deck(header, netlist, reads, kind="reduced", extra_saved=()):
             moments.append(max(edge - TRIM_SETTLE, 0.0) if moments else 0.0)
     for bit in range(3):
         lines += [pwl(f"trim{bit}", [level(code >> bit & 1) for code in codes], moments), buffer(f"trim{bit}")]
+    return lines
 
-    lines += ["", "* READ PORT",
-              "xread clk ren " + names("raddr", 4) + " sae " + names("ra", 4) + " ren_en rpre_b rwl_rep_0 vdd 0 read_timing",
-              "xdecoder " + names("ra", 4) + " ren_en " + names("rwl", WORDS) + " vdd 0 row_decoder"]
+
+def read_port():
+    """Read timing, read decoder and the replica column with its wordline driver, as in the linebuf top."""
+    names = gen_linebuf.names
+    return ["xread clk ren " + names("raddr", 4) + " sae " + names("ra", 4) + " ren_en rpre_b rwl_rep_0 vdd 0 read_timing",
+            "xdecoder " + names("ra", 4) + " ren_en " + names("rwl", WORDS) + " vdd 0 row_decoder",
+            f"xreplica rwl_rep_{BITS + 1} rpre_b trim0 trim1 trim2 sae vdd 0 replica_column",
+            *gen_linebuf.replica_wordline(ground="0")]
+
+
+def deck(header, netlist, reads, kind="reduced", extra_saved=()):
+    """One idle cycle, then the reads, one a cycle, up to the edge after the last read.
+
+    The trim code moves just before the edge of a read at a new code."""
+    if kind not in DECKS:
+        raise BenchError(f"unknown deck {kind!r}, not one of {', '.join(DECKS)}")
+    names = gen_linebuf.names
+    cycles, edges, inputs = port_cycles(reads)
+    stop = edges[-1]
+
+    lines = [f"trim bench: read timing, read decoder, 16 {kind} columns and the replica"]
+    lines += includes(header, netlist, kind)
+    lines += ["", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", ""]
+    lines += ["* CLOCK, PORT INPUTS AND TRIM CODE"] + port_inputs(cycles, edges, inputs)
+    # The drawn columns hold the wordlines, sae and rpre_b, as in the linebuf top.
+    lines += ["", "* READ PORT AND REPLICA"] + read_port()
 
     lines += ["", "* COLUMNS, WRITE PORT IDLE"]
     idle_writes = " ".join(["0"] * WORDS)
@@ -235,12 +252,7 @@ def deck(header, netlist, reads, kind="reduced", extra_saved=()):
         name = "column" if kind == "full" else "reduced_column"
         lines.append(f"xcolumn{bit} {idle_writes} {wordlines} rpre_b sae 0 0 0 0 rdata{bit} vdd 0 {name}")
         lines.append(f"xload{bit} rdata{bit} 0 0 vdd_bench vdd_bench load{bit} sky130_fd_sc_hd__inv_1")
-    lines += [f"xreplica rwl_rep_{BITS + 1} rpre_b trim0 trim1 trim2 sae vdd 0 replica_column", ""]
-
-    # The drawn columns hold the wordlines, sae and rpre_b, as in the linebuf top.
-    lines += ["* REPLICA WORDLINE"] + gen_linebuf.replica_wordline(ground="0") + [""]
-
-    lines += ["* STORED DATA"]
+    lines += ["", "* STORED DATA"]
     column = column_subcircuit(netlist_text(netlist))[1]
     for row in range(WORDS) if kind == "full" else (ZEROS_ROW, ONES_ROW):
         q, qb = cell_nodes(column, row)
@@ -380,32 +392,40 @@ def bisect(passes, low, high, steps):
     return high
 
 
-def latch_deck(header, netlist, delay):
-    """One reduced column reading ones. sae is a bench edge through a buffer, delay after the wordline's."""
-    stop = MF_WORDLINE + delay + MF_HOLD
-    # A first sae pulse on the precharged bitline latches a zero, so a one at the end was latched by the last edge.
-    # The edges are inverted, since an inv_8 like the replica's sae driver drives sae from them.
-    sae_b = [(0.0, "{vdd}"), (0.1e-9, "0"), (0.7e-9, "{vdd}"), (MF_WORDLINE + delay, "0")]
-    lines = ["m_f bench: one reduced column, sae from a delayed edge through the sae driver",
-             f'.include "{header}"', f'.include "{netlist}"', "", reduced_from(netlist),
-             "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "",
-             "* BENCH EDGES THROUGH BUFFERS",
-             pwl("rpre_b", ["0", "{vdd}"], [0.0, MF_PRECHARGE_OFF]), buffer("rpre_b"),
-             pwl("rwl", ["0", "{vdd}"], [0.0, MF_WORDLINE]), buffer("rwl"),
-             pwl("sae_b", [each[1] for each in sae_b], [each[0] for each in sae_b]), buffer("sae_b"),
-             "xsae_driver sae_b 0 0 vdd vdd sae sky130_fd_sc_hd__inv_8", "",
-             # The other 15 columns load sae and rpre_b, so that sae's edge at the latch is as slow as in the macro.
-             "* COLUMN, ITS LOAD AND THE IDLE COLUMNS",
-             "xcolumn " + " ".join(["0"] * WORDS + ["rwl" if row == ONES_ROW else "0" for row in range(WORDS)])
-             + " rpre_b sae 0 0 0 0 q vdd 0 reduced_column",
-             *[f"xidle{bit} " + " ".join(["0"] * 2 * WORDS) + f" rpre_b sae 0 0 0 0 idle_q{bit} vdd 0 reduced_column"
-               for bit in range(1, BITS)],
-             "xload q 0 0 vdd_bench vdd_bench load sky130_fd_sc_hd__inv_1", "",
-             *[f".ic v(xcolumn.{q})={level(stored(row))} v(xcolumn.{qb})={level(not stored(row))}"
-               for row, (q, qb) in stored_nodes(netlist).items()],
-             ".save v(sae) v(q) v(xcolumn.rbl)", ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 5p {stop * 1e9:.4f}n", "wrdata latch.dat v(sae) v(q) v(xcolumn.rbl)", ".endc", ".end", ""]
+def latch_column_deck(title, header, netlist, sources, wordlines, saved, stop):
+    """One reduced column and its rdata load (q), read through the wordlines named in wordlines (row: net), with sae
+    driven from sae_b through an inv_8 like the replica's sae driver. The other 15 columns load sae and rpre_b, so
+    that sae's edge at the latch is as slow as in the macro. sources are the bench's pwl lines for rpre_b, sae_b and
+    the wordlines, each driven through a buffer."""
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', "", reduced_from(netlist),
+             "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "", "* BENCH EDGES THROUGH BUFFERS"]
+    for text in sources:
+        lines += [text, buffer(text.split()[1][len("in_"):])]
+    lines += ["xsae_driver sae_b 0 0 vdd vdd sae sky130_fd_sc_hd__inv_8", "",
+              "* COLUMN, ITS LOAD AND THE IDLE COLUMNS",
+              "xcolumn " + " ".join(["0"] * WORDS + [wordlines.get(row, "0") for row in range(WORDS)])
+              + " rpre_b sae 0 0 0 0 q vdd 0 reduced_column",
+              *[f"xidle{bit} " + " ".join(["0"] * 2 * WORDS) + f" rpre_b sae 0 0 0 0 idle_q{bit} vdd 0 reduced_column"
+                for bit in range(1, BITS)],
+              "xload q 0 0 vdd_bench vdd_bench load sky130_fd_sc_hd__inv_1", "",
+              *[f".ic v(xcolumn.{q})={level(stored(row))} v(xcolumn.{qb})={level(not stored(row))}"
+                for row, (q, qb) in stored_nodes(netlist).items()],
+              ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 5p {stop * 1e9:.4f}n", "wrdata latch.dat " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def latch_deck(header, netlist, delay):
+    """One reduced column reading ones. sae is a bench edge through the sae driver, delay after the wordline's."""
+    # A first sae pulse on the precharged bitline latches a zero, so a one at the end was latched by the last edge.
+    # The edges are inverted, since the sae driver inverts them.
+    sae_b = [(0.0, "{vdd}"), (0.1e-9, "0"), (0.7e-9, "{vdd}"), (MF_WORDLINE + delay, "0")]
+    sources = [pwl("rpre_b", ["0", "{vdd}"], [0.0, MF_PRECHARGE_OFF]),
+               pwl("sae_b", [each[1] for each in sae_b], [each[0] for each in sae_b]),
+               pwl("rwl", ["0", "{vdd}"], [0.0, MF_WORDLINE])]
+    return latch_column_deck("m_f bench: one reduced column, sae from a delayed edge through the sae driver",
+                             header, netlist, sources, {ONES_ROW: "rwl"}, ["v(sae)", "v(q)", "v(xcolumn.rbl)"],
+                             MF_WORDLINE + delay + MF_HOLD)
 
 
 def latch_result(wave, vdd, trip, delay):

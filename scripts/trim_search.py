@@ -1,3 +1,13 @@
+"""The production trim search, on the pass log that the tester writes for one die.
+
+The pass log is plain text, one line for each code tried: the code and the March C- result at it, as
+'CODE pass' or 'CODE fail', from bist_pass after bist_done. The tester starts at the top code, steps down
+one code at a time and stops after the first failing code. Text after '#' and blank lines are ignored.
+benches/bist/tester_tb.sv is the tester loop that writes it on the model. The search picks one guard step
+above the last passing code, and rejects the die on a log that breaks these rules.
+
+    trim_search.py PASS_LOG     prints trim_code = N, or exits 1 with the reason the die is rejected
+"""
 import re
 import sys
 

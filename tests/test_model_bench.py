@@ -49,3 +49,28 @@ def test_half_current_voltage_interpolates():
 def test_half_current_voltage_needs_a_current():
     with pytest.raises(BenchError):
         model_bench.half_current_voltage([0.0, 1.0], [0.0, 1e-6])
+
+
+def reads(correct, margin_ps, access_ns):
+    model = {"correct": correct[0], "sense_margin_ns": margin_ps[0] / 1e3, "crossing_ns": 1.6, "read_access_ns": access_ns[0]}
+    transistors = {"correct": correct[1], "sense_margin": margin_ps[1] / 1e12, "crossing": 1.6e-9,
+                   "read_access": access_ns[1] / 1e9}
+    return model, transistors
+
+
+def test_agreement_gives_the_error_against_the_transistors():
+    figures, reason = model_bench.agreement(*reads((True, True), (240, 250), (2.2, 2.0)))
+    figures = dict(figures)
+    assert reason is None
+    assert figures["read_access_signed_error_pct"] == pytest.approx(10.0)
+    assert figures["read_access_error_pct"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("correct", [(True, False), (False, True), (False, False)])
+def test_a_wrong_read_on_either_side_leaves_the_error_unprinted(correct):
+    figures, reason = model_bench.agreement(*reads(correct, (177, 128), (2.2, 2.0)))
+    names = dict(figures)
+    assert "read_access_error_pct" not in names
+    assert names["model_read_correct"] == int(correct[0])
+    assert names["transistor_read_correct"] == int(correct[1])
+    assert "read wrong at the default code" in reason

@@ -39,6 +39,7 @@ Figures come from the extracted column wherever a bench simulates one (macro and
 | sense margin in the mismatch run, every sample | 150 ps | 575 ps (sample 10 of 20) | extracted column | trim, 20 samples at ss_cold |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
 | model read access against the transistors, default code 3 | 10 % | 1.96 % (ss_cold), 0.62 % at tt, 1.03 % ff_hot, 0.07 % sf_cold, 0.81 % fs_hot | model against extracted column | model, all five corners (clean-clone `.ci/run` of 8d9d541) |
+| trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | the same at tt, ss_cold, sf_cold and fs_hot; 3 against 4 at ff_hot (pending, `model_trim_code`) | model against extracted column | `make model-records`, run of 2026-12-24 16:23 UTC |
 | March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist (`make bist`) |
 | reset test: unknown logic outputs | 0 | 0 | RTL in Icarus | bist (`make bist`) |
 | self-test logic through the stock OpenROAD flow: setup, hold slack at slow and fast Liberty with 5 % derate, route violations | 0 ns, 0 ns, 0 | 1.705 ns, 0.139 ns, 0 | routed logic | flow (`signoff sim` of the flow bench, 2026-12-24) |
@@ -97,7 +98,7 @@ Build everything and run the tests and the sign-off, as CI does:
 
     make check
 
-Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, and `make trim-compare` checks the reduced trim deck against the full one at tt and ss_cold.
+Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make trim-compare` checks the reduced trim deck against the full one at tt and ss_cold, and `make model-records` runs the model and trim benches at the five corners, types out the model's parameter files model/corners/*.args, runs a whole March C- on the model at every corner and code, and compares the production search on the tester loop's pass log with the trim bench's code (datasheet, section Model).
 
 ## Files
 
@@ -106,12 +107,12 @@ Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/
 | xschem | leaf cells: bitcell, replica_cell, rbl_precharge, rbl_sense, wbl_precharge, write_driver |
 | spice | hand-written levels above: column, replica_column, row_decoder, write_timing, read_timing, port_timing; linebuf is typed out by scripts/gen_linebuf.py |
 | layout | column.tcl, the Magic script that draws the bitcell, the periphery cells and the column |
-| benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, column_function, timing; the model's read bench (model/) and the March C- bench and reset test (bist/) |
-| scripts | bench post-processing, the trim bench, the production trim search and the layout plot |
+| benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, column_function, timing; the model's read bench (model/), and the March C- bench, the reset test and the tester's trim loop (bist/) |
+| scripts | bench post-processing, the trim, model, bist and flow benches, the production trim search, the model's records, the datasheet plots, the macro area and the layout plot |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configurations of the crossings run, outside CI |
 | doc | datasheet and its plots, design review, design failures, crossings and the column plot |
-| model | linebuf.sv, the real-number model of the macro |
+| model | linebuf.sv, the real-number model of the macro; corners/*.args, its parameters at each sign-off corner, typed out by scripts/model_records.py from a model bench run |
 | rtl | the March C- controller, the test wrapper linebuf_test and the simulation top linebuf_top |
 | flow | the stock OpenROAD flow's configuration and SDC for linebuf_test, run by scripts/flow_bench.py |
 

@@ -50,11 +50,11 @@ rdata changes only after sae and holds until the next read's sae, also through c
 
 trim[2:0] sets the delay from the replica's crossing to sae. Code 0 is designed to read wrong at every corner, and each higher code adds one delay stage. The default code 3 is the lowest that gives at least 150 ps of sense margin at every corner without trimming.
 
-In production the trim search steps the code down from 7 and stops at the first code whose read fails, then sets the code one guard step above the last pass. The die is rejected when its pass log is empty or garbled, when code 7 fails, when the last pass is at code 7, or when code 0 passes.
+In production the trim search steps the code down from 7 and stops at the first code whose read fails, then sets the code one guard step above the last pass. The die is rejected when its pass log is empty or garbled, when code 7 fails, when the last pass is at code 7, or when code 0 passes. The tester writes the pass log from bist_pass, one line a code tried, 'CODE pass' or 'CODE fail', as scripts/trim_search.py describes; benches/bist/tester_tb.sv is that loop on the model.
 
 ### Test mode
 
-With test_mode high, test_trim overrides trim and the March C- controller drives both ports. Accepting bist_start clears bist_done and bist_pass, so the tester must see bist_done low, then high, before it reads bist_pass. The controller and its wrapper were not in the tree of cce43ad, and no figure on this sheet comes from them.
+With test_mode high, test_trim overrides trim and the March C- controller drives both ports. Accepting bist_start clears bist_done and bist_pass, so the tester must see bist_done low, then high, before it reads bist_pass. The controller and its wrapper were not in the tree of cce43ad. The trim records under Model come from them, on the model; the March C- bench, the reset test and the flow's figures are in the README's results.
 
 ## Timing
 
@@ -166,11 +166,25 @@ The real-number model (model/linebuf.sv) times a read as the sum of its steps: c
 | sf_cold | 3.044 | 3.042 | 0.07 % |
 | fs_hot | 2.741 | 2.719 | 0.81 % |
 
-Every row is from the model bench in the clean-clone CI run of 8d9d541 (model against extracted column). The transistor figure here comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern (3.64 ns at ss_cold). The model's sense margin at code 3 is within 35 ps of the transistors' at every corner except fs_hot, where it is 101 ps high.
+Every row is from the model bench in the clean-clone CI run of 8d9d541 (model against extracted column). The transistor figure here comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern (3.64 ns at ss_cold). The model's sense margin at code 3 is within 35 ps of the transistors' at every corner except fs_hot, where it is 101 ps high. When either side reads wrong at code 3, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
+
+### Corner files and records
+
+model/corners/CORNER.args hold the model's nine parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). They are typed out by `scripts/model_records.py corners` from the model benches of a `signoff sim` run of the model and trim benches at the five corners, made on 2026-12-24 from 16:23 UTC (model against extracted column). From that run, `make model-records` runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (scripts/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
+
+| corner | March C- on the model, codes 7 to 0 | model's first failing code | model's chosen code | trim bench's first failing code | trim bench's chosen code |
+|---|---|---|---|---|---|
+| tt | pass to 3, fail from 2 | 2 | 4 | 2 | 4 |
+| ss_cold | pass to 3, fail from 2 | 2 | 4 | 2 | 4 |
+| ff_hot | pass to 2, fail from 1 | 1 | 3 | 2 | 4 |
+| sf_cold | pass to 2, fail from 1 | 1 | 3 | 1 | 3 |
+| fs_hot | pass to 3, fail from 2 | 2 | 4 | 2 | 4 |
+
+The model picks the transistors' code at four corners. At ff_hot it passes code 2, which the transistors fail by 7 ps (margin 118 ps against an m_f of 125 ps): the model's margin there is 152 ps, 34 ps high, the same error as at code 3 (263 against 229 ps), so it picks code 3 where the trim bench picks 4. A tester that trimmed on the model at ff_hot would set a code whose margin on the transistors is 228 ps, one step less than the search gives, with 103 ps above m_f. This is in `signoff/pending` as `model_trim_code`.
 
 ## Open items
 
 - The sense trip point is below mid-supply at ss_cold (769 mV) and sf_cold (717 mV).
 - At fs_hot the default code's margin is only 12 ps above m_f, as described above.
 - The read access missed the design's budget of 3.2 ns on the schematic before layout, although the extracted figure meets the limit.
-- The March C- controller, the model and the logic's flow are not finished, and their rows were not measured in the clean-clone CI run of cce43ad.
+- The model's trim search picks code 3 at ff_hot, one below the trim bench's code 4 on the transistors, as described under Model.

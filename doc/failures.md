@@ -136,3 +136,15 @@ The first model timed the bitline's fall from the wordline's 50 % point with the
 
 Icarus 13 returns 1 for $isunknown of a concatenation of known vectors, so the model returned X for every read. Each vector is now tested alone.
 
+
+## Model bench stopped on a wrong read
+
+The model bench stopped with an error when the transistors read wrong at the default code, which leaves no figure for a row to fail on. With the planted replica fault (eight replica stacks on), the transistors read wrong at tt (margin 128 ps against m_f 155 ps) while the model read right (177 ps), and at fs_hot both read wrong (`signoff sim`, model bench). The bench now prints whether each side read right, transistor_read_correct and model_read_correct, and leaves read_access_error_pct unprinted when either reads wrong, so the row fails for its missing figure.
+
+## Tester loop ran past its first fail
+
+In the first tester loop (benches/bist/tester_tb.sv) a `break` out of the loop over codes did not end the loop under Icarus 13, and with m_f set to 0.4 ns the pass log went on to codes 1 and 0 after code 2 failed. The loop now ends on a flag in its condition.
+
+## Model's trim code one below the transistors' at ff_hot
+
+On the tester loop's pass log, the model picks code 3 at ff_hot where the trim bench picks code 4 (`make model-records`, run of 2026-12-24 16:23 UTC). The transistors fail code 2 by 7 ps (margin 118 ps against m_f 125 ps), and the model's margin there is 34 ps high: its bitline crossing is 58 ps early at ff_hot and 66 ps early at fs_hot, against 7 to 9 ps at tt and ss_cold. Not mended; it stands in `signoff/pending` as `model_trim_code`.
