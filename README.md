@@ -134,7 +134,7 @@ We measured each bench with `/usr/bin/time -v` on `signoff sim`, and the whole r
 | model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 3.5 to 4.5 min | 1.6 GB |
 | bist (March C- bench on the model, four planted cell faults, reset test) | 1 | 0.4 s | small |
 | flow (stock OpenROAD flow on the self-test logic, 213 cells) | 1 | 1.5 min | 0.6 GB |
-| faults of linebuf (standby at ff_hot, March element order) | 2 | 1.3 min | small |
+| faults of linebuf (standby at ff_hot, March element order, eight replica stacks on: the model bench at five corners) | 7 | 1.3 min (standby), 0.4 s (bist), 3.5 to 4.5 min (model), about 5.6 min of wall time for the five model runs together | 1.6 GB (model) |
 
 The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` of 8d9d541 (the model and self-test in, the flow not yet) took 43.0 minutes of wall time and 238 CPU minutes on a clean clone with an empty HOME, against CI's 60-minute aim. The flow adds about 1.5 CPU minutes. The macro runs (about 100 CPU minutes) and the trim samples (about 80) are most of it. On a 2-core machine the same work would take about 1 hour 45 minutes, inside CI's two hours but with little room, so the next additions (the model and the faults it brings) must come with a cheaper macro pattern or trim schedule.
 

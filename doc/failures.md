@@ -139,7 +139,7 @@ Icarus 13 returns 1 for $isunknown of a concatenation of known vectors, so the m
 
 ## Model bench stopped on a wrong read
 
-The model bench stopped with an error when the transistors read wrong at the default code, which leaves no figure for a row to fail on. With the planted replica fault (eight replica stacks on), the transistors read wrong at tt (margin 128 ps against m_f 155 ps) while the model read right (177 ps), and at fs_hot both read wrong (`signoff sim`, model bench). The bench now prints whether each side read right, transistor_read_correct and model_read_correct, and leaves read_access_error_pct unprinted when either reads wrong, so the row fails for its missing figure.
+The model bench stopped with an error when the transistors read wrong at the default code, which leaves no figure for a row to fail on. With the planted replica fault (eight replica stacks on), the transistors read wrong at tt (margin 128 ps against m_f 155 ps) while the model read right (177 ps), at fs_hot both read wrong, and at ss_cold the model read wrong while the transistors read right (`signoff sim` and a faults-only `signoff run`, model bench). The bench now prints whether each side read right, transistor_read_correct and model_read_correct, and leaves read_access_error_pct unprinted when either reads wrong, so the row fails for its missing figure.
 
 ## Tester loop ran past its first fail
 
