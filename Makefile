@@ -56,6 +56,13 @@ trim-compare: netlists layout
 	-TRIM_DECK=reduced signoff sim signoff/linebuf.toml trim --corner tt,ss_cold --samples 0 -j 2 --out build/trim_compare/reduced
 	$(PYTHON) scripts/trim_bench.py compare build/trim_compare/full/spec/trim build/trim_compare/reduced/spec/trim tt ss_cold
 
+# m_f with the 15 idle columns lumped, as CI runs it, against m_f with them whole, at the five corners, outside CI.
+# It reads the trim runs' headers and netlists of build/records (make model-records), and fails on a difference
+# over two bisection steps.
+.PHONY: mf-compare
+mf-compare:
+	$(PYTHON) scripts/mf_compare.py build/records build/mf_compare
+
 # The shortest benches once at each crossing of the specification's ranges, outside CI. The column's
 # configuration also holds tt, which kind analog needs, so the corners are named here. Both
 # configurations run even when the first misses a row, and the target then fails.

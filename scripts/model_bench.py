@@ -18,43 +18,8 @@ ROW = trim_bench.ONES_ROW
 CODES = range(7, -1, -1)
 DEFAULT_CODE = 3  # the macro's untrimmed code, as in scripts/gen_macro_stimulus.py
 STEP = trim_bench.STEP
-LOAD_HZ = trim_bench.CAPACITANCE_HZ
 PARAMETERS = ("t_enable_ns", "t_wordline_ns", "c_bitline_ff", "v_swing_v", "i_read_ua",
               "t_sae_base_ns", "t_step_ns", "m_f_ns", "t_latch_ns")
-
-
-# COLUMN LOADS
-
-LOADED = ("rwl15", "sae", "rpre_b")
-
-
-def load_deck(header, netlist, bias):
-    """One whole column with the read port's inputs biased at one rail through 1 Gohm, each fed 1 A AC."""
-    ports = {port: port if port in LOADED else "0" for port in trim_bench.column_subcircuit(trim_bench.netlist_text(netlist))[0]
-             if port not in ("vdd", "vss")}
-    ports["q"] = "q"
-    lines = [f"column loads on the read port, inputs at {bias}",
-             f'.include "{header}"', f'.include "{netlist}"', "", "vsupply vdd 0 {vdd}", "",
-             "xcolumn " + " ".join(ports.values()) + " vdd 0 column"]
-    for node in LOADED:
-        lines += [f"rbias_{node} {node} bias 1e9", f"i{node} 0 {node} dc 0 ac 1"]
-    lines += [f"vbias bias 0 {level(bias == 'vdd')}", "", ".control", "op",
-              f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
-              "print " + " ".join(f"real(v({node})) imag(v({node}))" for node in LOADED), ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def column_loads(folder, header, netlist):
-    """Each read-port input's capacitance in one column, the mean of its values at the two rails.
-
-    A gate's charge over a full swing lies between its small-signal capacitance off and on."""
-    found = {node: 0.0 for node in LOADED}
-    for bias in ("0", "vdd"):
-        output = simulate(folder, f"loads_{bias}", load_deck(header, netlist, bias))
-        for node in LOADED:
-            found[node] += 0.5 * trim_bench.capacitance(trim_bench.printed(output, f"real(v({node}))"),
-                                                        trim_bench.printed(output, f"imag(v({node}))"), LOAD_HZ)
-    return found
 
 
 # BITLINE CURRENT
@@ -221,7 +186,7 @@ LATCH_PRECHARGE = [(0.0, "0"), (1.0, "{vdd}"), (3.5, "0"), (4.5, "{vdd}")]
 LATCH_STOP = 8.0
 
 
-def latch_deck(header, netlist):
+def latch_deck(header, netlist, loads):
     """One reduced column reading a one, then a zero, each long after its bitline has settled."""
     # A first sae pulse on the precharged bitline latches a zero, so the read of ones moves rdata up.
     sae_b = [(0.0, "{vdd}"), (0.1, "0"), (0.6, "{vdd}")]
@@ -233,12 +198,12 @@ def latch_deck(header, netlist):
                pwl("sae_b", [each[1] for each in sae_b], [each[0] * 1e-9 for each in sae_b]), *wordlines]
     return trim_bench.latch_column_deck("model latch bench: one reduced column reading a one and a zero, sae from the sae driver",
                                         header, netlist, sources, {row: f"rwl{row}" for row in LATCH_READS},
-                                        ["v(sae)", "v(q)"], LATCH_STOP * 1e-9)
+                                        ["v(sae)", "v(q)"], LATCH_STOP * 1e-9, loads)
 
 
-def latch_delay(folder, header, netlist, vdd):
+def latch_delay(folder, header, netlist, vdd, loads):
     """sae at the latch to rdata, the slower of a rising and a falling output."""
-    simulate(folder, "latch", latch_deck(header, netlist))
+    simulate(folder, "latch", latch_deck(header, netlist, loads))
     wave = waves.read(folder / "latch.dat")
     delays = []
     for row, (_, clock) in LATCH_READS.items():
@@ -332,12 +297,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         trip = trim_bench.trip_point(folder, header, netlist, vdd)
-        loads = column_loads(folder, header, netlist)
+        loads = trim_bench.column_loads(folder, header, netlist)
         bitline = trim_bench.bitline_capacitances(folder, header, netlist, vdd)["data"]
         current, wordline_on = read_current(folder, header, netlist, vdd, trip)
         port = port_timing(folder, header, netlist, vdd, loads, wordline_on)
-        latch, latch_both = latch_delay(folder, header, netlist, vdd)
-        m_f = trim_bench.smallest_margin(folder, header, netlist, vdd, trip)
+        latch, latch_both = latch_delay(folder, header, netlist, vdd, loads)
+        m_f = trim_bench.smallest_margin(folder, header, netlist, vdd, trip, loads=loads)
         parameters = {"t_enable_ns": port["t_enable"] * 1e9, "t_wordline_ns": port["t_wordline"] * 1e9,
                       "c_bitline_ff": bitline * 1e15, "v_swing_v": vdd - trip, "i_read_ua": current * 1e6,
                       "t_sae_base_ns": port["t_sae_base"] * 1e9, "t_step_ns": port["t_step"] * 1e9,

@@ -375,6 +375,40 @@ def report(results, code):
     print(f"trim_code = {code}")
 
 
+# COLUMN LOADS
+
+LOADED = ("rwl15", "sae", "rpre_b")
+
+
+def load_deck(header, netlist, bias):
+    """One whole column with the read port's inputs biased at one rail through 1 Gohm, each fed 1 A AC."""
+    ports = {port: port if port in LOADED else "0" for port in column_subcircuit(netlist_text(netlist))[0]
+             if port not in ("vdd", "vss")}
+    ports["q"] = "q"
+    lines = [f"column loads on the read port, inputs at {bias}",
+             f'.include "{header}"', f'.include "{netlist}"', "", "vsupply vdd 0 {vdd}", "",
+             "xcolumn " + " ".join(ports.values()) + " vdd 0 column"]
+    for node in LOADED:
+        lines += [f"rbias_{node} {node} bias 1e9", f"i{node} 0 {node} dc 0 ac 1"]
+    lines += [f"vbias bias 0 {level(bias == 'vdd')}", "", ".control", "op",
+              f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+              "print " + " ".join(f"real(v({node})) imag(v({node}))" for node in LOADED), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def column_loads(folder, header, netlist):
+    """Each read-port input's capacitance in one column, the mean of its values at the two rails, in farads.
+
+    A gate's charge over a full swing lies between its small-signal capacitance off and on."""
+    found = {node: 0.0 for node in LOADED}
+    for bias in ("0", "vdd"):
+        output = simulate(folder, f"loads_{bias}", load_deck(header, netlist, bias))
+        for node in LOADED:
+            found[node] += 0.5 * capacitance(printed(output, f"real(v({node}))"),
+                                                        printed(output, f"imag(v({node}))"), CAPACITANCE_HZ)
+    return found
+
+
 # M_F BISECTION
 
 def bisect(passes, low, high, steps):
@@ -392,11 +426,17 @@ def bisect(passes, low, high, steps):
     return high
 
 
-def latch_column_deck(title, header, netlist, sources, wordlines, saved, stop):
+def latch_column_deck(title, header, netlist, sources, wordlines, saved, stop, loads=None):
     """One reduced column and its rdata load (q), read through the wordlines named in wordlines (row: net), with sae
     driven from sae_b through an inv_8 like the replica's sae driver. The other 15 columns load sae and rpre_b, so
-    that sae's edge at the latch is as slow as in the macro. sources are the bench's pwl lines for rpre_b, sae_b and
-    the wordlines, each driven through a buffer."""
+    that sae's edge at the latch is as slow as in the macro: as their capacitances from column_loads when loads is
+    given, or else as 15 whole reduced columns, which cost ten times the run time. sources are the bench's pwl lines
+    for rpre_b, sae_b and the wordlines, each driven through a buffer."""
+    if loads is None:
+        idle = [f"xidle{bit} " + " ".join(["0"] * 2 * WORDS) + f" rpre_b sae 0 0 0 0 idle_q{bit} vdd 0 reduced_column"
+                for bit in range(1, BITS)]
+    else:
+        idle = [f"cidle_{node} {node} 0 {(BITS - 1) * loads[node] * 1e15:.6g}f" for node in ("sae", "rpre_b")]
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', "", reduced_from(netlist),
              "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "", "* BENCH EDGES THROUGH BUFFERS"]
     for text in sources:
@@ -405,8 +445,7 @@ def latch_column_deck(title, header, netlist, sources, wordlines, saved, stop):
               "* COLUMN, ITS LOAD AND THE IDLE COLUMNS",
               "xcolumn " + " ".join(["0"] * WORDS + [wordlines.get(row, "0") for row in range(WORDS)])
               + " rpre_b sae 0 0 0 0 q vdd 0 reduced_column",
-              *[f"xidle{bit} " + " ".join(["0"] * 2 * WORDS) + f" rpre_b sae 0 0 0 0 idle_q{bit} vdd 0 reduced_column"
-                for bit in range(1, BITS)],
+              *idle,
               "xload q 0 0 vdd_bench vdd_bench load sky130_fd_sc_hd__inv_1", "",
               *[f".ic v(xcolumn.{q})={level(stored(row))} v(xcolumn.{qb})={level(not stored(row))}"
                 for row, (q, qb) in stored_nodes(netlist).items()],
@@ -415,7 +454,7 @@ def latch_column_deck(title, header, netlist, sources, wordlines, saved, stop):
     return "\n".join(lines)
 
 
-def latch_deck(header, netlist, delay):
+def latch_deck(header, netlist, delay, loads=None):
     """One reduced column reading ones. sae is a bench edge through the sae driver, delay after the wordline's."""
     # A first sae pulse on the precharged bitline latches a zero, so a one at the end was latched by the last edge.
     # The edges are inverted, since the sae driver inverts them.
@@ -425,7 +464,7 @@ def latch_deck(header, netlist, delay):
                pwl("rwl", ["0", "{vdd}"], [0.0, MF_WORDLINE])]
     return latch_column_deck("m_f bench: one reduced column, sae from a delayed edge through the sae driver",
                              header, netlist, sources, {ONES_ROW: "rwl"}, ["v(sae)", "v(q)", "v(xcolumn.rbl)"],
-                             MF_WORDLINE + delay + MF_HOLD)
+                             MF_WORDLINE + delay + MF_HOLD, loads)
 
 
 def latch_result(wave, vdd, trip, delay):
@@ -445,12 +484,21 @@ def latch_result(wave, vdd, trip, delay):
     return right, sae[0] - falls[0]
 
 
-def smallest_margin(folder, header, netlist, vdd, trip):
-    """m_f: a bisection on sae's delay between zero margin and MF_WINDOW, by a fixed count of steps."""
+def smallest_margin(folder, header, netlist, vdd, trip, idle="lumped", loads=None):
+    """m_f: a bisection on sae's delay between zero margin and MF_WINDOW, by a fixed count of steps.
+
+    idle is how the other 15 columns load sae and rpre_b: "lumped", as the capacitances that column_loads gives
+    (measured here unless loads is given), or "whole", as reduced columns (scripts/mf_compare.py)."""
+    if idle not in ("lumped", "whole"):
+        raise BenchError(f"idle columns {idle!r} are neither lumped nor whole")
+    if idle == "whole":
+        loads = None
+    elif loads is None:
+        loads = column_loads(folder, header, netlist)
     runs = {}
 
     def run(delay):
-        simulate(folder, "latch", latch_deck(header, netlist, delay))
+        simulate(folder, "latch", latch_deck(header, netlist, delay, loads))
         runs[delay] = latch_result(waves.read(folder / "latch.dat"), vdd, trip, delay)
         return runs[delay][0]
 

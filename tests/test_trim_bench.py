@@ -349,3 +349,18 @@ def test_comparison_with_a_missing_or_garbled_run_fails(tmp_path):
     (tmp_path / "reduced" / "tt" / "command.log").write_text("first_fail_code = 1\ntrim_code = 3\nsense_margin_ps = x1\n")
     with pytest.raises(BenchError, match="not a number"):
         trim_bench.compare(tmp_path / "full", tmp_path / "reduced", ["tt"])
+
+
+def test_latch_deck_lumps_the_idle_columns_when_given_their_loads(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(flat_column())
+    whole = trim_bench.latch_deck("header.spice", netlist, 0.5e-9)
+    lumped = trim_bench.latch_deck("header.spice", netlist, 0.5e-9, {"sae": 2.5e-15, "rpre_b": 2e-15, "rwl15": 3e-15})
+    assert whole.count("\nxidle") == 15 and "cidle_" not in whole
+    assert "xidle" not in lumped
+    assert "cidle_sae sae 0 37.5f" in lumped and "cidle_rpre_b rpre_b 0 30f" in lumped
+
+
+def test_unknown_idle_columns_fail(tmp_path):
+    with pytest.raises(BenchError, match="neither lumped nor whole"):
+        trim_bench.smallest_margin(tmp_path, "header.spice", "cells.spice", 1.8, 1.0, idle="half")

@@ -157,3 +157,7 @@ The architecture (section Budgets) asks for 3.2 ns or less on the schematic befo
 3. The trim step was cut from about 240 ps to 130 to 160 ps at tt, a buf_1 in each stage in place of clkdlybuf4s25_1 (Default trim code moved by the drawn column).
 
 After them the schematic macro read in 3.62 ns at ss_cold at code 2 (`signoff sim`, schematic, before the column was drawn), 0.42 ns over the budget. On the extracted column at the default code 3 it reads in 3.64 ns at ss_cold (clean-clone CI run of cce43ad), 0.36 ns inside the 4.0 ns limit: 1.11 ns to the enable, 0.61 ns to the wordline, 1.43 ns to sae and 0.50 ns in the latch and output. Code 0's path must stay behind the data crossing plus m_f (280 ps at ss_cold) at every corner (R14), and the default code sits three steps above it, so the sae leg cannot shorten by itself. The row stays in `signoff/pending` as `read_access_budget`, with its best figure.
+
+## m_f bisection held CI past its hour
+
+The clean-clone `.ci/run` of 964c141 passed but took 66.5 minutes of wall time on 8 cores, over CI's 60. The replica fault's five model runs took 18 minutes after every other check, two at a time, and in each model run and each trim corner run the m_f bisection took about 3.5 of 6 to 7 minutes: its eleven latch runs each simulated 15 idle reduced columns only to load sae and rpre_b. Those columns are now their capacitances on sae and rpre_b (the mean of the two rails' small-signal values, as the model's port deck takes them), and a bisection takes about 20 s. `make mf-compare` (2026-12-24, 19:00 UTC, headers and netlists of the `make model-records` run) gives m_f with the idle columns lumped 4.9 to 5.0 ps above m_f with them whole at tt, ss_cold, ff_hot and sf_cold and 9.9 ps above at fs_hot (225.0 against 234.9 ps), one or two steps of the bisection, on the side that asks for more margin.
