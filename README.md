@@ -24,7 +24,7 @@ The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance o
 
 ## Results
 
-Figures come from the extracted column wherever a bench simulates one (macro and trim) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of this tree on 2026-12-24 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`), bench and corner as named.
+Figures come from the extracted column wherever a bench simulates one (macro and trim) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of c6be2f6 on 2026-12-24 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`, both SIGNOFF PASS), bench and corner as named. Later commits change no circuit, bench or configuration.
 
 | figure | limit | value | source | bench and corner |
 |---|---|---|---|---|
@@ -36,10 +36,10 @@ Figures come from the extracted column wherever a bench simulates one (macro and
 | write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot, -40 C) | schematic | write_margin, 30 samples at each corner and temperature |
 | array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | schematic | standby, ff_hot |
 | sense margin at the code that the search chooses | 150 ps | 338 ps (ff_hot) | extracted column | trim, all five corners |
-| sense margin in the mismatch run, every sample | 150 ps | 575 ps (sample 10 of 20) | extracted column | trim, 20 samples at ss_cold |
+| sense margin in the mismatch run, every sample | 150 ps | 558 ps (sample 20 of 20) | extracted column | trim, 20 samples at ss_cold |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
-| model read access against the transistors, default code 3 | 10 % | 1.96 % (ss_cold), 0.62 % at tt, 1.03 % ff_hot, 0.07 % sf_cold, 0.81 % fs_hot | model against extracted column | model, all five corners (clean-clone `.ci/run` of 8d9d541) |
-| trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | the same at tt, ss_cold, sf_cold and fs_hot; 3 against 4 at ff_hot (pending, `model_trim_code`) | model against extracted column | `make model-records`, run of 2026-12-24 16:23 UTC |
+| model read access against the transistors, default code 3 | 10 % | 1.79 % (ss_cold), 0.85 % at tt, 1.27 % ff_hot, 0.27 % sf_cold, 1.03 % fs_hot | model against extracted column | model, all five corners |
+| trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | the same at tt, ss_cold, sf_cold and fs_hot; 3 against 4 at ff_hot (pending, `model_trim_code`) | model against extracted column | `scripts/model_records.py` on the model and trim runs of the same CI run |
 | March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist (`make bist`) |
 | reset test: unknown logic outputs | 0 | 0 | RTL in Icarus | bist (`make bist`) |
 | self-test logic through the stock OpenROAD flow: setup, hold slack at slow and fast Liberty with 5 % derate, route violations | 0 ns, 0 ns, 0 | 1.705 ns, 0.139 ns, 0 | routed logic | flow (`signoff sim` of the flow bench, 2026-12-24) |
@@ -54,23 +54,23 @@ The read path at each corner, from the same macro runs (extracted column, defaul
 | sf_cold | 0.93 | 1.47 | 2.73 | 3.10 | 0.72 |
 | fs_hot | 0.79 | 1.27 | 2.44 | 2.77 | 0.77 |
 
-The architecture's budget (section Budgets) asks for 3.2 ns or less on the schematic, with the sae wire in, before layout, so that extraction has 20 % of the limit to use. That is not met, and the extracted read access at ss_cold is 3.64 ns, under the 4.0 ns limit by 0.36 ns. Before the column was drawn, the schematic macro with the bitline wire estimates and the predecoder copy removed read in 3.62 ns at ss_cold and 2.22 ns at tt at the old code 2 and trim step (`signoff sim`, schematic). At ss_cold the extracted read spends 1.11 ns to the enable, 0.61 ns to the wordline, 1.43 ns to sae and 0.50 ns in the sense latch and its output. The drawn column's read bitline carries 35 fF where the schematic's had about 26 fF, and m_f, the smallest margin that still latches, is 125 to 280 ps over the corners (280 ps at ss_cold), so the default code sits three steps above code 0. This is in `signoff/pending` as `read_access_budget`.
+The architecture's budget (section Budgets) asks for 3.2 ns or less on the schematic, with the sae wire in, before layout, so that extraction has 20 % of the limit to use. That is not met, and the extracted read access at ss_cold is 3.64 ns, under the 4.0 ns limit by 0.36 ns. Before the column was drawn, the schematic macro with the bitline wire estimates and the predecoder copy removed read in 3.62 ns at ss_cold and 2.22 ns at tt at the old code 2 and trim step (`signoff sim`, schematic). At ss_cold the extracted read spends 1.11 ns to the enable, 0.61 ns to the wordline, 1.43 ns to sae and 0.50 ns in the sense latch and its output. The drawn column's read bitline carries 35 fF where the schematic's had about 26 fF, and m_f, the smallest margin that still latches, is 125 to 285 ps over the corners (285 ps at ss_cold), so the default code sits three steps above code 0. This is in `signoff/pending` as `read_access_budget`.
 
 The macro bench also prints design figures that have no limit of their own. Over the five corners, from the second cycle on, the peak voltage on an unselected wordline stays at or below 25 mV, the write bitline that must stay high never falls below 1.10 V while the wordline is up, the write precharge turns on 163 ps or more after the write wordline falls, and the read precharge turns on 762 ps or more after sae rises. In the first cycle after power-up the read state latch can come up set and fire one read, which the replica clears within the cycle. This was seen at ss_cold in a run before the column was drawn; in the clean-clone run of cce43ad no ren_en, read wordline or sae rose in the first 30 ns at any corner.
 
-The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`scripts/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver. Figures from the same CI run:
+The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`scripts/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. Figures from the same CI run:
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 3 (ps) | m_f (ps) | smallest step (ps) | data and replica bitline (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -193 | 2 | 4 | 383 | 241 | 155 | 131 | 35.2, 35.4 |
-| ss_cold | 769 | -194 | 2 | 4 | 643 | 439 | 280 | 195 | 35.7, 36.0 |
+| tt | 1016 | -193 | 2 | 4 | 383 | 241 | 160 | 131 | 35.2, 35.4 |
+| ss_cold | 769 | -194 | 2 | 4 | 643 | 439 | 285 | 195 | 35.7, 36.0 |
 | ff_hot | 1322 | -124 | 2 | 4 | 338 | 228 | 125 | 92 | 35.6, 35.6 |
-| sf_cold | 717 | -118 | 1 | 3 | 461 | 461 | 215 | 176 | 34.6, 34.8 |
-| fs_hot | 1045 | -297 | 2 | 4 | 410 | 237 | 225 | 161 | 36.3, 36.5 |
+| sf_cold | 717 | -118 | 1 | 3 | 461 | 461 | 220 | 176 | 34.6, 34.8 |
+| fs_hot | 1045 | -297 | 2 | 4 | 410 | 237 | 235 | 161 | 36.3, 36.5 |
 
-Code 0 reads wrong at every corner, with sae at least 118 ps ahead of the latest crossing and at least 249 ps short of m_f (ff_hot), and the step is monotonic. m_f plus the smallest step is 475 ps at ss_cold. Each of the 20 mismatch samples at ss_cold repeats the corner's search with mismatch off, gets code 4 as the corner run does, and reads at its own draw: delta, the extra delay of its latest crossing over the mismatch-free run, lies between -74 and +76 ps, and the margins between 575 and 703 ps.
+Code 0 reads wrong at every corner, with sae at least 118 ps ahead of the latest crossing and at least 249 ps short of m_f (ff_hot), and the step is monotonic. m_f plus the smallest step is 480 ps at ss_cold. Each of the 20 mismatch samples at ss_cold repeats the corner's search with mismatch off, gets code 4 as the corner run does, and reads at its own draw: delta, the extra delay of its latest crossing over the mismatch-free run, lies between -71 and +66 ps, and the margins between 558 and 655 ps.
 
-The default code 3 is the lowest with at least 150 ps at every corner, but at fs_hot its 237 ps is only 12 ps above that corner's m_f, so an untrimmed part at fs_hot has almost no guard against mismatch. A trimmed part gets one guard step above its last pass. This is in `signoff/pending` as `default_code_guard`.
+The default code 3 is the lowest with at least 150 ps at every corner, but at fs_hot its 237 ps is only 2 ps above that corner's m_f (235 ps), so an untrimmed part at fs_hot has almost no guard against mismatch. A trimmed part gets one guard step above its last pass. This is in `signoff/pending` as `default_code_guard`.
 
 `make trim-compare` runs the full deck (16 whole extracted columns) and the reduced one at tt and ss_cold without mismatch. Run at 07:25 UTC on the same tree, both decks find the first failing code 2 and choose code 4 at both corners, and the reduced deck's margin at that code lies 6.0 ps below the full deck's at tt (383.1 against 389.1 ps) and 0.1 ps below at ss_cold (642.6 against 642.8 ps), inside the 20 ps that the target allows.
 
@@ -120,22 +120,22 @@ Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/
 
 `.ci/run` installs what it uses and runs `make check`: the netlists from the xschem schematics, a check that the generated netlists match their scripts, the pytest tests, the column's layout, then `signoff run` on each configuration in `signoff/`. SIGNOFF OPEN passes CI and SIGNOFF FAIL fails it.
 
-We measured each bench with `/usr/bin/time -v` on `signoff sim`, and the whole run on a clean clone with an empty HOME:
+Each bench's time a run below is its wall time inside the clean-clone `.ci/run` of c6be2f6, taken from its run folder's file times, with six runs sharing the 8 cores; each run is one single-threaded process, so it is close to its CPU time. Memory is the peak that `/usr/bin/time -v` gave on `signoff sim` of each bench in earlier runs.
 
-| bench | runs in CI | CPU a run | memory a run |
+| bench | runs in CI | time a run | memory a run |
 |---|---|---|---|
-| macro (extracted column, 52 cycles, reltol 3e-4) | 5 | 19 to 20 min | 3.5 GB |
-| trim, corner run (search, m_f bisection, capacitance) | 5 | about 5.5 min | 1.6 GB |
-| trim, mismatch sample (the corner's search without mismatch, then its own draw) | 20 | about 4 min | 1.6 GB |
-| snm (transient ramps) | 300 | 0.6 s | small |
-| write_margin | 300 | 0.45 s | small |
-| standby (20 ns) | 1 | 1.3 min | small |
+| macro (extracted column, 52 cycles, reltol 3e-4) | 5 | 17.6 to 21.3 min | 3.5 GB |
+| trim, corner run (search, m_f bisection with the idle columns lumped, capacitance) | 5 | 3.0 to 3.7 min | 1.6 GB |
+| trim, mismatch sample (the corner's search without mismatch, then its own draw) | 20 | 3.6 to 4.1 min | 1.6 GB |
+| snm (transient ramps) | 300 | 0.8 s | small |
+| write_margin | 300 | 0.5 s | small |
+| standby (20 ns) | 1 | 1.1 min | small |
 | column configuration (DRC, LVS, extraction, 3 corners of its bench, its fault) | 1 | under 1 min | small |
-| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 3.5 to 4.5 min | 1.6 GB |
-| bist (March C- bench on the model, four planted cell faults, reset test) | 1 | 0.4 s | small |
-| flow (stock OpenROAD flow on the self-test logic, 213 cells) | 1 | 1.5 min | 0.6 GB |
-| faults of linebuf (standby at ff_hot, March element order, eight replica stacks on: the model bench at five corners) | 7 | 1.3 min (standby), 0.4 s (bist), 3.5 to 4.5 min (model), about 5.6 min of wall time for the five model runs together | 1.6 GB (model) |
+| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 1.7 to 2.1 min | 1.6 GB |
+| bist (March C- bench on the model, four planted cell faults, reset test) | 1 | under 1 s | small |
+| flow (stock OpenROAD flow on the self-test logic, 213 cells) | 1 | 1.4 min | 0.6 GB |
+| faults of linebuf: standby at ff_hot, March element order, eight replica stacks on (the model bench at five corners) | 7 | 1.1 min, under 1 s, 1.9 to 2.1 min | 1.6 GB (model) |
 
-The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` of 8d9d541 (the model and self-test in, the flow not yet) took 43.0 minutes of wall time and 238 CPU minutes on a clean clone with an empty HOME, against CI's 60-minute aim. The flow adds about 1.5 CPU minutes. The macro runs (about 100 CPU minutes) and the trim samples (about 80) are most of it. On a 2-core machine the same work would take about 1 hour 45 minutes, inside CI's two hours but with little room, so the next additions (the model and the faults it brings) must come with a cheaper macro pattern or trim schedule.
+The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` of c6be2f6 took 42.6 minutes of wall time and 223 CPU minutes on a clean clone with an empty HOME, against CI's 60-minute aim: 36.0 minutes to the end of the linebuf rows, then 6.0 minutes of faults, since signoff runs the faults after every row and the replica fault's five model runs go two at a time. The run before it, of 964c141, took 66.5 minutes and 311 CPU minutes, when each m_f bisection still simulated 15 idle columns (Design failures, section m_f bisection held CI past its hour). The macro runs (about 98 CPU minutes) and the trim samples (about 77) are most of it. On a 2-core machine the same work would take about 1 hour 55 minutes, inside CI's two hours but with little room.
 
 The SNM bench used to take about 25 s a run, since its DC sweeps converged only through gmin and source stepping, and the first trim deck took 7 to 10 CPU minutes a run with 16 whole columns. The reduced deck moves the margin at the chosen code by 6 ps or less at tt and ss_cold (`make trim-compare`).

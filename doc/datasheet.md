@@ -114,21 +114,21 @@ The snm bench also prints the SNM with the write wordline high and both write bi
 
 ## Sense margin and trim codes
 
-The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column. The source is the extracted column, trim bench, clean-clone CI run of cce43ad. The limit is 150 ps at the code that the search chooses.
+The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The source is the extracted column, trim bench, clean-clone CI run of cce43ad, except m_f, which is from the clean-clone CI run of c6be2f6 (the bisection with the idle columns lumped, 5 to 10 ps above the earlier one, Design failures, section m_f bisection held CI past its hour); every other figure of the table was the same in both runs. The limit is 150 ps at the code that the search chooses.
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 3 (ps) | m_f (ps) | step, smallest to largest (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -193 | 2 | 4 | 383 | 241 | 155 | 131 to 157 |
-| ss_cold | 769 | -194 | 2 | 4 | 643 | 439 | 280 | 195 to 233 |
+| tt | 1016 | -193 | 2 | 4 | 383 | 241 | 160 | 131 to 157 |
+| ss_cold | 769 | -194 | 2 | 4 | 643 | 439 | 285 | 195 to 233 |
 | ff_hot | 1322 | -124 | 2 | 4 | 338 | 228 | 125 | 92 to 126 |
-| sf_cold | 717 | -118 | 1 | 3 | 461 | 461 | 215 | 176 to 208 |
-| fs_hot | 1045 | -297 | 2 | 4 | 410 | 237 | 225 | 161 to 196 |
+| sf_cold | 717 | -118 | 1 | 3 | 461 | 461 | 220 | 176 to 208 |
+| fs_hot | 1045 | -297 | 2 | 4 | 410 | 237 | 235 | 161 to 196 |
 
 ![Sense margin by trim code](sense_margin.png)
 
-In the mismatch run, 20 fixed-seed samples at ss_cold each repeat the corner's search without mismatch, get code 4, and read at their own draw. Their margins lie between 575 and 703 ps, and delta, the extra delay of a sample's latest crossing over the mismatch-free run, between -74 and +76 ps.
+In the mismatch run, 20 fixed-seed samples at ss_cold each repeat the corner's search without mismatch, get code 4, and read at their own draw. In the clean-clone CI run of c6be2f6 their margins lie between 558 and 655 ps, and delta, the extra delay of a sample's latest crossing over the mismatch-free run, between -71 and +66 ps.
 
-Code 0 reads wrong at every corner, with sae at least 118 ps ahead of the latest crossing. The default code 3 gives at least 228 ps at every corner, but at fs_hot its 237 ps is only 12 ps above that corner's m_f, so an untrimmed part at fs_hot has almost no guard against mismatch.
+Code 0 reads wrong at every corner, with sae at least 118 ps ahead of the latest crossing. The default code 3 gives at least 228 ps at every corner, but at fs_hot its 237 ps is only 2 ps above that corner's m_f (235 ps), so an untrimmed part at fs_hot has almost no guard against mismatch.
 
 ## Area
 
@@ -160,17 +160,17 @@ The real-number model (model/linebuf.sv) times a read as the sum of its steps: c
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 2.237 | 2.223 | 0.62 % |
-| ss_cold | 3.423 | 3.490 | 1.96 % |
-| ff_hot | 1.709 | 1.691 | 1.03 % |
-| sf_cold | 3.044 | 3.042 | 0.07 % |
-| fs_hot | 2.741 | 2.719 | 0.81 % |
+| tt | 2.237 | 2.218 | 0.85 % |
+| ss_cold | 3.423 | 3.484 | 1.79 % |
+| ff_hot | 1.709 | 1.687 | 1.27 % |
+| sf_cold | 3.044 | 3.036 | 0.27 % |
+| fs_hot | 2.741 | 2.713 | 1.03 % |
 
-Every row is from the model bench in the clean-clone CI run of 8d9d541 (model against extracted column). The transistor figure here comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern (3.64 ns at ss_cold). The model's sense margin at code 3 is within 35 ps of the transistors' at every corner except fs_hot, where it is 101 ps high. When either side reads wrong at code 3, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
+Every row is from the model bench in the clean-clone CI run of c6be2f6 (model against extracted column). The transistor figure here comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern (3.64 ns at ss_cold). The model's sense margin at code 3 is within 35 ps of the transistors' at every corner except fs_hot, where it is 101 ps high. When either side reads wrong at code 3, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
 
 ### Corner files and records
 
-model/corners/CORNER.args hold the model's nine parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). They are typed out by `scripts/model_records.py corners` from the model benches of a `signoff sim` run of the model and trim benches at the five corners, made on 2026-12-24 from 16:23 UTC (model against extracted column). From that run, `make model-records` runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (scripts/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
+model/corners/CORNER.args hold the model's nine parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). They are typed out by `scripts/model_records.py corners` from the model benches of the clean-clone CI run of c6be2f6 (model against extracted column); `make model-records` makes its own `signoff sim` run of the model and trim benches and types them out from that. From such a run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (scripts/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
 
 | corner | March C- on the model, codes 7 to 0 | model's first failing code | model's chosen code | trim bench's first failing code | trim bench's chosen code |
 |---|---|---|---|---|---|
@@ -180,11 +180,11 @@ model/corners/CORNER.args hold the model's nine parameters at each sign-off corn
 | sf_cold | pass to 2, fail from 1 | 1 | 3 | 1 | 3 |
 | fs_hot | pass to 3, fail from 2 | 2 | 4 | 2 | 4 |
 
-The model picks the transistors' code at four corners. At ff_hot it passes code 2, which the transistors fail by 7 ps (margin 118 ps against an m_f of 125 ps): the model's margin there is 152 ps, 34 ps high, the same error as at code 3 (263 against 229 ps), so it picks code 3 where the trim bench picks 4. A tester that trimmed on the model at ff_hot would set a code whose margin on the transistors is 228 ps, one step less than the search gives, with 103 ps above m_f. This is in `signoff/pending` as `model_trim_code`.
+The table is from scripts/model_records.py on the model and trim runs of the clean-clone CI run of c6be2f6; an earlier `signoff sim` run on 2026-12-24 from 16:23 UTC, with m_f from the bisection over whole idle columns, gave the same table. The model picks the transistors' code at four corners. At ff_hot it passes code 2, which the transistors fail by 7 ps (margin 118 ps against an m_f of 125 ps): the model's margin there is 152 ps, 34 ps high, the same error as at code 3 (263 against 229 ps), so it picks code 3 where the trim bench picks 4. A tester that trimmed on the model at ff_hot would set a code whose margin on the transistors is 228 ps, one step less than the search gives, with 103 ps above m_f. This is in `signoff/pending` as `model_trim_code`.
 
 ## Open items
 
 - The sense trip point is below mid-supply at ss_cold (769 mV) and sf_cold (717 mV).
-- At fs_hot the default code's margin is only 12 ps above m_f, as described above.
+- At fs_hot the default code's margin is only 2 ps above m_f, as described above.
 - The read access missed the design's budget of 3.2 ns on the schematic before layout, although the extracted figure meets the limit.
 - The model's trim search picks code 3 at ff_hot, one below the trim bench's code 4 on the transistors, as described under Model.

@@ -147,7 +147,7 @@ In the first tester loop (benches/bist/tester_tb.sv) a `break` out of the loop o
 
 ## Model's trim code one below the transistors' at ff_hot
 
-On the tester loop's pass log, the model picks code 3 at ff_hot where the trim bench picks code 4 (`make model-records`, run of 2026-12-24 16:23 UTC). The transistors fail code 2 by 7 ps (margin 118 ps against m_f 125 ps), and the model's margin there is 34 ps high: its bitline crossing is 58 ps early at ff_hot and 66 ps early at fs_hot, against 7 to 9 ps at tt and ss_cold. Not mended; it stands in `signoff/pending` as `model_trim_code`.
+On the tester loop's pass log, the model picks code 3 at ff_hot where the trim bench picks code 4 (`make model-records`, run of 2026-12-24 16:23 UTC, and the same on the clean-clone CI run of c6be2f6). The transistors fail code 2 by 7 ps (margin 118 ps against m_f 125 ps), and the model's margin there is 34 ps high: its bitline crossing is 58 ps early at ff_hot and 66 ps early at fs_hot, against 7 to 9 ps at tt and ss_cold. Not mended; it stands in `signoff/pending` as `model_trim_code`.
 
 ## Schematic read access over the 3.2 ns budget
 
@@ -156,7 +156,7 @@ The architecture (section Budgets) asks for 3.2 ns or less on the schematic befo
 2. The read stack grew by width from 0.42/0.60 to 0.55/0.60 (40 to 54 uA at tt) to shorten the bitline's fall and m_f, with the replica stacks following it (design review, R14).
 3. The trim step was cut from about 240 ps to 130 to 160 ps at tt, a buf_1 in each stage in place of clkdlybuf4s25_1 (Default trim code moved by the drawn column).
 
-After them the schematic macro read in 3.62 ns at ss_cold at code 2 (`signoff sim`, schematic, before the column was drawn), 0.42 ns over the budget. On the extracted column at the default code 3 it reads in 3.64 ns at ss_cold (clean-clone CI run of cce43ad), 0.36 ns inside the 4.0 ns limit: 1.11 ns to the enable, 0.61 ns to the wordline, 1.43 ns to sae and 0.50 ns in the latch and output. Code 0's path must stay behind the data crossing plus m_f (280 ps at ss_cold) at every corner (R14), and the default code sits three steps above it, so the sae leg cannot shorten by itself. The row stays in `signoff/pending` as `read_access_budget`, with its best figure.
+After them the schematic macro read in 3.62 ns at ss_cold at code 2 (`signoff sim`, schematic, before the column was drawn), 0.42 ns over the budget. On the extracted column at the default code 3 it reads in 3.64 ns at ss_cold (clean-clone CI run of cce43ad), 0.36 ns inside the 4.0 ns limit: 1.11 ns to the enable, 0.61 ns to the wordline, 1.43 ns to sae and 0.50 ns in the latch and output. Code 0's path must stay behind the data crossing plus m_f (285 ps at ss_cold in the clean-clone CI run of c6be2f6) at every corner (R14), and the default code sits three steps above it, so the sae leg cannot shorten by itself. The row stays in `signoff/pending` as `read_access_budget`, with its best figure.
 
 ## m_f bisection held CI past its hour
 
