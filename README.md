@@ -136,6 +136,6 @@ Each bench's time a run below is its wall time inside the clean-clone `.ci/run` 
 | flow (stock OpenROAD flow on the self-test logic, 213 cells) | 1 | 1.4 min | 0.6 GB |
 | faults of linebuf: standby at ff_hot, March element order, eight replica stacks on (the model bench at five corners) | 7 | 1.1 min, under 1 s, 1.9 to 2.1 min | 1.6 GB (model) |
 
-The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` of c6be2f6 took 42.6 minutes of wall time and 223 CPU minutes on a clean clone with an empty HOME, against CI's 60-minute aim: 36.0 minutes to the end of the linebuf rows, then 6.0 minutes of faults, since signoff runs the faults after every row and the replica fault's five model runs go two at a time. The run before it, of 964c141, took 66.5 minutes and 311 CPU minutes, when each m_f bisection still simulated 15 idle columns (Design failures, section m_f bisection held CI past its hour). The macro runs (about 98 CPU minutes) and the trim samples (about 77) are most of it. On a 2-core machine the same work would take about 1 hour 55 minutes, inside CI's two hours but with little room.
+The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` of c6be2f6 took 42.6 minutes of wall time and 223 CPU minutes on a clean clone with an empty HOME, against CI's 60-minute aim: 36.0 minutes to the end of the linebuf rows, then 6.0 minutes of faults, since signoff runs the faults after every row and the replica fault's five model runs go two at a time. The same work in the clean-clone `.ci/run` of b74c675, which changed only docs and generated model files, took 50.8 minutes and 266 CPU minutes (43.3 minutes of rows, 7.1 of faults), so the same run spreads by about a fifth on this machine and leaves about 9 minutes of the hour at its slowest. The run before c6be2f6, of 964c141, took 66.5 minutes and 311 CPU minutes, when each m_f bisection still simulated 15 idle columns (Design failures, section m_f bisection held CI past its hour). The macro runs (about 98 CPU minutes) and the trim samples (about 77) are most of it. On a 2-core machine the same work would take about 1 hour 55 minutes, inside CI's two hours but with little room.
 
 The SNM bench used to take about 25 s a run, since its DC sweeps converged only through gmin and source stepping, and the first trim deck took 7 to 10 CPU minutes a run with 16 whole columns. The reduced deck moves the margin at the chosen code by 6 ps or less at tt and ss_cold (`make trim-compare`).
