@@ -405,7 +405,7 @@ def column_loads(folder, header, netlist):
         output = simulate(folder, f"loads_{bias}", load_deck(header, netlist, bias))
         for node in LOADED:
             found[node] += 0.5 * capacitance(printed(output, f"real(v({node}))"),
-                                                        printed(output, f"imag(v({node}))"), CAPACITANCE_HZ)
+                                             printed(output, f"imag(v({node}))"), CAPACITANCE_HZ)
     return found
 
 
