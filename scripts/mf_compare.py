@@ -9,6 +9,7 @@ import concurrent.futures
 import pathlib
 import sys
 
+import read_decks
 import trim_bench
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -21,11 +22,11 @@ def smallest_margin(run, out, corner, idle):
     header, netlist = source / "header.spice", source / "cells.spice"
     for path in (header, netlist):
         if not path.is_file():
-            raise trim_bench.BenchError(f"missing {path}")
+            raise read_decks.BenchError(f"missing {path}")
     folder = out / f"{corner}_{idle}"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = CORNERS[corner]
-    trip = trim_bench.trip_point(folder, header, netlist, vdd)
+    trip = read_decks.trip_point(folder, header, netlist, vdd)
     return trim_bench.smallest_margin(folder, header, netlist, vdd, trip, idle=idle)
 
 
@@ -40,7 +41,7 @@ def main(arguments):
         futures = {job: pool.submit(smallest_margin, run, out, *job) for job in jobs}
         try:
             found = {job: future.result() * 1e12 for job, future in futures.items()}
-        except (trim_bench.BenchError, OSError) as error:
+        except (read_decks.BenchError, OSError) as error:
             print(f"m_f compare: {error}", file=sys.stderr)
             return 1
     print(f"{'corner':8} {'whole (ps)':>10} {'lumped (ps)':>11} {'difference':>10}")

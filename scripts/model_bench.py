@@ -6,18 +6,19 @@ import subprocess
 import sys
 
 import gen_linebuf
+import read_decks
 import trim_bench
 import waves
-from trim_bench import BenchError, buffer, level, pwl, simulate
+from read_decks import BenchError, buffer, level, pwl, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORDS = BITS = 16
-PERIOD = trim_bench.PERIOD
-FIRST_EDGE = trim_bench.FIRST_EDGE
-ROW = trim_bench.ONES_ROW
+PERIOD = read_decks.PERIOD
+FIRST_EDGE = read_decks.FIRST_EDGE
+ROW = read_decks.ONES_ROW
 CODES = range(7, -1, -1)
 DEFAULT_CODE = 3  # the macro's untrimmed code, as in scripts/gen_macro_stimulus.py
-STEP = trim_bench.STEP
+STEP = read_decks.STEP
 PARAMETERS = ("t_enable_ns", "t_wordline_ns", "c_bitline_ff", "v_swing_v", "i_read_ua",
               "t_sae_base_ns", "t_step_ns", "m_f_ns", "t_latch_ns")
 
@@ -26,7 +27,7 @@ PARAMETERS = ("t_enable_ns", "t_wordline_ns", "c_bitline_ff", "v_swing_v", "i_re
 
 def probed_column(text):
     """The netlist's column with its read bitline brought out as a last port."""
-    ports, lines = trim_bench.column_subcircuit(text)
+    ports, lines = read_decks.column_subcircuit(text)
     if not any(re.search(r"(?i)(^|\s)rbl(\s|$)", line) for line in lines):
         raise BenchError("the netlist's column has no node rbl")
     return "\n".join([".subckt probed_column " + " ".join(ports) + " rbl", *lines, ".ends probed_column", ""])
@@ -41,7 +42,7 @@ def current_deck(header, netlist, vdd, trip, swept):
 
     Ramps in a transient, from an operating point that holds the stored data: a DC sweep flipped a cell at one
     point of the sweep. The other rows hold ones behind low wordlines, as in the trim bench, so their leakage is in."""
-    text = trim_bench.netlist_text(netlist)
+    text = read_decks.netlist_text(netlist)
     ramp = f"pwl(0 {{0}} {RAMP_START * 1e9:g}n {{0}} {RAMP_STOP * 1e9:g}n {{1}})"
     if swept == "bitline":
         sources = [f"vforce rbl 0 {ramp.format(vdd, trip)}", f"vwordline wordline 0 {vdd:.6g}"]
@@ -52,11 +53,11 @@ def current_deck(header, netlist, vdd, trip, swept):
              "vsupply vdd 0 {vdd}", *sources, "",
              "xcolumn " + " ".join(["0"] * WORDS + ["wordline" if row == ROW else "0" for row in range(WORDS)])
              + " vdd 0 0 0 0 0 q vdd 0 rbl probed_column"]
-    column = trim_bench.column_subcircuit(text)[1]
+    column = read_decks.column_subcircuit(text)[1]
     sets = []
     for row in range(WORDS):
-        q, qb = trim_bench.cell_nodes(column, row)
-        sets += [f"v(xcolumn.{q})={level(trim_bench.stored(row))}", f"v(xcolumn.{qb})={level(not trim_bench.stored(row))}"]
+        q, qb = read_decks.cell_nodes(column, row)
+        sets += [f"v(xcolumn.{q})={level(read_decks.stored(row))}", f"v(xcolumn.{qb})={level(not read_decks.stored(row))}"]
     node = "rbl" if swept == "bitline" else "wordline"
     lines += [".nodeset " + " ".join(sets), "", ".save v(rbl) v(wordline) i(vforce)", ".control",
               "set wr_singlescale", "set wr_vecnames", f"tran 1n {RAMP_STOP * 1e9:g}n",
@@ -119,18 +120,18 @@ def port_deck(header, netlist, loads):
     """Read timing, read decoder and the replica, reading rows 15 and 0 at each code from 7 down.
 
     The 16 columns are their read-port capacitances, from column_loads."""
-    reads = [(code, row) for code in CODES for row in (ROW, trim_bench.ZEROS_ROW)]
-    cycles, edges, inputs = trim_bench.port_cycles(reads)
+    reads = [(code, row) for code in CODES for row in (ROW, read_decks.ZEROS_ROW)]
+    cycles, edges, inputs = read_decks.port_cycles(reads)
     lines = ["model port bench: read timing, read decoder and replica, the columns as their loads",
              f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in trim_bench.BLOCKS]
+    lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in read_decks.BLOCKS]
     lines += ["", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "", "* CLOCK, PORT INPUTS AND TRIM CODE"]
-    lines += trim_bench.port_inputs(cycles, edges, inputs)
-    lines += ["", "* READ PORT AND REPLICA"] + trim_bench.read_port()
+    lines += read_decks.port_inputs(cycles, edges, inputs)
+    lines += ["", "* READ PORT AND REPLICA"] + read_decks.read_port()
     lines += ["", "* THE 16 COLUMNS' LOADS"]
     lines += [f"cload_rwl{row} rwl{row} 0 {BITS * loads['rwl15'] * 1e15:.6g}f" for row in range(WORDS)]
     lines += [f"cload_sae sae 0 {BITS * loads['sae'] * 1e15:.6g}f", f"cload_rpre_b rpre_b 0 {BITS * loads['rpre_b'] * 1e15:.6g}f"]
-    saved = ["v(clk)", "v(ren_en)", f"v(rwl{ROW})", f"v(rwl{trim_bench.ZEROS_ROW})", "v(sae)"]
+    saved = ["v(clk)", "v(ren_en)", f"v(rwl{ROW})", f"v(rwl{read_decks.ZEROS_ROW})", "v(sae)"]
     lines += ["", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP * 1e12:g}p {edges[-1] * 1e9:g}n", "wrdata port.dat " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines), list(zip(reads, edges[1:-1]))
@@ -181,7 +182,7 @@ def port_timing(folder, header, netlist, vdd, loads, wordline_on):
 # LATCH
 
 # A read of ones, then of zeros: (wordline up, sae up) in ns, each behind its own precharge
-LATCH_READS = {trim_bench.ONES_ROW: (1.2, 2.8), trim_bench.ZEROS_ROW: (4.7, 6.3)}
+LATCH_READS = {read_decks.ONES_ROW: (1.2, 2.8), read_decks.ZEROS_ROW: (4.7, 6.3)}
 LATCH_PRECHARGE = [(0.0, "0"), (1.0, "{vdd}"), (3.5, "0"), (4.5, "{vdd}")]
 LATCH_STOP = 8.0
 
@@ -196,7 +197,7 @@ def latch_deck(header, netlist, loads):
         wordlines.append(pwl(f"rwl{row}", ["0", "{vdd}", "0"], [0.0, rise * 1e-9, (clock + 0.2) * 1e-9]))
     sources = [pwl("rpre_b", [each[1] for each in LATCH_PRECHARGE], [each[0] * 1e-9 for each in LATCH_PRECHARGE]),
                pwl("sae_b", [each[1] for each in sae_b], [each[0] * 1e-9 for each in sae_b]), *wordlines]
-    return trim_bench.latch_column_deck("model latch bench: one reduced column reading a one and a zero, sae from the sae driver",
+    return read_decks.latch_column_deck("model latch bench: one reduced column reading a one and a zero, sae from the sae driver",
                                         header, netlist, sources, {row: f"rwl{row}" for row in LATCH_READS},
                                         ["v(sae)", "v(q)"], LATCH_STOP * 1e-9, loads)
 
@@ -208,7 +209,7 @@ def latch_delay(folder, header, netlist, vdd, loads):
     delays = []
     for row, (_, clock) in LATCH_READS.items():
         sae = first_rise(wave, "v(sae)", vdd / 2, clock * 1e-9 - 0.5e-9)
-        rising = trim_bench.stored(row) == 1
+        rising = read_decks.stored(row) == 1
         moves = waves.crossings(wave["time"], wave["v(q)"], vdd / 2, rising=rising, start=sae, stop=sae + 1.5e-9)
         if not moves:
             raise BenchError(f"rdata did not {'rise' if rising else 'fall'} after sae in the read of row {row}")
@@ -220,13 +221,13 @@ def latch_delay(folder, header, netlist, vdd, loads):
 
 def transistor_read(folder, header, netlist, vdd, trip, code):
     """The trim bench's deck, reading zeros, ones and zeros at one code: read access as the macro bench times it."""
-    reads = [(code, trim_bench.ZEROS_ROW, 0x0000), (code, ROW, 0xFFFF), (code, trim_bench.ZEROS_ROW, 0x0000)]
-    simulate(folder, "read", trim_bench.deck(header, netlist, reads, extra_saved=["v(clk)"]))
+    reads = [(code, read_decks.ZEROS_ROW, 0x0000), (code, ROW, 0xFFFF), (code, read_decks.ZEROS_ROW, 0x0000)]
+    simulate(folder, "read", read_decks.deck(header, netlist, reads, extra_saved=["v(clk)"]))
     wave = waves.read(folder / "trim.dat")
     found = trim_bench.measure(wave, reads, vdd, trip)[code]
-    clocks = {index: first_rise(wave, "v(clk)", vdd / 2, trim_bench.read_edge(index) - PERIOD / 4) for index in (1, 2)}
+    clocks = {index: first_rise(wave, "v(clk)", vdd / 2, read_decks.read_edge(index) - PERIOD / 4) for index in (1, 2)}
     # measure times the crossing from the bench's nominal edge; the model times it from the clock at the macro
-    crossing = found["latest"] - (clocks[1] - trim_bench.read_edge(1))
+    crossing = found["latest"] - (clocks[1] - read_decks.read_edge(1))
     if not found["correct"]:
         return {"correct": False, "sense_margin": found["margin"], "crossing": crossing}
     worst = 0.0
@@ -260,7 +261,7 @@ def run_model(folder, parameters, code):
     (folder / "model.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode or not re.search(r"(?m)^done$", ran.stdout):
         raise BenchError(f"the model run did not finish; see {folder / 'model.log'}")
-    found = {name: trim_bench.printed(ran.stdout, name) for name in ("errors", "read_access_ns", "crossing_ns", "sense_margin_ns")}
+    found = {name: read_decks.printed(ran.stdout, name) for name in ("errors", "read_access_ns", "crossing_ns", "sense_margin_ns")}
     found["correct"] = found["errors"] == 0
     return found
 
@@ -296,9 +297,9 @@ def main():
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        trip = trim_bench.trip_point(folder, header, netlist, vdd)
-        loads = trim_bench.column_loads(folder, header, netlist)
-        bitline = trim_bench.bitline_capacitances(folder, header, netlist, vdd)["data"]
+        trip = read_decks.trip_point(folder, header, netlist, vdd)
+        loads = read_decks.column_loads(folder, header, netlist)
+        bitline = read_decks.bitline_capacitances(folder, header, netlist, vdd)["data"]
         current, wordline_on = read_current(folder, header, netlist, vdd, trip)
         port = port_timing(folder, header, netlist, vdd, loads, wordline_on)
         latch, latch_both = latch_delay(folder, header, netlist, vdd, loads)

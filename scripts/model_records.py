@@ -13,9 +13,11 @@ import re
 import subprocess
 import sys
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.append(str(ROOT / "production"))
+
 import trim_search
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS_DIR = ROOT / "model" / "corners"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 SOURCES = [ROOT / "benches" / "bist" / "tester_tb.sv", ROOT / "rtl" / "march_controller.sv",

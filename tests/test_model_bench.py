@@ -1,7 +1,7 @@
 import pytest
 
 import model_bench
-from trim_bench import BenchError
+from read_decks import BenchError
 
 
 def test_fit_line_recovers_a_known_step():

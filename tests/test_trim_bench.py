@@ -3,8 +3,10 @@ import math
 import numpy as np
 import pytest
 
+import read_decks
 import trim_bench
-from trim_bench import BITS, PERIOD, BenchError
+from read_decks import BITS, PERIOD, BenchError
+from test_read_decks import flat_column
 
 VDD = 1.8
 TRIP = 1.0
@@ -13,14 +15,14 @@ STEP = 5e-12
 
 def bench_wave(reads, crossings, sae_delay=2.0e-9, wrong_bit=None):
     """A run of reads with each column's bitline crossing the trip point at crossings[read][column] after the edge."""
-    stop = trim_bench.read_edge(len(reads))
+    stop = read_decks.read_edge(len(reads))
     time = np.arange(0, stop, STEP)
     wave = {"time": time}
     sae = np.zeros_like(time)
     rbl = {bit: np.full(time.shape, VDD) for bit in range(BITS)}
     rdata = {bit: np.zeros_like(time) for bit in range(BITS)}
     for index, (code, row, word) in enumerate(reads):
-        edge = trim_bench.read_edge(index)
+        edge = read_decks.read_edge(index)
         inside = (time >= edge) & (time < edge + PERIOD)
         rise = edge + sae_delay
         sae = np.where(inside & (time >= rise) & (time < rise + 1e-9), VDD, sae)
@@ -100,17 +102,9 @@ def test_margin_goes_negative_when_sae_leads_the_bitline():
 def test_missing_sae_fails():
     reads = trim_bench.schedule([2])
     wave = bench_wave(reads, crossings_with(0, 3, reads))
-    wave["v(sae)"] = np.where(wave["time"] < trim_bench.read_edge(1), wave["v(sae)"], 0.0)
+    wave["v(sae)"] = np.where(wave["time"] < read_decks.read_edge(1), wave["v(sae)"], 0.0)
     with pytest.raises(BenchError, match="sae never rose"):
         trim_bench.measure(wave, reads, VDD, TRIP)
-
-
-def test_trip_point_is_read_from_the_sweep_and_checked():
-    assert trim_bench.trip_from("trip_point          =  1.012840e+00\n", VDD) == pytest.approx(1.01284)
-    with pytest.raises(BenchError, match="outside the supply"):
-        trim_bench.trip_from("trip_point = 2.1\n", VDD)
-    with pytest.raises(BenchError, match="printed no trip_point"):
-        trim_bench.trip_from("Error: measure trip_point failed\n", VDD)
 
 
 def test_missing_vector_fails():
@@ -205,113 +199,6 @@ def test_latch_run_with_two_sae_edges_fails():
     wave = latch_wave(crossing, crossing + 0.5e-9, True, extra_sae=crossing + 0.1e-9)
     with pytest.raises(BenchError, match="rose 2 times"):
         trim_bench.latch_result(wave, VDD, TRIP, 0.0)
-
-
-# BITLINE CAPACITANCE
-
-def test_capacitance_of_a_pure_capacitor():
-    frequency = 1e9
-    impedance = 1 / (2j * math.pi * frequency * 25e-15)
-    assert trim_bench.capacitance(impedance.real, impedance.imag, frequency) == pytest.approx(25e-15, rel=1e-6)
-
-
-def test_capacitance_drops_a_parallel_conductance():
-    frequency = 1e9
-    admittance = 1 / 20e3 + 2j * math.pi * frequency * 30e-15
-    impedance = 1 / admittance
-    assert trim_bench.capacitance(impedance.real, impedance.imag, frequency) == pytest.approx(30e-15, rel=1e-6)
-
-
-def test_inductive_or_missing_impedance_fails():
-    with pytest.raises(BenchError, match="not capacitive"):
-        trim_bench.capacitance(10.0, 6000.0, 1e9)
-    with pytest.raises(BenchError):
-        trim_bench.capacitance(0.0, 0.0, 1e9)
-    with pytest.raises(BenchError):
-        trim_bench.capacitance(math.nan, -6000.0, 1e9)
-
-
-def test_printed_value_is_read_and_garbage_fails():
-    output = "v(xcolumn.rbl) = 1.799e+00\nimag(v(xcolumn.rbl)) = -6.3e+03\n"
-    assert trim_bench.printed(output, "imag(v(xcolumn.rbl))") == pytest.approx(-6.3e3)
-    with pytest.raises(BenchError, match="printed no"):
-        trim_bench.printed(output, "real(v(xcolumn.rbl))")
-    with pytest.raises(BenchError, match="not a number"):
-        trim_bench.printed("v(q) = nan?\n", "v(q)")
-
-
-# REDUCED COLUMN
-
-PORTS = "wwl0 rwl0 rpre_b sae wpre_b wdrv d db q vdd vss"
-
-
-def flat_column(rows=range(16), short_row=None):
-    """A column in the flat form that extraction writes: eight devices a row and some wire capacitors."""
-    lines = [".subckt column " + PORTS]
-    for row in rows:
-        q, qb, mid = f"xcell{row}_q", f"xcell{row}_qb", f"xcell{row}_rmid"
-        devices = [f"{q} {qb} vdd vdd pfet", f"{q} {qb} vss vss nfet", f"{qb} {q} vdd vdd pfet",
-                   f"{qb} {q} vss vss nfet", f"wbl wwl{row} {q} vss nfet", f"wblb wwl{row} {qb} vss nfet",
-                   f"{mid} rwl{row} rbl vss nfet", f"vss {q} {mid} vss nfet"]
-        if row == short_row:
-            devices = devices[1:]
-        lines += [f"X{row}_{index} {device} w=0.55 l=0.15" for index, device in enumerate(devices)]
-        lines += [f"Cq{row} rwl{row} {q} 0.12f", f"Cqb{row} {qb} vss 0.3f", f"Cr{row} rbl {mid} 0.002f"]
-    lines += ["Cw0 rbl vss 9f", "Cw1 rbl rpre_b 0.13f", ".ends", ""]
-    return "\n".join(lines)
-
-
-def test_reduced_column_cuts_every_row_but_the_two_read_to_its_stack():
-    reduced = trim_bench.reduced_column(flat_column())
-    devices = [line.split() for line in reduced.splitlines() if line.startswith("X")]
-    assert len(devices) == 2 * 16 + 2 * 6
-    assert ["X3_7", "vss", "vdd", "xcell3_rmid", "vss", "nfet", "w=0.55", "l=0.15"] in devices
-    assert all(len([device for device in devices if device[0].startswith(f"X{row}_")]) == 8 for row in (0, 15))
-    lumps = {words[1]: trim_bench.spice_value(words[3]) for words in map(str.split, reduced.splitlines())
-             if words[0].startswith("clump_")}
-    assert lumps["rwl3"] == pytest.approx(0.12e-15)  # from the cut row's q, now on vdd
-    assert lumps["rbl"] == pytest.approx(9e-15)
-    assert lumps["xcell0_qb"] == pytest.approx(0.3e-15)
-    assert "Cqb3 " not in reduced and "xcell3_q " not in reduced
-    assert "Cq0 rwl0 xcell0_q 0.12f" in reduced
-    assert "Cw1 rbl rpre_b 0.13f" in reduced and "Cr7 rbl xcell7_rmid 0.002f" in reduced
-    assert reduced.startswith(".subckt reduced_column " + PORTS + "\n")
-
-
-def test_spice_values_with_and_without_units():
-    assert trim_bench.spice_value("4.5e-17") == pytest.approx(4.5e-17)
-    assert trim_bench.spice_value("2.2f") == pytest.approx(2.2e-15)
-    assert trim_bench.spice_value("1p") == pytest.approx(1e-12)
-    with pytest.raises(BenchError, match="not a SPICE value"):
-        trim_bench.spice_value("1.2.3f")
-
-
-def test_storage_nodes_follow_the_netlist_form():
-    extracted = trim_bench.column_subcircuit(flat_column())[1]
-    assert trim_bench.cell_nodes(extracted, 0) == ("xcell0_q", "xcell0_qb")
-    schematic = trim_bench.column_subcircuit(trim_bench.netlist_text(trim_bench.ROOT / "spice" / "column.spice"))[1]
-    assert trim_bench.cell_nodes(schematic, 15) == ("xcell15.q", "xcell15.qb")
-    with pytest.raises(BenchError, match="no storage nodes for row 3"):
-        trim_bench.cell_nodes(trim_bench.column_subcircuit(flat_column(rows=[0, 15]))[1], 3)
-
-
-def test_schematic_column_cut_to_replica_stacks():
-    reduced = trim_bench.reduced_column(trim_bench.netlist_text(trim_bench.ROOT / "spice" / "column.spice"))
-    assert reduced.count(" bitcell\n") == 2
-    assert reduced.count(" replica_cell\n") == 14
-    assert "xstack7 rwl7 rbl vdd vss replica_cell" in reduced
-
-
-def test_column_that_cannot_be_cut_fails():
-    with pytest.raises(BenchError, match="other than six"):
-        trim_bench.reduced_column(flat_column(short_row=9))
-    with pytest.raises(BenchError, match="no column"):
-        trim_bench.reduced_column(".subckt other rbl vss\nC1 rbl vss 1p\n.ends\n")
-
-
-def test_unknown_deck_fails():
-    with pytest.raises(BenchError, match="unknown deck"):
-        trim_bench.deck("header", "netlist", trim_bench.schedule([1]), "half")
 
 
 # FULL AGAINST REDUCED

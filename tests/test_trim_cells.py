@@ -4,6 +4,7 @@ import tomllib
 
 import pytest
 
+import read_decks
 import trim_bench
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -38,11 +39,11 @@ def decks(folder):
     netlist = folder / "cells.spice"
     netlist.write_text((ROOT / "spice" / "column.spice").read_text())
     reads = trim_bench.schedule([7, 6, 0])
-    return {"reduced": trim_bench.deck("header", netlist, reads, "reduced"),
-            "full": trim_bench.deck("header", netlist, reads, "full"),
+    return {"reduced": read_decks.deck("header", netlist, reads, "reduced"),
+            "full": read_decks.deck("header", netlist, reads, "full"),
             "latch": trim_bench.latch_deck("header", netlist, 1e-9),
-            "capacitance": trim_bench.capacitance_deck("header", netlist),
-            "trip": trim_bench.trip_deck("header", netlist, 1.8)}
+            "capacitance": read_decks.capacitance_deck("header", netlist),
+            "trip": read_decks.trip_deck("header", netlist, 1.8)}
 
 
 def test_trim_bench_lists_every_cell_its_decks_instantiate(tmp_path):
@@ -63,8 +64,8 @@ def test_the_whole_column_comes_from_the_netlist(tmp_path):
     for text in decks(tmp_path).values():
         assert "/column.spice" not in text
     (tmp_path / "cells.spice").write_text(".subckt bitcell a b\n.ends\n")
-    with pytest.raises(trim_bench.BenchError, match="no column"):
-        trim_bench.deck("header", tmp_path / "cells.spice", trim_bench.schedule([1]), "full")
+    with pytest.raises(read_decks.BenchError, match="no column"):
+        read_decks.deck("header", tmp_path / "cells.spice", trim_bench.schedule([1]), "full")
 
 
 def test_the_check_sees_a_cell_missing_from_the_list(tmp_path):

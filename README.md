@@ -58,7 +58,7 @@ The architecture's budget (section Budgets) asks for 3.2 ns or less on the schem
 
 The macro bench also prints design figures that have no limit of their own. Over the five corners, from the second cycle on, the peak voltage on an unselected wordline stays at or below 25 mV, the write bitline that must stay high never falls below 1.10 V while the wordline is up, the write precharge turns on 163 ps or more after the write wordline falls, and the read precharge turns on 762 ps or more after sae rises. In the first cycle after power-up the read state latch can come up set and fire one read, which the replica clears within the cycle. This was seen at ss_cold in a run before the column was drawn; in the clean-clone run of cce43ad no ren_en, read wordline or sae rose in the first 30 ns at any corner.
 
-The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`scripts/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. Figures from the same CI run:
+The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. Figures from the same CI run:
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 3 (ps) | m_f (ps) | smallest step (ps) | data and replica bitline (fF) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -108,7 +108,8 @@ Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/
 | spice | hand-written levels above: column, replica_column, row_decoder, write_timing, read_timing, port_timing; linebuf is typed out by scripts/gen_linebuf.py |
 | layout | column.tcl, the Magic script that draws the bitcell, the periphery cells and the column |
 | benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, column_function, timing; the model's read bench (model/), and the March C- bench, the reset test and the tester's trim loop (bist/) |
-| scripts | bench post-processing, the trim, model, bist and flow benches, the production trim search, the model's records, the datasheet plots, the macro area and the layout plot |
+| scripts | bench post-processing, the trim, model, bist and flow benches, the read-path deck builders that the trim and model benches share (read_decks.py), the model's records, the datasheet plots, the macro area and the layout plot |
+| production | trim_search.py, the production trim search that picks a die's code from the tester's pass log (`python3 production/trim_search.py PASS_LOG`) |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configurations of the crossings run, outside CI |
 | doc | datasheet and its plots, design review, design failures, crossings and the column plot |

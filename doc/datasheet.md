@@ -50,7 +50,7 @@ rdata changes only after sae and holds until the next read's sae, also through c
 
 trim[2:0] sets the delay from the replica's crossing to sae. Code 0 is designed to read wrong at every corner, and each higher code adds one delay stage. The default code 3 is the lowest that gives at least 150 ps of sense margin at every corner without trimming.
 
-In production the trim search steps the code down from 7 and stops at the first code whose read fails, then sets the code one guard step above the last pass. The die is rejected when its pass log is empty or garbled, when code 7 fails, when the last pass is at code 7, or when code 0 passes. The tester writes the pass log from bist_pass, one line a code tried, 'CODE pass' or 'CODE fail', as scripts/trim_search.py describes; benches/bist/tester_tb.sv is that loop on the model.
+In production the trim search steps the code down from 7 and stops at the first code whose read fails, then sets the code one guard step above the last pass. The die is rejected when its pass log is empty or garbled, when code 7 fails, when the last pass is at code 7, or when code 0 passes. The tester writes the pass log from bist_pass, one line a code tried, 'CODE pass' or 'CODE fail', as production/trim_search.py describes; benches/bist/tester_tb.sv is that loop on the model.
 
 ### Test mode
 
@@ -170,7 +170,7 @@ Every row is from the model bench in the clean-clone CI run of c6be2f6 (model ag
 
 ### Corner files and records
 
-model/corners/CORNER.args hold the model's nine parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). They are typed out by `scripts/model_records.py corners` from the model benches of the clean-clone CI run of c6be2f6 (model against extracted column); `make model-records` makes its own `signoff sim` run of the model and trim benches and types them out from that. From such a run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (scripts/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
+model/corners/CORNER.args hold the model's nine parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). They are typed out by `scripts/model_records.py corners` from the model benches of the clean-clone CI run of c6be2f6 (model against extracted column); `make model-records` makes its own `signoff sim` run of the model and trim benches and types them out from that. From such a run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
 
 | corner | March C- on the model, codes 7 to 0 | model's first failing code | model's chosen code | trim bench's first failing code | trim bench's chosen code |
 |---|---|---|---|---|---|
