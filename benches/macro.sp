@@ -45,6 +45,17 @@ xload13 rdata13 0 0 vdd_bench vdd_bench load13 sky130_fd_sc_hd__inv_1
 xload14 rdata14 0 0 vdd_bench vdd_bench load14 sky130_fd_sc_hd__inv_1
 xload15 rdata15 0 0 vdd_bench vdd_bench load15 sky130_fd_sc_hd__inv_1
 
+* SENSE TRIP POINT
+* A spare sense stage on the bench supply, outside the power row. gtrip integrates the output's
+* error on ctrip, so the operating point holds the input where the output is at half the supply,
+* the trim bench's DC trip point, and the run keeps it there. A DC sweep after the transient
+* would cost about a second a point on the whole macro, and a high-gain VCVS in place of the
+* integrator ran away in the transient.
+vtrip_half trip_half 0 {vdd/2}
+gtrip 0 trip_in trip_out trip_half 1m
+ctrip trip_in 0 10p
+xtrip trip_in 0 trip_out trip_q vdd_bench 0 rbl_sense
+
 .save i(vmacro)
 .save
 + v(clk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6)
@@ -58,6 +69,11 @@ xload15 rdata15 0 0 vdd_bench vdd_bench load15 sky130_fd_sc_hd__inv_1
 + v(xdut.xcolumn9.wbl) v(xdut.xcolumn10.wbl) v(xdut.xcolumn11.wbl) v(xdut.xcolumn12.wbl) v(xdut.xcolumn13.wbl) v(xdut.xcolumn14.wbl) v(xdut.xcolumn15.wbl) v(xdut.xcolumn0.wblb)
 + v(xdut.xcolumn1.wblb) v(xdut.xcolumn2.wblb) v(xdut.xcolumn3.wblb) v(xdut.xcolumn4.wblb) v(xdut.xcolumn5.wblb) v(xdut.xcolumn6.wblb) v(xdut.xcolumn7.wblb) v(xdut.xcolumn8.wblb)
 + v(xdut.xcolumn9.wblb) v(xdut.xcolumn10.wblb) v(xdut.xcolumn11.wblb) v(xdut.xcolumn12.wblb) v(xdut.xcolumn13.wblb) v(xdut.xcolumn14.wblb) v(xdut.xcolumn15.wblb)
+.save
++ v(xdut.xcolumn0.rbl) v(xdut.xcolumn1.rbl) v(xdut.xcolumn2.rbl) v(xdut.xcolumn3.rbl) v(xdut.xcolumn4.rbl) v(xdut.xcolumn5.rbl) v(xdut.xcolumn6.rbl) v(xdut.xcolumn7.rbl)
++ v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl)
++ v(xdut.xread_decoder.a0_b) v(xdut.xread_decoder.a1_b) v(xdut.xread_decoder.a2_b) v(xdut.xread_decoder.a3_b)
++ v(trip_in) v(trip_out)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -74,5 +90,9 @@ wrdata macro.dat i(vmacro)
 + v(xdut.xcolumn9.wbl) v(xdut.xcolumn10.wbl) v(xdut.xcolumn11.wbl) v(xdut.xcolumn12.wbl) v(xdut.xcolumn13.wbl) v(xdut.xcolumn14.wbl) v(xdut.xcolumn15.wbl) v(xdut.xcolumn0.wblb)
 + v(xdut.xcolumn1.wblb) v(xdut.xcolumn2.wblb) v(xdut.xcolumn3.wblb) v(xdut.xcolumn4.wblb) v(xdut.xcolumn5.wblb) v(xdut.xcolumn6.wblb) v(xdut.xcolumn7.wblb) v(xdut.xcolumn8.wblb)
 + v(xdut.xcolumn9.wblb) v(xdut.xcolumn10.wblb) v(xdut.xcolumn11.wblb) v(xdut.xcolumn12.wblb) v(xdut.xcolumn13.wblb) v(xdut.xcolumn14.wblb) v(xdut.xcolumn15.wblb)
++ v(xdut.xcolumn0.rbl) v(xdut.xcolumn1.rbl) v(xdut.xcolumn2.rbl) v(xdut.xcolumn3.rbl) v(xdut.xcolumn4.rbl) v(xdut.xcolumn5.rbl) v(xdut.xcolumn6.rbl) v(xdut.xcolumn7.rbl)
++ v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl)
++ v(xdut.xread_decoder.a0_b) v(xdut.xread_decoder.a1_b) v(xdut.xread_decoder.a2_b) v(xdut.xread_decoder.a3_b)
++ v(trip_in) v(trip_out)
 .endc
 .end

@@ -9,6 +9,9 @@ import macro_pattern
 import waves
 
 SAMPLE_BEFORE_EDGE = 0.3e-9  # rdata is judged just before the next clock edge
+TRIP_OUTPUT_TOLERANCE = 5e-3
+TRIP_INPUT_TOLERANCE = 1e-3
+LEAD_FILE = "sae_lead.txt"
 
 
 def rdata_errors(wave, steps, vdd):
@@ -138,6 +141,123 @@ def lowest_high_write_bitline(wave, steps, vdd):
     return lowest if math.isfinite(lowest) else None
 
 
+def sense_trip(wave, vdd):
+    """The spare sense stage's input, held by the bench where its output sits at half the supply.
+
+    The loop must have held from the first clock edge on, or the value is no trip point."""
+    after = wave["time"] >= macro_pattern.FIRST_EDGE
+    if not after.any():
+        raise waves.WaveError("the run ends before the first clock edge")
+    held_in, held_out = wave["v(trip_in)"][after], wave["v(trip_out)"][after]
+    if np.abs(held_out - vdd / 2).max() > TRIP_OUTPUT_TOLERANCE:
+        raise waves.WaveError(f"the trip stage's output strayed {np.abs(held_out - vdd / 2).max() * 1e3:.1f} mV from half the supply")
+    if np.ptp(held_in) > TRIP_INPUT_TOLERANCE:
+        raise waves.WaveError(f"the trip point moved by {np.ptp(held_in) * 1e3:.1f} mV during the run")
+    trip = float(np.mean(held_in))
+    if not 0 < trip < vdd:
+        raise waves.WaveError(f"the sense trip point {trip:.4g} V lies outside the supply")
+    return trip
+
+
+def read_window(wave, step, edge, vdd):
+    """The read wordline's rise and fall at half the supply within the read's cycle."""
+    wordline = wave[f"v(xdut.rwl{step.read_row})"]
+    stop = edge + macro_pattern.PERIOD
+    rises = waves.crossings(wave["time"], wordline, vdd / 2, rising=True, start=edge, stop=stop)
+    falls = waves.crossings(wave["time"], wordline, vdd / 2, rising=False, start=edge, stop=stop)
+    if not rises or not falls or falls[-1] < rises[0]:
+        raise waves.WaveError(f"cycle {step.index}: no read wordline pulse on row {step.read_row}")
+    return rises[0], falls[-1]
+
+
+def sae_leads(wave, steps, edges, vdd, trip):
+    """For every read: sae's rise less the latest fall through the trip point of a bitline that reads a one.
+
+    A stored one turns the read stack on, so only those bitlines fall. Each read gives
+    (cycle, row, beside a write, lead in seconds, the column that crossed last)."""
+    time, found = wave["time"], []
+    for step, edge in zip(steps, edges):
+        if step.read_row is None or step.expected is None:
+            continue
+        ones = [bit for bit in range(macro_pattern.BITS) if step.expected >> bit & 1]
+        if not ones:
+            continue
+        stop = edge + macro_pattern.PERIOD
+        sae = waves.crossings(time, wave["v(xdut.sae)"], vdd / 2, rising=True, start=edge, stop=stop)
+        if not sae:
+            raise waves.WaveError(f"cycle {step.index}: sae never rose")
+        latest, last_column = -math.inf, None
+        for bit in ones:
+            falls = waves.crossings(time, wave[f"v(xdut.xcolumn{bit}.rbl)"], trip, rising=False, start=edge, stop=stop)
+            if not falls:
+                raise waves.WaveError(f"cycle {step.index}: the read bitline of column {bit} never fell through the trip point")
+            if falls[0] > latest:
+                latest, last_column = falls[0], bit
+        found.append((step.index, step.read_row, step.write_row is not None, sae[0] - latest, last_column))
+    return found
+
+
+def smallest_lead(leads, beside_write):
+    chosen = [lead for _, _, beside, lead, _ in leads if beside == beside_write]
+    return min(chosen) if chosen else None
+
+
+def lead_table(leads):
+    lines = ["cycle row read lead_ps last_column"]
+    for cycle, row, beside, lead, column in leads:
+        lines.append(f"{cycle} {row} {'beside_write' if beside else 'alone'} {lead * 1e12:.1f} {column}")
+    return "\n".join(lines) + "\n"
+
+
+def high_read_bitline_headroom(wave, steps, edges, vdd, trip):
+    """Lowest voltage on a read bitline that reads a zero, while the wordline is up, less the trip point.
+
+    Only reads that share their cycle with a write count: a falling write bitline couples into the
+    read bitline beside it."""
+    lowest = math.inf
+    for step, edge in zip(steps, edges):
+        if step.read_row is None or step.write_row is None or step.expected is None:
+            continue
+        rise, fall = read_window(wave, step, edge, vdd)
+        for bit in range(macro_pattern.BITS):
+            if step.expected >> bit & 1:
+                continue
+            values = waves.window(wave["time"], wave[f"v(xdut.xcolumn{bit}.rbl)"], rise, fall)
+            lowest = min(lowest, float(values.min()))
+    return lowest - trip if math.isfinite(lowest) else None
+
+
+def address_to_enable_guard(wave, steps, edges, vdd):
+    """Smallest time from the read address complements settling to the read enable's start.
+
+    The levels are the timing bench's: a complement that swings by more than half the supply has
+    settled at its last crossing of 10 % or 90 % of the supply, and the enable starts at 10 %. The
+    true address bits reach the predecoder one inverter earlier, so they are not saved. A read whose
+    address does not change has no race and is left out."""
+    time, guards = wave["time"], []
+    for step, edge in zip(steps, edges):
+        if step.read_row is None:
+            continue
+        stop = edge + macro_pattern.PERIOD
+        starts = waves.crossings(time, wave["v(xdut.ren_en)"], 0.1 * vdd, rising=True, start=edge, stop=stop)
+        if not starts:
+            raise waves.WaveError(f"cycle {step.index}: ren_en never rose")
+        window_stop = edge + macro_pattern.PERIOD / 2
+        settled = []
+        for bit in range(4):
+            net = wave[f"v(xdut.xread_decoder.a{bit}_b)"]
+            if np.ptp(waves.window(time, net, edge, window_stop)) <= vdd / 2:
+                continue
+            moments = [moment for level in (0.1 * vdd, 0.9 * vdd)
+                       for moment in waves.crossings(time, net, level, start=edge, stop=window_stop)]
+            if not moments:
+                raise waves.WaveError(f"cycle {step.index}: a{bit}_b swings without reaching 10 % or 90 % of the supply")
+            settled.append(max(moments))
+        if settled:
+            guards.append(starts[0] - max(settled))
+    return min(guards) if guards else None
+
+
 def average_power(wave, steps, vdd):
     """Supply power over the cycles that both read and write, from the macro's supply current."""
     both = [step for step in steps if step.write_row is not None and step.read_row is not None]
@@ -173,14 +293,26 @@ def figures(wave, steps, vdd):
     found["sae_to_read_precharge_ps"] = gap * 1e12 if gap is not None else None
     gap = rising_to_falling(wave, steps, edges, vdd, "v(xdut.sae)", far_read, reads)
     found["sae_to_read_wordline_fall_ps"] = gap * 1e12 if gap is not None else None
-    return found
+
+    # SENSE TIMING
+    trip = sense_trip(wave, vdd)
+    found["sense_trip_mv"] = trip * 1e3
+    leads = sae_leads(wave, steps, edges, vdd, trip)
+    for name, beside in (("sae_lead_alone_min_ps", False), ("sae_lead_beside_write_min_ps", True)):
+        lead = smallest_lead(leads, beside)
+        found[name] = lead * 1e12 if lead is not None else None
+    headroom = high_read_bitline_headroom(wave, steps, edges, vdd, trip)
+    found["rbl_high_headroom_min_mv"] = headroom * 1e3 if headroom is not None else None
+    guard = address_to_enable_guard(wave, steps, edges, vdd)
+    found["address_to_enable_guard_ps"] = guard * 1e12 if guard is not None else None
+    return found, leads
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        found = figures(waves.read(folder / "macro.dat"), macro_pattern.cycles(), vdd)
+        found, leads = figures(waves.read(folder / "macro.dat"), macro_pattern.cycles(), vdd)
     except (KeyError, ValueError) as error:
         print(f"macro_post: {error}", file=sys.stderr)
         return 1
@@ -188,6 +320,7 @@ def main():
     if missing:
         print(f"macro_post: no value for {', '.join(missing)}", file=sys.stderr)
         return 1
+    (folder / LEAD_FILE).write_text(lead_table(leads))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

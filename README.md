@@ -24,7 +24,7 @@ The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance o
 
 ## Results
 
-Figures come from the extracted column wherever a bench simulates one (macro and trim) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of c6be2f6 on 2026-12-24 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`, both SIGNOFF PASS), bench and corner as named. Later commits change no circuit, bench or configuration.
+Figures come from the extracted column wherever a bench simulates one (macro and trim) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of c6be2f6 on 2026-12-24 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`, both SIGNOFF PASS), bench and corner as named. Later commits change no circuit or configuration. The macro bench has since gained the sense-timing figures described below. Its tt run with them (`signoff sim`, extracted column) read with no errors in 2.2554 ns at 0.934 mW, with ren_en, the read wordline and sae at 0.648, 1.029 and 1.966 ns.
 
 | figure | limit | value | source | bench and corner |
 |---|---|---|---|---|
@@ -57,6 +57,17 @@ The read path at each corner, from the same macro runs (extracted column, defaul
 The architecture's budget (section Budgets) asks for 3.2 ns or less on the schematic, with the sae wire in, before layout, so that extraction has 20 % of the limit to use. That is not met, and the extracted read access at ss_cold is 3.64 ns, under the 4.0 ns limit by 0.36 ns. Before the column was drawn, the schematic macro with the bitline wire estimates and the predecoder copy removed read in 3.62 ns at ss_cold and 2.22 ns at tt at the old code 2 and trim step (`signoff sim`, schematic). At ss_cold the extracted read spends 1.11 ns to the enable, 0.61 ns to the wordline, 1.43 ns to sae and 0.50 ns in the sense latch and its output. The drawn column's read bitline carries 35 fF where the schematic's had about 26 fF, and m_f, the smallest margin that still latches, is 125 to 285 ps over the corners (285 ps at ss_cold), so the default code sits three steps above code 0. This is in `signoff/pending` as `read_access_budget`.
 
 The macro bench also prints design figures that have no limit of their own. Over the five corners, from the second cycle on, the peak voltage on an unselected wordline stays at or below 25 mV, the write bitline that must stay high never falls below 1.10 V while the wordline is up, the write precharge turns on 163 ps or more after the write wordline falls, and the read precharge turns on 762 ps or more after sae rises. In the first cycle after power-up the read state latch can come up set and fire one read, which the replica clears within the cycle. This was seen at ss_cold in a run before the column was drawn; in the clean-clone run of cce43ad no ren_en, read wordline or sae rose in the first 30 ns at any corner.
+
+The macro bench also times the sense latch in every read. A spare sense stage on the bench supply is held at its trip point by an integrating loop, which lands on the trim bench's DC trip point (1016.2 mV at tt in both), and sae's rise is taken less the latest crossing of that point by a bitline that reads a one. The bench prints the smallest of these leads for reads alone and for reads beside a write, the lowest voltage on a bitline that reads a zero beside a write less the trip point, and the read enable's start behind the settled address complements at the predecoder. Each read's lead goes to `sae_lead.txt` in the run folder. From one `signoff sim` run at tt on the extracted column, at the bench's 100 ps largest step, which no run at a quarter of it has checked yet:
+
+| figure | tt |
+|---|---|
+| sae lead, reads alone (`sae_lead_alone_min_ps`) | 235 ps |
+| sae lead, reads beside a write (`sae_lead_beside_write_min_ps`) | 328 ps |
+| bitline that reads a zero beside a write, above the trip point (`rbl_high_headroom_min_mv`) | 679 mV |
+| read enable behind the address complements (`address_to_enable_guard_ps`) | 147 ps |
+
+Reads beside a write lead reads alone by about 90 ps, as the read bitline's coupling to the write bitline that falls in every write predicts.
 
 The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`scripts/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. Figures from the same CI run:
 
