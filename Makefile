@@ -4,9 +4,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bitcell replica_cell rbl_precharge rbl_sense wbl_precharge write_driver
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
-# A macro run on the extracted column holds 3.5 GB, so signoff gets one job for each 3.6 GB of memory,
-# and never more jobs than cores: six on the 24 GB, 8-core CI machine.
-JOBS := $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2 / 3600000)}' /proc/meminfo); j=$$(( n < m ? n : m )); echo $$(( j < 1 ? 1 : j )))
+# A macro run on the extracted column holds 3.6 GB and every other run 1.7 GB or less. There are five macro
+# runs, one a corner, so signoff gets five jobs for them and one for each further 1.8 GB, after 2 GB for the
+# system, and never more jobs than cores: seven on the 24.7 GB, 8-core CI machine.
+JOBS := $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print 5 + int(($$2 - 5 * 3600000 - 2000000) / 1800000)}' /proc/meminfo); j=$$(( n < m ? n : m )); echo $$(( j < 1 ? 1 : j )))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_LEAVES := bitcell rbl_precharge rbl_sense wbl_precharge write_driver
@@ -55,6 +56,13 @@ trim-compare: netlists layout
 	-TRIM_DECK=full signoff sim signoff/linebuf.toml trim --corner tt,ss_cold --samples 0 -j 2 --out build/trim_compare/full
 	-TRIM_DECK=reduced signoff sim signoff/linebuf.toml trim --corner tt,ss_cold --samples 0 -j 2 --out build/trim_compare/reduced
 	$(PYTHON) scripts/trim_bench.py compare build/trim_compare/full/spec/trim build/trim_compare/reduced/spec/trim tt ss_cold
+
+# The trim and macro benches at their time step and at a quarter of it, at tt, ss_cold and fs_hot, outside CI.
+# Every time figure must agree within 10 ps and every decision exactly (scripts/step_check.py). The quarter-step
+# macro runs take over an hour each, and the target runs three jobs for each tree.
+.PHONY: step-check
+step-check: netlists layout
+	$(PYTHON) scripts/step_check.py build/step_check 3
 
 # m_f with the 15 idle columns lumped, as CI runs it, against m_f with them whole, at the five corners, outside CI.
 # It reads the trim runs' headers and netlists of build/records (make model-records), and fails on a difference

@@ -74,6 +74,15 @@ xtrip trip_in 0 trip_out trip_q vdd_bench 0 rbl_sense
 + v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl)
 + v(xdut.xread_decoder.a0_b) v(xdut.xread_decoder.a1_b) v(xdut.xread_decoder.a2_b) v(xdut.xread_decoder.a3_b)
 + v(trip_in) v(trip_out)
+
+* TIME STEP
+* A truncation-error tolerance of 1 (ngspice's default is 7) shortens the steps at every edge and keeps the
+* 100 ps cap in quiet stretches. With the default tolerance sae landed 100 to 240 ps late, so the errors row
+* could pass while the latch read wrong. At fs_hot sae's lead and read access lie within 1 ps of a 25 ps run
+* and within 7 ps of a 10 ps run at the default tolerance, for 1.7 times the default's time. A tolerance of 2
+* read access 12 ps late. make step-check holds the timing figures against a quarter step.
+.option trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,6 +5,8 @@ import shutil
 import subprocess
 import sys
 
+from read_decks import DEFAULT_CODE
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "bist"
 MODEL = ROOT / "model" / "linebuf.sv"
@@ -12,8 +14,7 @@ CELL_FAULTS = ROOT / "tests" / "cases" / "cell_faults"
 CONTROLLER = [ROOT / "rtl" / "march_controller.sv", ROOT / "rtl" / "linebuf_test.sv"]
 TOP = ROOT / "rtl" / "linebuf_top.sv"
 
-DEFAULT_CODE = 3
-SLOW_READ = "+t_latch_ns=2.05"  # read access of 3.99 ns at code 3, just inside the specification's limit
+SLOW_READ = "+t_latch_ns=1.91"  # read access of 3.99 ns at code 4, just inside the specification's limit
 
 # name, test_trim, expected result, tests in a row, model plusargs
 SCENARIOS = [

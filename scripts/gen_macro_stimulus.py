@@ -1,9 +1,9 @@
 import pathlib
 
 from macro_pattern import BITS, PERIOD, cycles
+from read_decks import DEFAULT_CODE
 
 EDGE = 100e-12  # input and clock transition at the PWL source, before the buffer
-DEFAULT_TRIM = 3
 
 
 def pwl(name, levels, times):
@@ -43,9 +43,9 @@ def stimulus():
     for name, values in signals.items():
         lines += [pwl(name, values, changes), buffer(name)]
 
-    lines += ["", f"* TRIM CODE {DEFAULT_TRIM}"]
+    lines += ["", f"* TRIM CODE {DEFAULT_CODE}"]
     for bit in range(3):
-        lines += [f"vtrim{bit} in_trim{bit} 0 {'{vdd}' if DEFAULT_TRIM >> bit & 1 else '0'}", buffer(f"trim{bit}")]
+        lines += [f"vtrim{bit} in_trim{bit} 0 {'{vdd}' if DEFAULT_CODE >> bit & 1 else '0'}", buffer(f"trim{bit}")]
     lines += [""]
     return "\n".join(lines)
 

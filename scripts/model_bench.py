@@ -9,7 +9,7 @@ import gen_linebuf
 import read_decks
 import trim_bench
 import waves
-from read_decks import BenchError, buffer, level, pwl, simulate
+from read_decks import DEFAULT_CODE, BenchError, buffer, level, pwl, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORDS = BITS = 16
@@ -17,7 +17,6 @@ PERIOD = read_decks.PERIOD
 FIRST_EDGE = read_decks.FIRST_EDGE
 ROW = read_decks.ONES_ROW
 CODES = range(7, -1, -1)
-DEFAULT_CODE = 3  # the macro's untrimmed code, as in scripts/gen_macro_stimulus.py
 STEP = read_decks.STEP
 PARAMETERS = ("t_enable_ns", "t_wordline_ns", "c_bitline_ff", "v_swing_v", "i_read_ua",
               "t_sae_base_ns", "t_step_ns", "m_f_ns", "t_latch_ns")
@@ -132,8 +131,8 @@ def port_deck(header, netlist, loads):
     lines += [f"cload_rwl{row} rwl{row} 0 {BITS * loads['rwl15'] * 1e15:.6g}f" for row in range(WORDS)]
     lines += [f"cload_sae sae 0 {BITS * loads['sae'] * 1e15:.6g}f", f"cload_rpre_b rpre_b 0 {BITS * loads['rpre_b'] * 1e15:.6g}f"]
     saved = ["v(clk)", "v(ren_en)", f"v(rwl{ROW})", f"v(rwl{read_decks.ZEROS_ROW})", "v(sae)"]
-    lines += ["", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP * 1e12:g}p {edges[-1] * 1e9:g}n", "wrdata port.dat " + " ".join(saved), ".endc", ".end", ""]
+    lines += ["", f".option trtol={read_decks.TRUNCATION_TOLERANCE:g}", ".save " + " ".join(saved), ".control",
+              "set wr_singlescale", "set wr_vecnames", f"tran {STEP * 1e12:g}p {edges[-1] * 1e9:g}n", "wrdata port.dat " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines), list(zip(reads, edges[1:-1]))
 
 

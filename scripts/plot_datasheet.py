@@ -4,6 +4,7 @@ import re
 import sys
 
 import snm_post
+from read_decks import DEFAULT_CODE
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 USAGE = """usage: plot_datasheet.py [SIGNOFF_FOLDER [OUTPUT_FOLDER]]
@@ -14,7 +15,6 @@ Needs matplotlib (python3 -m pip install matplotlib) and the run's snm, macro an
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 CODES = range(8)
-DEFAULT_CODE = 3
 READ_ACCESS_LIMIT_NS = 4.0
 SENSE_MARGIN_LIMIT_PS = 150.0
 BUTTERFLY_SAMPLES = 5

@@ -13,10 +13,15 @@ ONES_ROW, ZEROS_ROW = 15, 0  # the far row reads all ones, the near row all zero
 FILLER = 1  # every other row stores 1, the most leakage against a read of zeros
 EDGE = 100e-12
 BLOCKS = ("replica_column", "row_decoder", "read_timing")  # levels above the leaf cells
+DEFAULT_CODE = 4  # on the pins of an untrimmed part, and in test mode until the search has run
 TRIM_SETTLE = 1e-9  # a new code is applied this long before the next clock edge
-# Largest time step. At ss_cold, 100 ps put sae 100 to 240 ps later than a 10 ps run did and moved it by up to
-# 40 ps from run to run. 50 ps took no more time, and its margins are 20 to 55 ps above the 10 ps run's.
+# Time step. With ngspice's default truncation tolerance (trtol 7), a 50 ps largest step read the margins 20 to
+# 55 ps above a 10 ps run, and 100 ps put sae 100 to 240 ps late. A tolerance of 1 keeps the 50 ps cap in the
+# quiet stretches but shortens the steps at every edge: at fs_hot its margins lie within 6 ps of the 10 ps run's,
+# at 60 % of that run's time. make step-check holds each figure against a run at a quarter of both steps.
 STEP = 50e-12
+LATCH_STEP = 5e-12  # the m_f bisection resolves 5 ps
+TRUNCATION_TOLERANCE = 1
 DECKS = ("reduced", "full")
 CAPACITANCE_HZ = 1e9  # far above the keeper's corner, far below the bitline wire's
 
@@ -229,8 +234,8 @@ def deck(header, netlist, reads, kind="reduced", extra_saved=()):
 
     saved = ["v(sae)", *extra_saved]
     saved += [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(xcolumn{bit}.rbl)" for bit in range(BITS)]
-    lines += ["", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP * 1e12:g}p {stop * 1e9:g}n", "wrdata trim.dat " + " ".join(saved), ".endc", ".end", ""]
+    lines += ["", f".option trtol={TRUNCATION_TOLERANCE:g}", ".save " + " ".join(saved), ".control", "set wr_singlescale",
+              "set wr_vecnames", f"tran {STEP * 1e12:g}p {stop * 1e9:g}n", "wrdata trim.dat " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -327,7 +332,7 @@ def latch_column_deck(title, header, netlist, sources, wordlines, saved, stop, l
               *[f".ic v(xcolumn.{q})={level(stored(row))} v(xcolumn.{qb})={level(not stored(row))}"
                 for row, (q, qb) in stored_nodes(netlist).items()],
               ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 5p {stop * 1e9:.4f}n", "wrdata latch.dat " + " ".join(saved), ".endc", ".end", ""]
+              f"tran {LATCH_STEP * 1e12:g}p {stop * 1e9:.4f}n", "wrdata latch.dat " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -8,10 +8,15 @@ sys.path.append(str(pathlib.Path(__file__).resolve().parents[1] / "production"))
 
 import trim_search
 import waves
-from read_decks import (BITS, DECKS, ONES_ROW, PERIOD, ZEROS_ROW, BenchError, bitline_capacitances, column_loads, deck,
-                        latch_column_deck, pwl, read_edge, simulate, trip_point)
+from read_decks import (BITS, DECKS, DEFAULT_CODE, ONES_ROW, PERIOD, ZEROS_ROW, BenchError, bitline_capacitances,
+                        column_loads, column_subcircuit, deck, latch_column_deck, netlist_text, pwl, read_edge, simulate,
+                        spice_value, trip_point)
 
 SAMPLE_BEFORE_EDGE = 0.3e-9
+# The mismatch run reads each sample at the code that the search picks for its corner without mismatch. A sample
+# cannot see its corner's run, so that code is recorded here, and the corner run prints its own code against the
+# record, which a row holds at zero. Samples at a corner without a record are read at the default code.
+RECORDED_CODES = {"ss_cold": 4}
 
 # m_f bisection: sae from 0 to 1.28 ns behind the crossing, 8 steps to 5 ps
 MF_WINDOW = 1280e-12
@@ -52,11 +57,12 @@ def measure(wave, reads, vdd, trip):
     for index, (code, row, word) in enumerate(reads):
         edge = read_edge(index)
         found = results.setdefault(code, {"trip": trip, "margin": math.inf, "latest": -math.inf,
-                                          "last_column": None, "correct": True})
+                                          "last_column": None, "correct": True, "errors": 0})
         sample = edge + PERIOD - SAMPLE_BEFORE_EDGE
         for bit in range(BITS):
             if (waves.value_at(time, wave[f"v(rdata{bit})"], sample) > vdd / 2) != bool(word >> bit & 1):
                 found["correct"] = False
+                found["errors"] += 1
         if word != 0xFFFF:
             continue
         sae = waves.crossings(time, wave["v(sae)"], vdd / 2, rising=True, start=edge, stop=edge + PERIOD)
@@ -116,6 +122,23 @@ def report(results, code):
     failing = [each for each in sorted(results, reverse=True) if not results[each]["correct"]]
     print(f"first_fail_code = {failing[0] if failing else -1}")
     print(f"trim_code = {code}")
+
+
+# READ BITLINE COUPLING
+
+def coupling(text, nets=("wbl", "wblb")):
+    """The column's capacitance from rbl to each of nets, summed over the netlist's two-terminal capacitors."""
+    lines = column_subcircuit(text)[1]
+    found = {net: 0.0 for net in nets}
+    for line in lines:
+        words = line.split()
+        if words[0][0] not in "cC" or len(words) != 4:
+            continue
+        ends = {words[1].lower(), words[2].lower()}
+        for net in nets:
+            if ends == {"rbl", net}:
+                found[net] += spice_value(words[3])
+    return found
 
 
 # M_F BISECTION
@@ -247,6 +270,37 @@ def compare_main(arguments):
     return 1 if problems else 0
 
 
+# GUARD OVER THE CORNERS
+
+GUARD_SPREAD_LIMIT_PS = 150
+
+
+def guards(folder, corners):
+    """Each corner's guard at the default code from a finished run, and the spread of those guards."""
+    found = {}
+    for corner in corners:
+        printed = figures(pathlib.Path(folder) / corner / "command.log")
+        if "default_guard_ps" not in printed:
+            raise BenchError(f"the run at {corner} printed no default_guard_ps")
+        found[corner] = printed["default_guard_ps"]
+    return found, max(found.values()) - min(found.values())
+
+
+def guards_main(arguments):
+    if len(arguments) < 2:
+        print("usage: trim_bench.py guards RUNS CORNER...", file=sys.stderr)
+        return 2
+    try:
+        found, spread = guards(arguments[0], arguments[1:])
+    except BenchError as error:
+        print(f"trim guards: {error}", file=sys.stderr)
+        return 1
+    for corner, value in found.items():
+        print(f"{corner:8} {value:8.1f} ps")
+    print(f"spread   {spread:8.1f} ps (at most {GUARD_SPREAD_LIMIT_PS} ps is the target)")
+    return 0
+
+
 # MAIN
 
 def nominal_header(folder, header):
@@ -260,44 +314,70 @@ def nominal_header(folder, header):
     return path
 
 
+def corner_run(folder, header, netlist, vdd, corner, kind):
+    results, code = search(folder, header, netlist, vdd, kind)
+    report(results, code)
+    if corner in RECORDED_CODES:
+        print(f"code_against_record = {code - RECORDED_CODES[corner]}")
+    chosen = results[code]
+    if kind == "reduced":
+        m_f = smallest_margin(folder, header, netlist, vdd, chosen["trip"])
+        print(f"m_f_ps = {m_f * 1e12:.6g}")
+        steps = smallest_step(results)
+        if not steps:
+            raise BenchError("no two neighbouring codes have a margin, so there is no step")
+        print(f"m_f_plus_step_ps = {(m_f + steps[0]) * 1e12:.6g}")
+        print(f"default_margin_ps = {results[DEFAULT_CODE]['margin'] * 1e12:.6g}")
+        print(f"default_guard_ps = {(results[DEFAULT_CODE]['margin'] - m_f) * 1e12:.6g}")
+        bitlines = bitline_capacitances(folder, header, netlist, vdd)
+        print(f"data_bitline_ff = {bitlines['data'] * 1e15:.6g}")
+        print(f"reduced_bitline_ff = {bitlines['reduced'] * 1e15:.6g}")
+        print(f"replica_bitline_ff = {bitlines['replica'] * 1e15:.6g}")
+        print(f"replica_load_ratio = {bitlines['replica'] / bitlines['data']:.4g}")
+        for name, value in coupling(netlist_text(netlist)).items():
+            print(f"rbl_to_{name}_ff = {value * 1e15:.6g}")
+    if not chosen["correct"]:
+        raise BenchError(f"the read at the chosen code {code} came back wrong")
+    print(f"last_column = {chosen['last_column']}")
+    print(f"sense_margin_ps = {chosen['margin'] * 1e12:.6g}")
+
+
+def sample_run(folder, header, netlist, vdd, corner, kind):
+    """One mismatch sample, read at its corner's recorded code or else at the default code, against the same reads
+    with mismatch off."""
+    code = RECORDED_CODES.get(corner, DEFAULT_CODE)
+    reads = sample_schedule(code)
+    nominal = nominal_header(folder, header)
+    simulate(folder, "nominal", deck(nominal, netlist, reads, kind))
+    reference = measure(waves.read(folder / "trim.dat"), reads, vdd, trip_point(folder, nominal, netlist, vdd))[code]
+    simulate(folder, "sample", deck(header, netlist, reads, kind))
+    found = measure(waves.read(folder / "trim.dat"), reads, vdd, trip_point(folder, header, netlist, vdd))
+    chosen = found[code]
+    print(f"delta_ps = {delta(chosen, reference) * 1e12:.6g}")
+    print(f"last_column = {chosen['last_column']}")
+    if corner in RECORDED_CODES:
+        print(f"trim_code = {code}")
+        if not chosen["correct"]:
+            raise BenchError(f"the read at the corner's code {code} came back wrong")
+        print(f"sense_margin_ps = {chosen['margin'] * 1e12:.6g}")
+    else:
+        print(f"default_code = {code}")
+        print(f"default_margin_ps = {chosen['margin'] * 1e12:.6g}")
+        print(f"default_code_errors = {sum(each['errors'] for each in found.values())}")
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     sample = bool(os.environ.get("SIGNOFF_SEED"))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     kind = os.environ.get("TRIM_DECK", "reduced")
     try:
         if kind not in DECKS:
             raise BenchError(f"TRIM_DECK={kind!r} is not one of {', '.join(DECKS)}")
-        if not sample:
-            results, code = search(folder, header, netlist, vdd, kind)
-            report(results, code)
-            chosen = results[code]
-            if kind == "reduced":
-                m_f = smallest_margin(folder, header, netlist, vdd, chosen["trip"])
-                print(f"m_f_ps = {m_f * 1e12:.6g}")
-                steps = smallest_step(results)
-                if not steps:
-                    raise BenchError("no two neighbouring codes have a margin, so there is no step")
-                print(f"m_f_plus_step_ps = {(m_f + steps[0]) * 1e12:.6g}")
-                bitlines = bitline_capacitances(folder, header, netlist, vdd)
-                print(f"data_bitline_ff = {bitlines['data'] * 1e15:.6g}")
-                print(f"reduced_bitline_ff = {bitlines['reduced'] * 1e15:.6g}")
-                print(f"replica_bitline_ff = {bitlines['replica'] * 1e15:.6g}")
-        else:
-            # The corner's code comes from the same search with mismatch off, then this sample is measured at that code.
-            results, code = search(folder, nominal_header(folder, header), netlist, vdd, kind)
-            print(f"trim_code = {code}")
-            reads = sample_schedule(code)
-            trip = trip_point(folder, header, netlist, vdd)
-            simulate(folder, "sample", deck(header, netlist, reads, kind))
-            chosen = measure(waves.read(folder / "trim.dat"), reads, vdd, trip)[code]
-            print(f"delta_ps = {delta(chosen, results[code]) * 1e12:.6g}")
-        if not chosen["correct"]:
-            raise BenchError(f"the read at the chosen code {code} came back wrong")
-        print(f"last_column = {chosen['last_column']}")
-        print(f"sense_margin_ps = {chosen['margin'] * 1e12:.6g}")
+        (sample_run if sample else corner_run)(folder, header, netlist, vdd, corner, kind)
     except (BenchError, trim_search.RejectedDie, waves.WaveError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
@@ -307,4 +387,6 @@ def main():
 if __name__ == "__main__":
     if sys.argv[1:2] == ["compare"]:
         sys.exit(compare_main(sys.argv[2:]))
+    if sys.argv[1:2] == ["guards"]:
+        sys.exit(guards_main(sys.argv[2:]))
     sys.exit(main())

@@ -251,3 +251,41 @@ def test_latch_deck_lumps_the_idle_columns_when_given_their_loads(tmp_path):
 def test_unknown_idle_columns_fail(tmp_path):
     with pytest.raises(BenchError, match="neither lumped nor whole"):
         trim_bench.smallest_margin(tmp_path, "header.spice", "cells.spice", 1.8, 1.0, idle="half")
+
+
+# READ BITLINE COUPLING
+
+def test_coupling_sums_both_terminal_orders_and_ignores_other_nets():
+    text = "\n".join([".subckt column wbl wblb rbl vdd vss", "Cw46 rbl wbl 2.17868e-15", "Cw47 wblb rbl 3.0f",
+                      "Cw48 WBLB RBL 0.5f", "Cw1 d rbl 4.5e-17", "Cw9 rbl vss 9f", "R1 rbl wbl 10", ".ends column", ""])
+    found = trim_bench.coupling(text)
+    assert found["wbl"] == pytest.approx(2.17868e-15)
+    assert found["wblb"] == pytest.approx(3.5e-15)
+
+
+def test_coupling_fails_without_a_column_or_on_a_garbled_value():
+    with pytest.raises(BenchError):
+        trim_bench.coupling(".subckt other a b\nC1 a b 1f\n.ends other\n")
+    with pytest.raises(BenchError):
+        trim_bench.coupling(".subckt column rbl wbl\nC1 rbl wbl lots\n.ends column\n")
+
+
+# GUARD OVER THE CORNERS
+
+def test_guards_and_their_spread_in_either_order(tmp_path):
+    for corner, guard in (("tt", "154.2"), ("fs_hot", "98.5"), ("sf_cold", "365.0")):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "command.log").write_text(f"trim_code = 4\ndefault_guard_ps = {guard}\n")
+    for corners in (["tt", "fs_hot", "sf_cold"], ["sf_cold", "tt", "fs_hot"]):
+        found, spread = trim_bench.guards(tmp_path, corners)
+        assert found["fs_hot"] == pytest.approx(98.5)
+        assert spread == pytest.approx(266.5)
+
+
+def test_guards_fail_on_a_missing_figure_or_run(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("trim_code = 4\n")
+    with pytest.raises(BenchError):
+        trim_bench.guards(tmp_path, ["tt"])
+    with pytest.raises(BenchError):
+        trim_bench.guards(tmp_path, ["ss_cold"])
