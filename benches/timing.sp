@@ -104,14 +104,15 @@ xdata_even_pin data_even_source 0 0 vdd vdd data_even sky130_fd_sc_hd__buf_4 $ e
 xdata_odd_pin data_odd_source 0 0 vdd vdd data_odd sky130_fd_sc_hd__buf_4
 
 * DEVICE UNDER TEST
+* trim held at the default code 3
 xdut clk wen waddr0 waddr1 waddr2 waddr3
 + data_even data_odd data_even data_odd data_even data_odd data_even data_odd
 + data_even data_odd data_even data_odd data_even data_odd data_even data_odd
-+ ren raddr0 raddr1 raddr2 raddr3 sae
++ ren raddr0 raddr1 raddr2 raddr3 vdd vdd 0 sae
 + wa0 wa1 wa2 wa3 wen_en wdrv wpre_b
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15
-+ ra0 ra1 ra2 ra3 ren_en rpre_b rwl_rep
++ ra0 ra1 ra2 ra3 ren_en rpre_b rwl_rep trim_q0 trim_q1 trim_q2
 + vdd 0 port_timing
 
 xwdec wa0 wa1 wa2 wa3 wen_en wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 row_decoder

@@ -70,6 +70,11 @@ module linebuf #(
     for (int row = 0; row < 16; row++)
       array[row] = 'x;
 
+  // TRIM REGISTER
+  // Loaded at every rising edge, reads or not. A read takes the code loaded at its own edge, and a later change
+  // of the pins reaches only the next read.
+  logic [2:0] trim_q;
+
   // PORTS
   // A latch clocked before its bitline has crossed by m_f still sees the precharged bitline and reads 0.
   // A read of the row written at the same edge is undefined and returns X. Icarus 13 gives 1 for $isunknown
@@ -78,13 +83,14 @@ module linebuf #(
     logic [15:0] word;
     real access;
 
+    trim_q = trim;
     if (ren) begin
       word = array[raddr];
-      if ($isunknown(raddr) || $isunknown(trim) || (wen !== 1'b0 && waddr == raddr))
+      if ($isunknown(raddr) || $isunknown(trim_q) || (wen !== 1'b0 && waddr == raddr))
         word = 'x;
-      else if (sense_margin(trim) < m_f)
+      else if (sense_margin(trim_q) < m_f)
         word = '0;
-      access = read_access(trim);
+      access = read_access(trim_q);
       rdata <= #(access) word;
     end
 

@@ -30,9 +30,10 @@ def netlist():
              f".subckt linebuf {pins}", ""]
 
     lines += ["* PORT TIMING",
-              "xtiming clk wen " + " ".join([names("waddr", 4), names("wdata", BITS), "ren", names("raddr", 4), "sae",
-                                             names("wa", 4), "wen_en wdrv wpre_b", names("d", BITS), names("db", BITS),
-                                             names("ra", 4), "ren_en rpre_b rwl_rep_0 vdd vss port_timing"]), ""]
+              "xtiming clk wen " + " ".join([names("waddr", 4), names("wdata", BITS), "ren", names("raddr", 4),
+                                             names("trim", 3), "sae", names("wa", 4), "wen_en wdrv wpre_b",
+                                             names("d", BITS), names("db", BITS), names("ra", 4),
+                                             "ren_en rpre_b rwl_rep_0", names("trim_q", 3), "vdd vss port_timing"]), ""]
 
     lines += ["* DECODERS",
               "xwrite_decoder " + " ".join([names("wa", 4), "wen_en", names("wwl", WORDS), "vdd vss row_decoder"]),
@@ -45,7 +46,7 @@ def netlist():
         lines.append(f"xcolumn{bit} " + " ".join([names("wwl", WORDS), names("rwl", WORDS),
                                                   f"rpre_b sae wpre_b wdrv d{bit} db{bit} rdata{bit} vdd vss column"]))
     lines += ["", "* REPLICA AT THE FAR END OF THE ROW",
-              f"xreplica rwl_rep_{BITS + 1} rpre_b trim0 trim1 trim2 sae vdd vss replica_column", ""]
+              f"xreplica rwl_rep_{BITS + 1} rpre_b trim_q0 trim_q1 trim_q2 sae vdd vss replica_column", ""]
 
     lines += ["* REPLICA WORDLINE"] + replica_wordline()
     lines += [".ends linebuf", ""]

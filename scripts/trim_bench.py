@@ -222,9 +222,10 @@ def port_inputs(cycles, edges, inputs):
 def read_port():
     """Read timing, read decoder and the replica column with its wordline driver, as in the linebuf top."""
     names = gen_linebuf.names
-    return ["xread clk ren " + names("raddr", 4) + " sae " + names("ra", 4) + " ren_en rpre_b rwl_rep_0 vdd 0 read_timing",
+    return ["xread clk ren " + names("raddr", 4) + " " + names("trim", 3) + " sae " + names("ra", 4)
+            + " ren_en rpre_b rwl_rep_0 " + names("trim_q", 3) + " vdd 0 read_timing",
             "xdecoder " + names("ra", 4) + " ren_en " + names("rwl", WORDS) + " vdd 0 row_decoder",
-            f"xreplica rwl_rep_{BITS + 1} rpre_b trim0 trim1 trim2 sae vdd 0 replica_column",
+            f"xreplica rwl_rep_{BITS + 1} rpre_b trim_q0 trim_q1 trim_q2 sae vdd 0 replica_column",
             *gen_linebuf.replica_wordline(ground="0")]
 
 

@@ -1,4 +1,5 @@
-.subckt read_timing clk ren raddr0 raddr1 raddr2 raddr3 sae ra0 ra1 ra2 ra3 ren_en rpre_b rwl_rep vdd vss
+.subckt read_timing clk ren raddr0 raddr1 raddr2 raddr3 trim0 trim1 trim2 sae
++ ra0 ra1 ra2 ra3 ren_en rpre_b rwl_rep trim_q0 trim_q1 trim_q2 vdd vss
 
 * CLOCK
 xclock clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_4 $ six registers, a faster edge for the read
@@ -9,6 +10,18 @@ xreg_addr0 clk_buf raddr0 vss vss vdd vdd ra0 sky130_fd_sc_hd__dfxtp_2
 xreg_addr1 clk_buf raddr1 vss vss vdd vdd ra1 sky130_fd_sc_hd__dfxtp_2
 xreg_addr2 clk_buf raddr2 vss vss vdd vdd ra2 sky130_fd_sc_hd__dfxtp_2
 xreg_addr3 clk_buf raddr3 vss vss vdd vdd ra3 sky130_fd_sc_hd__dfxtp_2
+
+* TRIM REGISTER
+* The code is taken at the edge so that a change never reaches a read in flight. Its outputs are needed
+* only by the replica crossing, a nanosecond or more later, so the register has its own small clock
+* buffer and adds no load to clk_buf.
+xclock_trim clk vss vss vdd vdd clk_trim sky130_fd_sc_hd__clkbuf_1 $ three clock pins
+xreg_trim0 clk_trim trim0 vss vss vdd vdd trim_q0 sky130_fd_sc_hd__dfxtp_1 $ an inverter and four AND3 inputs
+xreg_trim1 clk_trim trim1 vss vss vdd vdd trim_q1 sky130_fd_sc_hd__dfxtp_1
+xreg_trim2 clk_trim trim2 vss vss vdd vdd trim_q2 sky130_fd_sc_hd__dfxtp_1
+cwire_trim0 trim_q0 vss 12f $ wire estimate, 80 um along the row to the replica
+cwire_trim1 trim_q1 vss 12f
+cwire_trim2 trim_q2 vss 12f
 
 * DUMMY REGISTER
 xreg_toggle clk_buf toggle_next vss vss vdd vdd toggle sky130_fd_sc_hd__dfxtp_2

@@ -2,15 +2,15 @@
 
 lark-linebuf is a 16-word by 16-bit SRAM macro with one write port and one read port, for the line buffer of an image sensor's pixel pipeline. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, with sky130_fd_sc_hd cells for its registers and timing logic, and runs at 100 MHz from 1.62 to 1.98 V over -40 to 85 C. Both ports sample on the rising clock edge. A read of the row that is written in the same cycle is undefined.
 
-Each bit is an 8T cell: a 6T latch written differentially through two access devices, and a two-transistor read stack (0.55/0.60 um) on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A read is self-timed. A replica bitline with four always-on stacks crosses the sense trip point well ahead of any data bitline, and a delay set by a 3-bit trim code (lower is earlier) turns that crossing into the sense-latch clock, sae. The default code on the pins is 3.
+Each bit is an 8T cell: a 6T latch written differentially through two access devices, and a two-transistor read stack (0.55/0.60 um) on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A read is self-timed. A replica bitline with four always-on stacks crosses the sense trip point well ahead of any data bitline, and a delay set by a 3-bit trim code (lower is earlier) turns that crossing into the sense-latch clock, sae. The code is registered at the rising clock edge, so a change of the pins reaches only the next read. The default code on the pins is 3.
 
 ```
  clk  wen waddr[3:0] wdata[15:0]          ren raddr[3:0]        trim[2:0]
   |    |      |          |                  |      |                |
  +----------------------------------------------------------------------+
- | port_timing: registers, dummy register, write and read sequencing    |
+ | port_timing: port and trim registers, dummy register, sequencing     |
  +----------------------------------------------------------------------+
-   | wen_en, wa        | wdrv, d/db, wpre_b   | ren_en, ra     | rpre_b   | rwl_rep
+   | wen_en, wa        | wdrv, d/db, wpre_b   | ren_en, ra     | rpre_b   | rwl_rep, trim_q
  +---------+   +--------------------------------+   +---------+  +-------------+
  | write   |   | column x16 (drawn): 16 bitcells|   | read    |  | replica     |
  | decoder |-->| write precharge and driver,    |<--| decoder |  | column,     |
@@ -38,6 +38,7 @@ Figures come from the extracted column wherever a bench simulates one (macro and
 | sense margin at the code that the search chooses | 150 ps | 338 ps (ff_hot) | extracted column | trim, all five corners |
 | sense margin in the mismatch run, every sample | 150 ps | 558 ps (sample 20 of 20) | extracted column | trim, 20 samples at ss_cold |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
+| errors with the trim pins changing at every phase of a read, against reads at the registered code | 0 | 0 at tt and ss_cold; sae within 0.5 ps of the constant-code read | extracted column | trim_change, tt and ss_cold (`signoff sim` on 2026-12-25, not yet in a clean-clone run) |
 | model read access against the transistors, default code 3 | 10 % | 1.79 % (ss_cold), 0.85 % at tt, 1.27 % ff_hot, 0.27 % sf_cold, 1.03 % fs_hot | model against extracted column | model, all five corners |
 | trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | the same at tt, ss_cold, sf_cold and fs_hot; 3 against 4 at ff_hot (pending, `model_trim_code`) | model against extracted column | `scripts/model_records.py` on the model and trim runs of the same CI run |
 | March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist (`make bist`) |
@@ -108,7 +109,7 @@ Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/
 | spice | hand-written levels above: column, replica_column, row_decoder, write_timing, read_timing, port_timing; linebuf is typed out by scripts/gen_linebuf.py |
 | layout | column.tcl, the Magic script that draws the bitcell, the periphery cells and the column |
 | benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, column_function, timing; the model's read bench (model/), and the March C- bench, the reset test and the tester's trim loop (bist/) |
-| scripts | bench post-processing, the trim, model, bist and flow benches, the production trim search, the model's records, the datasheet plots, the macro area and the layout plot |
+| scripts | bench post-processing, the trim, trim change, model, bist and flow benches, the production trim search, the model's records, the datasheet plots, the macro area and the layout plot |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configurations of the crossings run, outside CI |
 | doc | datasheet and its plots, design review, design failures, crossings and the column plot |
@@ -132,10 +133,12 @@ Each bench's time a run below is its wall time inside the clean-clone `.ci/run` 
 | standby (20 ns) | 1 | 1.1 min | small |
 | column configuration (DRC, LVS, extraction, 3 corners of its bench, its fault) | 1 | under 1 min | small |
 | model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 1.7 to 2.1 min | 1.6 GB |
+| trim_change (register sweep, then a constant-code and a changing run of four reads at a 10 ps step) | 5 | 6.5 to 6.9 CPU min at tt and ss_cold (`/usr/bin/time -v` on `signoff sim`) | 1.7 GB |
 | bist (March C- bench on the model, four planted cell faults, reset test) | 1 | under 1 s | small |
 | flow (stock OpenROAD flow on the self-test logic, 213 cells) | 1 | 1.4 min | 0.6 GB |
 | faults of linebuf: standby at ff_hot, March element order, eight replica stacks on (the model bench at five corners) | 7 | 1.1 min, under 1 s, 1.9 to 2.1 min | 1.6 GB (model) |
+| fault of linebuf: trim bit 2 past its register (the trim_change bench at five corners) | 5 | 6.5 CPU min at tt | 1.7 GB |
 
-The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` of c6be2f6 took 42.6 minutes of wall time and 223 CPU minutes on a clean clone with an empty HOME, against CI's 60-minute aim: 36.0 minutes to the end of the linebuf rows, then 6.0 minutes of faults, since signoff runs the faults after every row and the replica fault's five model runs go two at a time. The same work in the clean-clone `.ci/run` of b74c675, which changed only docs and generated model files, took 50.8 minutes and 266 CPU minutes (43.3 minutes of rows, 7.1 of faults), so the same run spreads by about a fifth on this machine and leaves about 9 minutes of the hour at its slowest. The run before c6be2f6, of 964c141, took 66.5 minutes and 311 CPU minutes, when each m_f bisection still simulated 15 idle columns (Design failures, section m_f bisection held CI past its hour). The macro runs (about 98 CPU minutes) and the trim samples (about 77) are most of it. On a 2-core machine the same work would take about 1 hour 55 minutes, inside CI's two hours but with little room.
+The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` of c6be2f6 took 42.6 minutes of wall time and 223 CPU minutes on a clean clone with an empty HOME, against CI's 60-minute aim: 36.0 minutes to the end of the linebuf rows, then 6.0 minutes of faults, since signoff runs the faults after every row and the replica fault's five model runs go two at a time. The same work in the clean-clone `.ci/run` of b74c675, which changed only docs and generated model files, took 50.8 minutes and 266 CPU minutes (43.3 minutes of rows, 7.1 of faults), so the same run spreads by about a fifth on this machine and leaves about 9 minutes of the hour at its slowest. The run before c6be2f6, of 964c141, took 66.5 minutes and 311 CPU minutes, when each m_f bisection still simulated 15 idle columns (Design failures, section m_f bisection held CI past its hour). The macro runs (about 98 CPU minutes) and the trim samples (about 77) are most of it. On a 2-core machine the same work would take about 1 hour 55 minutes, inside CI's two hours but with little room. The trim_change bench and its fault, added after those runs, bring about 65 CPU minutes more (ten runs of 6.5 to 6.9 minutes, measured at tt and ss_cold only), and the fault's five runs come after every row, so they have not yet been timed in a clean-clone run and may push CI past its hour.
 
 The SNM bench used to take about 25 s a run, since its DC sweeps converged only through gmin and source stepping, and the first trim deck took 7 to 10 CPU minutes a run with 16 whole columns. The reduced deck moves the margin at the chosen code by 6 ps or less at tt and ss_cold (`make trim-compare`).

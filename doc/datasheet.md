@@ -50,6 +50,20 @@ rdata changes only after sae and holds until the next read's sae, also through c
 
 trim[2:0] sets the delay from the replica's crossing to sae. Code 0 is designed to read wrong at every corner, and each higher code adds one delay stage. The default code 3 is the lowest that gives at least 150 ps of sense margin at every corner without trimming.
 
+The trim pins are registered at the rising clock edge by three flip-flops in the read timing, and a read uses the code registered at its own edge. A change of the pins at any other time reaches only the next read, so the host can reload the code, and the tester can switch test_mode, while a read is in flight. A change inside the setup and hold window gives the next read an undefined code, which can mix old and new bits (a change from 3 to 4 can be taken as 0).
+
+| corner | setup (ps) | hold (ps) | clock to register output (ps) |
+|---|---|---|---|
+| tt | -8 | 52 | 353 |
+| ss_cold | 6 | 91 | 618 |
+| ff_hot | -16 | 47 | 264 |
+| sf_cold | 39 | 97 | 553 |
+| fs_hot | -25 | 45 | 399 |
+
+Setup and hold are measured between mid-supply crossings at the pins, clk and trim each driven through a sky130_fd_sc_hd__buf_2 from 100 ps source edges, and each is the worse of a rising and a falling pin. A change is taken when the register output moves within 110 % of its clean clock-to-output delay, and held off when the output moves by less than 10 % of the supply. A negative setup means that the pin may still change after the clock's crossing, since the register's own clock buffer delays its edge. The source is the schematic read timing, swept by the trim_change bench (`TRIM_CHANGE_SWEEP_ONLY=1 signoff sim signoff/linebuf.toml trim_change` at the five corners, 5 ps largest time step, bisection to 6 ps). The worst corner is sf_cold, so the trim pins must be stable from 50 ps before to 100 ps after the clock's rising edge.
+
+The trim_change bench runs the trim bench's read path (read timing, decoder, replica and 16 reduced columns cut from the extracted column) at a 10 ps largest time step. It reads ones (row 15) three times and zeros (row 0) once while the trim pins change at every phase of the read: just outside the setup time before the edge, across the edge, and at the read enable, the wordline, the replica crossing, sae and 300 ps after sae. The changes run between 3 and 4, whose steps pass through code 0 since the falling bits move 100 ps ahead of the rising ones, and between 7 and 0. It counts the rdata bits that come back wrong where a read at the constant code registered at the edge, in a second run, comes back right, and the largest difference of sae from that run.
+
 In production the trim search steps the code down from 7 and stops at the first code whose read fails, then sets the code one guard step above the last pass. The die is rejected when its pass log is empty or garbled, when code 7 fails, when the last pass is at code 7, or when code 0 passes. The tester writes the pass log from bist_pass, one line a code tried, 'CODE pass' or 'CODE fail', as scripts/trim_search.py describes; benches/bist/tester_tb.sv is that loop on the model.
 
 ### Test mode
@@ -72,7 +86,7 @@ The worst read access is 3.64 ns at ss_cold, 0.36 ns inside the limit. At tt it 
 
 ![Read access by corner](read_access.png)
 
-Both ports run every cycle at 100 MHz. The macro bench runs 52 cycles at a 10 ns period, with every input changed on the falling clock edge through a sky130_fd_sc_hd__buf_2 from 100 ps edges. Input setup and hold times have not been characterized beyond that.
+Both ports run every cycle at 100 MHz. The macro bench runs 52 cycles at a 10 ns period, with every input changed on the falling clock edge through a sky130_fd_sc_hd__buf_2 from 100 ps edges. Input setup and hold times have not been characterized beyond that, except those of the trim pins (Trim code).
 
 The same macro runs print design figures that have no limit of their own, each the worst over the five corners.
 
@@ -136,13 +150,13 @@ The column is drawn and measured from its layout. The rest of the macro is not d
 
 | block | copies | source | area each (um2) | area (um2) |
 |---|---|---|---|---|
-| port_timing | 1 | 94 standard cells | 980.9 | 980.9 |
+| port_timing | 1 | 98 standard cells | 1044.8 | 1044.8 |
 | row_decoder | 2 | 52 standard cells | 245.2 | 490.5 |
 | column | 16 | drawn | 326.2 | 5219.0 |
 | replica_column | 1 | one drawn column and 34 standard cells | 495.1 | 495.1 |
-| total | | | | 7185.5 |
+| total | | | | 7249.3 |
 
-The drawn column is 4.60 um wide and 70.91 um tall (326.2 um2, which the column's sign-off run also reports), of which 19.39 um is the periphery below row 0. The bitcell is 4.60 um wide at a row pitch of 3.22 um (14.81 um2), since mirrored pairs share their contacts. The table comes from `python3 scripts/macro_area.py` on the netlists of cce43ad after `make layout`.
+The drawn column is 4.60 um wide and 70.91 um tall (326.2 um2, which the column's sign-off run also reports), of which 19.39 um is the periphery below row 0. The bitcell is 4.60 um wide at a row pitch of 3.22 um (14.81 um2), since mirrored pairs share their contacts. The table comes from `python3 scripts/macro_area.py` after `make layout`, on the netlists of cce43ad with the trim register added to the read timing (three sky130_fd_sc_hd__dfxtp_1 and a sky130_fd_sc_hd__clkbuf_1, 63.8 um2).
 
 ## Operating range
 
