@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). A second round on the revised read path, CI budget and column layout added R14 to R17. Every fix below is in the design. No limit was eased.
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). A second round on the revised read path, CI budget and column layout added R14 to R17. A third round on the signed-off design and the plan beyond the specification added R18 to R30, the last found by simulation while R18 was checked. Fixes that later stages carry name their stage, and rows whose fix is not built yet say so and stand in the pending list. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -100,10 +100,75 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R16
      - The CI table did not add up. Each sample repeats the corner's search, so 20 samples on the first deck cost about 100 CPU minutes, and a cheaper search used only in the samples could pick another code.
      - serious
-     - A reduced trim deck simulates only what sets the read timing, and the corner runs and the samples use the same deck and search. A make target compares it once with the full deck.
-     - README, CI section (measured costs and the whole run's wall time); make trim-compare
+     - A reduced trim deck simulates only what sets the read timing, and a make target compares it once with the full deck. The samples no longer repeat the search. Each reads at the code recorded for its corner, and the corner run's code is held equal to that record by the recorded_code row, so no sample can read at a code that its corner's search did not pick.
+     - README, CI section (measured costs and the whole run's wall time); make trim-compare; recorded_code at ss_cold
    * - R17
      - With the column drawn, the trim bench still simulated the schematic column, which it included by path, and the replica kept a wire estimate that the data bitline no longer had, so the replica stopped tracking.
      - serious
      - Every bench takes the column from the configuration's cell list, so the macro and trim benches simulate the extracted column. The replica bitline carries the extracted data bitline's wiring capacitance, both bitlines' capacitance are printed, and the wordline, sae and control wire estimates that the drawn column holds are gone from the level above.
      - macro and trim benches on the extracted column; trim bench prints data_bitline_ff and replica_bitline_ff
+   * - R18
+     - At fs_hot the default code 3 had 237 ps of margin against an m_f of 235 ps, but the margin came from a 50 ps step that reads 20 to 55 ps high. At a 10 ps step code 3 reads wrong at fs_hot with no mismatch.
+     - serious
+     - The trim deck runs at a truncation-error tolerance of 1 with its 50 ps cap, within 6 ps of a 10 ps run at fs_hot. The default code is now 4, the lowest that reads right at every corner at that accuracy. Its guard, margin less m_f, is held to the mean plus 3 sigma of delta (158 ps) by the default_guard row, which code 4 misses at some corners, so the row stands in the pending list. fs_hot gets ten mismatch samples at the default code.
+     - make step-check (trim bench at tt, ss_cold and fs_hot); default_guard at every corner; default_code_mismatch, 10 samples at fs_hot
+   * - R19
+     - The macro bench ran at a 100 ps step where sae lands 100 to 240 ps late, more than the default code's guard, so its errors row passed whether or not the latch read right.
+     - serious
+     - The macro deck keeps its 100 ps cap at a truncation-error tolerance of 1, which at fs_hot lies within 1 ps of a 25 ps run and within 7 ps of a 10 ps run for 1.7 times the old run's time. It prints every read's sae lead and the smallest for reads alone and reads beside a write.
+     - make step-check (macro bench at tt, ss_cold and fs_hot); sae_lead_alone_min_ps and sae_lead_beside_write_min_ps at every corner
+   * - R20
+     - The trim pins reached the decode unclocked, so a change from 3 to 4 during a read could pass through code 0 and fire sae about 0.2 ns early.
+     - moderate
+     - Three flip-flops in the read timing take the code at the clock on their own clock buffer. The datasheet gives the pins' setup and hold.
+     - trim_change bench at every corner, changing the pins at every phase of a read; the fault trim_bit_unregistered
+   * - R21
+     - A mismatch sample times its columns against a trip point from a spare sense stage with its own draw, and leaves out each column's own sense offset.
+     - moderate
+     - Not built yet. Each column is to be timed by its own sense stage. Listed in the pending list as own_sense_timing.
+     - none yet
+   * - R22
+     - A guarded default code adds a step, and with today's read current even perfect tracking leaves about 3.55 ns at ss_cold, so 3.3 ns cannot be met by the sae leg alone.
+     - serious
+     - Not built yet. The read current is the main lever, with code 0 kept wrong by a code-0 path that does not wait on the replica. The read access targets stand in the pending list as read_access_budget.
+     - README, read path at every corner; macro read access at every corner
+   * - R23
+     - An enable sped up on its own would leave the address complements about 0.05 ns ahead of it, so an old row's wordline pulses.
+     - serious
+     - The enable gains speed only in what it shares with the address path. The macro bench prints the enable's start behind the settled address complements at every corner.
+     - address_to_enable_guard_ps from the macro bench at every corner; address_settled_to_ren_en_ns from the timing bench in make crossings
+   * - R24
+     - A replica given extra load in stage 4 and redrawn with a data column's load in stage 5 crosses about 0.23 ns earlier at fs_hot and puts the default code below m_f.
+     - serious
+     - The replica's load is a designed ratio to the data bitline, drawn from the same cells (stage 5). The trim bench prints the ratio now.
+     - replica_load_ratio from the trim bench at every corner; the whole-extraction row of stage 5 at tt, ss_cold, ff_hot and fs_hot
+   * - R25
+     - The stock flow's defaults remove and resize buffers and add a clock tree and tie cells, so the self-timed delay chains collapse and the routed logic no longer matches what the benches simulate.
+     - serious
+     - Stage 5: every instance and net is kept through the flow, and LVS matches the routed block to the simulated netlist.
+     - stage 5, LVS of the logic block and of the top
+   * - R26
+     - Waking from sleep, unreset write registers and the delay chain can write random data into a retained row, and sleep inside a write window collapses the wordline driver.
+     - serious
+     - Stage 6: sleep only at an idle edge, registers and state latches held cleared until a clock after the supply is good, wordlines clamped from the always-on supply.
+     - stage 6, a wake bench at every corner
+   * - R27
+     - Finer steps, the whole-macro extraction and the modes' benches would cost 700 to 950 CPU minutes against 480 in an hour on 8 cores.
+     - serious
+     - Accuracy is bought with the truncation-error tolerance, not a step cap. The mismatch samples read at their corner's recorded code instead of repeating the search, and signoff gets a seventh job, since only the five macro runs need 3.6 GB. Each stage's README starts with its CPU table.
+     - README, CI section (this stage's table and the measured wall time of its clean-clone run)
+   * - R28
+     - With read before write the write starts after sae, which at ss_cold and code 7 is about 4.0 ns, and the write window then ends past the clock's fall.
+     - moderate
+     - Stage 6: the write window is timed from sae with a bounded length and ends before the next edge less the precharge's time.
+     - stage 6, the mode bench at code 7 at ss_cold
+   * - R29
+     - A target on the spread of the margin alone is broken at code 0 already, because the steps follow logic speed and the crossing follows the NMOS stack.
+     - moderate
+     - The target is the spread of the guard at the default code over the five corners, 150 ps or less. The trim bench prints the guard at every corner, and the spread is not met yet (pending as guard_spread).
+     - default_guard_ps at every corner; python3 scripts/trim_bench.py guards RUN CORNERS
+   * - R30
+     - In the drawn column the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB, and one of them falls inside every write's read window, so a read beside a write crosses earlier than a read alone.
+     - serious
+     - The trim bench, which sets the default code, times reads alone. The macro bench prints the sae lead of reads alone and beside a write, and how far a bitline that reads a zero beside a write stays above the trip point. The shield between the bitlines is not drawn yet (pending as rbl_shield).
+     - rbl_to_wbl_ff and rbl_to_wblb_ff from the trim bench; sae_lead_alone_min_ps, sae_lead_beside_write_min_ps and rbl_high_headroom_min_mv from the macro bench at every corner

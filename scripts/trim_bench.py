@@ -13,10 +13,11 @@ from read_decks import (BITS, DECKS, DEFAULT_CODE, ONES_ROW, PERIOD, ZEROS_ROW, 
                         spice_value, trip_point)
 
 SAMPLE_BEFORE_EDGE = 0.3e-9
-# The mismatch run reads each sample at the code that the search picks for its corner without mismatch. A sample
-# cannot see its corner's run, so that code is recorded here, and the corner run prints its own code against the
-# record, which a row holds at zero. Samples at a corner without a record are read at the default code.
-RECORDED_CODES = {"ss_cold": 4}
+# The code that the search picks at each corner without mismatch. A mismatch sample cannot see its corner's run,
+# so the locked mismatch run reads its samples at the code recorded here, and every corner run prints its own code
+# against the record, which a row holds at zero. Samples at other corners are read at the default code.
+RECORDED_CODES = {"tt": 4, "ss_cold": 4, "ff_hot": 4, "sf_cold": 3, "fs_hot": 5}
+SEARCHED_SAMPLES = ("ss_cold",)
 
 # m_f bisection: sae from 0 to 1.28 ns behind the crossing, 8 steps to 5 ps
 MF_WINDOW = 1280e-12
@@ -317,8 +318,9 @@ def nominal_header(folder, header):
 def corner_run(folder, header, netlist, vdd, corner, kind):
     results, code = search(folder, header, netlist, vdd, kind)
     report(results, code)
-    if corner in RECORDED_CODES:
-        print(f"code_against_record = {code - RECORDED_CODES[corner]}")
+    if corner not in RECORDED_CODES:
+        raise BenchError(f"no code is recorded for the corner {corner!r}")
+    print(f"code_against_record = {code - RECORDED_CODES[corner]}")
     chosen = results[code]
     if kind == "reduced":
         m_f = smallest_margin(folder, header, netlist, vdd, chosen["trip"])
@@ -345,7 +347,7 @@ def corner_run(folder, header, netlist, vdd, corner, kind):
 def sample_run(folder, header, netlist, vdd, corner, kind):
     """One mismatch sample, read at its corner's recorded code or else at the default code, against the same reads
     with mismatch off."""
-    code = RECORDED_CODES.get(corner, DEFAULT_CODE)
+    code = RECORDED_CODES[corner] if corner in SEARCHED_SAMPLES else DEFAULT_CODE
     reads = sample_schedule(code)
     nominal = nominal_header(folder, header)
     simulate(folder, "nominal", deck(nominal, netlist, reads, kind))
@@ -355,7 +357,7 @@ def sample_run(folder, header, netlist, vdd, corner, kind):
     chosen = found[code]
     print(f"delta_ps = {delta(chosen, reference) * 1e12:.6g}")
     print(f"last_column = {chosen['last_column']}")
-    if corner in RECORDED_CODES:
+    if corner in SEARCHED_SAMPLES:
         print(f"trim_code = {code}")
         if not chosen["correct"]:
             raise BenchError(f"the read at the corner's code {code} came back wrong")

@@ -13,8 +13,7 @@ PERIOD = read_decks.PERIOD
 ONES, ZEROS = (read_decks.ONES_ROW, 0xFFFF), (read_decks.ZEROS_ROW, 0x0000)
 BITS = read_decks.BITS
 
-# Largest time step. The datasheet's trim pin timing gives the sae shift at this step and at a quarter of it.
-STEP = 10e-12
+STEP = read_decks.STEP  # with the trim deck's truncation-error tolerance
 SKEW = 0.1e-9  # the rising bits of a change follow the falling ones, so 3 to 4 and 4 to 3 pass through code 0
 GUARD = 20e-12  # edge changes keep this far outside the register's measured setup and hold
 AFTER_SAE = 0.3e-9

@@ -105,9 +105,9 @@ def test_deck_swaps_the_trim_sources_and_the_step(tmp_path):
     netlist.write_text((read_decks.ROOT / "spice" / "column.spice").read_text())
     codes = bench.sampled_codes()
     text = bench.deck("header", netlist, bench.READS, codes, bench.reference_moves(codes, codes[0]), codes[0],
-                      {"rise": 0, "fall": 0})
+                      {"rise": 0, "fall": 0}, 10e-12)
     assert text.startswith("trim change bench:")
-    assert "\ntran 10p " in text
+    assert "\ntran 10p " in text and "\n.option trtol=1\n" in text
     assert text.count("\nvtrim") == 3 and "v(trim_q2)" in text
     with pytest.raises(BenchError, match="holds 0 lines"):
         bench.replace_lines("vclk a 0 0\n", r"vtrim\d ", ["x", "y", "z"])

@@ -161,3 +161,19 @@ After them the schematic macro read in 3.62 ns at ss_cold at code 2 (`signoff si
 ## m_f bisection held CI past its hour
 
 The clean-clone `.ci/run` of 964c141 passed but took 66.5 minutes of wall time on 8 cores, over CI's 60. The replica fault's five model runs took 18 minutes after every other check, two at a time, and in each model run and each trim corner run the m_f bisection took about 3.5 of 6 to 7 minutes: its eleven latch runs each simulated 15 idle reduced columns only to load sae and rpre_b. Those columns are now their capacitances on sae and rpre_b (the mean of the two rails' small-signal values, as the model's port deck takes them), and a bisection takes about 20 s. `make mf-compare` (2026-12-24, 19:00 UTC, headers and netlists of the `make model-records` run) gives m_f with the idle columns lumped 4.9 to 5.0 ps above m_f with them whole at tt, ss_cold, ff_hot and sf_cold and 9.9 ps above at fs_hot (225.0 against 234.9 ps), one or two steps of the bisection, on the side that asks for more margin.
+
+## Default code 3 read wrong at fs_hot at a true time step
+
+The trim bench ran at a 50 ps largest step with ngspice's default truncation-error tolerance (trtol 7) and put the default code 3's margin at fs_hot at 237 ps, 2 ps above m_f. At fs_hot with the step alone changed (`signoff sim`, extracted column, 2026-12-25), the margin at code 3 was 178 ps at a 10 ps step and 176 ps at 2.5 ps, against an m_f of 235 ps: code 3 reads wrong there with no mismatch at all. The 50 ps run read every margin 20 to 55 ps high, and m_f, from a 5 ps bisection, did not share that error. With trtol 1 and the same 50 ps cap the margins came within 6 ps of the 10 ps run's, and within 11 ps of the 2.5 ps run's, at 6.1 CPU minutes against 10.4 at 10 ps (trtol 2 stayed 10 to 18 ps high). The trim deck now runs at trtol 1, and the default code is 4, the lowest that reads right at every corner at that accuracy. Code 4's guard over m_f is still short of the mean plus 3 sigma of delta at several corners (`default_guard` in `signoff/pending`).
+
+## Macro bench blind to a late sae
+
+At its 100 ps step the macro bench put sae 100 to 240 ps late, so its errors row passed at fs_hot while a 10 ps run of the same deck read 128 bits wrong at code 3. A 10 ps cap costs about 70 CPU minutes a corner (72 minutes of wall time at fs_hot). The deck keeps its 100 ps cap at trtol 1, which shortens only the steps at edges. At fs_hot and code 4 (`signoff sim`, extracted column) sae's smallest lead over the latest bitline crossing was 349.3 ps for reads alone and 446.7 ps beside a write, and read access 2.848 ns, against 349.1 ps, 446.9 ps and 2.847 ns at a 25 ps cap with the same tolerance and 347.0 ps, 445.0 ps and 2.842 ns at a 10 ps cap with the default one. It took 35 CPU minutes against about 20 before. trtol 2 took 28 minutes but read access 12 ps later than the 10 ps run, and was not kept.
+
+## Mismatch samples repeated the search
+
+Each mismatch sample repeated the corner's search with mismatch off to learn the corner's code. At the accurate step a search costs about 6 CPU minutes, so 20 samples would have cost about 150 CPU minutes, nearly half of CI's hour. The corner's code is now recorded in the trim bench for the samples (code 4 at ss_cold), and the corner run prints its searched code less that record, which the `recorded_code` row holds at zero. A sample runs the same three reads with mismatch off and with its own draw, and takes delta from the two. It costs about 3.5 minutes.
+
+## Trip point by a DC sweep in the macro deck
+
+A DC sweep of a spare sense stage after the macro's transient cost about a second a point on the whole macro, so the trim bench's 0.5 mV sweep would have added about an hour. A high-gain source in its place ran away in the transient, and a slow ramp lagged the DC trip point by up to 21 mV at ss_cold. The spare stage now sits on the bench supply inside a slow integrating loop that holds its output at half the supply. It lands within 0.01 mV of the DC sweep at all five corners on a single stage.
