@@ -13,8 +13,8 @@ xreg_addr3 clk_buf raddr3 vss vss vdd vdd ra3 sky130_fd_sc_hd__dfxtp_2
 
 * TRIM REGISTER
 * The code is taken at the edge so that a change never reaches a read in flight. Its outputs are needed
-* only by the replica crossing, a nanosecond or more later, so the register has its own small clock
-* buffer and adds no load to clk_buf.
+* only at the replica crossing, 0.7 ns or more after they settle (ff_hot), so the register has its own
+* small clock buffer and adds no load to clk_buf.
 xclock_trim clk vss vss vdd vdd clk_trim sky130_fd_sc_hd__clkbuf_1 $ three clock pins
 xreg_trim0 clk_trim trim0 vss vss vdd vdd trim_q0 sky130_fd_sc_hd__dfxtp_1 $ an inverter and four AND3 inputs
 xreg_trim1 clk_trim trim1 vss vss vdd vdd trim_q1 sky130_fd_sc_hd__dfxtp_1

@@ -38,7 +38,7 @@ Figures come from the extracted column wherever a bench simulates one (macro and
 | sense margin at the code that the search chooses | 150 ps | 338 ps (ff_hot) | extracted column | trim, all five corners |
 | sense margin in the mismatch run, every sample | 150 ps | 558 ps (sample 20 of 20) | extracted column | trim, 20 samples at ss_cold |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
-| errors with the trim pins changing at every phase of a read, against reads at the registered code | 0 | 0 at tt and ss_cold; sae within 0.5 ps of the constant-code read | extracted column | trim_change, tt and ss_cold (`signoff sim` on 2026-12-25, not yet in a clean-clone run) |
+| errors with the trim pins changing at every phase of a read, against reads at the registered code | 0 | 0 at tt, ss_cold, ff_hot and fs_hot; sae within 0.5 ps of the constant-code read | extracted column | trim_change, four corners (`signoff sim` on 2026-12-25, sf_cold not run, not yet in a clean-clone run) |
 | model read access against the transistors, default code 3 | 10 % | 1.79 % (ss_cold), 0.85 % at tt, 1.27 % ff_hot, 0.27 % sf_cold, 1.03 % fs_hot | model against extracted column | model, all five corners |
 | trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | the same at tt, ss_cold, sf_cold and fs_hot; 3 against 4 at ff_hot (pending, `model_trim_code`) | model against extracted column | `scripts/model_records.py` on the model and trim runs of the same CI run |
 | March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist (`make bist`) |
