@@ -133,24 +133,24 @@ Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/
 
 `.ci/run` installs what it uses and runs `make check`: the netlists from the xschem schematics, a check that the generated netlists match their scripts, the pytest tests, the column's layout, then `signoff run` on each configuration in `signoff/`. SIGNOFF OPEN passes CI and SIGNOFF FAIL fails it.
 
-Each bench's time a run below is its wall time inside the clean-clone `.ci/run` of c6be2f6, taken from its run folder's file times, with six runs sharing the 8 cores; each run is one single-threaded process, so it is close to its CPU time. Memory is the peak that `/usr/bin/time -v` gave on `signoff sim` of each bench in earlier runs.
+### This stage's CPU budget
 
-| bench | runs in CI | time a run | memory a run |
-|---|---|---|---|
-| macro (extracted column, 52 cycles, reltol 3e-4) | 5 | 17.6 to 21.3 min | 3.5 GB |
-| trim, corner run (search, m_f bisection with the idle columns lumped, capacitance) | 5 | 3.0 to 3.7 min | 1.6 GB |
-| trim, mismatch sample (the corner's search without mismatch, then its own draw) | 20 | 3.6 to 4.1 min | 1.6 GB |
-| snm (transient ramps) | 300 | 0.8 s | small |
-| write_margin | 300 | 0.5 s | small |
-| standby (20 ns) | 1 | 1.1 min | small |
-| column configuration (DRC, LVS, extraction, 3 corners of its bench, its fault) | 1 | under 1 min | small |
-| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 1.7 to 2.1 min | 1.6 GB |
-| trim_change (register sweep, then a constant-code and a changing run of four reads at a 10 ps step) | 5 | 6.5 to 6.9 CPU min at tt and ss_cold (`/usr/bin/time -v` on `signoff sim`) | 1.7 GB |
-| bist (March C- bench on the model, four planted cell faults, reset test) | 1 | under 1 s | small |
-| flow (stock OpenROAD flow on the self-test logic, 213 cells) | 1 | 1.4 min | 0.6 GB |
-| faults of linebuf: standby at ff_hot, March element order, eight replica stacks on (the model bench at five corners) | 7 | 1.1 min, under 1 s, 1.9 to 2.1 min | 1.6 GB (model) |
-| fault of linebuf: trim bit 2 past its register (the trim_change bench at five corners) | 5 | 6.5 CPU min at tt | 1.7 GB |
+The read path's figures now come from a truncation-error tolerance of 1 in the trim and macro decks, which costs more a run, and the stage adds mismatch samples at fs_hot and the trim_change bench. The ceiling is 480 CPU minutes in an hour on 8 cores. Each cost a run below was measured with `/usr/bin/time -v` on `signoff sim` of one bench at one corner on 2026-12-25, with six to eight runs sharing the 8 cores, so it is close to what a run costs inside CI.
 
-The Makefile gives signoff one job for each 3.6 GB of memory, capped at the core count, which is six jobs on this 24 GB, 8-core machine, so five macro runs and a trim run fit at once. The whole `.ci/run` of c6be2f6 took 42.6 minutes of wall time and 223 CPU minutes on a clean clone with an empty HOME, against CI's 60-minute aim: 36.0 minutes to the end of the linebuf rows, then 6.0 minutes of faults, since signoff runs the faults after every row and the replica fault's five model runs go two at a time. The same work in the clean-clone `.ci/run` of b74c675, which changed only docs and generated model files, took 50.8 minutes and 266 CPU minutes (43.3 minutes of rows, 7.1 of faults), so the same run spreads by about a fifth on this machine and leaves about 9 minutes of the hour at its slowest. The run before c6be2f6, of 964c141, took 66.5 minutes and 311 CPU minutes, when each m_f bisection still simulated 15 idle columns (Design failures, section m_f bisection held CI past its hour). The macro runs (about 98 CPU minutes) and the trim samples (about 77) are most of it. On a 2-core machine the same work would take about 1 hour 55 minutes, inside CI's two hours but with little room. The trim_change bench and its fault, added after those runs, bring about 65 CPU minutes more (ten runs of 6.5 to 6.9 minutes, measured at tt and ss_cold only), and the fault's five runs come after every row, so they have not yet been timed in a clean-clone run and may push CI past its hour.
+| bench | runs in CI | CPU min a run, before | CPU min a run, now | CPU min, now |
+|---|---|---|---|---|
+| macro (extracted column, 52 cycles, trtol 1 with a 100 ps cap) | 5 | 17.6 to 21.3 | 35 (fs_hot) | 175 |
+| trim, corner run (search, m_f bisection, capacitances) | 5 | 3.0 to 3.7 | 7.0 (ss_cold) | 35 |
+| trim, mismatch sample at ss_cold (three reads without mismatch, then with its draw, at the recorded code) | 20 | 3.6 to 4.1 (with a search) | 3.7 | 74 |
+| trim, mismatch sample at fs_hot (the same, at the default code) | 10 | none | 3.0 | 30 |
+| trim_change (register sweep, then a constant-code and a changing run of four reads) | 2 | none | 4.3 (tt) | 9 |
+| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 1.7 to 2.1 | about 2.5 | 12 |
+| snm, write_margin, standby, column configuration, flow, bist | 604 | | | 11 |
+| faults: standby, March order, eight replica stacks (model at five corners), trim bit 2 past its register (trim_change at two corners) | 9 | | | 22 |
+| total | | 223 to 266 in all | | about 370 |
 
-The SNM bench used to take about 25 s a run, since its DC sweeps converged only through gmin and source stepping, and the first trim deck took 7 to 10 CPU minutes a run with 16 whole columns. The reduced deck moves the margin at the chosen code by 6 ps or less at tt and ss_cold (`make trim-compare`).
+Two changes pay for it. A mismatch sample no longer repeats its corner's search, which at the new tolerance would cost about 6 minutes a sample (150 minutes for 20), but reads at the code recorded for its corner, and the `recorded_code` row holds every corner run's searched code to that record. And signoff gets seven jobs rather than six: only the five macro runs hold 3.6 GB, every other run 1.7 GB or less, so five macro runs and two others fit in the 24.7 GB of the CI machine with 2 GB to spare. At the 87 % packing of earlier runs, seven jobs give about 6.1 busy cores, so the stage needs about an hour.
+
+RUNTIME_PLACEHOLDER
+
+Memory is the peak that `/usr/bin/time -v` gave on `signoff sim`: 3.5 GB for a macro run, 1.6 to 1.7 GB for a trim, trim_change or model run, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.
