@@ -6,9 +6,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 # A macro run on the extracted column holds 3.5 GB and every other run 1.7 GB or less. There are five macro
 # runs, one a corner, and signoff starts them first, so it gets five jobs for them and one for each further
-# 1.75 GB after 1 GB for the system, and never more jobs than cores: eight on the 25.3 GB, 8-core CI machine,
-# which leaves 2 GB free while five macro runs and three others run. signoff splits the jobs among the faults,
-# so eight jobs also give each of the four faults two.
+# 1.75 GB after 1 GB for the system, and never more jobs than cores: eight on the 25.3 GB, 8-core CI machine.
+# In the clean-clone CI run five macro runs and three trim runs left 1.3 GB of memory available.
 JOBS := $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print 5 + int(($$2 * 1.024 - 5 * 3600000 - 1000000) / 1750000)}' /proc/meminfo); j=$$(( n < m ? n : m )); echo $$(( j < 1 ? 1 : j )))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

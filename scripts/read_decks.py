@@ -192,10 +192,17 @@ def port_inputs(cycles, edges, inputs):
     return lines
 
 
+# The read state latch has no reset, and the operating point can leave it halfway (0.68 V at ss_cold in the model's
+# port deck), from where it fired a read late in the idle cycle that held sae up into the first read. Every read
+# deck starts with the port idle.
+PORT_IDLE = ".ic v(ren_en)=0"
+
+
 def read_port():
-    """Read timing, read decoder and the replica column with its wordline driver, as in the linebuf top."""
+    """Read timing, read decoder and the replica column with its wordline driver, as in the linebuf top, with the port
+    idle at the start."""
     names = gen_linebuf.names
-    return ["xread clk ren " + names("raddr", 4) + " " + names("trim", 3) + " sae " + names("ra", 4)
+    return [PORT_IDLE, "xread clk ren " + names("raddr", 4) + " " + names("trim", 3) + " sae " + names("ra", 4)
             + " ren_en rpre_b rwl_rep_0 " + names("trim_q", 3) + " vdd 0 read_timing",
             "xdecoder " + names("ra", 4) + " ren_en " + names("rwl", WORDS) + " vdd 0 row_decoder",
             f"xreplica rwl_rep_{BITS + 1} rpre_b trim_q0 trim_q1 trim_q2 sae vdd 0 replica_column",

@@ -2,7 +2,7 @@
 
 lark-linebuf is a 16-word by 16-bit SRAM macro with one write port and one read port, for the line buffer of an image sensor's pixel pipeline. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, with sky130_fd_sc_hd cells for its registers and timing logic, and runs at 100 MHz from 1.62 to 1.98 V over -40 to 85 C. Both ports sample on the rising clock edge. A read of the row that is written in the same cycle is undefined.
 
-Each bit is an 8T cell: a 6T latch written differentially through two access devices, and a two-transistor read stack (0.55/0.60 um) on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A read is self-timed. A replica bitline with four always-on stacks crosses the sense trip point well ahead of any data bitline, and a delay set by a 3-bit trim code (lower is earlier) turns that crossing into the sense-latch clock, sae. The code is registered at the rising clock edge, so a change of the pins reaches only the next read. The default code on the pins is 3.
+Each bit is an 8T cell: a 6T latch written differentially through two access devices, and a two-transistor read stack (0.55/0.60 um) on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A read is self-timed. A replica bitline with four always-on stacks crosses the sense trip point well ahead of any data bitline, and a delay set by a 3-bit trim code (lower is earlier) turns that crossing into the sense-latch clock, sae. The code is registered at the rising clock edge, so a change of the pins reaches only the next read. The default code on the pins is 4.
 
 ```
  clk  wen waddr[3:0] wdata[15:0]          ren raddr[3:0]        trim[2:0]
@@ -110,7 +110,7 @@ Build everything and run the tests and the sign-off, as CI does:
 
     make check
 
-Outside CI, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make trim-compare` checks the reduced trim deck against the full one at tt and ss_cold, and `make model-records` runs the model and trim benches at the five corners, types out the model's parameter files model/corners/*.args, runs a whole March C- on the model at every corner and code, and compares the production search on the tester loop's pass log with the trim bench's code (datasheet, section Model).
+Outside CI, `make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at their time step and at a quarter of it and compares every time figure (section Time step), `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make trim-compare` checks the reduced trim deck against the full one at tt and ss_cold, and `make model-records` runs the model and trim benches at the five corners, types out the model's parameter files model/corners/*.args, runs a whole March C- on the model at every corner and code, and compares the production search on the tester loop's pass log with the trim bench's code (datasheet, section Model).
 
 ## Files
 
@@ -151,6 +151,6 @@ The read path's figures now come from a truncation-error tolerance of 1 in the t
 
 Two changes pay for it. A mismatch sample no longer repeats its corner's search, which at the new tolerance would cost about 6 minutes a sample (150 minutes for 20), but reads at the code recorded for its corner, and the `recorded_code` row holds every corner run's searched code to that record. And signoff gets seven jobs rather than six: only the five macro runs hold 3.6 GB, every other run 1.7 GB or less, so five macro runs and two others fit in the 24.7 GB of the CI machine with 2 GB to spare. At the 87 % packing of earlier runs, seven jobs give about 6.1 busy cores, so the stage needs about an hour.
 
-RUNTIME_PLACEHOLDER
+The first clean-clone `.ci/run` of this stage (466b7df, 2026-12-25 from 07:07 UTC) reached the end of the rows after 53 minutes with eight jobs, five macro runs of about 40 CPU minutes each setting the pace, and was stopped in its faults once the model bench had failed at ss_cold (Design failures, section Read state latch halfway at power-up). Its five faults each get one of the eight jobs, so the two replica faults run their five model runs one after another, about 18 minutes.
 
 Memory is the peak that `/usr/bin/time -v` gave on `signoff sim`: 3.5 GB for a macro run, 1.6 to 1.7 GB for a trim, trim_change or model run, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.

@@ -62,9 +62,9 @@ The trim pins are registered at the rising clock edge by three flip-flops in the
 
 Setup and hold are measured between mid-supply crossings at the pins, clk and trim each driven through a sky130_fd_sc_hd__buf_2 from 100 ps source edges, and each is the worse of a rising and a falling pin. A change is taken when the register output moves within 110 % of its clean clock-to-output delay, and held off when the output moves by less than 10 % of the supply. A negative setup means that the pin may still change after the clock's crossing, since the register's own clock buffer delays its edge. The source is the schematic read timing, swept by the trim_change bench (`TRIM_CHANGE_SWEEP_ONLY=1 signoff sim signoff/linebuf.toml trim_change` at the five corners on 2026-12-25, 5 ps largest time step, bisection to 6 ps). A sweep at a 1.25 ps step at sf_cold and tt moved no figure by more than 0.2 ps. The worst corner is sf_cold, so the trim pins must be stable from 50 ps before to 100 ps after the clock's rising edge.
 
-The trim_change bench runs the trim bench's read path (read timing, decoder, replica and 16 reduced columns cut from the extracted column) at a 10 ps largest time step. It reads ones (row 15) three times and zeros (row 0) once while the trim pins change at every phase of the read: just outside the setup time before the edge, across the edge, and at the read enable, the wordline, the replica crossing, sae and 300 ps after sae. The changes run between 3 and 4, whose steps pass through code 0 since the falling bits move 100 ps ahead of the rising ones, and between 7 and 0. A change that would start within 220 ps of the one before it, plus the difference of the pin buffers' rise and fall delays, starts that long after it instead, so at ff_hot the change at the crossing comes up to 28 ps late and, in the read at code 0, the change at sae 107 ps late (the bench's trim_change_reads.txt lists each). It counts the rdata bits that come back wrong where a read at the constant code registered at the edge, in a second run, comes back right, and the largest difference of sae from that run.
+The trim_change bench runs the trim bench's read path (read timing, decoder, replica and 16 reduced columns cut from the extracted column) at the trim deck's time step (50 ps largest step, truncation-error tolerance 1). It reads ones (row 15) three times and zeros (row 0) once while the trim pins change at every phase of the read: just outside the setup time before the edge, across the edge, and at the read enable, the wordline, the replica crossing, sae and 300 ps after sae. The changes run between 3 and 4, whose steps pass through code 0 since the falling bits move 100 ps ahead of the rising ones, and between 7 and 0. A change that would start within 220 ps of the one before it, plus the difference of the pin buffers' rise and fall delays, starts that long after it instead, so at ff_hot the change at the crossing comes up to 28 ps late and, in the read at code 0, the change at sae 107 ps late (the bench's trim_change_reads.txt lists each). It counts the rdata bits that come back wrong where a read at the constant code registered at the edge, in a second run, comes back right, and the largest difference of sae from that run.
 
-At tt, ss_cold, ff_hot and fs_hot no bit came back wrong, and sae lay within 0.47 ps (tt), 0.46 ps (ss_cold), 0.20 ps (ff_hot) and 0.31 ps (fs_hot) of the constant-code read (extracted column, `signoff sim` on 2026-12-25). At tt a run at a 2.5 ps step gave 0 wrong bits and a shift of 0.006 ps, and put every sae within 7 ps of the 10 ps run's. sf_cold has not been run. With bit 2 wired past its flip-flop, the planted fault of the bench, the run at tt read 16 bits wrong and moved sae by 513 ps.
+At a 10 ps largest step with the default tolerance, no bit came back wrong at tt, ss_cold, ff_hot and fs_hot, and sae lay within 0.47 ps (tt), 0.46 ps (ss_cold), 0.20 ps (ff_hot) and 0.31 ps (fs_hot) of the constant-code read (extracted column, `signoff sim` on 2026-12-25). At tt a run at a 2.5 ps step gave 0 wrong bits and a shift of 0.006 ps, and put every sae within 7 ps of the 10 ps run's. At the trim deck's step the run at tt read no bit wrong with sae within 2.0 ps of the constant-code read. sf_cold has not been run. CI runs the bench at ss_cold and ff_hot. With bit 2 wired past its flip-flop, the planted fault of the bench, the run at tt read 16 bits wrong and moved sae by 513 ps.
 
 In production the trim search steps the code down from 7 and stops at the first code whose read fails, then sets the code one guard step above the last pass. The die is rejected when its pass log is empty or garbled, when code 7 fails, when the last pass is at code 7, or when code 0 passes. The tester writes the pass log from bist_pass, one line a code tried, 'CODE pass' or 'CODE fail', as production/trim_search.py describes; benches/bist/tester_tb.sv is that loop on the model.
 

@@ -177,3 +177,11 @@ Each mismatch sample repeated the corner's search with mismatch off to learn the
 ## Trip point by a DC sweep in the macro deck
 
 A DC sweep of a spare sense stage after the macro's transient cost about a second a point on the whole macro, so the trim bench's 0.5 mV sweep would have added about an hour. A high-gain source in its place ran away in the transient, and a slow ramp lagged the DC trip point by up to 21 mV at ss_cold. The spare stage now sits on the bench supply inside a slow integrating loop that holds its output at half the supply. It lands within 0.01 mV of the DC sweep at all five corners on a single stage.
+
+## Read state latch halfway at power-up
+
+In the clean-clone CI run of 466b7df the model bench stopped at ss_cold: its port deck, the read port with the columns as capacitances, came out of the operating point with ren_en at 0.68 V, halfway between the states of the read state latch, which has no reset. The latch resolved high 6 ns into the idle cycle and fired a read of row 0 whose sae was still high at the first real read, 12 ns in, so sae never rose in that read. Every read-path deck now starts with the port idle (`.ic v(ren_en)=0`, read_decks.PORT_IDLE). The trim bench at ss_cold moved by 2.7 ps or less with it, and the model bench then read ss_cold within 1.62 %. The macro bench, whose pattern starts with two idle cycles, has not shown it.
+
+## Delta follows the dummy register's power-up state
+
+Reads alternate by about 80 ps at ss_cold between the two states of the dummy register that times the read enable, and sae and the wordline move together, so the margin hardly changes. A mismatch sample and its mismatch-free run each take that state from their own operating point. In the clean-clone CI run of 466b7df five of the 20 ss_cold samples (1, 2, 10, 17 and 19) gave delta from -56 to -80 ps while their margins matched the others', which points to the other power-up state rather than to faster bitlines. Delta's mean (-0.2 ps) and sigma (49 ps) over those 20 samples, and the 158 ps guard target from the earlier samples, are therefore in doubt until both runs of a sample start in one state. The sample margins are not affected, since each is measured within its own run. Listed in `signoff/pending` as `delta_parity`.
