@@ -24,67 +24,67 @@ The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance o
 
 ## Results
 
-Figures come from the extracted column wherever a bench simulates one (macro and trim) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of c6be2f6 on 2026-12-24 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`, both SIGNOFF PASS), bench and corner as named. Later commits change no circuit or configuration. The macro bench has since gained the sense-timing figures described below. Its tt run with them (`signoff sim`, extracted column) read with no errors in 2.2554 ns at 0.934 mW, with ren_en, the read wordline and sae at 0.648, 1.029 and 1.966 ns.
+Figures come from the extracted column wherever a bench simulates one (macro, trim, trim_change and model) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of 466b7df on 2026-12-25 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`), bench and corner as named. That run stopped in its faults after the model bench failed at ss_cold (Design failures, section Read state latch halfway at power-up). The fix, c9f6146, starts every read-path deck with the port idle; it leaves the macro deck as it was and moved the trim bench at ss_cold by 2.7 ps or less (`signoff sim`). The trim and macro decks run at a truncation-error tolerance of 1, and every time figure of theirs lies within 4 ps of a run at a quarter of its step (section Time step). Earlier figures from a 50 ps or 100 ps step at the default tolerance read the margins 20 to 55 ps high and put sae up to 240 ps late (Design failures, sections Default code 3 read wrong at fs_hot at a true time step and Macro bench blind to a late sae).
 
 | figure | limit | value | source | bench and corner |
 |---|---|---|---|---|
 | errors, checkerboard and inverse with reads beside writes | 0 | 0 at every corner | extracted column | macro, all five corners |
-| read access, clock to latched rdata, default code 3 | 4.0 ns | 3.64 ns (ss_cold) | extracted column | macro, all five corners |
-| read access at typical (stretch) | 2.5 ns | 2.25 ns | extracted column | macro, tt |
-| power, simultaneous read and write at 100 MHz | 2.0 mW | 0.93 mW | extracted column | macro, tt |
+| read access, clock to latched rdata, default code 4 | 4.0 ns | 3.726 ns (ss_cold) | extracted column | macro, all five corners |
+| read access at typical (stretch) | 2.5 ns | 2.327 ns | extracted column | macro, tt |
+| power, simultaneous read and write at 100 MHz | 2.0 mW | 0.95 mW | extracted column | macro, tt |
 | hold and read SNM at 1.62 V, mean minus 3 sigma, worst corner | 200 mV | 454 mV (sf_cold, -40 C) | schematic | snm, 30 samples at each corner and temperature |
 | write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot, -40 C) | schematic | write_margin, 30 samples at each corner and temperature |
 | array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | schematic | standby, ff_hot |
-| sense margin at the code that the search chooses | 150 ps | 338 ps (ff_hot) | extracted column | trim, all five corners |
-| sense margin in the mismatch run, every sample | 150 ps | 558 ps (sample 20 of 20) | extracted column | trim, 20 samples at ss_cold |
+| sense margin at the code that the search chooses | 150 ps | 273 ps (ff_hot) | extracted column | trim, all five corners |
+| sense margin in the mismatch run, every sample | 150 ps | 516 ps (sample 18 of 20) | extracted column | trim, 20 samples at ss_cold |
+| guard at the default code 4, margin less m_f (project row) | 158 ps | 103 ps (fs_hot), also short at tt (154) and ff_hot (148); pending | extracted column | trim, all five corners |
+| searched code less the recorded code (project row) | 0 | 0 at every corner | extracted column | trim, all five corners |
+| wrong bits in the mismatch run at fs_hot, default code 4 (project row) | 0 | 0 in all 10 samples, margins 277 to 337 ps | extracted column | trim, 10 samples at fs_hot |
+| wrong bits with the trim pins changing at every phase of a read (project row) | 0 | 0; sae within 3.0 ps of the constant-code read | extracted column | trim_change, ss_cold and ff_hot |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
-| errors with the trim pins changing at every phase of a read, against reads at the registered code | 0 | 0 at tt, ss_cold, ff_hot and fs_hot; sae within 0.5 ps of the constant-code read | extracted column | trim_change, four corners (`signoff sim` on 2026-12-25, sf_cold not run, not yet in a clean-clone run) |
-| model read access against the transistors, default code 3 | 10 % | 1.79 % (ss_cold), 0.85 % at tt, 1.27 % ff_hot, 0.27 % sf_cold, 1.03 % fs_hot | model against extracted column | model, all five corners |
-| trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | the same at tt, ss_cold, sf_cold and fs_hot; 3 against 4 at ff_hot (pending, `model_trim_code`) | model against extracted column | `scripts/model_records.py` on the model and trim runs of the same CI run |
-| March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist (`make bist`) |
-| reset test: unknown logic outputs | 0 | 0 | RTL in Icarus | bist (`make bist`) |
-| self-test logic through the stock OpenROAD flow: setup, hold slack at slow and fast Liberty with 5 % derate, route violations | 0 ns, 0 ns, 0 | 1.705 ns, 0.139 ns, 0 | routed logic | flow (`signoff sim` of the flow bench, 2026-12-24) |
+| model read access against the transistors, default code 4 | 10 % | 0.35 % at tt, 0.41 % ff_hot, 0.34 % sf_cold, 0.32 % fs_hot; 1.62 % at ss_cold after the fix (`signoff sim` of c9f6146) | model against extracted column | model, all five corners |
+| trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | not run since the trim register and code 4 (pending, `model_records`); at c6be2f6 the same at four corners, 3 against 4 at ff_hot | model against extracted column | `make model-records` |
+| March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist |
+| reset test: unknown logic outputs | 0 | 0 | RTL in Icarus | bist |
+| self-test logic through the stock OpenROAD flow: setup, hold slack at slow and fast Liberty with 5 % derate, route violations | 0 ns, 0 ns, 0 | 1.705 ns, 0.139 ns, 0 | routed logic | flow |
 
-The read path at each corner, from the same macro runs (extracted column, default code 3). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin.
+### Read path
 
-| corner | to ren_en (ns) | to read wordline (ns) | to sae (ns) | to rdata, read access (ns) | power (mW) |
-|---|---|---|---|---|---|
-| tt | 0.65 | 1.03 | 1.97 | 2.25 | 0.93 |
-| ss_cold | 1.11 | 1.72 | 3.14 | 3.64 | 0.73 |
-| ff_hot | 0.50 | 0.81 | 1.52 | 1.72 | 1.23 |
-| sf_cold | 0.93 | 1.47 | 2.73 | 3.10 | 0.72 |
-| fs_hot | 0.79 | 1.27 | 2.44 | 2.77 | 0.77 |
+The default code is 4, the lowest that reads right at every corner at a true time step. The read path at each corner, from the macro runs of the same CI run (extracted column, code 4). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin. The sae lead is sae's rise less the latest crossing of the sense trip point by a bitline that reads a one, the smallest over the reads alone and over the reads beside a write. The last two columns give how far a bitline that reads a zero beside a write stays above the trip point, and how long after the address complements settle at the predecoder the read enable starts.
 
-The architecture's budget (section Budgets) asks for 3.2 ns or less on the schematic, with the sae wire in, before layout, so that extraction has 20 % of the limit to use. That is not met, and the extracted read access at ss_cold is 3.64 ns, under the 4.0 ns limit by 0.36 ns. Before the column was drawn, the schematic macro with the bitline wire estimates and the predecoder copy removed read in 3.62 ns at ss_cold and 2.22 ns at tt at the old code 2 and trim step (`signoff sim`, schematic). At ss_cold the extracted read spends 1.11 ns to the enable, 0.61 ns to the wordline, 1.43 ns to sae and 0.50 ns in the sense latch and its output. The drawn column's read bitline carries 35 fF where the schematic's had about 26 fF, and m_f, the smallest margin that still latches, is 125 to 285 ps over the corners (285 ps at ss_cold), so the default code sits three steps above code 0. This is in `signoff/pending` as `read_access_budget`.
-
-The macro bench also prints design figures that have no limit of their own. Over the five corners, from the second cycle on, the peak voltage on an unselected wordline stays at or below 25 mV, the write bitline that must stay high never falls below 1.10 V while the wordline is up, the write precharge turns on 163 ps or more after the write wordline falls, and the read precharge turns on 762 ps or more after sae rises. In the first cycle after power-up the read state latch can come up set and fire one read, which the replica clears within the cycle. This was seen at ss_cold in a run before the column was drawn; in the clean-clone run of cce43ad no ren_en, read wordline or sae rose in the first 30 ns at any corner.
-
-The macro bench also times the sense latch in every read. A spare sense stage on the bench supply is held at its trip point by an integrating loop, which lands on the trim bench's DC trip point (1016.2 mV at tt in both), and sae's rise is taken less the latest crossing of that point by a bitline that reads a one. The bench prints the smallest of these leads for reads alone and for reads beside a write, the lowest voltage on a bitline that reads a zero beside a write less the trip point, and the read enable's start behind the settled address complements at the predecoder. Each read's lead goes to `sae_lead.txt` in the run folder. From one `signoff sim` run at tt on the extracted column, at the bench's 100 ps largest step, which no run at a quarter of it has checked yet:
-
-| figure | tt |
-|---|---|
-| sae lead, reads alone (`sae_lead_alone_min_ps`) | 235 ps |
-| sae lead, reads beside a write (`sae_lead_beside_write_min_ps`) | 328 ps |
-| bitline that reads a zero beside a write, above the trip point (`rbl_high_headroom_min_mv`) | 679 mV |
-| read enable behind the address complements (`address_to_enable_guard_ps`) | 147 ps |
-
-Reads beside a write lead reads alone by about 90 ps, as the read bitline's coupling to the write bitline that falls in every write predicts.
-
-The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. Figures from the same CI run:
-
-| corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 3 (ps) | m_f (ps) | smallest step (ps) | data and replica bitline (fF) |
+| corner | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | power (mW) | sae lead, reads alone (ps) | sae lead, beside a write (ps) | zero bitline above trip (mV) | enable behind address (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -193 | 2 | 4 | 383 | 241 | 160 | 131 | 35.2, 35.4 |
-| ss_cold | 769 | -194 | 2 | 4 | 643 | 439 | 285 | 195 | 35.7, 36.0 |
-| ff_hot | 1322 | -124 | 2 | 4 | 338 | 228 | 125 | 92 | 35.6, 35.6 |
-| sf_cold | 717 | -118 | 1 | 3 | 461 | 461 | 220 | 176 | 34.6, 34.8 |
-| fs_hot | 1045 | -297 | 2 | 4 | 410 | 237 | 235 | 161 | 36.3, 36.5 |
+| tt | 0.63 | 1.01 | 2.04 | 2.327 | 0.95 | 330 | 407 | 679 | 156 |
+| ss_cold | 1.04 | 1.65 | 3.23 | 3.726 | 0.74 | 646 | 710 | 755 | 257 |
+| ff_hot | 0.48 | 0.78 | 1.57 | 1.757 | 1.23 | 287 | 351 | 546 | 105 |
+| sf_cold | 0.90 | 1.45 | 2.80 | 3.214 | 0.73 | 619 | 668 | 804 | 216 |
+| fs_hot | 0.77 | 1.24 | 2.49 | 2.847 | 0.78 | 350 | 452 | 485 | 201 |
 
-Code 0 reads wrong at every corner, with sae at least 118 ps ahead of the latest crossing and at least 249 ps short of m_f (ff_hot), and the step is monotonic. m_f plus the smallest step is 480 ps at ss_cold. Each of the 20 mismatch samples at ss_cold repeats the corner's search with mismatch off, gets code 4 as the corner run does, and reads at its own draw: delta, the extra delay of its latest crossing over the mismatch-free run, lies between -71 and +66 ps, and the margins between 558 and 655 ps.
+Reads beside a write lead reads alone by 49 to 102 ps, since the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB in the drawn column and one of them falls in every write. The trim bench, which sets the default code, times reads alone. The highest trip point is at ff_hot (1322 mV), where a bitline that reads a zero beside a write still stays 546 mV above it. The shield between the bitlines is not drawn yet (`rbl_shield` in `signoff/pending`).
 
-The default code 3 is the lowest with at least 150 ps at every corner, but at fs_hot its 237 ps is only 2 ps above that corner's m_f (235 ps), so an untrimmed part at fs_hot has almost no guard against mismatch. A trimmed part gets one guard step above its last pass. This is in `signoff/pending` as `default_code_guard`.
+The plan's targets for this stage are 3.3 ns at ss_cold and 2.0 ns at tt at a guarded default code. At code 4 the read takes 3.726 ns at ss_cold (1.04 ns to the enable, 0.61 ns to the wordline, 1.58 ns to sae, 0.50 ns in the latch and output) and 2.327 ns at tt, so both stand in `signoff/pending` as `read_access_budget`. No change to the read current, the tracking or the latch has been tried yet in this stage.
 
-`make trim-compare` runs the full deck (16 whole extracted columns) and the reduced one at tt and ss_cold without mismatch. Run at 07:25 UTC on the same tree, both decks find the first failing code 2 and choose code 4 at both corners, and the reduced deck's margin at that code lies 6.0 ps below the full deck's at tt (383.1 against 389.1 ps) and 0.1 ps below at ss_cold (642.6 against 642.8 ps), inside the 20 ps that the target allows.
+### Trim and the default code
+
+The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Figures from the same CI run:
+
+| corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at code 4 (ps) | m_f (ps) | guard at code 4 (ps) | smallest step (ps) | data and replica bitline (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1016 | -200 | 2 | 4 | 314 | 314 | 160 | 154 | 123 | 35.2, 35.4 |
+| ss_cold | 769 | -197 | 2 | 4 | 618 | 618 | 285 | 333 | 195 | 35.7, 36.0 |
+| ff_hot | 1322 | -132 | 2 | 4 | 273 | 273 | 125 | 148 | 98 | 35.6, 35.6 |
+| sf_cold | 717 | -124 | 1 | 3 | 414 | 591 | 220 | 371 | 169 | 34.6, 34.8 |
+| fs_hot | 1045 | -301 | 3 | 5 | 492 | 338 | 235 | 103 | 152 | 36.3, 36.5 |
+
+Code 0 reads wrong at every corner, and the step is monotonic. Code 3, the old default, reads wrong at fs_hot (margin 182 ps against m_f 235 ps), which the earlier 50 ps step had hidden. The guard at code 4 runs from 103 ps (fs_hot) to 371 ps (sf_cold), a spread of 268 ps against the plan's 150 ps (`guard_spread`), and is short of the 158 ps target at tt, ff_hot and fs_hot (`default_guard`). `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 1.005 to 1.01 times the data bitline's capacitance (`replica_load_ratio`).
+
+The ss_cold mismatch samples read at the code recorded for ss_cold (4), which every corner run's `recorded_code` row holds to its own search, and each repeats its three reads with mismatch off for delta. Their margins run from 516 to 620 ps. delta runs from -80 to +92 ps (mean -0.2 ps, sigma 49 ps), but five samples at -56 to -80 ps came up in the other state of the dummy register, which moves the crossing and sae together by about 80 ps, so delta's spread is in doubt (`delta_parity`, Design failures, section Delta follows the dummy register's power-up state). The ten fs_hot samples at the default code all read right, with margins of 277 to 337 ps against the corner's m_f of 235 ps and delta from +24 to +75 ps (mean 54 ps, sigma 16 ps, mean plus 3 sigma 103 ps). The guard target stays at 158 ps, from the 20 ss_cold samples of the clean-clone run of 6ceb003 at the old step.
+
+`make trim-compare` compared the full deck (16 whole extracted columns) with the reduced one at tt and ss_cold at the old step and default code on 2026-12-24: the same first failing code and chosen code, and margins within 6.0 ps. It has not been rerun at the new tolerance.
+
+### Time step
+
+`make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at a quarter of their time steps (trim deck 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1) and compares every time figure that they print with the bench at its own step. Its quarter-step runs were made on 2026-12-25 on the tree of 466b7df less its record of every corner's code (`python3 scripts/step_check.py quarter`), and compared with the clean-clone CI run of 466b7df (`python3 scripts/step_check.py compare`): 78 time figures agree within 3.7 ps (margin at code 7 at fs_hot, 804.6 against 800.8 ps), and every code, pass and error count is the same. Read access at quarter step is 2.3274, 3.7275 and 2.8475 ns at tt, ss_cold and fs_hot. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made.
 
 signoff's report marks every row "met on the schematic", though the macro and trim benches simulate the column that Magic extracted (their cells.spice lists "column, extracted by Magic"). The other cells are schematic.
 
@@ -139,17 +139,17 @@ The read path's figures now come from a truncation-error tolerance of 1 in the t
 
 | bench | runs in CI | CPU min a run, before | CPU min a run, now | CPU min, now |
 |---|---|---|---|---|
-| macro (extracted column, 52 cycles, trtol 1 with a 100 ps cap) | 5 | 17.6 to 21.3 | 35 (fs_hot) | 175 |
+| macro (extracted column, 52 cycles, trtol 1 with a 100 ps cap) | 5 | 17.6 to 21.3 | 35 (fs_hot), about 40 in CI | 200 |
 | trim, corner run (search, m_f bisection, capacitances) | 5 | 3.0 to 3.7 | 7.0 (ss_cold) | 35 |
 | trim, mismatch sample at ss_cold (three reads without mismatch, then with its draw, at the recorded code) | 20 | 3.6 to 4.1 (with a search) | 3.7 | 74 |
 | trim, mismatch sample at fs_hot (the same, at the default code) | 10 | none | 3.0 | 30 |
 | trim_change (register sweep, then a constant-code and a changing run of four reads) | 2 | none | 4.3 (tt) | 9 |
-| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 1.7 to 2.1 | about 2.5 | 12 |
+| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 1.7 to 2.1 | 3.5 (ff_hot, in CI) | 18 |
 | snm, write_margin, standby, column configuration, flow, bist | 604 | | | 11 |
-| faults: standby, March order, eight replica stacks (model at five corners), trim bit 2 past its register (trim_change at two corners) | 9 | | | 22 |
-| total | | 223 to 266 in all | | about 370 |
+| faults: standby, March order, eight and sixteen replica stacks (the model bench at five corners each), trim bit 2 past its register (trim_change at two corners) | 14 | | | 45 |
+| total | | 223 to 266 in all | | about 420 |
 
-Two changes pay for it. A mismatch sample no longer repeats its corner's search, which at the new tolerance would cost about 6 minutes a sample (150 minutes for 20), but reads at the code recorded for its corner, and the `recorded_code` row holds every corner run's searched code to that record. And signoff gets seven jobs rather than six: only the five macro runs hold 3.6 GB, every other run 1.7 GB or less, so five macro runs and two others fit in the 24.7 GB of the CI machine with 2 GB to spare. At the 87 % packing of earlier runs, seven jobs give about 6.1 busy cores, so the stage needs about an hour.
+Two changes pay for part of it. A mismatch sample no longer repeats its corner's search, which at the new tolerance would cost about 6 minutes a sample (150 minutes for 20), but reads at the code recorded for its corner, and the `recorded_code` row holds every corner run's searched code to that record. And signoff gets eight jobs rather than six: only the five macro runs hold 3.5 GB and every other run 1.7 GB or less, so five macro runs and three others fit in the CI machine's memory, with 1.3 GB still available while they ran. signoff divides its jobs among the faults, though, so each of the five faults gets one job and the two replica faults each run the model bench five times in a row.
 
 The first clean-clone `.ci/run` of this stage (466b7df, 2026-12-25 from 07:07 UTC) reached the end of the rows after 53 minutes with eight jobs, five macro runs of about 40 CPU minutes each setting the pace, and was stopped in its faults once the model bench had failed at ss_cold (Design failures, section Read state latch halfway at power-up). Its five faults each get one of the eight jobs, so the two replica faults run their five model runs one after another, about 18 minutes.
 

@@ -2,7 +2,7 @@
 
 lark-linebuf is a 16-word by 16-bit SRAM macro with one write port and one read port, built in SKY130 for the line buffer of an image sensor's pixel pipeline. It runs at 100 MHz from 1.62 to 1.98 V over -40 to 85 C. Each bit is an 8T cell, a 6T latch written differentially through two access devices, with a two-transistor read stack on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A word is one row, so a write always writes all 16 cells of its row and no cell is ever half-selected. The registers and timing logic are sky130_fd_sc_hd cells.
 
-Every figure below names its source: the extracted column (the column drawn in Magic, extracted with capacitance only, inside the schematic of the rest of the macro), the schematic, or the model. Unless a figure says otherwise it comes from the clean-clone CI run of cce43ad, which ran `signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`. The macro and trim benches simulate the extracted column, as their cells.spice shows ("column, extracted by Magic"), although signoff's table marks every row "met on the schematic". The snm, write_margin and standby benches simulate the schematic.
+Every figure below names its source: the extracted column (the column drawn in Magic, extracted with capacitance only, inside the schematic of the rest of the macro), the schematic, or the model. Unless a figure says otherwise it comes from the clean-clone CI run of 466b7df (2026-12-25), which ran `signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`; the cell margins, standby and area are from the clean-clone CI run of cce43ad, and did not change. The trim and macro decks run at a truncation-error tolerance of 1 and agree within 4 ps with runs at a quarter of their steps (README, section Time step). The macro and trim benches simulate the extracted column, as their cells.spice shows ("column, extracted by Magic"), although signoff's table marks every row "met on the schematic". The snm, write_margin and standby benches simulate the schematic.
 
 ## Ports
 
@@ -15,7 +15,7 @@ Every figure below names its source: the extracted column (the column drawn in M
 | ren | in | read enable, active high |
 | raddr[3:0] | in | read row |
 | rdata[15:0] | out | latched read data, drives one standard-cell input |
-| trim[2:0] | in | sense-timing code, lower clocks the sense latch earlier, 3 by default |
+| trim[2:0] | in | sense-timing code, lower clocks the sense latch earlier, 4 by default, registered at the clock |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The test wrapper adds these pins around the macro.
@@ -48,7 +48,7 @@ rdata changes only after sae and holds until the next read's sae, also through c
 
 ### Trim code
 
-trim[2:0] sets the delay from the replica's crossing to sae. Code 0 is designed to read wrong at every corner, and each higher code adds one delay stage. The default code 3 is the lowest that gives at least 150 ps of sense margin at every corner without trimming.
+trim[2:0] sets the delay from the replica's crossing to sae. Code 0 is designed to read wrong at every corner, and each higher code adds one delay stage. The default code 4 is the lowest that reads right at every corner without trimming. Its guard over m_f is 103 ps at fs_hot, short of the 158 ps that mismatch asks for (Sense margin and trim codes).
 
 The trim pins are registered at the rising clock edge by three flip-flops in the read timing, and a read uses the code registered at its own edge. A change of the pins at any other time reaches only the next read, so the host can reload the code, and the tester can switch test_mode, while a read is in flight. A change inside the setup and hold window gives the next read an undefined code, which can mix old and new bits (a change from 3 to 4 can be taken as 0).
 
@@ -74,23 +74,23 @@ With test_mode high, test_trim overrides trim and the March C- controller drives
 
 ## Timing
 
-The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. The source is the extracted column at the default code 3, macro bench, clean-clone CI run of cce43ad.
+The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. The source is the extracted column at the default code 4, macro bench, clean-clone CI run of 466b7df.
 
 | corner | process | vdd (V) | temp (C) | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | limit (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.80 | 27 | 0.65 | 1.03 | 1.97 | 2.25 | 4.0 |
-| ss_cold | ss, res and cap high | 1.62 | -40 | 1.11 | 1.72 | 3.14 | 3.64 | 4.0 |
-| ff_hot | ff, res and cap low | 1.98 | 85 | 0.50 | 0.81 | 1.52 | 1.72 | 4.0 |
-| sf_cold | sf | 1.62 | -40 | 0.93 | 1.47 | 2.73 | 3.10 | 4.0 |
-| fs_hot | fs | 1.62 | 85 | 0.79 | 1.27 | 2.44 | 2.77 | 4.0 |
+| tt | tt | 1.80 | 27 | 0.63 | 1.01 | 2.04 | 2.327 | 4.0 |
+| ss_cold | ss, res and cap high | 1.62 | -40 | 1.04 | 1.65 | 3.23 | 3.726 | 4.0 |
+| ff_hot | ff, res and cap low | 1.98 | 85 | 0.48 | 0.78 | 1.57 | 1.757 | 4.0 |
+| sf_cold | sf | 1.62 | -40 | 0.90 | 1.45 | 2.80 | 3.214 | 4.0 |
+| fs_hot | fs | 1.62 | 85 | 0.77 | 1.24 | 2.49 | 2.847 | 4.0 |
 
-The worst read access is 3.64 ns at ss_cold, 0.36 ns inside the limit. At tt it is 2.25 ns, inside the specification's stretch figure of 2.5 ns.
+The worst read access is 3.726 ns at ss_cold, 0.27 ns inside the limit. At tt it is 2.327 ns, inside the specification's stretch figure of 2.5 ns. The plot below is from the clean-clone CI run of c6be2f6 at the old default code 3 and step, and has not been drawn again.
 
 ![Read access by corner](read_access.png)
 
 Both ports run every cycle at 100 MHz. The macro bench runs 52 cycles at a 10 ns period, with every input changed on the falling clock edge through a sky130_fd_sc_hd__buf_2 from 100 ps edges. Input setup and hold times have not been characterized beyond that, except those of the trim pins (Trim code).
 
-The same macro runs print design figures that have no limit of their own, each the worst over the five corners.
+The macro runs of the clean-clone CI run of cce43ad, at code 3 and the old step, printed design figures that have no limit of their own, each the worst over the five corners. They have not been gathered again at code 4.
 
 | figure | worst | corner |
 |---|---|---|
@@ -104,11 +104,11 @@ The read state latch has no reset, and rdata is undefined until the first read a
 
 ## Power and standby
 
-Power is the macro's own supply averaged over the 16 cycles of the pattern that write and read at once, with a checkerboard and its inverse at 100 MHz. The input buffers and rdata loads of the bench are on a separate supply. The source is the extracted column, macro bench, clean-clone CI run of cce43ad. The limit of 2.0 mW applies at tt.
+Power is the macro's own supply averaged over the 16 cycles of the pattern that write and read at once, with a checkerboard and its inverse at 100 MHz. The input buffers and rdata loads of the bench are on a separate supply. The source is the extracted column, macro bench, clean-clone CI run of 466b7df. The limit of 2.0 mW applies at tt.
 
 | corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| power (mW) | 0.93 | 0.73 | 1.23 | 0.72 | 0.77 |
+| power (mW) | 0.95 | 0.74 | 1.23 | 0.73 | 0.78 |
 
 The array standby current is 0.0135 uA at ff_hot (1.98 V, 85 C) against a limit of 2.0 uA, from the schematic (standby bench, clean-clone CI run of cce43ad). It counts the 256 cells' supply and everything that the precharge cells feed into the bitlines, with the wordlines low and the bitlines precharged. That includes the leakage of the 16 off write drivers (0.0020 uA), so it is an upper bound. The sense cells and wordline drivers draw 3.34 uA more in the same run. The decoders' other gates and the port timing are not in the standby bench, so no standby figure for the whole macro is given.
 
@@ -130,21 +130,23 @@ The snm bench also prints the SNM with the write wordline high and both write bi
 
 ## Sense margin and trim codes
 
-The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The source is the extracted column, trim bench, clean-clone CI run of cce43ad, except m_f, which is from the clean-clone CI run of c6be2f6 (the bisection with the idle columns lumped, 5 to 10 ps above the earlier one, Design failures, section m_f bisection held CI past its hour); every other figure of the table was the same in both runs. The limit is 150 ps at the code that the search chooses.
+The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The guard is the margin at the default code less m_f. The source is the extracted column, trim bench, clean-clone CI run of 466b7df. The limit is 150 ps at the code that the search chooses.
 
-| corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 3 (ps) | m_f (ps) | step, smallest to largest (ps) |
+| corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 4 (ps) | m_f (ps) | guard at code 4 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -193 | 2 | 4 | 383 | 241 | 160 | 131 to 157 |
-| ss_cold | 769 | -194 | 2 | 4 | 643 | 439 | 285 | 195 to 233 |
-| ff_hot | 1322 | -124 | 2 | 4 | 338 | 228 | 125 | 92 to 126 |
-| sf_cold | 717 | -118 | 1 | 3 | 461 | 461 | 220 | 176 to 208 |
-| fs_hot | 1045 | -297 | 2 | 4 | 410 | 237 | 235 | 161 to 196 |
+| tt | 1016 | -200 | 2 | 4 | 314 | 314 | 160 | 154 |
+| ss_cold | 769 | -197 | 2 | 4 | 618 | 618 | 285 | 333 |
+| ff_hot | 1322 | -132 | 2 | 4 | 273 | 273 | 125 | 148 |
+| sf_cold | 717 | -124 | 1 | 3 | 414 | 591 | 220 | 371 |
+| fs_hot | 1045 | -301 | 3 | 5 | 492 | 338 | 235 | 103 |
 
 ![Sense margin by trim code](sense_margin.png)
 
-In the mismatch run, 20 fixed-seed samples at ss_cold each repeat the corner's search without mismatch, get code 4, and read at their own draw. In the clean-clone CI run of c6be2f6 their margins lie between 558 and 655 ps, and delta, the extra delay of a sample's latest crossing over the mismatch-free run, between -71 and +66 ps.
+The plot is from the clean-clone CI run of c6be2f6 at the old step and has not been drawn again; at that step every margin read 20 to 55 ps high.
 
-Code 0 reads wrong at every corner, with sae at least 118 ps ahead of the latest crossing. The default code 3 gives at least 228 ps at every corner, but at fs_hot its 237 ps is only 2 ps above that corner's m_f (235 ps), so an untrimmed part at fs_hot has almost no guard against mismatch.
+In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 4. Their margins lie between 516 and 620 ps. delta, the extra delay of a sample's latest crossing over the same reads without mismatch, lies between -80 and +92 ps, but five samples came up in the other state of the dummy register, which moves the crossing by about 80 ps, so its spread is not yet a measure of mismatch alone. Ten samples at fs_hot, read at the default code 4, all read right, with margins of 277 to 337 ps and delta from +24 to +75 ps.
+
+Code 0 reads wrong at every corner. The default code 4 reads right at every corner, but its guard over m_f is 148 ps at ff_hot, 154 ps at tt and 103 ps at fs_hot, below the mean plus 3 sigma of delta (158 ps from earlier ss_cold samples), so an untrimmed part at those corners has less guard against mismatch than planned. A trimmed part gets one guard step above its last pass.
 
 ## Area
 
@@ -172,21 +174,21 @@ The five corners of the timing table are the sign-off corners. Beside them, the 
 
 ## Model
 
-The real-number model (model/linebuf.sv) times a read as the sum of its steps: clock to read enable, enable to the wordline's half-current voltage, the bitline's fall to the sense trip point (C dV / I), the sense margin at the code and the latch. sae(code) is the replica's time at code 0 plus code times the step, and a read whose margin is below m_f returns 0 where 1 is stored, as the transistors do. The model bench takes every parameter from block runs at the same corner (the read port with the columns as their capacitances, one extracted column's bitline current and capacitance, the latch, and an m_f bisection) and compares the model with the transistor read path at code 3.
+The real-number model (model/linebuf.sv) times a read as the sum of its steps: clock to read enable, enable to the wordline's half-current voltage, the bitline's fall to the sense trip point (C dV / I), the sense margin at the code and the latch. sae(code) is the replica's time at code 0 plus code times the step, and a read whose margin is below m_f returns 0 where 1 is stored, as the transistors do. The model bench takes every parameter from block runs at the same corner (the read port with the columns as their capacitances, one extracted column's bitline current and capacitance, the latch, and an m_f bisection) and compares the model with the transistor read path at the default code 4.
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 2.237 | 2.218 | 0.85 % |
-| ss_cold | 3.423 | 3.484 | 1.79 % |
-| ff_hot | 1.709 | 1.687 | 1.27 % |
-| sf_cold | 3.044 | 3.036 | 0.27 % |
-| fs_hot | 2.741 | 2.713 | 1.03 % |
+| tt | 2.287 | 2.279 | 0.35 % |
+| ss_cold | 3.593 | 3.651 | 1.62 % |
+| ff_hot | 1.733 | 1.740 | 0.41 % |
+| sf_cold | 3.175 | 3.164 | 0.34 % |
+| fs_hot | 2.819 | 2.810 | 0.32 % |
 
-Every row is from the model bench in the clean-clone CI run of c6be2f6 (model against extracted column). The transistor figure here comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern (3.64 ns at ss_cold). The model's sense margin at code 3 is within 35 ps of the transistors' at every corner except fs_hot, where it is 101 ps high. When either side reads wrong at code 3, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
+The errors at tt, ff_hot, sf_cold and fs_hot are from the model bench in the clean-clone CI run of 466b7df, and the one at ss_cold from `signoff sim` of the model bench on c9f6146, after the port deck's power-up was fixed. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
 
 ### Corner files and records
 
-model/corners/CORNER.args hold the model's nine parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). They are typed out by `scripts/model_records.py corners` from the model benches of the clean-clone CI run of c6be2f6 (model against extracted column); `make model-records` makes its own `signoff sim` run of the model and trim benches and types them out from that. From such a run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
+model/corners/CORNER.args hold the model's nine parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). They are typed out by `scripts/model_records.py corners` from the model benches of the clean-clone CI run of c6be2f6 (model against extracted column), before the trim register and the default code 4, and have not been typed out again; `make model-records` makes its own `signoff sim` run of the model and trim benches and types them out from that. From such a run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
 
 | corner | March C- on the model, codes 7 to 0 | model's first failing code | model's chosen code | trim bench's first failing code | trim bench's chosen code |
 |---|---|---|---|---|---|
@@ -200,7 +202,8 @@ The table is from scripts/model_records.py on the model and trim runs of the cle
 
 ## Open items
 
+- The default code's guard over m_f is short of the mean plus 3 sigma of delta at tt, ff_hot and fs_hot, and its spread over the corners is 268 ps against 150 ps.
+- Read access at the default code is 3.726 ns at ss_cold and 2.327 ns at tt, against the design's targets of 3.3 and 2.0 ns.
+- delta in the mismatch run follows the dummy register's power-up state.
 - The sense trip point is below mid-supply at ss_cold (769 mV) and sf_cold (717 mV).
-- At fs_hot the default code's margin is only 2 ps above m_f, as described above.
-- The read access missed the design's budget of 3.2 ns on the schematic before layout, although the extracted figure meets the limit.
-- The model's trim search picks code 3 at ff_hot, one below the trim bench's code 4 on the transistors, as described under Model.
+- The model's corner files and the tester loop's records are from the read path before the trim register and code 4; at that time the model's search picked code 3 at ff_hot, one below the trim bench's code 4.
