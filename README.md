@@ -24,7 +24,7 @@ The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance o
 
 ## Results
 
-Figures come from the extracted column wherever a bench simulates one (macro, trim, trim_change and model) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of 466b7df on 2026-12-25 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`), bench and corner as named. That run stopped in its faults after the model bench failed at ss_cold (Design failures, section Read state latch halfway at power-up). The fix, c9f6146, starts every read-path deck with the port idle; it leaves the macro deck as it was and moved the trim bench at ss_cold by 2.7 ps or less (`signoff sim`). The trim and macro decks run at a truncation-error tolerance of 1, and every time figure of theirs lies within 4 ps of a run at a quarter of its step (section Time step). Earlier figures from a 50 ps or 100 ps step at the default tolerance read the margins 20 to 55 ps high and put sae up to 240 ps late (Design failures, sections Default code 3 read wrong at fs_hot at a true time step and Macro bench blind to a late sae).
+Figures come from the extracted column wherever a bench simulates one (macro, trim, trim_change and model) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of 466b7df on 2026-12-25 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`), bench and corner as named. That run stopped in its faults after the model bench failed at ss_cold (Design failures, section Read state latch halfway at power-up). The fix, c9f6146, starts every read-path deck with the port idle and leaves the macro deck as it was. The trim, trim_change and model figures below are from the clean-clone `.ci/run` of c9f6146 (same day, linebuf rows SIGNOFF OPEN with only `default_guard` open, column SIGNOFF PASS), where the corner runs moved by 4 ps or less against 466b7df's. The trim and macro decks run at a truncation-error tolerance of 1, and every time figure of theirs lies within 4 ps of a run at a quarter of its step (section Time step). Earlier figures from a 50 ps or 100 ps step at the default tolerance read the margins 20 to 55 ps high and put sae up to 240 ps late (Design failures, sections Default code 3 read wrong at fs_hot at a true time step and Macro bench blind to a late sae).
 
 | figure | limit | value | source | bench and corner |
 |---|---|---|---|---|
@@ -36,13 +36,13 @@ Figures come from the extracted column wherever a bench simulates one (macro, tr
 | write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot, -40 C) | schematic | write_margin, 30 samples at each corner and temperature |
 | array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | schematic | standby, ff_hot |
 | sense margin at the code that the search chooses | 150 ps | 273 ps (ff_hot) | extracted column | trim, all five corners |
-| sense margin in the mismatch run, every sample | 150 ps | 516 ps (sample 18 of 20) | extracted column | trim, 20 samples at ss_cold |
+| sense margin in the mismatch run, every sample | 150 ps | 519 ps (worst of 20) | extracted column | trim, 20 samples at ss_cold |
 | guard at the default code 4, margin less m_f (project row) | 158 ps | 103 ps (fs_hot), also short at tt (154) and ff_hot (148); pending | extracted column | trim, all five corners |
 | searched code less the recorded code (project row) | 0 | 0 at every corner | extracted column | trim, all five corners |
 | wrong bits in the mismatch run at fs_hot, default code 4 (project row) | 0 | 0 in all 10 samples, margins 277 to 337 ps | extracted column | trim, 10 samples at fs_hot |
-| wrong bits with the trim pins changing at every phase of a read (project row) | 0 | 0; sae within 3.0 ps of the constant-code read | extracted column | trim_change, ss_cold and ff_hot |
+| wrong bits with the trim pins changing at every phase of a read (project row) | 0 | 0; sae within 3.9 ps of the constant-code read | extracted column | trim_change, ss_cold and ff_hot |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
-| model read access against the transistors, default code 4 | 10 % | 0.35 % at tt, 0.41 % ff_hot, 0.34 % sf_cold, 0.32 % fs_hot; 1.62 % at ss_cold after the fix (`signoff sim` of c9f6146) | model against extracted column | model, all five corners |
+| model read access against the transistors, default code 4 | 10 % | 1.62 % (ss_cold), 0.96 % at tt, 0.41 % ff_hot, 0.35 % sf_cold, 0.89 % fs_hot | model against extracted column | model, all five corners |
 | trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | not run since the trim register and code 4 (pending, `model_records`); at c6be2f6 the same at four corners, 3 against 4 at ff_hot | model against extracted column | `make model-records` |
 | March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist |
 | reset test: unknown logic outputs | 0 | 0 | RTL in Icarus | bist |
@@ -66,19 +66,19 @@ The plan's targets for this stage are 3.3 ns at ss_cold and 2.0 ns at tt at a gu
 
 ### Trim and the default code
 
-The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Figures from the same CI run:
+The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Figures from the clean-clone CI run of c9f6146:
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at code 4 (ps) | m_f (ps) | guard at code 4 (ps) | smallest step (ps) | data and replica bitline (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -200 | 2 | 4 | 314 | 314 | 160 | 154 | 123 | 35.2, 35.4 |
-| ss_cold | 769 | -197 | 2 | 4 | 618 | 618 | 285 | 333 | 195 | 35.7, 36.0 |
-| ff_hot | 1322 | -132 | 2 | 4 | 273 | 273 | 125 | 148 | 98 | 35.6, 35.6 |
-| sf_cold | 717 | -124 | 1 | 3 | 414 | 591 | 220 | 371 | 169 | 34.6, 34.8 |
-| fs_hot | 1045 | -301 | 3 | 5 | 492 | 338 | 235 | 103 | 152 | 36.3, 36.5 |
+| tt | 1016 | -199 | 2 | 4 | 314 | 314 | 160 | 154 | 122 | 35.2, 35.4 |
+| ss_cold | 769 | -197 | 2 | 4 | 620 | 620 | 285 | 335 | 195 | 35.7, 36.0 |
+| ff_hot | 1322 | -132 | 2 | 4 | 273 | 273 | 125 | 148 | 97 | 35.6, 35.6 |
+| sf_cold | 717 | -124 | 1 | 3 | 417 | 587 | 220 | 367 | 169 | 34.6, 34.8 |
+| fs_hot | 1045 | -301 | 3 | 5 | 492 | 338 | 235 | 103 | 153 | 36.3, 36.5 |
 
-Code 0 reads wrong at every corner, and the step is monotonic. Code 3, the old default, reads wrong at fs_hot (margin 182 ps against m_f 235 ps), which the earlier 50 ps step had hidden. The guard at code 4 runs from 103 ps (fs_hot) to 371 ps (sf_cold), a spread of 268 ps against the plan's 150 ps (`guard_spread`), and is short of the 158 ps target at tt, ff_hot and fs_hot (`default_guard`). `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 1.005 to 1.01 times the data bitline's capacitance (`replica_load_ratio`).
+Code 0 reads wrong at every corner, and the step is monotonic. Code 3, the old default, reads wrong at fs_hot (margin 182 ps against m_f 235 ps), which the earlier 50 ps step had hidden. The guard at code 4 runs from 103 ps (fs_hot) to 367 ps (sf_cold), a spread of 264 ps against the plan's 150 ps (`guard_spread`), and is short of the 158 ps target at tt, ff_hot and fs_hot (`default_guard`). `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 1.005 to 1.01 times the data bitline's capacitance (`replica_load_ratio`).
 
-The ss_cold mismatch samples read at the code recorded for ss_cold (4), which every corner run's `recorded_code` row holds to its own search, and each repeats its three reads with mismatch off for delta. Their margins run from 516 to 620 ps. delta runs from -80 to +92 ps (mean -0.2 ps, sigma 49 ps), but five samples at -56 to -80 ps came up in the other state of the dummy register, which moves the crossing and sae together by about 80 ps, so delta's spread is in doubt (`delta_parity`, Design failures, section Delta follows the dummy register's power-up state). The ten fs_hot samples at the default code all read right, with margins of 277 to 337 ps against the corner's m_f of 235 ps and delta from +24 to +75 ps (mean 54 ps, sigma 16 ps, mean plus 3 sigma 103 ps). The guard target stays at 158 ps, from the 20 ss_cold samples of the clean-clone run of 6ceb003 at the old step.
+The ss_cold mismatch samples read at the code recorded for ss_cold (4), which every corner run's `recorded_code` row holds to its own search, and each repeats its three reads with mismatch off for delta. Their margins run from 519 to 620 ps. delta runs from -82 to +104 ps (mean 2 ps, sigma 50 ps). In the run of 466b7df, before the port started idle, the same samples gave -80 to +92 ps, and sample 11 alone moved from -5 to +104 ps: both runs of a sample take the dummy register's power-up state from their own operating point, and reads alternate by about 80 ps between its two states, with sae and the crossing moving together. delta's spread is therefore not yet a measure of mismatch alone (`delta_parity`, Design failures, section Delta follows the dummy register's power-up state). The ten fs_hot samples at the default code all read right, with margins of 277 to 337 ps against the corner's m_f of 235 ps and delta from -12 to +40 ps (mean 17 ps, sigma 17 ps, mean plus 3 sigma 68 ps). The guard target stays at 158 ps, from the 20 ss_cold samples of the clean-clone run of 6ceb003 at the old step.
 
 `make trim-compare` compared the full deck (16 whole extracted columns) with the reduced one at tt and ss_cold at the old step and default code on 2026-12-24: the same first failing code and chosen code, and margins within 6.0 ps. It has not been rerun at the new tolerance.
 

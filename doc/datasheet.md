@@ -144,7 +144,7 @@ The sense margin is the time from sae to the latest of the 16 read-bitline cross
 
 The plot is from the clean-clone CI run of c6be2f6 at the old step and has not been drawn again; at that step every margin read 20 to 55 ps high.
 
-In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 4. Their margins lie between 516 and 620 ps. delta, the extra delay of a sample's latest crossing over the same reads without mismatch, lies between -80 and +92 ps, but five samples came up in the other state of the dummy register, which moves the crossing by about 80 ps, so its spread is not yet a measure of mismatch alone. Ten samples at fs_hot, read at the default code 4, all read right, with margins of 277 to 337 ps and delta from +24 to +75 ps.
+In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 4. In the clean-clone CI run of c9f6146 their margins lie between 519 and 620 ps. delta, the extra delay of a sample's latest crossing over the same reads without mismatch, lies between -82 and +104 ps, but it follows the dummy register's power-up state, which moves the crossing by about 80 ps, so its spread is not yet a measure of mismatch alone. Ten samples at fs_hot, read at the default code 4, all read right, with margins of 277 to 337 ps and delta from -12 to +40 ps.
 
 Code 0 reads wrong at every corner. The default code 4 reads right at every corner, but its guard over m_f is 148 ps at ff_hot, 154 ps at tt and 103 ps at fs_hot, below the mean plus 3 sigma of delta (158 ps from earlier ss_cold samples), so an untrimmed part at those corners has less guard against mismatch than planned. A trimmed part gets one guard step above its last pass.
 
@@ -178,13 +178,13 @@ The real-number model (model/linebuf.sv) times a read as the sum of its steps: c
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 2.287 | 2.279 | 0.35 % |
-| ss_cold | 3.593 | 3.651 | 1.62 % |
-| ff_hot | 1.733 | 1.740 | 0.41 % |
-| sf_cold | 3.175 | 3.164 | 0.34 % |
-| fs_hot | 2.819 | 2.810 | 0.32 % |
+| tt | | | 0.96 % |
+| ss_cold | | | 1.62 % |
+| ff_hot | | | 0.41 % |
+| sf_cold | | | 0.35 % |
+| fs_hot | | | 0.89 % |
 
-The errors at tt, ff_hot, sf_cold and fs_hot are from the model bench in the clean-clone CI run of 466b7df, and the one at ss_cold from `signoff sim` of the model bench on c9f6146, after the port deck's power-up was fixed. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
+The errors are from the model bench in the clean-clone CI run of c9f6146, after the port deck's power-up was fixed; the transistor and model times are in each run's command.log and are not copied here. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
 
 ### Corner files and records
 
