@@ -151,6 +151,6 @@ The read path's figures now come from a truncation-error tolerance of 1 in the t
 
 Two changes pay for part of it. A mismatch sample no longer repeats its corner's search, which at the new tolerance would cost about 6 minutes a sample (150 minutes for 20), but reads at the code recorded for its corner, and the `recorded_code` row holds every corner run's searched code to that record. And signoff gets eight jobs rather than six: only the five macro runs hold 3.5 GB and every other run 1.7 GB or less, so five macro runs and three others fit in the CI machine's memory, with 1.3 GB still available while they ran. signoff divides its jobs among the faults, though, so each of the five faults gets one job and the two replica faults each run the model bench five times in a row.
 
-The first clean-clone `.ci/run` of this stage (466b7df, 2026-12-25 from 07:07 UTC) reached the end of the rows after 53 minutes with eight jobs, five macro runs of about 40 CPU minutes each setting the pace, and was stopped in its faults once the model bench had failed at ss_cold (Design failures, section Read state latch halfway at power-up). Its five faults each get one of the eight jobs, so the two replica faults run their five model runs one after another, about 18 minutes.
+The first clean-clone `.ci/run` of this stage (466b7df, 2026-12-25 from 07:07 UTC) reached the end of the rows after 53 minutes with eight jobs, five macro runs of about 40 CPU minutes each setting the pace, and was stopped in its faults once the model bench had failed at ss_cold (Design failures, section Read state latch halfway at power-up). The clean-clone `.ci/run` of c9f6146 (from 08:16 UTC, empty HOME) passed: pytest 204 passed, column SIGNOFF PASS, linebuf SIGNOFF OPEN with only `default_guard` and the listed miss `replica_eight_stacks` open. It took 68.6 minutes of wall time and 424 CPU minutes: 51 minutes to the end of the rows, then 17 minutes of faults (1040 s), since each of the five faults gets one of the eight jobs and the two replica faults run the model bench five times in a row. That is over CI's hour and stands in `signoff/pending` as `ci_time`.
 
 Memory is the peak that `/usr/bin/time -v` gave on `signoff sim`: 3.5 GB for a macro run, 1.6 to 1.7 GB for a trim, trim_change or model run, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.
