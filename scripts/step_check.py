@@ -13,6 +13,8 @@ import shutil
 import subprocess
 import sys
 
+import trim_bench
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ("trim", "macro")
 CORNERS = ("tt", "ss_cold", "fs_hot")
@@ -68,7 +70,6 @@ def start(tree, out, jobs):
 
 
 PRINTED = ("command.log", "post.log")  # a command bench's output, and a deck's post script's
-FIGURE = re.compile(r"(\w+) = (\S+)")
 
 
 def values(out):
@@ -80,15 +81,10 @@ def values(out):
             paths = [folder / name for name in PRINTED if (folder / name).exists()]
             if not paths:
                 raise StepCheckError(f"no printed figures in {folder}")
-            figures = found.setdefault((bench, corner), {})
-            for line in paths[0].read_text().splitlines():
-                match = FIGURE.fullmatch(line.strip())
-                if not match:
-                    continue
-                try:
-                    figures[match[1]] = float(match[2])
-                except ValueError:
-                    raise StepCheckError(f"{paths[0]}: {line.strip()!r} is not a number") from None
+            try:
+                found[(bench, corner)] = trim_bench.figures(paths[0])
+            except trim_bench.BenchError as error:
+                raise StepCheckError(str(error)) from None
     return found
 
 
