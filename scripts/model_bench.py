@@ -16,8 +16,9 @@ WORDS = BITS = 16
 PERIOD = read_decks.PERIOD
 FIRST_EDGE = read_decks.FIRST_EDGE
 ROW = read_decks.ONES_ROW
-CODES = range(7, -1, -1)
-STEP = read_decks.STEP
+# sae follows a line in the code from 1 to 6 within 1 ps and comes 10 to 30 ps later at code 0, so the line is
+# fitted where the search decides
+CODES = (6, 4, 3, 1)
 PARAMETERS = ("t_enable_ns", "t_wordline_ns", "c_bitline_ff", "v_swing_v", "i_read_ua",
               "t_sae_base_ns", "t_step_ns", "m_f_ns", "t_latch_ns")
 
@@ -116,24 +117,26 @@ def read_current(folder, header, netlist, vdd, trip):
 # PORT TIMING AND REPLICA
 
 def port_deck(header, netlist, loads):
-    """Read timing, read decoder and the replica, reading rows 15 and 0 at each code from 7 down.
+    """Read timing, read decoder and the replica, reading rows 15 and 0 at each code of CODES, so at both phases of the
+    dummy register.
 
-    The 16 columns are their read-port capacitances, from column_loads."""
-    reads = [(code, row) for code in CODES for row in (ROW, read_decks.ZEROS_ROW)]
+    The 16 columns are their read-port capacitances, from column_loads. The first read after the idle cycle brings
+    sae 30 to 60 ps late, so a read of zeros at the first code goes before the timed ones."""
+    timed = [(code, row) for code in CODES for row in (ROW, read_decks.ZEROS_ROW)]
+    reads = [(CODES[0], read_decks.ZEROS_ROW)] + timed
     cycles, edges, inputs = read_decks.port_cycles(reads)
     lines = ["model port bench: read timing, read decoder and replica, the columns as their loads",
              f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in read_decks.BLOCKS]
     lines += ["", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "", "* CLOCK, PORT INPUTS AND TRIM CODE"]
     lines += read_decks.port_inputs(cycles, edges, inputs)
-    lines += ["", "* READ PORT AND REPLICA"] + read_decks.read_port()
+    lines += ["", "* READ PORT AND REPLICA"] + read_decks.read_port(netlist)
     lines += ["", "* THE 16 COLUMNS' LOADS"]
     lines += [f"cload_rwl{row} rwl{row} 0 {BITS * loads['rwl15'] * 1e15:.6g}f" for row in range(WORDS)]
     lines += [f"cload_sae sae 0 {BITS * loads['sae'] * 1e15:.6g}f", f"cload_rpre_b rpre_b 0 {BITS * loads['rpre_b'] * 1e15:.6g}f"]
     saved = ["v(clk)", "v(ren_en)", f"v(rwl{ROW})", f"v(rwl{read_decks.ZEROS_ROW})", "v(sae)"]
-    lines += ["", f".option trtol={read_decks.TRUNCATION_TOLERANCE:g}", ".save " + " ".join(saved), ".control",
-              "set wr_singlescale", "set wr_vecnames", f"tran {STEP * 1e12:g}p {edges[-1] * 1e9:g}n", "wrdata port.dat " + " ".join(saved), ".endc", ".end", ""]
-    return "\n".join(lines), list(zip(reads, edges[1:-1]))
+    lines += read_decks.transient(saved, edges[-1], "port.dat")
+    return "\n".join(lines), list(zip(timed, edges[2:-1]))
 
 
 def first_rise(wave, net, threshold, start):
@@ -227,7 +230,7 @@ def transistor_read(folder, header, netlist, vdd, trip, code):
     clocks = {index: first_rise(wave, "v(clk)", vdd / 2, read_decks.read_edge(index) - PERIOD / 4) for index in (1, 2)}
     # measure times the crossing from the bench's nominal edge; the model times it from the clock at the macro
     crossing = found["latest"] - (clocks[1] - read_decks.read_edge(1))
-    if not found["correct"]:
+    if found["errors"]:
         return {"correct": False, "sense_margin": found["margin"], "crossing": crossing}
     worst = 0.0
     for index, clock in clocks.items():

@@ -22,6 +22,9 @@ TRIM_SETTLE = 1e-9  # a new code is applied this long before the next clock edge
 STEP = 50e-12
 LATCH_STEP = 5e-12  # the m_f bisection resolves 5 ps
 TRUNCATION_TOLERANCE = 1
+# Device bypass, off by default in ngspice, skips a device's evaluation while its voltages stay put. It cut the
+# model's port deck by 28 % and the trim deck by 18 % of their time, with every edge within 2 ps.
+BYPASS = 1
 DECKS = ("reduced", "full")
 CAPACITANCE_HZ = 1e9  # far above the keeper's corner, far below the bitline wire's
 
@@ -197,12 +200,33 @@ def port_inputs(cycles, edges, inputs):
 # deck starts with the port idle.
 PORT_IDLE = ".ic v(ren_en)=0"
 
+# The dummy register toggles at every edge, and the read enable, the bitline crossing and sae come 20 to 85 ps later
+# at one of its phases, while the margin moves by 1 ps or less. The operating point leaves the register in either
+# state on the smallest numerical difference (device bypass alone flipped it), so a mismatch sample could cross at
+# the other phase from its reference. Every read deck starts it low, which puts each read of ones at the later phase.
+TOGGLE_NODES = ("a_891_413#", "a_1059_315#")  # the slave latch of the kit's dfxtp_2, in phase with Q and inverted
 
-def read_port():
+
+def toggle_start(text):
+    cell = re.search(r"(?ims)^\.subckt\s+sky130_fd_sc_hd__dfxtp_2\s(.*?)^\.ends", text)
+    if not cell or not all(node in cell[1] for node in TOGGLE_NODES):
+        raise BenchError("the netlist's dfxtp_2 has no slave latch nodes " + " and ".join(TOGGLE_NODES))
+    same, inverted = TOGGLE_NODES
+    return f".ic v(xread.toggle)=0 v(xread.xreg_toggle.{same})=0 v(xread.xreg_toggle.{inverted})={{vdd}}"
+
+
+def transient(saved, stop, data, step=STEP):
+    """The time-step options, the saved nodes and the control block of a read deck."""
+    return ["", f".option trtol={TRUNCATION_TOLERANCE:g} bypass={BYPASS}", ".save " + " ".join(saved), ".control",
+            "set wr_singlescale", "set wr_vecnames", f"tran {step * 1e12:g}p {stop * 1e9:g}n",
+            f"wrdata {data} " + " ".join(saved), ".endc", ".end", ""]
+
+
+def read_port(netlist):
     """Read timing, read decoder and the replica column with its wordline driver, as in the linebuf top, with the port
-    idle at the start."""
+    idle and the dummy register in its state at the start."""
     names = gen_linebuf.names
-    return [PORT_IDLE, "xread clk ren " + names("raddr", 4) + " " + names("trim", 3) + " sae " + names("ra", 4)
+    return [PORT_IDLE, toggle_start(netlist_text(netlist)), "xread clk ren " + names("raddr", 4) + " " + names("trim", 3) + " sae " + names("ra", 4)
             + " ren_en rpre_b rwl_rep_0 " + names("trim_q", 3) + " vdd 0 read_timing",
             "xdecoder " + names("ra", 4) + " ren_en " + names("rwl", WORDS) + " vdd 0 row_decoder",
             f"xreplica rwl_rep_{BITS + 1} rpre_b trim_q0 trim_q1 trim_q2 sae vdd 0 replica_column",
@@ -224,7 +248,7 @@ def deck(header, netlist, reads, kind="reduced", extra_saved=()):
     lines += ["", "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", ""]
     lines += ["* CLOCK, PORT INPUTS AND TRIM CODE"] + port_inputs(cycles, edges, inputs)
     # The drawn columns hold the wordlines, sae and rpre_b, as in the linebuf top.
-    lines += ["", "* READ PORT AND REPLICA"] + read_port()
+    lines += ["", "* READ PORT AND REPLICA"] + read_port(netlist)
 
     lines += ["", "* COLUMNS, WRITE PORT IDLE"]
     idle_writes = " ".join(["0"] * WORDS)
@@ -242,8 +266,7 @@ def deck(header, netlist, reads, kind="reduced", extra_saved=()):
 
     saved = ["v(sae)", *extra_saved]
     saved += [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(xcolumn{bit}.rbl)" for bit in range(BITS)]
-    lines += ["", f".option trtol={TRUNCATION_TOLERANCE:g}", ".save " + " ".join(saved), ".control", "set wr_singlescale",
-              "set wr_vecnames", f"tran {STEP * 1e12:g}p {stop * 1e9:g}n", "wrdata trim.dat " + " ".join(saved), ".endc", ".end", ""]
+    lines += transient(saved, stop, "trim.dat")
     return "\n".join(lines)
 
 

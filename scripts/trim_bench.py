@@ -18,6 +18,7 @@ SAMPLE_BEFORE_EDGE = 0.3e-9
 # against the record, which a row holds at zero. Samples at other corners are read at the default code.
 RECORDED_CODES = {"tt": 4, "ss_cold": 4, "ff_hot": 4, "sf_cold": 3, "fs_hot": 5}
 SEARCHED_SAMPLES = ("ss_cold",)
+SAMPLED_CORNERS = ("ss_cold", "fs_hot")  # the corners of the mismatch runs, whose reads of a sample the corner run repeats
 
 # m_f bisection: sae from 0 to 1.28 ns behind the crossing, 8 steps to 5 ps
 MF_WINDOW = 1280e-12
@@ -36,6 +37,10 @@ def schedule(codes):
     return reads[:2] + [reads[0]] + reads[2:]
 
 
+def sample_code(corner):
+    return RECORDED_CODES[corner] if corner in SEARCHED_SAMPLES else DEFAULT_CODE
+
+
 def sample_schedule(code):
     """A sample's reads: as in the search, the read of ones at the corner's code follows a read of zeros at the code above.
 
@@ -49,7 +54,7 @@ def sample_schedule(code):
 # MEASUREMENT
 
 def measure(wave, reads, vdd, trip):
-    """Per code: whether every read came back right, the sense margin, and the latest crossing and its column.
+    """Per code: the wrong bits over its reads, the sense margin, and the latest crossing and its column.
 
     The margin is sae behind the latest bitline crossing of the 16 columns, and that crossing is timed
     from the read's clock edge."""
@@ -58,11 +63,10 @@ def measure(wave, reads, vdd, trip):
     for index, (code, row, word) in enumerate(reads):
         edge = read_edge(index)
         found = results.setdefault(code, {"trip": trip, "margin": math.inf, "latest": -math.inf,
-                                          "last_column": None, "correct": True, "errors": 0})
+                                          "last_column": None, "errors": 0})
         sample = edge + PERIOD - SAMPLE_BEFORE_EDGE
         for bit in range(BITS):
             if (waves.value_at(time, wave[f"v(rdata{bit})"], sample) > vdd / 2) != bool(word >> bit & 1):
-                found["correct"] = False
                 found["errors"] += 1
         if word != 0xFFFF:
             continue
@@ -94,8 +98,8 @@ def search(folder, header, netlist, vdd, kind="reduced"):
     results = measure(waves.read(folder / "trim.dat"), reads, vdd, trip)
     log = []
     for code in range(trim_search.TOP, -1, -1):
-        log.append(f"{code} {'pass' if results[code]['correct'] else 'fail'}")
-        if not results[code]["correct"]:
+        log.append(f"{code} {'pass' if not results[code]['errors'] else 'fail'}")
+        if results[code]["errors"]:
             break
     (folder / "search_pass.log").write_text("\n".join(log) + "\n")
     return results, trim_search.choose(trim_search.read_log("\n".join(log)))
@@ -112,15 +116,15 @@ def report(results, code):
     print(f"trip_point_mv = {results[code]['trip'] * 1e3:.6g}")
     for each in sorted(results, reverse=True):
         print(f"margin_code{each}_ps = {results[each]['margin'] * 1e12:.6g}")
-        print(f"pass_code{each} = {int(results[each]['correct'])}")
+        print(f"pass_code{each} = {int(not results[each]['errors'])}")
     steps = smallest_step(results)
     if steps:
         print(f"trim_step_ps = {steps[0] * 1e12:.6g}")
         print(f"trim_step_max_ps = {steps[1] * 1e12:.6g}")
-    passing = [results[each]["margin"] for each in results if results[each]["correct"]]
+    passing = [results[each]["margin"] for each in results if not results[each]["errors"]]
     if passing:
         print(f"margin_last_pass_ps = {min(passing) * 1e12:.6g}")  # an upper bound on m_f, by up to one step
-    failing = [each for each in sorted(results, reverse=True) if not results[each]["correct"]]
+    failing = [each for each in sorted(results, reverse=True) if results[each]["errors"]]
     print(f"first_fail_code = {failing[0] if failing else -1}")
     print(f"trim_code = {code}")
 
@@ -304,17 +308,6 @@ def guards_main(arguments):
 
 # MAIN
 
-def nominal_header(folder, header):
-    """A copy of the sample's header with mismatch switched off."""
-    text = header.read_text()
-    nominal, count = re.subn(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)1\b", r"\g<1>0", text)
-    if count != 1:
-        raise BenchError("the sample's header has no MC_MM_SWITCH=1 line to switch off")
-    path = folder / "header_nominal.spice"
-    path.write_text(nominal)
-    return path
-
-
 def corner_run(folder, header, netlist, vdd, corner, kind):
     results, code = search(folder, header, netlist, vdd, kind)
     report(results, code)
@@ -338,34 +331,93 @@ def corner_run(folder, header, netlist, vdd, corner, kind):
         print(f"replica_load_ratio = {bitlines['replica'] / bitlines['data']:.4g}")
         for name, value in coupling(netlist_text(netlist)).items():
             print(f"rbl_to_{name}_ff = {value * 1e15:.6g}")
-    if not chosen["correct"]:
+    if chosen["errors"]:
         raise BenchError(f"the read at the chosen code {code} came back wrong")
     print(f"last_column = {chosen['last_column']}")
     print(f"sense_margin_ps = {chosen['margin'] * 1e12:.6g}")
+    if corner in SAMPLED_CORNERS:
+        reference = sample_reads(folder, header, netlist, vdd, corner, kind, "reference")
+        print(f"reference_crossing_ps = {reference['latest'] * 1e12:.6g}")
+        print(f"reference_margin_ps = {reference['margin'] * 1e12:.6g}")
+
+
+def sample_reads(folder, header, netlist, vdd, corner, kind, name):
+    """A mismatch sample's reads: every code's figures, and the read's own code."""
+    code = sample_code(corner)
+    reads = sample_schedule(code)
+    simulate(folder, name, deck(header, netlist, reads, kind))
+    found = measure(waves.read(folder / "trim.dat"), reads, vdd, trip_point(folder, header, netlist, vdd))
+    found[code]["all_errors"] = sum(each["errors"] for each in found.values())
+    return found[code]
 
 
 def sample_run(folder, header, netlist, vdd, corner, kind):
-    """One mismatch sample, read at its corner's recorded code or else at the default code, against the same reads
-    with mismatch off."""
-    code = RECORDED_CODES[corner] if corner in SEARCHED_SAMPLES else DEFAULT_CODE
-    reads = sample_schedule(code)
-    nominal = nominal_header(folder, header)
-    simulate(folder, "nominal", deck(nominal, netlist, reads, kind))
-    reference = measure(waves.read(folder / "trim.dat"), reads, vdd, trip_point(folder, nominal, netlist, vdd))[code]
-    simulate(folder, "sample", deck(header, netlist, reads, kind))
-    found = measure(waves.read(folder / "trim.dat"), reads, vdd, trip_point(folder, header, netlist, vdd))
-    chosen = found[code]
-    print(f"delta_ps = {delta(chosen, reference) * 1e12:.6g}")
+    """One mismatch sample, read at its corner's recorded code or else at the default code.
+
+    Its latest crossing is compared with the corner run's reference_crossing_ps, the same reads without mismatch, by
+    the deltas command. Each sample used to repeat that reference run, half of its time."""
+    if corner not in SAMPLED_CORNERS:
+        raise BenchError(f"the corner run at {corner} makes no reference for mismatch samples")
+    chosen = sample_reads(folder, header, netlist, vdd, corner, kind, "sample")
+    print(f"latest_crossing_ps = {chosen['latest'] * 1e12:.6g}")
     print(f"last_column = {chosen['last_column']}")
     if corner in SEARCHED_SAMPLES:
-        print(f"trim_code = {code}")
-        if not chosen["correct"]:
-            raise BenchError(f"the read at the corner's code {code} came back wrong")
+        print(f"trim_code = {sample_code(corner)}")
+        if chosen["errors"]:
+            raise BenchError(f"the read at the corner's code {sample_code(corner)} came back wrong")
         print(f"sense_margin_ps = {chosen['margin'] * 1e12:.6g}")
     else:
-        print(f"default_code = {code}")
+        print(f"default_code = {sample_code(corner)}")
         print(f"default_margin_ps = {chosen['margin'] * 1e12:.6g}")
-        print(f"default_code_errors = {sum(each['errors'] for each in found.values())}")
+        print(f"default_code_errors = {chosen['all_errors']}")
+
+
+# DELTA OVER THE SAMPLES
+
+def deltas(folder, corner):
+    """Each sample's delta against its corner's reference, from a finished run, by sample number."""
+    folder = pathlib.Path(folder)
+    reference = figures(folder / corner / "command.log").get("reference_crossing_ps")
+    if reference is None:
+        raise BenchError(f"the run at {corner} printed no reference_crossing_ps")
+    found = {}
+    for path in folder.glob(f"{corner}_sample_*/command.log"):
+        printed = figures(path)
+        if "latest_crossing_ps" not in printed:
+            raise BenchError(f"{path} holds no latest_crossing_ps")
+        number = int(path.parent.name.rsplit("_", 1)[1])
+        found[number] = delta({"latest": printed["latest_crossing_ps"]}, {"latest": reference})
+    if len(found) < 2:
+        raise BenchError(f"{len(found)} samples at {corner}, too few for a spread")
+    return dict(sorted(found.items()))
+
+
+def three_sigma(values):
+    """Mean, sample standard deviation and mean plus three of them."""
+    values = list(values)
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma, mean + 3 * sigma
+
+
+def deltas_main(arguments):
+    if len(arguments) < 2:
+        print("usage: trim_bench.py deltas RUNS CORNER...", file=sys.stderr)
+        return 2
+    targets = {}
+    try:
+        for corner in arguments[1:]:
+            found = deltas(arguments[0], corner)
+            mean, sigma, targets[corner] = three_sigma(found.values())
+            print(f"{corner}: " + " ".join(f"{value:.1f}" for value in found.values()))
+            print(f"{corner}: {len(found)} samples, delta mean {mean:.1f} ps, sigma {sigma:.1f} ps, "
+                  f"mean plus 3 sigma {targets[corner]:.1f} ps")
+    except BenchError as error:
+        print(f"trim deltas: {error}", file=sys.stderr)
+        return 1
+    worst = max(targets, key=targets.get)
+    print(f"guard target {targets[worst]:.1f} ps, from {worst}")
+    return 0
 
 
 def main():
@@ -391,4 +443,6 @@ if __name__ == "__main__":
         sys.exit(compare_main(sys.argv[2:]))
     if sys.argv[1:2] == ["guards"]:
         sys.exit(guards_main(sys.argv[2:]))
+    if sys.argv[1:2] == ["deltas"]:
+        sys.exit(deltas_main(sys.argv[2:]))
     sys.exit(main())

@@ -179,9 +179,9 @@ def deck(header, netlist, reads, codes, moves, first_code, delays, step=STEP):
     return text.replace("trim bench:", "trim change bench:", 1)
 
 
-def read_timing_line():
+def read_timing_line(netlist):
     """The read timing block's instance in the trim bench's read port."""
-    found = [line for line in read_decks.read_port() if line.split()[-1] == "read_timing"]
+    found = [line for line in read_decks.read_port(netlist) if line.split()[-1] == "read_timing"]
     if len(found) != 1:
         raise BenchError("the trim bench's read port holds no single read_timing instance")
     nets = found[0].split()[1:-1]
@@ -201,7 +201,7 @@ def sweep_moves(offsets):
 
 def sweep_deck(header, netlist, offsets):
     """The read timing block with its port held idle, clk and the trim pins through bench buffers."""
-    line, nets = read_timing_line()
+    line, nets = read_timing_line(netlist)
     held = [net for net in nets if net in SWEEP_HELD]
     if len(held) != len(SWEEP_HELD):
         raise BenchError(f"the read timing instance lacks one of {', '.join(SWEEP_HELD)}")

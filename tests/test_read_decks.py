@@ -3,6 +3,7 @@ import math
 import pytest
 
 import read_decks
+from conftest import column_netlist
 from read_decks import BenchError
 
 VDD = 1.8
@@ -123,3 +124,15 @@ def test_column_that_cannot_be_cut_fails():
 def test_unknown_deck_fails():
     with pytest.raises(BenchError, match="unknown deck"):
         read_decks.deck("header", "netlist", [(1, 15, 0xFFFF), (1, 0, 0x0000)], "half")
+
+
+def test_read_decks_start_the_dummy_register_low(tmp_path):
+    text = read_decks.deck("header", column_netlist(tmp_path), [(1, 15, 0xFFFF), (1, 0, 0x0000)])
+    assert (".ic v(xread.toggle)=0 v(xread.xreg_toggle.a_891_413#)=0 v(xread.xreg_toggle.a_1059_315#)={vdd}\n"
+            in text)
+    assert "\n.option trtol=1 bypass=1\n" in text
+
+
+def test_a_netlist_without_the_dummy_register_nodes_fails():
+    with pytest.raises(read_decks.BenchError, match="no slave latch nodes"):
+        read_decks.toggle_start(".subckt sky130_fd_sc_hd__dfxtp_2 CLK D VGND VNB VPB VPWR Q\n.ends\n")

@@ -74,7 +74,7 @@ def test_margin_is_sae_behind_the_latest_crossing_in_either_read():
         assert found["margin"] == pytest.approx(0.5e-9, abs=10e-12)
         assert found["latest"] == pytest.approx(1.5e-9, abs=10e-12)
         assert found["last_column"] == 7
-        assert found["correct"]
+        assert found["errors"] == 0
 
 
 def test_latest_column_is_found_in_either_order():
@@ -90,7 +90,7 @@ def test_latest_column_is_found_in_either_order():
 def test_a_wrong_bit_fails_the_code():
     reads = trim_bench.schedule([2])
     found = trim_bench.measure(bench_wave(reads, crossings_with(0, 3, reads), wrong_bit=4), reads, VDD, TRIP)[2]
-    assert not found["correct"]
+    assert found["errors"] > 0
 
 
 def test_margin_goes_negative_when_sae_leads_the_bitline():
@@ -130,6 +130,34 @@ def test_delta_without_a_crossing_fails():
         trim_bench.delta({"latest": -math.inf}, {"latest": 1e-9})
     with pytest.raises(BenchError, match="mismatch-free run has no bitline crossing"):
         trim_bench.delta({"latest": 1e-9}, {})
+
+
+def write_run(folder, name, lines):
+    (folder / name).mkdir(parents=True)
+    (folder / name / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_deltas_are_taken_against_the_corner_reference(tmp_path):
+    write_run(tmp_path, "fs_hot", ["reference_crossing_ps = 2000"])
+    for number, latest in ((1, 2010), (2, 1990), (10, 2030)):
+        write_run(tmp_path, f"fs_hot_sample_{number}", [f"latest_crossing_ps = {latest}"])
+    found = trim_bench.deltas(tmp_path, "fs_hot")
+    assert found == {1: pytest.approx(10), 2: pytest.approx(-10), 10: pytest.approx(30)}
+    mean, sigma, target = trim_bench.three_sigma(found.values())
+    assert (mean, sigma, target) == (pytest.approx(10), pytest.approx(20), pytest.approx(70))
+
+
+def test_deltas_without_a_reference_or_enough_samples_fail(tmp_path):
+    write_run(tmp_path, "ss_cold", ["sense_margin_ps = 600"])
+    with pytest.raises(BenchError, match="no reference_crossing_ps"):
+        trim_bench.deltas(tmp_path, "ss_cold")
+    write_run(tmp_path, "fs_hot", ["reference_crossing_ps = 2000"])
+    write_run(tmp_path, "fs_hot_sample_1", ["latest_crossing_ps = 2010"])
+    with pytest.raises(BenchError, match="too few"):
+        trim_bench.deltas(tmp_path, "fs_hot")
+    write_run(tmp_path, "fs_hot_sample_2", ["default_margin_ps = 300"])
+    with pytest.raises(BenchError, match="no latest_crossing_ps"):
+        trim_bench.deltas(tmp_path, "fs_hot")
 
 
 # M_F BISECTION

@@ -6,6 +6,7 @@ import pytest
 
 import read_decks
 import trim_bench
+from conftest import column_netlist
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -36,8 +37,7 @@ def instantiated(text):
 
 
 def decks(folder):
-    netlist = folder / "cells.spice"
-    netlist.write_text((ROOT / "spice" / "column.spice").read_text())
+    netlist = column_netlist(folder)
     reads = trim_bench.schedule([7, 6, 0])
     return {"reduced": read_decks.deck("header", netlist, reads, "reduced"),
             "full": read_decks.deck("header", netlist, reads, "full"),

@@ -4,6 +4,7 @@ import pytest
 import read_decks
 import trim_bench
 import trim_change_bench as bench
+from conftest import column_netlist
 from trim_change_bench import BenchError
 
 VDD = 1.8
@@ -101,20 +102,19 @@ def test_sources_lead_their_pin_moments_by_the_buffer_delay():
 
 
 def test_deck_swaps_the_trim_sources_and_the_step(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((read_decks.ROOT / "spice" / "column.spice").read_text())
+    netlist = column_netlist(tmp_path)
     codes = bench.sampled_codes()
     text = bench.deck("header", netlist, bench.READS, codes, bench.reference_moves(codes, codes[0]), codes[0],
                       {"rise": 0, "fall": 0}, 10e-12)
     assert text.startswith("trim change bench:")
-    assert "\ntran 10p " in text and "\n.option trtol=1\n" in text
+    assert "\ntran 10p " in text and "\n.option trtol=1 bypass=1\n" in text
     assert text.count("\nvtrim") == 3 and "v(trim_q2)" in text
     with pytest.raises(BenchError, match="holds 0 lines"):
         bench.replace_lines("vclk a 0 0\n", r"vtrim\d ", ["x", "y", "z"])
 
 
-def test_read_timing_instance_is_taken_from_the_read_port():
-    line, nets = bench.read_timing_line()
+def test_read_timing_instance_is_taken_from_the_read_port(tmp_path):
+    line, nets = bench.read_timing_line(column_netlist(tmp_path))
     assert line.split()[-1] == "read_timing"
     assert {"trim0", "trim_q2", "clk"} <= set(nets)
 
@@ -292,8 +292,7 @@ def test_the_bench_lists_every_cell_its_decks_instantiate(tmp_path):
 
     config = tomllib.loads((read_decks.ROOT / "signoff" / "linebuf.toml").read_text())
     listed = {cell for entry in config["bench"] if entry["name"] == "trim_change" for cell in entry["cell"]}
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((read_decks.ROOT / "spice" / "column.spice").read_text())
+    netlist = column_netlist(tmp_path)
     codes = bench.sampled_codes()
     decks = [bench.deck("header", netlist, bench.READS, codes, bench.reference_moves(codes, codes[0]), codes[0],
                         {"rise": 0, "fall": 0}),

@@ -172,7 +172,7 @@ At its 100 ps step the macro bench put sae 100 to 240 ps late, so its errors row
 
 ## Mismatch samples repeated the search
 
-Each mismatch sample repeated the corner's search with mismatch off to learn the corner's code. At the accurate step a search costs about 6 CPU minutes, so 20 samples would have cost about 150 CPU minutes, nearly half of CI's hour. The corner's code is now recorded in the trim bench for the samples (code 4 at ss_cold), and the corner run prints its searched code less that record, which the `recorded_code` row holds at zero. A sample runs the same three reads with mismatch off and with its own draw, and takes delta from the two. It costs about 3.5 minutes.
+Each mismatch sample repeated the corner's search with mismatch off to learn the corner's code. At the accurate step a search costs about 6 CPU minutes, so 20 samples would have cost about 150 CPU minutes, nearly half of CI's hour. The corner's code is now recorded in the trim bench for the samples (code 4 at ss_cold), and the corner run prints its searched code less that record, which the `recorded_code` row holds at zero. A sample then ran the same three reads with mismatch off and with its own draw, and took delta from the two, at about 3.5 minutes a sample. The reads without mismatch are now made once in the corner run (section Delta follows the dummy register's power-up state).
 
 ## Trip point by a DC sweep in the macro deck
 
@@ -184,4 +184,10 @@ In the clean-clone CI run of 466b7df the model bench stopped at ss_cold: its por
 
 ## Delta follows the dummy register's power-up state
 
-Reads alternate by about 80 ps at ss_cold between the two states of the dummy register that times the read enable, and sae and the wordline move together, so the margin hardly changes. A mismatch sample and its mismatch-free run each take that state from their own operating point. In the clean-clone CI run of 466b7df five of the 20 ss_cold samples (1, 2, 10, 17 and 19) gave delta from -56 to -80 ps while their margins matched the others', which points to the other power-up state rather than to faster bitlines. Delta's mean (-0.2 ps) and sigma (49 ps) over those 20 samples, and the 158 ps guard target from the earlier samples, are therefore in doubt until both runs of a sample start in one state. The sample margins are not affected, since each is measured within its own run. Listed in `signoff/pending` as `delta_parity`.
+Reads alternate by about 80 ps at ss_cold between the two states of the dummy register that times the read enable, and sae and the wordline move together, so the margin hardly changes. A mismatch sample and its mismatch-free run each took that state from their own operating point. In the clean-clone CI run of 466b7df five of the 20 ss_cold samples (1, 2, 10, 17 and 19) gave delta from -56 to -80 ps while their margins matched the others', which pointed to the other power-up state rather than to faster bitlines, and the same draw of the samples had given the 158 ps guard target earlier. Device bypass alone flipped the state in the model's read deck and moved every sae by about 40 ps.
+
+Every read deck now starts the register low through its slave latch nodes (`read_decks.toggle_start`), which puts each read of ones at the later of the two phases. The sample reads at code 4 without mismatch, run by hand with the register started in each state at all five corners, gave margins within 1 ps of each other, while the latest crossing moved by 22 ps (ff_hot) to 85 ps (ss_cold). A sample no longer repeats its reads without mismatch either: the corner run makes that reference once (`reference_crossing_ps`), and `trim_bench.py deltas` takes each sample's delta against it. The 20 ss_cold samples then gave delta from -17 to +104 ps (mean 30 ps, sigma 30 ps), and the guard target became 121 ps.
+
+## Model's sae line took the first read
+
+The model bench fitted sae's line over codes 7 to 0 with code 7 read first, and code 7 came 20 to 63 ps above the line that codes 1 to 6 follow within 1 ps. Read first at code 6, code 6 came 33 ps late at tt instead, so it is the first read after the idle cycle that is late, not code 7. The port deck now reads zeros once before the timed reads and fits codes 6, 4, 3 and 1, each read at both phases of the dummy register: the fit's residual at tt fell from 17.5 ps to 0.1 ps, and the model's read access moved within 0.75 % of the transistors' (0.96 % before). Code 0 still comes 13 to 31 ps above the line, on the side that reads wrong.
