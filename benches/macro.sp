@@ -80,8 +80,9 @@ xtrip trip_in 0 trip_out trip_q vdd_bench 0 rbl_sense
 * 100 ps cap in quiet stretches. With the default tolerance sae landed 100 to 240 ps late, so the errors row
 * could pass while the latch read wrong. At fs_hot sae's lead and read access lie within 1 ps of a 25 ps run
 * and within 7 ps of a 10 ps run at the default tolerance, for 1.7 times the default's time. A tolerance of 2
-* read access 12 ps late. make step-check holds the timing figures against a quarter step.
-.option trtol=1
+* read access 12 ps late. make step-check holds the timing figures against a quarter step. Device bypass cut
+* a run at fs_hot to 29 minutes from about 35 and moved every printed time by 1 ps or less.
+.option trtol=1 bypass=1
 
 .control
 set wr_singlescale

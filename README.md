@@ -37,9 +37,9 @@ Figures come from the extracted column wherever a bench simulates one (macro, tr
 | array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | schematic | standby, ff_hot |
 | sense margin at the code that the search chooses | 150 ps | 273 ps (ff_hot) | extracted column | trim, all five corners |
 | sense margin in the mismatch run, every sample | 150 ps | 519 ps (worst of 20) | extracted column | trim, 20 samples at ss_cold |
-| guard at the default code 4, margin less m_f (project row) | 158 ps | 103 ps (fs_hot), also short at tt (154) and ff_hot (148); pending | extracted column | trim, all five corners |
+| guard at the default code 4, margin less m_f (project row) | 121 ps | 101.6 ps (fs_hot); 148 ps and more elsewhere; pending | extracted column | trim, all five corners |
 | searched code less the recorded code (project row) | 0 | 0 at every corner | extracted column | trim, all five corners |
-| wrong bits in the mismatch run at fs_hot, default code 4 (project row) | 0 | 0 in all 10 samples, margins 277 to 337 ps | extracted column | trim, 10 samples at fs_hot |
+| wrong bits in the mismatch run at fs_hot, default code 4 (project row) | 0 | 0 in all 10 samples | extracted column | trim, 10 samples at fs_hot |
 | wrong bits with the trim pins changing at every phase of a read (project row) | 0 | 0; sae within 3.9 ps of the constant-code read | extracted column | trim_change, ss_cold and ff_hot |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
 | model read access against the transistors, default code 4 | 10 % | 1.62 % (ss_cold), 0.96 % at tt, 0.41 % ff_hot, 0.35 % sf_cold, 0.89 % fs_hot | model against extracted column | model, all five corners |
@@ -66,19 +66,27 @@ The plan's targets for this stage are 3.3 ns at ss_cold and 2.0 ns at tt at a gu
 
 ### Trim and the default code
 
-The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Figures from the clean-clone CI run of c9f6146:
+The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Every read deck starts the dummy register of the read timing low, so each read of ones comes at the later of its two phases (section Time step). Figures from `signoff sim` runs of the trim bench on the bench code of 6d3812b (2026-12-25, extracted column):
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at code 4 (ps) | m_f (ps) | guard at code 4 (ps) | smallest step (ps) | data and replica bitline (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -199 | 2 | 4 | 314 | 314 | 160 | 154 | 122 | 35.2, 35.4 |
-| ss_cold | 769 | -197 | 2 | 4 | 620 | 620 | 285 | 335 | 195 | 35.7, 36.0 |
-| ff_hot | 1322 | -132 | 2 | 4 | 273 | 273 | 125 | 148 | 97 | 35.6, 35.6 |
-| sf_cold | 717 | -124 | 1 | 3 | 417 | 587 | 220 | 367 | 169 | 34.6, 34.8 |
-| fs_hot | 1045 | -301 | 3 | 5 | 492 | 338 | 235 | 103 | 153 | 36.3, 36.5 |
+| tt | 1016 | -199 | 2 | 4 | 314 | 314 | 160 | 154.4 | 122 | 35.2, 35.4 |
+| ss_cold | 769 | -197 | 2 | 4 | 617 | 617 | 285 | 332.5 | 195 | 35.7, 36.0 |
+| ff_hot | 1322 | -132 | 2 | 4 | 273 | 273 | 125 | 148.5 | 97 | 35.6, 35.6 |
+| sf_cold | 717 | -124 | 1 | 3 | 415 | 588 | 220 | 367.8 | 168 | 34.6, 34.8 |
+| fs_hot | 1045 | -301 | 3 | 5 | 493 | 337 | 235 | 101.6 | 153 | 36.3, 36.5 |
 
-Code 0 reads wrong at every corner, and the step is monotonic. Code 3, the old default, reads wrong at fs_hot (margin 182 ps against m_f 235 ps), which the earlier 50 ps step had hidden. The guard at code 4 runs from 103 ps (fs_hot) to 367 ps (sf_cold), a spread of 264 ps against the plan's 150 ps (`guard_spread`), and is short of the 158 ps target at tt, ff_hot and fs_hot (`default_guard`). `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 1.005 to 1.01 times the data bitline's capacitance (`replica_load_ratio`).
+Code 0 reads wrong at every corner, and the step is monotonic. Code 3, the old default, reads wrong at fs_hot (margin 182 ps against m_f 235 ps), which the earlier 50 ps step had hidden. The guard at code 4 runs from 101.6 ps (fs_hot) to 367.8 ps (sf_cold), a spread of 266 ps against the plan's 150 ps (`guard_spread`), and is short of the 121 ps target at fs_hot alone (`default_guard`). `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 1.005 to 1.01 times the data bitline's capacitance (`replica_load_ratio`).
 
-The ss_cold mismatch samples read at the code recorded for ss_cold (4), which every corner run's `recorded_code` row holds to its own search, and each repeats its three reads with mismatch off for delta. Their margins run from 519 to 620 ps. delta runs from -82 to +104 ps (mean 2 ps, sigma 50 ps). In the run of 466b7df, before the port started idle, the same samples gave -80 to +92 ps, and sample 11 alone moved from -5 to +104 ps: both runs of a sample take the dummy register's power-up state from their own operating point, and reads alternate by about 80 ps between its two states, with sae and the crossing moving together. delta's spread is therefore not yet a measure of mismatch alone (`delta_parity`, Design failures, section Delta follows the dummy register's power-up state). The ten fs_hot samples at the default code all read right, with margins of 277 to 337 ps against the corner's m_f of 235 ps and delta from -12 to +40 ps (mean 17 ps, sigma 17 ps, mean plus 3 sigma 68 ps). The guard target stays at 158 ps, from the 20 ss_cold samples of the clean-clone run of 6ceb003 at the old step.
+A mismatch sample reads zeros at the code above its own, then ones and zeros at its own: the code recorded for ss_cold (4) in the ss_cold run, which every corner run's `recorded_code` row holds to its own search, and the default code 4 in the fs_hot run. The corner run at ss_cold and at fs_hot makes the same reads without mismatch and prints their latest crossing (`reference_crossing_ps`), and every sample prints its own (`latest_crossing_ps`). `python3 scripts/trim_bench.py deltas RUN_FOLDER/spec/trim ss_cold fs_hot` gives each sample's delta, the extra delay of its latest crossing, and the mean plus 3 sigma (sample standard deviation) at each corner. The `signoff sim` run of the trim bench at ss_cold and fs_hot with 20 samples at each, on the bench code of 6d3812b, gave:
+
+| corner | samples | delta (ps) | mean (ps) | sigma (ps) | mean plus 3 sigma (ps) | margins (ps) |
+|---|---|---|---|---|---|---|
+| ss_cold | 20 | -16.6 to +104.3 | 30.2 | 30.1 | 120.4 | 519 to 620 |
+| fs_hot | 20 | -11.6 to +92.6 | 30.4 | 25.3 | 106.4 | 251 to 337 |
+| fs_hot, samples 1 to 10 as CI runs them | 10 | -11.6 to +39.2 | 18.7 | 16.2 | 67.2 | 276 to 337 |
+
+The guard target is the larger, 121 ps (120.4 ps rounded up) from ss_cold, and the `default_guard` row holds it. The 158 ps before came from the same 20 draws at ss_cold, but each sample then repeated its reads without mismatch and took the dummy register's state from its own operating point, and five samples crossed at the other phase from their reference (Design failures, section Delta follows the dummy register's power-up state). Every fs_hot sample reads right at the default code.
 
 `make trim-compare` compared the full deck (16 whole extracted columns) with the reduced one at tt and ss_cold at the old step and default code on 2026-12-24: the same first failing code and chosen code, and margins within 6.0 ps. It has not been rerun at the new tolerance.
 

@@ -130,23 +130,23 @@ The snm bench also prints the SNM with the write wordline high and both write bi
 
 ## Sense margin and trim codes
 
-The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The guard is the margin at the default code less m_f. The source is the extracted column, trim bench, clean-clone CI run of 466b7df. The limit is 150 ps at the code that the search chooses.
+The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The guard is the margin at the default code less m_f. Every read starts with the dummy register of the read timing low, so each read of ones comes at the later of its two phases, and the margin is the same at either phase within 1 ps. The source is the extracted column, `signoff sim` runs of the trim bench on the bench code of 6d3812b. The limit is 150 ps at the code that the search chooses.
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 4 (ps) | m_f (ps) | guard at code 4 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -200 | 2 | 4 | 314 | 314 | 160 | 154 |
-| ss_cold | 769 | -197 | 2 | 4 | 618 | 618 | 285 | 333 |
+| tt | 1016 | -199 | 2 | 4 | 314 | 314 | 160 | 154 |
+| ss_cold | 769 | -197 | 2 | 4 | 617 | 617 | 285 | 333 |
 | ff_hot | 1322 | -132 | 2 | 4 | 273 | 273 | 125 | 148 |
-| sf_cold | 717 | -124 | 1 | 3 | 414 | 591 | 220 | 371 |
-| fs_hot | 1045 | -301 | 3 | 5 | 492 | 338 | 235 | 103 |
+| sf_cold | 717 | -124 | 1 | 3 | 415 | 588 | 220 | 368 |
+| fs_hot | 1045 | -301 | 3 | 5 | 493 | 337 | 235 | 102 |
 
 ![Sense margin by trim code](sense_margin.png)
 
 The plot is from the clean-clone CI run of c6be2f6 at the old step and has not been drawn again; at that step every margin read 20 to 55 ps high.
 
-In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 4. In the clean-clone CI run of c9f6146 their margins lie between 519 and 620 ps. delta, the extra delay of a sample's latest crossing over the same reads without mismatch, lies between -82 and +104 ps, but it follows the dummy register's power-up state, which moves the crossing by about 80 ps, so its spread is not yet a measure of mismatch alone. Ten samples at fs_hot, read at the default code 4, all read right, with margins of 277 to 337 ps and delta from -12 to +40 ps.
+In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 4, and their margins lie between 519 and 620 ps. delta, the extra delay of a sample's latest crossing over the same reads without mismatch, lies between -17 and +104 ps (mean 30 ps, sigma 30 ps, mean plus 3 sigma 120 ps). Ten samples at fs_hot, read at the default code 4, all read right, with margins of 276 to 337 ps and delta from -12 to +39 ps. The figures are from the same `signoff sim` runs.
 
-Code 0 reads wrong at every corner. The default code 4 reads right at every corner, but its guard over m_f is 148 ps at ff_hot, 154 ps at tt and 103 ps at fs_hot, below the mean plus 3 sigma of delta (158 ps from earlier ss_cold samples), so an untrimmed part at those corners has less guard against mismatch than planned. A trimmed part gets one guard step above its last pass.
+Code 0 reads wrong at every corner. The default code 4 reads right at every corner, but its guard over m_f at fs_hot is 102 ps, below the mean plus 3 sigma of delta (121 ps from the ss_cold samples), so an untrimmed part at fs_hot has less guard against mismatch than planned. A trimmed part gets one guard step above its last pass.
 
 ## Area
 
@@ -202,8 +202,7 @@ The table is from scripts/model_records.py on the model and trim runs of the cle
 
 ## Open items
 
-- The default code's guard over m_f is short of the mean plus 3 sigma of delta at tt, ff_hot and fs_hot, and its spread over the corners is 268 ps against 150 ps.
+- The default code's guard over m_f is short of the mean plus 3 sigma of delta at fs_hot (102 against 121 ps), and its spread over the corners is 266 ps against 150 ps.
 - Read access at the default code is 3.726 ns at ss_cold and 2.327 ns at tt, against the design's targets of 3.3 and 2.0 ns.
-- delta in the mismatch run follows the dummy register's power-up state.
 - The sense trip point is below mid-supply at ss_cold (769 mV) and sf_cold (717 mV).
 - The model's corner files and the tester loop's records are from the read path before the trim register and code 4; at that time the model's search picked code 3 at ff_hot, one below the trim bench's code 4.
