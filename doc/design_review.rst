@@ -95,8 +95,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R15
      - A mismatch sample loses delta, the extra delay of its latest crossing, from the m_f plus one step that the search guarantees. The margin at the last passing code overstates m_f by up to one step.
      - serious
-     - m_f + step must be at least 150 ps + delta at ss_cold. m_f comes from a bisection on one column, and every sample prints delta.
-     - sense_margin_mismatch, 20 samples at ss_cold; trim bench prints m_f, the step, m_f plus the step and each sample's delta
+     - m_f + step must be at least 150 ps + delta at ss_cold. m_f comes from a bisection on one column. Every sample prints its latest crossing, the corner run prints the same reads without mismatch, and `trim_bench.py deltas` gives each sample's delta and their mean plus 3 sigma.
+     - sense_margin_mismatch, 20 samples at ss_cold; trim bench prints m_f, the step, m_f plus the step, each sample's latest crossing and the corner's reference crossing
    * - R16
      - The CI table did not add up. Each sample repeats the corner's search, so 20 samples on the first deck cost about 100 CPU minutes, and a cheaper search used only in the samples could pick another code.
      - serious
@@ -110,7 +110,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R18
      - At fs_hot the default code 3 had 237 ps of margin against an m_f of 235 ps, but the margin came from a 50 ps step that reads 20 to 55 ps high. At a 10 ps step code 3 reads wrong at fs_hot with no mismatch.
      - serious
-     - The trim deck runs at a truncation-error tolerance of 1 with its 50 ps cap, within 6 ps of a 10 ps run at fs_hot. The default code is now 4, the lowest that reads right at every corner at that accuracy. Its guard, margin less m_f, is held to the mean plus 3 sigma of delta (158 ps) by the default_guard row, which code 4 misses at some corners, so the row stands in the pending list. fs_hot gets ten mismatch samples at the default code.
+     - The trim deck runs at a truncation-error tolerance of 1 with its 50 ps cap, within 6 ps of a 10 ps run at fs_hot. The default code is now 4, the lowest that reads right at every corner at that accuracy. Its guard, margin less m_f, is held to the mean plus 3 sigma of delta (121 ps, from the ss_cold samples with every deck starting the dummy register in one state) by the default_guard row, which code 4 misses at some corners, so the row stands in the pending list. fs_hot gets ten mismatch samples at the default code.
      - make step-check (trim bench at tt, ss_cold and fs_hot); default_guard at every corner; default_code_mismatch, 10 samples at fs_hot
    * - R19
      - The macro bench ran at a 100 ps step where sae lands 100 to 240 ps late, more than the default code's guard, so its errors row passed whether or not the latch read right.
@@ -170,5 +170,5 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R30
      - In the drawn column the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB, and one of them falls inside every write's read window, so a read beside a write crosses earlier than a read alone.
      - serious
-     - The trim bench, which sets the default code, times reads alone. The macro bench prints the sae lead of reads alone and beside a write, and how far a bitline that reads a zero beside a write stays above the trip point. The shield between the bitlines is not drawn yet (pending as rbl_shield).
+     - The trim bench, which sets the default code, times reads alone, and every read deck starts the dummy register low, so each read of ones comes at the later of the register's two phases (the margin differs by 1 ps or less between them). The macro bench prints the sae lead of reads alone and beside a write, and how far a bitline that reads a zero beside a write stays above the trip point. The shield between the bitlines is not drawn yet (pending as rbl_shield).
      - rbl_to_wbl_ff and rbl_to_wblb_ff from the trim bench; sae_lead_alone_min_ps, sae_lead_beside_write_min_ps and rbl_high_headroom_min_mv from the macro bench at every corner

@@ -304,13 +304,13 @@ def sweep_result(wave, vdd, offsets, clean=None):
     for name, (window, bit, direction, edge) in TESTS.items():
         start = SWEEP_EDGES[edge] + offsets[name]
         pin = first(time, wave[f"v(trim{bit})"], vdd / 2, direction == "rise", start, start + 1e-9, f"trim{bit}")
-        after = waves.window(time, q[bit], clocks[edge], time[-1])
         if window == "setup":
             moved = waves.crossings(time, q[bit], vdd / 2, rising=direction == "rise", start=clocks[edge])
             delays[direction] = moved[0] - clocks[edge] if moved else float("inf")
             passed = bool(moved) and (clean is None or delays[direction] <= PUSH_OUT * clean[direction])
             results[name] = (passed, clocks[edge] - pin)
         else:
+            after = waves.window(time, q[bit], clocks[edge], time[-1])
             held = after.min() >= (1 - GLITCH) * vdd if direction == "fall" else after.max() <= GLITCH * vdd
             results[name] = (bool(held), pin - clocks[edge])
     return results, delays
@@ -373,8 +373,7 @@ def main():
             print_sweep(found, clean, setup, hold)
             return 0
 
-        # Both runs start from the same code, since the operating point sets the dummy register's phase, and
-        # with it which cycles enable the read 40 ps later (tt).
+        # Both runs start from the same code, so that their operating points agree
         codes, first_code = sampled_codes(), READS[0][2][0]
         moves = reference_moves(codes, first_code)
         text = deck(header, netlist, READS, codes, moves, first_code, {"rise": 0.0, "fall": 0.0}, step)

@@ -1,6 +1,8 @@
 import pytest
 
 import model_bench
+import read_decks
+from conftest import column_netlist
 from read_decks import BenchError
 
 
@@ -74,3 +76,11 @@ def test_a_wrong_read_on_either_side_leaves_the_error_unprinted(correct):
     assert names["model_read_correct"] == int(correct[0])
     assert names["transistor_read_correct"] == int(correct[1])
     assert "read wrong at the default code" in reason
+
+
+def test_port_deck_times_each_code_at_both_rows_after_a_warm_up_read(tmp_path):
+    loads = {"rwl15": 3e-15, "sae": 2.5e-15, "rpre_b": 2e-15}
+    text, timed = model_bench.port_deck("header", column_netlist(tmp_path), loads)
+    assert [read for read, _ in timed] == [(code, row) for code in model_bench.CODES for row in (15, 0)]
+    assert timed[0][1] == pytest.approx(read_decks.read_edge(1))
+    assert "\n.option trtol=1 bypass=1\n" in text and ".ic v(xread.toggle)=0" in text

@@ -94,6 +94,8 @@ The guard target is the larger, 121 ps (120.4 ps rounded up) from ss_cold, and t
 
 `make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at a quarter of their time steps (trim deck 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1) and compares every time figure that they print with the bench at its own step. Its quarter-step runs were made on 2026-12-25 on the tree of 466b7df less its record of every corner's code (`python3 scripts/step_check.py quarter`), and compared with the clean-clone CI run of 466b7df (`python3 scripts/step_check.py compare`): 78 time figures agree within 3.7 ps (margin at code 7 at fs_hot, 804.6 against 800.8 ps), and every code, pass and error count is the same. Read access at quarter step is 2.3274, 3.7275 and 2.8475 ns at tt, ss_cold and fs_hot. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made.
 
+The read decks and the macro deck also run with device bypass, which ngspice leaves off: a device whose voltages have not moved is not evaluated again. On the same deck without it, the model's port deck at tt moved every edge by 2 ps or less, and the macro at fs_hot every printed time by 1 ps or less (read access 2.8470 against 2.8466 ns, the clean-clone CI run of c9f6146). Every read deck starts the dummy register of the read timing low, through its slave latch, since the operating point left it in either state on the smallest difference, and bypass alone flipped it in the model's read deck, moving every sae there by about 40 ps. Started in each state, the sample reads at code 4 without mismatch gave margins within 1 ps of each other at all five corners, while the latest crossing moved by 22 ps (ff_hot) to 85 ps (ss_cold), so the register's phase moves absolute times but not the margins. Low puts each read of ones at the later phase.
+
 signoff's report marks every row "met on the schematic", though the macro and trim benches simulate the column that Magic extracted (their cells.spice lists "column, extracted by Magic"). The other cells are schematic.
 
 The drawn column is 4.60 um wide and 70.91 um tall (326.2 um2, from LVS). The bitcell is 4.60 by 3.22 um (14.8 um2). Its read bitline carries 20.8 fF of extracted wiring, against 7.2 fF estimated on the schematic, and 35 fF in all with the devices.
@@ -143,22 +145,22 @@ Outside CI, `make step-check` runs the trim and macro benches at tt, ss_cold and
 
 ### This stage's CPU budget
 
-The read path's figures now come from a truncation-error tolerance of 1 in the trim and macro decks, which costs more a run, and the stage adds mismatch samples at fs_hot and the trim_change bench. The ceiling is 480 CPU minutes in an hour on 8 cores. Each cost a run below was measured with `/usr/bin/time -v` on `signoff sim` of one bench at one corner on 2026-12-25, with six to eight runs sharing the 8 cores, so it is close to what a run costs inside CI.
+The read path's figures come from a truncation-error tolerance of 1 in the trim and macro decks, which costs more a run, and the stage adds mismatch samples at fs_hot and the trim_change bench. The ceiling is 480 CPU minutes in an hour on 8 cores. The first column is from `/usr/bin/time -v` on `signoff sim` of one bench at one corner on 2026-12-25 before the changes below, the second from the wall time of each run folder in `signoff sim` runs of 6d3812b and 6c64c83 on 2026-12-25 with six to eight runs sharing the 8 cores, so close to what a run costs inside CI.
 
-| bench | runs in CI | CPU min a run, before | CPU min a run, now | CPU min, now |
+| bench | runs in CI | CPU min a run, c9f6146 | CPU min a run, now | CPU min, now |
 |---|---|---|---|---|
-| macro (extracted column, 52 cycles, trtol 1 with a 100 ps cap) | 5 | 17.6 to 21.3 | 35 (fs_hot), about 40 in CI | 200 |
-| trim, corner run (search, m_f bisection, capacitances) | 5 | 3.0 to 3.7 | 7.0 (ss_cold) | 35 |
-| trim, mismatch sample at ss_cold (three reads without mismatch, then with its draw, at the recorded code) | 20 | 3.6 to 4.1 (with a search) | 3.7 | 74 |
-| trim, mismatch sample at fs_hot (the same, at the default code) | 10 | none | 3.0 | 30 |
-| trim_change (register sweep, then a constant-code and a changing run of four reads) | 2 | none | 4.3 (tt) | 9 |
-| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 1.7 to 2.1 | 3.5 (ff_hot, in CI) | 18 |
+| macro (extracted column, 52 cycles, trtol 1 with a 100 ps cap, device bypass) | 5 | 35 (fs_hot), about 40 in CI | 29 (fs_hot) | about 165 |
+| trim, corner run (search, m_f bisection, capacitances; at ss_cold and fs_hot also the samples' reads without mismatch) | 5 | 7.0 (ss_cold) | 5.4 to 6.8 | 31 |
+| trim, mismatch sample at ss_cold (three reads with its draw, at the recorded code) | 20 | 3.7 | 1.3 | 26 |
+| trim, mismatch sample at fs_hot (the same, at the default code) | 10 | 3.0 | 1.1 | 11 |
+| trim_change (register sweep, then a constant-code and a changing run of four reads) | 2 | 4.3 (tt) | 3.75 (ss_cold) | 8 |
+| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 3.5 (ff_hot, in CI) | 2.0 to 2.25 | 11 |
 | snm, write_margin, standby, column configuration, flow, bist | 604 | | | 11 |
-| faults: standby, March order, eight and sixteen replica stacks (the model bench at five corners each), trim bit 2 past its register (trim_change at two corners) | 14 | | | 45 |
-| total | | 223 to 266 in all | | about 420 |
+| faults: standby, March order, eight and sixteen replica stacks (the model bench at five corners each), trim bit 2 past its register (trim_change at two corners) | 14 | | | 30 |
+| total | | about 420 | | about 295 |
 
-Two changes pay for part of it. A mismatch sample no longer repeats its corner's search, which at the new tolerance would cost about 6 minutes a sample (150 minutes for 20), but reads at the code recorded for its corner, and the `recorded_code` row holds every corner run's searched code to that record. And signoff gets eight jobs rather than six: only the five macro runs hold 3.5 GB and every other run 1.7 GB or less, so five macro runs and three others fit in the CI machine's memory, with 1.3 GB still available while they ran. signoff divides its jobs among the faults, though, so each of the five faults gets one job and the two replica faults each run the model bench five times in a row.
+Four changes pay for it. Device bypass, which ngspice leaves off, skips a device's evaluation while its voltages stay put, and saves 17 % of a macro run and 18 to 28 % of a read deck, with the macro's figures at fs_hot within 1 ps. A mismatch sample no longer repeats its reads without mismatch, since the corner run makes that reference once. The model's port deck reads four codes at both phases of the dummy register rather than eight, after a warm-up read. And a mismatch sample reads at its corner's recorded code rather than repeating the search, as before. signoff gets eight jobs: only the five macro runs hold 3.5 GB and every other run 1.7 GB or less, so five macro runs and three others fit in the CI machine's memory. signoff divides its jobs among the faults, so each of the five faults gets one job and the two replica faults each run the model bench five times in a row, about 11 minutes after the rows end.
 
-The first clean-clone `.ci/run` of this stage (466b7df, 2026-12-25 from 07:07 UTC) reached the end of the rows after 53 minutes with eight jobs, five macro runs of about 40 CPU minutes each setting the pace, and was stopped in its faults once the model bench had failed at ss_cold (Design failures, section Read state latch halfway at power-up). The clean-clone `.ci/run` of c9f6146 (from 08:16 UTC, empty HOME) passed: pytest 204 passed, column SIGNOFF PASS, linebuf SIGNOFF OPEN with only `default_guard` and the listed miss `replica_eight_stacks` open. It took 68.6 minutes of wall time and 424 CPU minutes: 51 minutes to the end of the rows, then 17 minutes of faults (1040 s), since each of the five faults gets one of the eight jobs and the two replica faults run the model bench five times in a row. That is over CI's hour and stands in `signoff/pending` as `ci_time`.
+The clean-clone `.ci/run` of c9f6146 (2026-12-25 from 08:16 UTC, empty HOME) passed in 68.6 minutes of wall time and 424 CPU minutes: 51 minutes to the end of the rows, five macro runs of 39 to 48 minutes setting the pace while the other three jobs worked through the trim, sample and model runs, then 17 minutes of faults (1040 s). That was over CI's hour.
 
 Memory is the peak that `/usr/bin/time -v` gave on `signoff sim`: 3.5 GB for a macro run, 1.6 to 1.7 GB for a trim, trim_change or model run, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.
