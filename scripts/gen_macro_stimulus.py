@@ -4,15 +4,20 @@ from macro_pattern import BITS, PERIOD, cycles
 from read_decks import DEFAULT_CODE
 
 EDGE = 100e-12  # input and clock transition at the PWL source, before the buffer
+SLAVE = "xsense_slave"  # the sense latch's slave node in the extracted column
+
+
+def level(high):
+    return "{vdd}" if high else "0"
 
 
 def pwl(name, levels, times):
     """A PWL source that holds each level from its time on, with EDGE-long transitions."""
     points = [(0.0, levels[0])]
-    for moment, level in zip(times[1:], levels[1:]):
-        if level != points[-1][1]:
-            points += [(moment, points[-1][1]), (moment + EDGE, level)]
-    text = " ".join(f"{moment * 1e9:.3f}n {'{vdd}' if level else '0'}" for moment, level in points)
+    for moment, value in zip(times[1:], levels[1:]):
+        if value != points[-1][1]:
+            points += [(moment, points[-1][1]), (moment + EDGE, value)]
+    text = " ".join(f"{moment * 1e9:.3f}n {level(high)}" for moment, high in points)
     return f"v{name} in_{name} 0 pwl({text})"
 
 
@@ -45,7 +50,16 @@ def stimulus():
 
     lines += ["", f"* TRIM CODE {DEFAULT_CODE}"]
     for bit in range(3):
-        lines += [f"vtrim{bit} in_trim{bit} 0 {'{vdd}' if DEFAULT_CODE >> bit & 1 else '0'}", buffer(f"trim{bit}")]
+        lines += [f"vtrim{bit} in_trim{bit} 0 {level(DEFAULT_CODE >> bit & 1)}", buffer(f"trim{bit}")]
+
+    # The first read follows the longest idle, and its sae comes about 50 ps later than any other's, so every
+    # sense latch starts at the inverse of the word that it reads there and every bit changes, both ways. The
+    # nodes are the extracted column's; macro_post fails the run if rdata did not start there.
+    first = next(step for step in steps if step.expected is not None)
+    lines += ["", "* SENSE LATCHES AT POWER-UP"]
+    for bit in range(BITS):
+        slave = bool(first.expected >> bit & 1)  # rdata is the slave's inverse
+        lines.append(f".ic v(xdut.xcolumn{bit}.{SLAVE})={level(slave)} v(xdut.xcolumn{bit}.{SLAVE}_b)={level(not slave)}")
     lines += [""]
     return "\n".join(lines)
 

@@ -39,6 +39,20 @@ def clock_edges(wave, steps, vdd):
     return edges
 
 
+def first_read_start(wave, steps, edges, vdd):
+    """The stimulus starts each sense latch at the inverse of the first word read, so that every bit of the slowest
+    read changes. Fails when an rdata bit did not start there, as when the latch nodes were not found."""
+    for step, edge in zip(steps, edges):
+        if step.expected is None:
+            continue
+        same = [bit for bit in range(macro_pattern.BITS)
+                if (waves.value_at(wave["time"], wave[f"v(rdata{bit})"], edge) > vdd / 2) == bool(step.expected >> bit & 1)]
+        if same:
+            raise waves.WaveError(f"rdata{same[0]} already held the first read's value at its edge, so the sense "
+                                  "latches did not start at the inverse of the first word read")
+        return
+
+
 def read_access(wave, steps, edges, vdd):
     """Worst time from the clock edge to the last crossing of a bit that a read changes into its correct value."""
     worst, previous = None, None
@@ -274,6 +288,7 @@ def average_power(wave, steps, vdd):
 
 def figures(wave, steps, vdd):
     edges = clock_edges(wave, steps, vdd)
+    first_read_start(wave, steps, edges, vdd)
     access = read_access(wave, steps, edges, vdd)
     found = {"errors": rdata_errors(wave, steps, vdd),
              "read_access_ns": access * 1e9 if access is not None else None,

@@ -40,6 +40,19 @@ def reads(*words):
     return [Cycle(index, read_row=index % WORDS, expected=word) for index, word in enumerate(words)]
 
 
+# FIRST READ
+
+def test_first_read_must_change_every_bit():
+    time = timeline(3)
+    steps = [Cycle(0), Cycle(1, read_row=1, expected=0xAAAA), Cycle(2, read_row=2, expected=0x5555)]
+    edges = [step.edge for step in steps]
+    wave = rdata_wave(time, [0x5555, 0xAAAA, 0x5555], [0.0, edges[1] + 3e-9, edges[2] + 3e-9])
+    macro_post.first_read_start(wave, steps, edges, VDD)
+    wave = rdata_wave(time, [0x5554, 0xAAAA, 0x5555], [0.0, edges[1] + 3e-9, edges[2] + 3e-9])
+    with pytest.raises(waves.WaveError, match="rdata0 already held"):
+        macro_post.first_read_start(wave, steps, edges, VDD)
+
+
 # READ ACCESS
 
 def test_access_is_clock_to_last_correct_crossing():
