@@ -2,22 +2,40 @@
 
 * REPLICA STACKS
 * Four stacks are on, at the far end, so the replica crosses the trip point well ahead of any data bitline.
-xstack0 rwl_rep rbl1 vss vss replica_cell
-xstack1 rwl_rep rbl1 vss vss replica_cell
-xstack2 rwl_rep rbl1 vss vss replica_cell
-xstack3 rwl_rep rbl1 vss vss replica_cell
-xstack4 rwl_rep rbl2 vss vss replica_cell
-xstack5 rwl_rep rbl2 vss vss replica_cell
-xstack6 rwl_rep rbl2 vss vss replica_cell
-xstack7 rwl_rep rbl2 vss vss replica_cell
-xstack8 rwl_rep rbl3 vss vss replica_cell
-xstack9 rwl_rep rbl3 vss vss replica_cell
-xstack10 rwl_rep rbl3 vss vss replica_cell
-xstack11 rwl_rep rbl3 vss vss replica_cell
+* The twelve load stacks keep their gates at vss, like unselected rows. On rwl_rep their middle nodes joined
+* the bitline in every read, which made the first read after an idle 38 ps late and drove the discharged
+* bitline to -0.59 V when rwl_rep fell (tt).
+xstack0 vss rbl1 vss vss replica_cell
+xstack1 vss rbl1 vss vss replica_cell
+xstack2 vss rbl1 vss vss replica_cell
+xstack3 vss rbl1 vss vss replica_cell
+xstack4 vss rbl2 vss vss replica_cell
+xstack5 vss rbl2 vss vss replica_cell
+xstack6 vss rbl2 vss vss replica_cell
+xstack7 vss rbl2 vss vss replica_cell
+xstack8 vss rbl3 vss vss replica_cell
+xstack9 vss rbl3 vss vss replica_cell
+xstack10 vss rbl3 vss vss replica_cell
+xstack11 vss rbl3 vss vss replica_cell
 xstack12 rwl_rep rbl4 vdd vss replica_cell
 xstack13 rwl_rep rbl4 vdd vss replica_cell
 xstack14 rwl_rep rbl4 vdd vss replica_cell
 xstack15 rwl_rep rbl4 vdd vss replica_cell
+
+* WORDLINE LOAD
+* Twelve access gates with their drains at vdd, so rwl_rep carries sixteen gates like a row
+xgate0 rwl_rep vdd vss vss replica_cell
+xgate1 rwl_rep vdd vss vss replica_cell
+xgate2 rwl_rep vdd vss vss replica_cell
+xgate3 rwl_rep vdd vss vss replica_cell
+xgate4 rwl_rep vdd vss vss replica_cell
+xgate5 rwl_rep vdd vss vss replica_cell
+xgate6 rwl_rep vdd vss vss replica_cell
+xgate7 rwl_rep vdd vss vss replica_cell
+xgate8 rwl_rep vdd vss vss replica_cell
+xgate9 rwl_rep vdd vss vss replica_cell
+xgate10 rwl_rep vdd vss vss replica_cell
+xgate11 rwl_rep vdd vss vss replica_cell
 
 * BITLINE WIRE
 * The replica is not drawn, so its bitline takes the wiring of the drawn data column's rbl:
