@@ -52,9 +52,9 @@ def stimulus():
     for bit in range(3):
         lines += [f"vtrim{bit} in_trim{bit} 0 {level(DEFAULT_CODE >> bit & 1)}", buffer(f"trim{bit}")]
 
-    # The first read follows the longest idle, and its sae comes about 50 ps later than any other's, so every
-    # sense latch starts at the inverse of the word that it reads there and every bit changes, both ways. The
-    # nodes are the extracted column's; macro_post fails the run if rdata did not start there.
+    # The operating point leaves each sense latch in either state, and the first read's access hung on it, so
+    # every latch starts at the inverse of the word that it reads first and every bit of that read changes, both
+    # ways. The nodes are the extracted column's; macro_post fails the run if rdata did not start there.
     first = next(step for step in steps if step.expected is not None)
     lines += ["", "* SENSE LATCHES AT POWER-UP"]
     for bit in range(BITS):

@@ -120,9 +120,8 @@ def port_deck(header, netlist, loads):
     """Read timing, read decoder and the replica, reading rows 15 and 0 at each code of CODES, so at both phases of the
     dummy register.
 
-    The 16 columns are their read-port capacitances, from column_loads. sae comes 20 to 60 ps late in the first read,
-    whose replica load stacks start with their middle nodes high, so a read of zeros at the first code goes before
-    the timed ones."""
+    The 16 columns are their read-port capacitances, from column_loads. A read of zeros at the first code goes
+    before the timed ones, so that none of them is the first after the idle cycle."""
     timed = [(code, row) for code in CODES for row in (ROW, read_decks.ZEROS_ROW)]
     reads = [(CODES[0], read_decks.ZEROS_ROW)] + timed
     cycles, edges, inputs = read_decks.port_cycles(reads)

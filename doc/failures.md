@@ -192,8 +192,8 @@ Every read deck now starts the register low through its slave latch nodes (`read
 
 The model bench fitted sae's line over codes 7 to 0 with code 7 read first, and code 7 came 20 to 63 ps above the line that codes 1 to 6 follow within 1 ps. Read first at code 6, code 6 came 33 ps late at tt instead, so it is the first read after the idle cycle that is late, not code 7. The port deck now reads zeros once before the timed reads and fits codes 6, 4, 3 and 1, each read at both phases of the dummy register: the fit's residual at tt fell from 17.5 ps to 0.1 ps, and the model's read access moved within 0.75 % of the transistors' (0.96 % before). Code 0 still comes 13 to 31 ps above the line, on the side that reads wrong.
 
-The first read is late in the replica. In the model's port deck at tt, with the replica's nodes saved, the replica bitline took 369 ps from rwl_rep to the sense inverter's trip in the first read and 331 ps in every later read at the same phase. All sixteen replica stacks share rwl_rep, so in a read the twelve load stacks, whose lower device is off, join their middle nodes to the replica bitline. After a long idle those nodes sit high, charged by leakage, and add their capacitance to the first discharge. Later reads find them low and share charge with the bitline instead. When rwl_rep falls, the same sixteen channels push the discharged replica bitline to -0.59 V, where the drain junctions clamp it, in every read. A data column has one access device on, and its unselected rows' gates stay low. The load stacks' gates now sit at vss, like an unselected row's, and twelve access gates with their drains at vdd keep sixteen gates on rwl_rep. In `signoff sim` runs of the trim bench on that replica the guard at code 4 moved from 154.4 to 140.0 ps at tt, 332.5 to 278.7 ps at ss_cold, 148.5 to 143.1 ps at ff_hot, 367.8 to 289.2 ps at sf_cold and 101.6 to 139.3 ps at fs_hot: the replica had crossed early by the charge that its load stacks' middle nodes took from it, which does not follow the read current. The guard now clears the 121 ps target at every corner, and its spread over the corners fell from 266 to 149.9 ps. sf_cold's first failing code moved from 1 to 2 and its searched code from 3 to 4.
+The first read is late in the replica. In the model's port deck at tt, with the replica's nodes saved, the replica bitline took 369 ps from rwl_rep to the sense inverter's trip in the first read and 331 ps in every later read at the same phase. All sixteen replica stacks share rwl_rep, so in a read the twelve load stacks, whose lower device is off, join their middle nodes to the replica bitline. After a long idle those nodes sit high, charged by leakage, and add their capacitance to the first discharge. Later reads find them low and share charge with the bitline instead. When rwl_rep falls, the same sixteen channels push the discharged replica bitline to -0.59 V, where the drain junctions clamp it, in every read. A data column has one access device on, and its unselected rows' gates stay low. The load stacks' gates now sit at vss, like an unselected row's, and twelve access gates with their drains at vdd keep sixteen gates on rwl_rep. In `signoff sim` runs of the trim bench on that replica the guard at code 4 moved from 154.4 to 140.0 ps at tt, 332.5 to 278.7 ps at ss_cold, 148.5 to 143.1 ps at ff_hot, 367.8 to 289.2 ps at sf_cold and 101.6 to 139.3 ps at fs_hot: the replica had crossed early by the charge that its load stacks' middle nodes took from it, which does not follow the read current. The guard now clears the 121 ps target at every corner, and its spread over the corners fell from 266 to 149.9 ps. sf_cold's first failing code moved from 1 to 2 and its searched code from 3 to 4. In the model's port deck at tt the replica now crosses 333 to 334 ps after rwl_rep in every read, the first included, and its bitline dips to -0.20 V when rwl_rep falls.
 
 ## Read access followed the sense latches' power-up state
 
-At ss_cold the macro bench with device bypass gave read access 3.676 ns, against 3.726 ns in the clean-clone CI run of c9f6146 without it, while every other printed time moved by 1 ps or less. The whole difference sat in the first read, the one after the longest idle, whose sae comes 53 ps later than any other read's (replica load stacks, section Model's sae line took the first read). In the CI run the operating point had left bits 5 to 15 of rdata high, so five bits fell in that read, and a falling rdata is the slower edge (3.726 ns). With bypass the operating point left nearly every bit low, the first read only raised bits, and the slowest read was a later fall (3.676 ns). The worst read of the pattern thus hung on an arbitrary power-up state. The stimulus now starts every sense latch at the inverse of the first word read (`.ic` on the extracted latch's slave nodes, from scripts/gen_macro_stimulus.py), so every bit of the slowest read changes, half of them falling, and macro_post fails a run in which rdata did not start there.
+At ss_cold the macro bench with device bypass gave read access 3.676 ns, against 3.726 ns in the clean-clone CI run of c9f6146 without it, while every other printed time moved by 1 ps or less. The whole difference sat in the first read, the one after the longest idle, whose sae came 53 ps later than any other read's while the replica's load stacks shared its wordline (section Model's sae line took the first read). In the CI run the operating point had left bits 5 to 15 of rdata high, so five bits fell in that read, and a falling rdata is the slower edge (3.726 ns). With bypass the operating point left nearly every bit low, the first read only raised bits, and the slowest read was a later fall (3.676 ns). The worst read of the pattern thus hung on an arbitrary power-up state. The stimulus now starts every sense latch at the inverse of the first word read (`.ic` on the extracted latch's slave nodes, from scripts/gen_macro_stimulus.py), so every bit of the slowest read changes, half of them falling, and macro_post fails a run in which rdata did not start there.
