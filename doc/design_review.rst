@@ -140,7 +140,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R24
      - A replica given extra load in stage 4 and redrawn with a data column's load in stage 5 crosses about 0.23 ns earlier at fs_hot and puts the default code below m_f.
      - serious
-     - The replica's load is a designed ratio to the data bitline, drawn from the same cells (stage 5). The trim bench prints the ratio now.
+     - The replica's load is a designed ratio to the data bitline, drawn from the same cells (stage 5). The trim bench prints the ratio now. The replica's twelve load stacks keep their gates at vss like unselected rows, so their middle nodes no longer join the replica bitline in a read, and twelve gates with their drains at vdd keep rwl_rep's load at sixteen gates.
      - replica_load_ratio from the trim bench at every corner; the whole-extraction row of stage 5 at tt, ss_cold, ff_hot and fs_hot
    * - R25
      - The stock flow's defaults remove and resize buffers and add a clock tree and tie cells, so the self-timed delay chains collapse and the routed logic no longer matches what the benches simulate.
@@ -165,7 +165,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R29
      - A target on the spread of the margin alone is broken at code 0 already, because the steps follow logic speed and the crossing follows the NMOS stack.
      - moderate
-     - The target is the spread of the guard at the default code over the five corners, 150 ps or less. The trim bench prints the guard at every corner, and the spread is not met yet (pending as guard_spread).
+     - The target is the spread of the guard at the default code over the five corners, 150 ps or less. The trim bench prints the guard at every corner. With the replica's load stacks held off their wordline the spread is 149.9 ps (139.3 ps at fs_hot to 289.2 ps at sf_cold), 0.1 ps inside the target.
      - default_guard_ps at every corner; python3 scripts/trim_bench.py guards RUN CORNERS
    * - R30
      - In the drawn column the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB, and one of them falls inside every write's read window, so a read beside a write crosses earlier than a read alone.

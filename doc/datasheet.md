@@ -160,7 +160,7 @@ The column is drawn and measured from its layout. The rest of the macro is not d
 | replica_column | 1 | one drawn column and 34 standard cells | 495.1 | 495.1 |
 | total | | | | 7249.3 |
 
-The drawn column is 4.60 um wide and 70.91 um tall (326.2 um2, which the column's sign-off run also reports), of which 19.39 um is the periphery below row 0. The bitcell is 4.60 um wide at a row pitch of 3.22 um (14.81 um2), since mirrored pairs share their contacts. The table comes from `python3 scripts/macro_area.py` after `make layout`, on the netlists of cce43ad with the trim register added to the read timing (three sky130_fd_sc_hd__dfxtp_1 and a sky130_fd_sc_hd__clkbuf_1, 63.8 um2).
+The drawn column is 4.60 um wide and 70.91 um tall (326.2 um2, which the column's sign-off run also reports), of which 19.39 um is the periphery below row 0. The bitcell is 4.60 um wide at a row pitch of 3.22 um (14.81 um2), since mirrored pairs share their contacts. The table comes from `python3 scripts/macro_area.py` after `make layout`, on the netlists of cce43ad with the trim register added to the read timing (three sky130_fd_sc_hd__dfxtp_1 and a sky130_fd_sc_hd__clkbuf_1, 63.8 um2). The replica's twelve wordline-load gates, added later, are not in it: the replica still counts as one drawn column.
 
 ## Operating range
 
