@@ -110,7 +110,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R18
      - At fs_hot the default code 3 had 237 ps of margin against an m_f of 235 ps, but the margin came from a 50 ps step that reads 20 to 55 ps high. At a 10 ps step code 3 reads wrong at fs_hot with no mismatch.
      - serious
-     - The trim deck runs at a truncation-error tolerance of 1 with its 50 ps cap, within 6 ps of a 10 ps run at fs_hot. The default code is now 4, the lowest that reads right at every corner at that accuracy. Its guard, margin less m_f, is held to the mean plus 3 sigma of delta (121 ps, from the ss_cold samples with every deck starting the dummy register in one state) by the default_guard row, which code 4 misses at some corners, so the row stands in the pending list. fs_hot gets ten mismatch samples at the default code.
+     - The trim deck runs at a truncation-error tolerance of 1 with its 50 ps cap, within 6 ps of a 10 ps run at fs_hot. The default code is now 4, the lowest that reads right at every corner at that accuracy. Its guard, margin less m_f, is held to the mean plus 3 sigma of delta (136 ps, from the ss_cold samples with every deck starting the dummy register in one state) by the default_guard row, which code 4 meets at every corner since the replica's load stacks were held off their wordline (139.3 ps at fs_hot). fs_hot gets ten mismatch samples at the default code.
      - make step-check (trim bench at tt, ss_cold and fs_hot); default_guard at every corner; default_code_mismatch, 10 samples at fs_hot
    * - R19
      - The macro bench ran at a 100 ps step where sae lands 100 to 240 ps late, more than the default code's guard, so its errors row passed whether or not the latch read right.

@@ -186,13 +186,13 @@ In the clean-clone CI run of 466b7df the model bench stopped at ss_cold: its por
 
 Reads alternate by about 80 ps at ss_cold between the two states of the dummy register that times the read enable, and sae and the wordline move together, so the margin hardly changes. A mismatch sample and its mismatch-free run each took that state from their own operating point. In the clean-clone CI run of 466b7df five of the 20 ss_cold samples (1, 2, 10, 17 and 19) gave delta from -56 to -80 ps while their margins matched the others', which pointed to the other power-up state rather than to faster bitlines, and the same draw of the samples had given the 158 ps guard target earlier. Device bypass alone flipped the state in the model's read deck and moved every sae by about 40 ps.
 
-Every read deck now starts the register low through its slave latch nodes (`read_decks.toggle_start`), which puts each read of ones at the later of the two phases. The sample reads at code 4 without mismatch, run by hand with the register started in each state at all five corners, gave margins within 1 ps of each other, while the latest crossing moved by 22 ps (ff_hot) to 85 ps (ss_cold). A sample no longer repeats its reads without mismatch either: the corner run makes that reference once (`reference_crossing_ps`), and `trim_bench.py deltas` takes each sample's delta against it. The 20 ss_cold samples then gave delta from -17 to +104 ps (mean 30 ps, sigma 30 ps), and the guard target became 121 ps.
+Every read deck now starts the register low through its slave latch nodes (`read_decks.toggle_start`), which puts each read of ones at the later of the two phases. The sample reads at code 4 without mismatch, run by hand with the register started in each state at all five corners, gave margins within 1 ps of each other, while the latest crossing moved by 22 ps (ff_hot) to 85 ps (ss_cold). A sample no longer repeats its reads without mismatch either: the corner run makes that reference once (`reference_crossing_ps`), and `trim_bench.py deltas` takes each sample's delta against it. The 20 ss_cold samples then gave delta from -17 to +104 ps (mean 30 ps, sigma 30 ps), a guard target of 121 ps. After the replica change below, the same seeds drew other values for the data columns, since twelve more devices come before them in the draw, and the 20 ss_cold samples gave delta from -26 to +107 ps (mean 30.8 ps, sigma 34.8 ps): the target is now 136 ps. Twenty draws fix sigma to about 16 %, and the two sets of draws differ by about that much.
 
 ## Model's sae line took the first read
 
 The model bench fitted sae's line over codes 7 to 0 with code 7 read first, and code 7 came 20 to 63 ps above the line that codes 1 to 6 follow within 1 ps. Read first at code 6, code 6 came 33 ps late at tt instead, so it is the first read after the idle cycle that is late, not code 7. The port deck now reads zeros once before the timed reads and fits codes 6, 4, 3 and 1, each read at both phases of the dummy register: the fit's residual at tt fell from 17.5 ps to 0.1 ps, and the model's read access moved within 0.75 % of the transistors' (0.96 % before). Code 0 still comes 13 to 31 ps above the line, on the side that reads wrong.
 
-The first read is late in the replica. In the model's port deck at tt, with the replica's nodes saved, the replica bitline took 369 ps from rwl_rep to the sense inverter's trip in the first read and 331 ps in every later read at the same phase. All sixteen replica stacks share rwl_rep, so in a read the twelve load stacks, whose lower device is off, join their middle nodes to the replica bitline. After a long idle those nodes sit high, charged by leakage, and add their capacitance to the first discharge. Later reads find them low and share charge with the bitline instead. When rwl_rep falls, the same sixteen channels push the discharged replica bitline to -0.59 V, where the drain junctions clamp it, in every read. A data column has one access device on, and its unselected rows' gates stay low. The load stacks' gates now sit at vss, like an unselected row's, and twelve access gates with their drains at vdd keep sixteen gates on rwl_rep. In `signoff sim` runs of the trim bench on that replica the guard at code 4 moved from 154.4 to 140.0 ps at tt, 332.5 to 278.7 ps at ss_cold, 148.5 to 143.1 ps at ff_hot, 367.8 to 289.2 ps at sf_cold and 101.6 to 139.3 ps at fs_hot: the replica had crossed early by the charge that its load stacks' middle nodes took from it, which does not follow the read current. The guard now clears the 121 ps target at every corner, and its spread over the corners fell from 266 to 149.9 ps. sf_cold's first failing code moved from 1 to 2 and its searched code from 3 to 4. In the model's port deck at tt the replica now crosses 333 to 334 ps after rwl_rep in every read, the first included, and its bitline dips to -0.20 V when rwl_rep falls.
+The first read is late in the replica. In the model's port deck at tt, with the replica's nodes saved, the replica bitline took 369 ps from rwl_rep to the sense inverter's trip in the first read and 331 ps in every later read at the same phase. All sixteen replica stacks share rwl_rep, so in a read the twelve load stacks, whose lower device is off, join their middle nodes to the replica bitline. After a long idle those nodes sit high, charged by leakage, and add their capacitance to the first discharge. Later reads find them low and share charge with the bitline instead. When rwl_rep falls, the same sixteen channels push the discharged replica bitline to -0.59 V, where the drain junctions clamp it, in every read. A data column has one access device on, and its unselected rows' gates stay low. The load stacks' gates now sit at vss, like an unselected row's, and twelve access gates with their drains at vdd keep sixteen gates on rwl_rep. In `signoff sim` runs of the trim bench on that replica the guard at code 4 moved from 154.4 to 140.0 ps at tt, 332.5 to 278.7 ps at ss_cold, 148.5 to 143.1 ps at ff_hot, 367.8 to 289.2 ps at sf_cold and 101.6 to 139.3 ps at fs_hot: the replica had crossed early by the charge that its load stacks' middle nodes took from it, which does not follow the read current. The guard now clears the 136 ps target at every corner, by 3.3 ps at fs_hot, and its spread over the corners fell from 266 to 149.9 ps. sf_cold's first failing code moved from 1 to 2 and its searched code from 3 to 4. In the model's port deck at tt the replica now crosses 333 to 334 ps after rwl_rep in every read, the first included, and its bitline dips to -0.20 V when rwl_rep falls.
 
 ## Read access followed the sense latches' power-up state
 
