@@ -40,8 +40,8 @@ def clock_edges(wave, steps, vdd):
 
 
 def first_read_start(wave, steps, edges, vdd):
-    """The stimulus starts each sense latch at the inverse of the first word read, so that every bit of the slowest
-    read changes. Fails when an rdata bit did not start there, as when the latch nodes were not found."""
+    """The stimulus starts each sense latch at the inverse of the first word read, so that every bit of the first read
+    changes. Fails when an rdata bit did not start there, as when the latch nodes were not found."""
     for step, edge in zip(steps, edges):
         if step.expected is None:
             continue

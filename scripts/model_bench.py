@@ -16,8 +16,8 @@ WORDS = BITS = 16
 PERIOD = read_decks.PERIOD
 FIRST_EDGE = read_decks.FIRST_EDGE
 ROW = read_decks.ONES_ROW
-# sae follows a line in the code from 1 to 6 within 1 ps and comes 10 to 30 ps later at code 0, so the line is
-# fitted where the search decides
+# sae lay on a line from code 1 to 6 within 1 ps, and 10 to 30 ps late at code 0 (CI run of c9f6146), so the line
+# is fitted where the search decides
 CODES = (6, 4, 3, 1)
 PARAMETERS = ("t_enable_ns", "t_wordline_ns", "c_bitline_ff", "v_swing_v", "i_read_ua",
               "t_sae_base_ns", "t_step_ns", "m_f_ns", "t_latch_ns")

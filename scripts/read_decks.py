@@ -23,7 +23,8 @@ STEP = 50e-12
 LATCH_STEP = 5e-12  # the m_f bisection resolves 5 ps
 TRUNCATION_TOLERANCE = 1
 # Device bypass, off by default in ngspice, skips a device's evaluation while its voltages stay put. It cut the
-# model's port deck by 28 % and the trim deck by 18 % of their time, with every edge within 2 ps.
+# model's port deck by 28 % and a trim deck by 18 % of their time, and moved every edge of the port deck by 2 ps
+# or less.
 BYPASS = 1
 DECKS = ("reduced", "full")
 CAPACITANCE_HZ = 1e9  # far above the keeper's corner, far below the bitline wire's

@@ -342,7 +342,8 @@ def corner_run(folder, header, netlist, vdd, corner, kind):
 
 
 def sample_reads(folder, header, netlist, vdd, corner, kind, name):
-    """A mismatch sample's reads: every code's figures, and the read's own code."""
+    """The reads of a mismatch sample at the corner's sample code: that code's figures, with the wrong bits of every
+    read in all_errors."""
     code = sample_code(corner)
     reads = sample_schedule(code)
     simulate(folder, name, deck(header, netlist, reads, kind))
@@ -355,7 +356,7 @@ def sample_run(folder, header, netlist, vdd, corner, kind):
     """One mismatch sample, read at its corner's recorded code or else at the default code.
 
     Its latest crossing is compared with the corner run's reference_crossing_ps, the same reads without mismatch, by
-    the deltas command. Each sample used to repeat that reference run, half of its time."""
+    the deltas command."""
     if corner not in SAMPLED_CORNERS:
         raise BenchError(f"the corner run at {corner} makes no reference for mismatch samples")
     chosen = sample_reads(folder, header, netlist, vdd, corner, kind, "sample")
