@@ -155,7 +155,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R27
      - Finer steps, the whole-macro extraction and the modes' benches would cost 700 to 950 CPU minutes against 480 in an hour on 8 cores.
      - serious
-     - Accuracy is bought with the truncation-error tolerance, not a step cap. The mismatch samples read at their corner's recorded code instead of repeating the search, and signoff gets eight jobs, since only the five macro runs need 3.5 GB. The README holds this stage's CPU table. The first clean-clone run of the stage still reached the end of its rows only after 53 minutes, with about 18 minutes of faults to come, so CI is not yet back under its hour.
+     - Accuracy is bought with the truncation-error tolerance, not a step cap. The mismatch samples read at their corner's recorded code instead of repeating the search, and signoff gets eight jobs, since only the five macro runs need 3.5 GB. The README holds this stage's CPU table. Device bypass in the read and macro decks, one reference run a corner for the mismatch samples in place of one a sample, and a shorter model port deck brought the clean-clone run of cf99e5a to 49.5 minutes and 301 CPU minutes, from 68.6 minutes and 424 for c9f6146.
      - README, CI section (this stage's table and the measured wall time of its clean-clone run)
    * - R28
      - With read before write the write starts after sae, which at ss_cold and code 7 is about 4.0 ns, and the write window then ends past the clock's fall.

@@ -24,25 +24,25 @@ The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance o
 
 ## Results
 
-Figures come from the extracted column wherever a bench simulates one (macro, trim, trim_change and model) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of 466b7df on 2026-12-25 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`), bench and corner as named. That run stopped in its faults after the model bench failed at ss_cold (Design failures, section Read state latch halfway at power-up). The fix, c9f6146, starts every read-path deck with the port idle and leaves the macro deck as it was. The trim, trim_change and model figures below are from the clean-clone `.ci/run` of c9f6146 (same day, linebuf rows SIGNOFF OPEN with only `default_guard` open, column SIGNOFF PASS), where the corner runs moved by 4 ps or less against 466b7df's. The trim and macro decks run at a truncation-error tolerance of 1, and every time figure of theirs lies within 4 ps of a run at a quarter of its step (section Time step). Earlier figures from a 50 ps or 100 ps step at the default tolerance read the margins 20 to 55 ps high and put sae up to 240 ps late (Design failures, sections Default code 3 read wrong at fs_hot at a true time step and Macro bench blind to a late sae).
+Figures come from the extracted column wherever a bench simulates one (macro, trim, trim_change and model) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of cf99e5a on 2026-12-25 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`), bench and corner as named. The trim and macro decks run at a truncation-error tolerance of 1 with device bypass, and every time figure of theirs lies within 10 ps of a run at a quarter of its step (section Time step). Earlier figures from a 50 ps or 100 ps step at the default tolerance read the margins 20 to 55 ps high and put sae up to 240 ps late (Design failures, sections Default code 3 read wrong at fs_hot at a true time step and Macro bench blind to a late sae).
 
 | figure | limit | value | source | bench and corner |
 |---|---|---|---|---|
 | errors, checkerboard and inverse with reads beside writes | 0 | 0 at every corner | extracted column | macro, all five corners |
-| read access, clock to latched rdata, default code 4 | 4.0 ns | 3.726 ns (ss_cold) | extracted column | macro, all five corners |
-| read access at typical (stretch) | 2.5 ns | 2.327 ns | extracted column | macro, tt |
-| power, simultaneous read and write at 100 MHz | 2.0 mW | 0.95 mW | extracted column | macro, tt |
+| read access, clock to latched rdata, default code 4 | 4.0 ns | 3.628 ns (ss_cold) | extracted column | macro, all five corners |
+| read access at typical (stretch) | 2.5 ns | 2.284 ns | extracted column | macro, tt |
+| power, simultaneous read and write at 100 MHz | 2.0 mW | 0.94 mW | extracted column | macro, tt |
 | hold and read SNM at 1.62 V, mean minus 3 sigma, worst corner | 200 mV | 454 mV (sf_cold, -40 C) | schematic | snm, 30 samples at each corner and temperature |
 | write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot, -40 C) | schematic | write_margin, 30 samples at each corner and temperature |
 | array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | schematic | standby, ff_hot |
-| sense margin at the code that the search chooses | 150 ps | 273 ps (ff_hot) | extracted column | trim, all five corners |
-| sense margin in the mismatch run, every sample | 150 ps | 519 ps (worst of 20) | extracted column | trim, 20 samples at ss_cold |
-| guard at the default code 4, margin less m_f (project row) | 121 ps | 101.6 ps (fs_hot); 148 ps and more elsewhere; pending | extracted column | trim, all five corners |
+| sense margin at the code that the search chooses | 150 ps | 268 ps (ff_hot) | extracted column | trim, all five corners |
+| sense margin in the mismatch run, every sample | 150 ps | 462 ps (worst of 20) | extracted column | trim, 20 samples at ss_cold |
+| guard at the default code 4, margin less m_f (project row) | 136 ps | 139.3 ps (fs_hot), 140.0 ps at tt, 143.1 ps at ff_hot | extracted column | trim, all five corners |
 | searched code less the recorded code (project row) | 0 | 0 at every corner | extracted column | trim, all five corners |
 | wrong bits in the mismatch run at fs_hot, default code 4 (project row) | 0 | 0 in all 10 samples | extracted column | trim, 10 samples at fs_hot |
-| wrong bits with the trim pins changing at every phase of a read (project row) | 0 | 0; sae within 3.9 ps of the constant-code read | extracted column | trim_change, ss_cold and ff_hot |
+| wrong bits with the trim pins changing at every phase of a read (project row) | 0 | 0; sae within 2.1 ps of the constant-code read | extracted column | trim_change, ss_cold and ff_hot |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
-| model read access against the transistors, default code 4 | 10 % | 1.62 % (ss_cold), 0.96 % at tt, 0.41 % ff_hot, 0.35 % sf_cold, 0.89 % fs_hot | model against extracted column | model, all five corners |
+| model read access against the transistors, default code 4 | 10 % | 2.13 % (sf_cold), 0.76 % at tt, 1.44 % ss_cold, 0.25 % ff_hot, 0.54 % fs_hot | model against extracted column | model, all five corners |
 | trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | not run since the trim register and code 4 (pending, `model_records`); at c6be2f6 the same at four corners, 3 against 4 at ff_hot | model against extracted column | `make model-records` |
 | March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist |
 | reset test: unknown logic outputs | 0 | 0 | RTL in Icarus | bist |
@@ -50,49 +50,49 @@ Figures come from the extracted column wherever a bench simulates one (macro, tr
 
 ### Read path
 
-The default code is 4, the lowest that reads right at every corner at a true time step. The read path at each corner, from the macro runs of the same CI run (extracted column, code 4). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin. The sae lead is sae's rise less the latest crossing of the sense trip point by a bitline that reads a one, the smallest over the reads alone and over the reads beside a write. The last two columns give how far a bitline that reads a zero beside a write stays above the trip point, and how long after the address complements settle at the predecoder the read enable starts.
+The default code is 4, the lowest that reads right at every corner at a true time step, and its guard holds the mean plus 3 sigma of delta at every corner. The read path at each corner, from the macro runs of the same CI run (extracted column, code 4). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin. Every sense latch starts at the inverse of the first word read, so every bit of the first read changes (Design failures, section Read access followed the sense latches' power-up state). The sae lead is sae's rise less the latest crossing of the sense trip point by a bitline that reads a one, the smallest over the reads alone and over the reads beside a write. The last two columns give how far a bitline that reads a zero beside a write stays above the trip point, and how long after the address complements settle at the predecoder the read enable starts.
 
 | corner | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | power (mW) | sae lead, reads alone (ps) | sae lead, beside a write (ps) | zero bitline above trip (mV) | enable behind address (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.63 | 1.01 | 2.04 | 2.327 | 0.95 | 330 | 407 | 679 | 156 |
-| ss_cold | 1.04 | 1.65 | 3.23 | 3.726 | 0.74 | 646 | 710 | 755 | 257 |
-| ff_hot | 0.48 | 0.78 | 1.57 | 1.757 | 1.23 | 287 | 351 | 546 | 105 |
-| sf_cold | 0.90 | 1.45 | 2.80 | 3.214 | 0.73 | 619 | 668 | 804 | 216 |
-| fs_hot | 0.77 | 1.24 | 2.49 | 2.847 | 0.78 | 350 | 452 | 485 | 201 |
+| tt | 0.63 | 1.01 | 2.00 | 2.284 | 0.94 | 316 | 391 | 680 | 156 |
+| ss_cold | 1.04 | 1.65 | 3.13 | 3.628 | 0.73 | 588 | 654 | 755 | 257 |
+| ff_hot | 0.48 | 0.78 | 1.55 | 1.749 | 1.22 | 282 | 345 | 546 | 105 |
+| sf_cold | 0.90 | 1.45 | 2.69 | 3.107 | 0.72 | 539 | 587 | 801 | 215 |
+| fs_hot | 0.77 | 1.24 | 2.51 | 2.864 | 0.78 | 386 | 484 | 485 | 203 |
 
-Reads beside a write lead reads alone by 49 to 102 ps, since the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB in the drawn column and one of them falls in every write. The trim bench, which sets the default code, times reads alone. The highest trip point is at ff_hot (1322 mV), where a bitline that reads a zero beside a write still stays 546 mV above it. The shield between the bitlines is not drawn yet (`rbl_shield` in `signoff/pending`).
+Reads beside a write lead reads alone by 48 to 98 ps, since the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB in the drawn column and one of them falls in every write. The trim bench, which sets the default code, times reads alone. The highest trip point is at ff_hot (1322 mV), where a bitline that reads a zero beside a write still stays 546 mV above it. The shield between the bitlines is not drawn yet (`rbl_shield` in `signoff/pending`).
 
-The plan's targets for this stage are 3.3 ns at ss_cold and 2.0 ns at tt at a guarded default code. At code 4 the read takes 3.726 ns at ss_cold (1.04 ns to the enable, 0.61 ns to the wordline, 1.58 ns to sae, 0.50 ns in the latch and output) and 2.327 ns at tt, so both stand in `signoff/pending` as `read_access_budget`. No change to the read current, the tracking or the latch has been tried yet in this stage.
+The plan's targets for this stage are 3.3 ns at ss_cold and 2.0 ns at tt at a guarded default code. At code 4 the read takes 3.628 ns at ss_cold (1.04 ns to the enable, 0.61 ns to the wordline, 1.48 ns to sae, 0.50 ns in the latch and output) and 2.284 ns at tt, so both stand in `signoff/pending` as `read_access_budget`. Against the clean-clone CI run of c9f6146, the replica change of this stage (section Trim and the default code) moved the latest sae 44 ps earlier at tt, 99 ps at ss_cold and 106 ps at sf_cold, and 16 ps later at fs_hot. No change to the read current or the latch has been tried yet.
 
 ### Trim and the default code
 
-The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Every read deck starts the dummy register of the read timing low, so each read of ones comes at the later of its two phases (section Time step). Figures from `signoff sim` runs of the trim bench on the bench code of 6d3812b (2026-12-25, extracted column):
+The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Every read deck starts the dummy register of the read timing low, so each read of ones comes at the later of its two phases (section Time step). The replica's four active stacks share rwl_rep, while its twelve load stacks keep their gates at vss like unselected rows, and twelve gates with their drains at vdd keep rwl_rep's load at sixteen gates (Design failures, section Model's sae line took the first read). Figures from the clean-clone CI run of cf99e5a:
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at code 4 (ps) | m_f (ps) | guard at code 4 (ps) | smallest step (ps) | data and replica bitline (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -199 | 2 | 4 | 314 | 314 | 160 | 154.4 | 122 | 35.2, 35.4 |
-| ss_cold | 769 | -197 | 2 | 4 | 617 | 617 | 285 | 332.5 | 195 | 35.7, 36.0 |
-| ff_hot | 1322 | -132 | 2 | 4 | 273 | 273 | 125 | 148.5 | 97 | 35.6, 35.6 |
-| sf_cold | 717 | -124 | 1 | 3 | 415 | 588 | 220 | 367.8 | 168 | 34.6, 34.8 |
-| fs_hot | 1045 | -301 | 3 | 5 | 493 | 337 | 235 | 101.6 | 153 | 36.3, 36.5 |
+| tt | 1016 | -218 | 2 | 4 | 300 | 300 | 160 | 140.0 | 122 | 35.2, 35.4 |
+| ss_cold | 769 | -260 | 2 | 4 | 563 | 563 | 285 | 278.7 | 196 | 35.7, 36.0 |
+| ff_hot | 1322 | -140 | 2 | 4 | 268 | 268 | 125 | 143.1 | 97 | 35.6, 35.6 |
+| sf_cold | 717 | -212 | 2 | 4 | 509 | 509 | 220 | 289.2 | 169 | 34.6, 34.8 |
+| fs_hot | 1045 | -267 | 3 | 5 | 529 | 374 | 235 | 139.3 | 153 | 36.3, 36.5 |
 
-Code 0 reads wrong at every corner, and the step is monotonic. Code 3, the old default, reads wrong at fs_hot (margin 182 ps against m_f 235 ps), which the earlier 50 ps step had hidden. The guard at code 4 runs from 101.6 ps (fs_hot) to 367.8 ps (sf_cold), a spread of 266 ps against the plan's 150 ps (`guard_spread`), and is short of the 121 ps target at fs_hot alone (`default_guard`). `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 1.005 to 1.01 times the data bitline's capacitance (`replica_load_ratio`).
+Code 0 reads wrong at every corner, and the step is monotonic. Code 3, the old default, reads wrong at fs_hot, which the earlier 50 ps step had hidden. The guard at code 4 runs from 139.3 ps (fs_hot) to 289.2 ps (sf_cold), a spread of 149.98 ps against the plan's 150 ps, and holds the 136 ps target at every corner. With the load stacks on rwl_rep, as before this stage's replica change, the guard ran from 101.6 ps (fs_hot) to 367.8 ps (sf_cold) in `signoff sim` runs on the bench code of 6d3812b, a spread of 266 ps, and sf_cold searched to code 3. `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 1.0 to 1.01 times the data bitline's capacitance (`replica_load_ratio`).
 
-A mismatch sample reads zeros at the code above its own, then ones and zeros at its own: the code recorded for ss_cold (4) in the ss_cold run, which every corner run's `recorded_code` row holds to its own search, and the default code 4 in the fs_hot run. The corner run at ss_cold and at fs_hot makes the same reads without mismatch and prints their latest crossing (`reference_crossing_ps`), and every sample prints its own (`latest_crossing_ps`). `python3 scripts/trim_bench.py deltas RUN_FOLDER/spec/trim ss_cold fs_hot` gives each sample's delta, the extra delay of its latest crossing, and the mean plus 3 sigma (sample standard deviation) at each corner. The `signoff sim` run of the trim bench at ss_cold and fs_hot with 20 samples at each, on the bench code of 6d3812b, gave:
+A mismatch sample reads zeros at the code above its own, then ones and zeros at its own: the code recorded for ss_cold (4) in the ss_cold run, which every corner run's `recorded_code` row holds to its own search, and the default code 4 in the fs_hot run. The corner run at ss_cold and at fs_hot makes the same reads without mismatch and prints their latest crossing (`reference_crossing_ps`), and every sample prints its own (`latest_crossing_ps`). `python3 scripts/trim_bench.py deltas RUN_FOLDER/spec/trim ss_cold fs_hot` gives each sample's delta, the extra delay of its latest crossing, and the mean plus 3 sigma (sample standard deviation) at each corner. From the same CI run, and from a `signoff sim` run of the trim bench at ss_cold and fs_hot with 20 samples at each on the tree of cf99e5a:
 
-| corner | samples | delta (ps) | mean (ps) | sigma (ps) | mean plus 3 sigma (ps) | margins (ps) |
-|---|---|---|---|---|---|---|
-| ss_cold | 20 | -16.6 to +104.3 | 30.2 | 30.1 | 120.4 | 519 to 620 |
-| fs_hot | 20 | -11.6 to +92.6 | 30.4 | 25.3 | 106.4 | 251 to 337 |
-| fs_hot, samples 1 to 10 as CI runs them | 10 | -11.6 to +39.2 | 18.7 | 16.2 | 67.2 | 276 to 337 |
+| corner | samples | delta (ps) | mean (ps) | sigma (ps) | mean plus 3 sigma (ps) | margins (ps) | run |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 20 | -26.1 to +106.8 | 30.8 | 34.8 | 135.3 | 462 to 591 | CI |
+| fs_hot | 10 | -14.7 to +42.9 | 16.0 | 20.3 | 76.9 | 328 to 374 | CI |
+| fs_hot | 20 | -14.7 to +106.7 | 31.2 | 31.0 | 124.2 | 283 to 395 | signoff sim |
 
-The guard target is the larger, 121 ps (120.4 ps rounded up) from ss_cold, and the `default_guard` row holds it. The 158 ps before came from the same 20 draws at ss_cold, but each sample then repeated its reads without mismatch and took the dummy register's state from its own operating point, and five samples crossed at the other phase from their reference (Design failures, section Delta follows the dummy register's power-up state). Every fs_hot sample reads right at the default code.
+The guard target is the larger, 136 ps (135.3 ps rounded up) from ss_cold, and the `default_guard` row holds it. The replica change moved every data column's mismatch draw, since twelve more devices come before them in the draw, and the same 20 seeds at ss_cold had given 120.4 ps before it (mean 30.2 ps, sigma 30.1 ps). Twenty draws fix sigma to about 16 %, which is about how far the two sets differ. The 158 ps before both came from samples that repeated their reads without mismatch and took the dummy register's state from their own operating point, five of which crossed at the other phase from their reference (Design failures, section Delta follows the dummy register's power-up state). Every fs_hot sample reads right at the default code.
 
 `make trim-compare` compared the full deck (16 whole extracted columns) with the reduced one at tt and ss_cold at the old step and default code on 2026-12-24: the same first failing code and chosen code, and margins within 6.0 ps. It has not been rerun at the new tolerance.
 
 ### Time step
 
-`make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at a quarter of their time steps (trim deck 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1) and compares every time figure that they print with the bench at its own step. Its quarter-step runs were made on 2026-12-25 on the tree of 466b7df less its record of every corner's code (`python3 scripts/step_check.py quarter`), and compared with the clean-clone CI run of 466b7df (`python3 scripts/step_check.py compare`): 78 time figures agree within 3.7 ps (margin at code 7 at fs_hot, 804.6 against 800.8 ps), and every code, pass and error count is the same. Read access at quarter step is 2.3274, 3.7275 and 2.8475 ns at tt, ss_cold and fs_hot. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made.
+`make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at a quarter of their time steps (trim deck 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1 with device bypass) and compares every time figure that they print with the bench at its own step. Its quarter-step runs were made on 2026-12-25 on the tree of b2636b5 (`python3 scripts/step_check.py quarter`), whose trim and macro benches read at these corners as those of cf99e5a, and compared with the clean-clone CI run of cf99e5a (`python3 scripts/step_check.py compare`): 82 time figures agree within 3.1 ps (the samples' reference crossing at fs_hot, 2273.4 against 2270.4 ps), and every code, pass and error count is the same. Read access at quarter step is 2.2846, 3.6284 and 2.8646 ns at tt, ss_cold and fs_hot, and the guard at code 4 is 139.2, 277.3 and 137.9 ps, so fs_hot's guard stays 1.9 ps above its 136 ps target at the quarter step. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made. The same comparison on the tree of 466b7df, before these changes, gave 78 figures within 3.7 ps.
 
 The read decks and the macro deck also run with device bypass, which ngspice leaves off: a device whose voltages have not moved is not evaluated again. On the same deck without it, the model's port deck at tt moved every edge by 2 ps or less, and the macro at fs_hot every printed time by 1 ps or less (read access 2.8470 against 2.8466 ns, the clean-clone CI run of c9f6146). Every read deck starts the dummy register of the read timing low, through its slave latch, since the operating point left it in either state on the smallest difference, and bypass alone flipped it in the model's read deck, moving every sae there by about 40 ps. Started in each state, the sample reads at code 4 without mismatch gave margins within 1 ps of each other at all five corners, while the latest crossing moved by 22 ps (ff_hot) to 85 ps (ss_cold), so the register's phase moves absolute times but not the margins. Low puts each read of ones at the later phase.
 
@@ -145,22 +145,24 @@ Outside CI, `make step-check` runs the trim and macro benches at tt, ss_cold and
 
 ### This stage's CPU budget
 
-The read path's figures come from a truncation-error tolerance of 1 in the trim and macro decks, which costs more a run, and the stage adds mismatch samples at fs_hot and the trim_change bench. The ceiling is 480 CPU minutes in an hour on 8 cores. The first column is from `/usr/bin/time -v` on `signoff sim` of one bench at one corner on 2026-12-25 before the changes below, the second from the wall time of each run folder in `signoff sim` runs of 6d3812b and 6c64c83 on 2026-12-25 with six to eight runs sharing the 8 cores, so close to what a run costs inside CI.
+The read path's figures come from a truncation-error tolerance of 1 in the trim and macro decks, which costs more a run, and the stage adds mismatch samples at fs_hot and the trim_change bench. The ceiling is 480 CPU minutes in an hour on 8 cores. The first column is from `/usr/bin/time -v` on `signoff sim` of one bench at one corner on 2026-12-25 before the changes below, with six to eight runs sharing the 8 cores. The second is the wall time of each run folder in the clean-clone CI run of cf99e5a, where eight runs shared the 8 cores, so about a CPU minute a minute.
 
 | bench | runs in CI | CPU min a run, c9f6146 | CPU min a run, now | CPU min, now |
 |---|---|---|---|---|
-| macro (extracted column, 52 cycles, trtol 1 with a 100 ps cap, device bypass) | 5 | 35 (fs_hot), about 40 in CI | 29 (fs_hot) | about 165 |
-| trim, corner run (search, m_f bisection, capacitances; at ss_cold and fs_hot also the samples' reads without mismatch) | 5 | 7.0 (ss_cold) | 5.4 to 6.8 | 31 |
+| macro (extracted column, 52 cycles, trtol 1 with a 100 ps cap, device bypass) | 5 | 35 (fs_hot), 39 to 48 in CI | 31.6 to 37.4 | 174 |
+| trim, corner run (search, m_f bisection, capacitances; at ss_cold and fs_hot also the samples' reads without mismatch) | 5 | 7.0 (ss_cold) | 5.5 to 7.0 | 31 |
 | trim, mismatch sample at ss_cold (three reads with its draw, at the recorded code) | 20 | 3.7 | 1.3 | 26 |
 | trim, mismatch sample at fs_hot (the same, at the default code) | 10 | 3.0 | 1.1 | 11 |
-| trim_change (register sweep, then a constant-code and a changing run of four reads) | 2 | 4.3 (tt) | 3.75 (ss_cold) | 8 |
-| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 3.5 (ff_hot, in CI) | 2.0 to 2.25 | 11 |
+| trim_change (register sweep, then a constant-code and a changing run of four reads) | 2 | 4.3 (tt) | 3.7 to 3.8 | 8 |
+| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 3.5 (ff_hot, in CI) | 2.1 to 2.5 | 11 |
 | snm, write_margin, standby, column configuration, flow, bist | 604 | | | 11 |
 | faults: standby, March order, eight and sixteen replica stacks (the model bench at five corners each), trim bit 2 past its register (trim_change at two corners) | 14 | | | 30 |
-| total | | about 420 | | about 295 |
+| total | | about 420 | | 301 (measured) |
 
-Four changes pay for it. Device bypass, which ngspice leaves off, skips a device's evaluation while its voltages stay put, and saves 17 % of a macro run and 18 to 28 % of a read deck, with the macro's figures at fs_hot within 1 ps. A mismatch sample no longer repeats its reads without mismatch, since the corner run makes that reference once. The model's port deck reads four codes at both phases of the dummy register rather than eight, after a warm-up read. And a mismatch sample reads at its corner's recorded code rather than repeating the search, as before. signoff gets eight jobs: only the five macro runs hold 3.5 GB and every other run 1.7 GB or less, so five macro runs and three others fit in the CI machine's memory. signoff divides its jobs among the faults, so each of the five faults gets one job and the two replica faults each run the model bench five times in a row, about 11 minutes after the rows end.
+Four changes pay for it. Device bypass, which ngspice leaves off, skips a device's evaluation while its voltages stay put, and saves 17 % of a macro run and 18 to 28 % of a read deck, with every printed time of the macro at fs_hot within 1 ps. A mismatch sample no longer repeats its reads without mismatch, since the corner run makes that reference once. The model's port deck reads four codes at both phases of the dummy register rather than eight, after a warm-up read. And a mismatch sample reads at its corner's recorded code rather than repeating the search, as before. signoff gets eight jobs: only the five macro runs hold 3.5 GB and every other run 1.7 GB or less, so five macro runs and three others fit in the CI machine's memory. signoff divides its jobs among the faults, so each of the five faults gets one job and the two replica faults each run the model bench five times in a row, about 11 minutes after the rows end.
 
 The clean-clone `.ci/run` of c9f6146 (2026-12-25 from 08:16 UTC, empty HOME) passed in 68.6 minutes of wall time and 424 CPU minutes: 51 minutes to the end of the rows, five macro runs of 39 to 48 minutes setting the pace while the other three jobs worked through the trim, sample and model runs, then 17 minutes of faults (1040 s). That was over CI's hour.
+
+The clean-clone `.ci/run` of cf99e5a (2026-12-25 from 13:07 UTC, empty HOME) passed in 49.5 minutes of wall time and 301 CPU minutes (`time`: 296 user, 5 system): pytest 210 passed, column SIGNOFF PASS, and linebuf SIGNOFF OPEN with every specification and project row met and only the listed miss `replica_eight_stacks` open. The rows took 37.4 minutes (2245 s), paced by the macro runs of 31.6 to 37.4 minutes, and the faults 11.7 minutes (701 s), paced by the two replica faults' five model runs each. Memory was the tight side: with five macro runs and three others, 1 GB stayed available.
 
 Memory is the peak that `/usr/bin/time -v` gave on `signoff sim`: 3.5 GB for a macro run, 1.6 to 1.7 GB for a trim, trim_change or model run, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.

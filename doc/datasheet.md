@@ -2,7 +2,7 @@
 
 lark-linebuf is a 16-word by 16-bit SRAM macro with one write port and one read port, built in SKY130 for the line buffer of an image sensor's pixel pipeline. It runs at 100 MHz from 1.62 to 1.98 V over -40 to 85 C. Each bit is an 8T cell, a 6T latch written differentially through two access devices, with a two-transistor read stack on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A word is one row, so a write always writes all 16 cells of its row and no cell is ever half-selected. The registers and timing logic are sky130_fd_sc_hd cells.
 
-Every figure below names its source: the extracted column (the column drawn in Magic, extracted with capacitance only, inside the schematic of the rest of the macro), the schematic, or the model. Unless a figure says otherwise it comes from the clean-clone CI run of 466b7df (2026-12-25), which ran `signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`; the cell margins, standby and area are from the clean-clone CI run of cce43ad, and did not change. The trim and macro decks run at a truncation-error tolerance of 1 and agree within 4 ps with runs at a quarter of their steps (README, section Time step). The macro and trim benches simulate the extracted column, as their cells.spice shows ("column, extracted by Magic"), although signoff's table marks every row "met on the schematic". The snm, write_margin and standby benches simulate the schematic.
+Every figure below names its source: the extracted column (the column drawn in Magic, extracted with capacitance only, inside the schematic of the rest of the macro), the schematic, or the model. Unless a figure says otherwise it comes from the clean-clone CI run of cf99e5a (2026-12-25), which ran `signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`; the cell margins, standby and area are from the clean-clone CI run of cce43ad, and did not change. The trim and macro decks run at a truncation-error tolerance of 1 with device bypass, and agree within 3.1 ps with runs at a quarter of their steps (README, section Time step).
 
 ## Ports
 
@@ -48,7 +48,7 @@ rdata changes only after sae and holds until the next read's sae, also through c
 
 ### Trim code
 
-trim[2:0] sets the delay from the replica's crossing to sae. Code 0 is designed to read wrong at every corner, and each higher code adds one delay stage. The default code 4 is the lowest that reads right at every corner without trimming. Its guard over m_f is 103 ps at fs_hot, short of the 158 ps that mismatch asks for (Sense margin and trim codes).
+trim[2:0] sets the delay from the replica's crossing to sae. Code 0 is designed to read wrong at every corner, and each higher code adds one delay stage. The default code 4 is the lowest that reads right at every corner without trimming. Its guard over m_f is 139 ps or more at every corner, above the 136 ps that mismatch asks for (Sense margin and trim codes).
 
 The trim pins are registered at the rising clock edge by three flip-flops in the read timing, and a read uses the code registered at its own edge. A change of the pins at any other time reaches only the next read, so the host can reload the code, and the tester can switch test_mode, while a read is in flight. A change inside the setup and hold window gives the next read an undefined code, which can mix old and new bits (a change from 3 to 4 can be taken as 0).
 
@@ -74,41 +74,41 @@ With test_mode high, test_trim overrides trim and the March C- controller drives
 
 ## Timing
 
-The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. The source is the extracted column at the default code 4, macro bench, clean-clone CI run of 466b7df.
+The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. Every sense latch starts at the inverse of the first word read, so every bit of that read changes. The source is the extracted column at the default code 4, macro bench.
 
 | corner | process | vdd (V) | temp (C) | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | limit (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.80 | 27 | 0.63 | 1.01 | 2.04 | 2.327 | 4.0 |
-| ss_cold | ss, res and cap high | 1.62 | -40 | 1.04 | 1.65 | 3.23 | 3.726 | 4.0 |
-| ff_hot | ff, res and cap low | 1.98 | 85 | 0.48 | 0.78 | 1.57 | 1.757 | 4.0 |
-| sf_cold | sf | 1.62 | -40 | 0.90 | 1.45 | 2.80 | 3.214 | 4.0 |
-| fs_hot | fs | 1.62 | 85 | 0.77 | 1.24 | 2.49 | 2.847 | 4.0 |
+| tt | tt | 1.80 | 27 | 0.63 | 1.01 | 2.00 | 2.284 | 4.0 |
+| ss_cold | ss, res and cap high | 1.62 | -40 | 1.04 | 1.65 | 3.13 | 3.628 | 4.0 |
+| ff_hot | ff, res and cap low | 1.98 | 85 | 0.48 | 0.78 | 1.55 | 1.749 | 4.0 |
+| sf_cold | sf | 1.62 | -40 | 0.90 | 1.45 | 2.69 | 3.107 | 4.0 |
+| fs_hot | fs | 1.62 | 85 | 0.77 | 1.24 | 2.51 | 2.864 | 4.0 |
 
-The worst read access is 3.726 ns at ss_cold, 0.27 ns inside the limit. At tt it is 2.327 ns, inside the specification's stretch figure of 2.5 ns. The plot below is from the clean-clone CI run of c6be2f6 at the old default code 3 and step, and has not been drawn again.
+The worst read access is 3.628 ns at ss_cold, 0.37 ns inside the limit. At tt it is 2.284 ns, inside the specification's stretch figure of 2.5 ns. The plot below is from the clean-clone CI run of c6be2f6 at the old default code 3 and step, and has not been drawn again.
 
 ![Read access by corner](read_access.png)
 
 Both ports run every cycle at 100 MHz. The macro bench runs 52 cycles at a 10 ns period, with every input changed on the falling clock edge through a sky130_fd_sc_hd__buf_2 from 100 ps edges. Input setup and hold times have not been characterized beyond that, except those of the trim pins (Trim code).
 
-The macro runs of the clean-clone CI run of cce43ad, at code 3 and the old step, printed design figures that have no limit of their own, each the worst over the five corners. They have not been gathered again at code 4.
+The macro runs printed design figures that have no limit of their own, each the worst over the five corners.
 
 | figure | worst | corner |
 |---|---|---|
-| peak voltage on an unselected wordline, from the second cycle on | 24.4 mV | ff_hot |
-| lowest voltage on the write bitline that must stay high, while the wordline is up | 1.105 V | sf_cold |
-| far-end write wordline falling to the write precharge turning on | 163.7 ps | ff_hot |
-| sae rising to the read wordline falling | 534.5 ps | ff_hot |
-| sae rising to the read precharge turning on | 762.5 ps | ff_hot |
+| peak voltage on an unselected wordline, from the second cycle on | 23.0 mV | fs_hot |
+| lowest voltage on the write bitline that must stay high, while the wordline is up | 1.097 V | sf_cold |
+| far-end write wordline falling to the write precharge turning on | 164.7 ps | ff_hot |
+| sae rising to the read wordline falling | 528.8 ps | ff_hot |
+| sae rising to the read precharge turning on | 751.3 ps | ff_hot |
 
 The read state latch has no reset, and rdata is undefined until the first read after power-up. Earlier macro runs at ss_cold saw the latch come up set and fire one read in the first cycle, which the replica cleared within the cycle (Design failures, section Read path after the predecoder copy was removed). In the clean-clone CI run of cce43ad no read enable, read wordline or sae rose in the first 30 ns at any corner.
 
 ## Power and standby
 
-Power is the macro's own supply averaged over the 16 cycles of the pattern that write and read at once, with a checkerboard and its inverse at 100 MHz. The input buffers and rdata loads of the bench are on a separate supply. The source is the extracted column, macro bench, clean-clone CI run of 466b7df. The limit of 2.0 mW applies at tt.
+Power is the macro's own supply averaged over the 16 cycles of the pattern that write and read at once, with a checkerboard and its inverse at 100 MHz. The input buffers and rdata loads of the bench are on a separate supply. The source is the extracted column, macro bench. The limit of 2.0 mW applies at tt.
 
 | corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| power (mW) | 0.95 | 0.74 | 1.23 | 0.73 | 0.78 |
+| power (mW) | 0.94 | 0.73 | 1.22 | 0.72 | 0.78 |
 
 The array standby current is 0.0135 uA at ff_hot (1.98 V, 85 C) against a limit of 2.0 uA, from the schematic (standby bench, clean-clone CI run of cce43ad). It counts the 256 cells' supply and everything that the precharge cells feed into the bitlines, with the wordlines low and the bitlines precharged. That includes the leakage of the 16 off write drivers (0.0020 uA), so it is an upper bound. The sense cells and wordline drivers draw 3.34 uA more in the same run. The decoders' other gates and the port timing are not in the standby bench, so no standby figure for the whole macro is given.
 
@@ -130,23 +130,23 @@ The snm bench also prints the SNM with the write wordline high and both write bi
 
 ## Sense margin and trim codes
 
-The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The guard is the margin at the default code less m_f. Every read starts with the dummy register of the read timing low, so each read of ones comes at the later of its two phases, and the margin is the same at either phase within 1 ps. The source is the extracted column, `signoff sim` runs of the trim bench on the bench code of 6d3812b. The limit is 150 ps at the code that the search chooses.
+The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The guard is the margin at the default code less m_f. Every read starts with the dummy register of the read timing low, so each read of ones comes at the later of its two phases, and the margin is the same at either phase within 1 ps. The replica's twelve load stacks keep their gates at vss, like unselected rows. The source is the extracted column, trim bench. The limit is 150 ps at the code that the search chooses.
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 4 (ps) | m_f (ps) | guard at code 4 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -199 | 2 | 4 | 314 | 314 | 160 | 154 |
-| ss_cold | 769 | -197 | 2 | 4 | 617 | 617 | 285 | 333 |
-| ff_hot | 1322 | -132 | 2 | 4 | 273 | 273 | 125 | 148 |
-| sf_cold | 717 | -124 | 1 | 3 | 415 | 588 | 220 | 368 |
-| fs_hot | 1045 | -301 | 3 | 5 | 493 | 337 | 235 | 102 |
+| tt | 1016 | -218 | 2 | 4 | 300 | 300 | 160 | 140 |
+| ss_cold | 769 | -260 | 2 | 4 | 563 | 563 | 285 | 279 |
+| ff_hot | 1322 | -140 | 2 | 4 | 268 | 268 | 125 | 143 |
+| sf_cold | 717 | -212 | 2 | 4 | 509 | 509 | 220 | 289 |
+| fs_hot | 1045 | -267 | 3 | 5 | 529 | 374 | 235 | 139 |
 
 ![Sense margin by trim code](sense_margin.png)
 
 The plot is from the clean-clone CI run of c6be2f6 at the old step and has not been drawn again; at that step every margin read 20 to 55 ps high.
 
-In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 4, and their margins lie between 519 and 620 ps. delta, the extra delay of a sample's latest crossing over the same reads without mismatch, lies between -17 and +104 ps (mean 30 ps, sigma 30 ps, mean plus 3 sigma 120 ps). Ten samples at fs_hot, read at the default code 4, all read right, with margins of 276 to 337 ps and delta from -12 to +39 ps. The figures are from the same `signoff sim` runs.
+In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 4, and their margins lie between 462 and 591 ps. delta, the extra delay of a sample's latest crossing over the same reads without mismatch, lies between -26 and +107 ps (mean 31 ps, sigma 35 ps, mean plus 3 sigma 135 ps). Ten samples at fs_hot, read at the default code 4, all read right, with margins of 328 to 374 ps and delta from -15 to +43 ps.
 
-Code 0 reads wrong at every corner. The default code 4 reads right at every corner, but its guard over m_f at fs_hot is 102 ps, below the mean plus 3 sigma of delta (121 ps from the ss_cold samples), so an untrimmed part at fs_hot has less guard against mismatch than planned. A trimmed part gets one guard step above its last pass.
+Code 0 reads wrong at every corner. The default code 4 reads right at every corner, and its guard over m_f, 139 ps or more, holds the mean plus 3 sigma of delta (136 ps from the ss_cold samples) at every corner, with 3 ps to spare at fs_hot. The guard spreads over the corners by 150 ps. A trimmed part gets one guard step above its last pass.
 
 ## Area
 
@@ -178,13 +178,13 @@ The real-number model (model/linebuf.sv) times a read as the sum of its steps: c
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | | | 0.96 % |
-| ss_cold | | | 1.62 % |
-| ff_hot | | | 0.41 % |
-| sf_cold | | | 0.35 % |
-| fs_hot | | | 0.89 % |
+| tt | 2.245 | 2.262 | 0.76 % |
+| ss_cold | 3.541 | 3.592 | 1.44 % |
+| ff_hot | 1.729 | 1.733 | 0.25 % |
+| sf_cold | 3.020 | 3.084 | 2.13 % |
+| fs_hot | 2.823 | 2.838 | 0.54 % |
 
-The errors are from the model bench in the clean-clone CI run of c9f6146, after the port deck's power-up was fixed; the transistor and model times are in each run's command.log and are not copied here. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
+The figures are from the model bench. The model fits sae's line over codes 6, 4, 3 and 1, each read at both phases of the dummy register after a warm-up read. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
 
 ### Corner files and records
 
@@ -202,7 +202,6 @@ The table is from scripts/model_records.py on the model and trim runs of the cle
 
 ## Open items
 
-- The default code's guard over m_f is short of the mean plus 3 sigma of delta at fs_hot (102 against 121 ps), and its spread over the corners is 266 ps against 150 ps.
-- Read access at the default code is 3.726 ns at ss_cold and 2.327 ns at tt, against the design's targets of 3.3 and 2.0 ns.
+- Read access at the default code is 3.628 ns at ss_cold and 2.284 ns at tt, against the design's targets of 3.3 and 2.0 ns.
 - The sense trip point is below mid-supply at ss_cold (769 mV) and sf_cold (717 mV).
 - The model's corner files and the tester loop's records are from the read path before the trim register and code 4; at that time the model's search picked code 3 at ff_hot, one below the trim bench's code 4.

@@ -164,7 +164,7 @@ The clean-clone `.ci/run` of 964c141 passed but took 66.5 minutes of wall time o
 
 ## Default code 3 read wrong at fs_hot at a true time step
 
-The trim bench ran at a 50 ps largest step with ngspice's default truncation-error tolerance (trtol 7) and put the default code 3's margin at fs_hot at 237 ps, 2 ps above m_f. At fs_hot with the step alone changed (`signoff sim`, extracted column, 2026-12-25), the margin at code 3 was 178 ps at a 10 ps step and 176 ps at 2.5 ps, against an m_f of 235 ps: code 3 reads wrong there with no mismatch at all. The 50 ps run read every margin 20 to 55 ps high, and m_f, from a 5 ps bisection, did not share that error. With trtol 1 and the same 50 ps cap the margins came within 6 ps of the 10 ps run's, and within 11 ps of the 2.5 ps run's, at 6.1 CPU minutes against 10.4 at 10 ps (trtol 2 stayed 10 to 18 ps high). The trim deck now runs at trtol 1, and the default code is 4, the lowest that reads right at every corner at that accuracy. Code 4's guard over m_f is still short of the mean plus 3 sigma of delta at several corners (`default_guard` in `signoff/pending`).
+The trim bench ran at a 50 ps largest step with ngspice's default truncation-error tolerance (trtol 7) and put the default code 3's margin at fs_hot at 237 ps, 2 ps above m_f. At fs_hot with the step alone changed (`signoff sim`, extracted column, 2026-12-25), the margin at code 3 was 178 ps at a 10 ps step and 176 ps at 2.5 ps, against an m_f of 235 ps: code 3 reads wrong there with no mismatch at all. The 50 ps run read every margin 20 to 55 ps high, and m_f, from a 5 ps bisection, did not share that error. With trtol 1 and the same 50 ps cap the margins came within 6 ps of the 10 ps run's, and within 11 ps of the 2.5 ps run's, at 6.1 CPU minutes against 10.4 at 10 ps (trtol 2 stayed 10 to 18 ps high). The trim deck now runs at trtol 1, and the default code is 4, the lowest that reads right at every corner at that accuracy. Code 4's guard over m_f was then still short of the mean plus 3 sigma of delta at several corners, until the replica's load stacks were held off their wordline (section Model's sae line took the first read).
 
 ## Macro bench blind to a late sae
 
