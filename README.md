@@ -165,4 +165,6 @@ The clean-clone `.ci/run` of c9f6146 (2026-12-25 from 08:16 UTC, empty HOME) pas
 
 The clean-clone `.ci/run` of cf99e5a (2026-12-25 from 13:07 UTC, empty HOME) passed in 49.5 minutes of wall time and 301 CPU minutes (`time`: 296 user, 5 system): pytest 210 passed, column SIGNOFF PASS, and linebuf SIGNOFF OPEN with every specification and project row met and only the listed miss `replica_eight_stacks` open. The rows took 37.4 minutes (2245 s), paced by the macro runs of 31.6 to 37.4 minutes, and the faults 11.7 minutes (701 s), paced by the two replica faults' five model runs each. Memory was the tight side: with five macro runs and three others, 1 GB stayed available.
 
+The clean-clone `.ci/run` of f9c10b3, which differs from cf99e5a only in comments and documents, passed again (2026-12-25 from 13:59 UTC, empty HOME, exit 0) in 47.3 minutes of wall time and 292 CPU minutes (rows 36.5 minutes, faults 10.5 minutes), with the same figures and the same verdicts.
+
 Memory is the peak that `/usr/bin/time -v` gave on `signoff sim`: 3.5 GB for a macro run, 1.6 to 1.7 GB for a trim, trim_change or model run, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.
