@@ -1,14 +1,10 @@
 import pathlib
 
 from macro_pattern import BITS, PERIOD, cycles
-from read_decks import DEFAULT_CODE
+from read_decks import DEFAULT_CODE, level
 
 EDGE = 100e-12  # input and clock transition at the PWL source, before the buffer
 SLAVE = "xsense_slave"  # the sense latch's slave node in the extracted column
-
-
-def level(high):
-    return "{vdd}" if high else "0"
 
 
 def pwl(name, levels, times):

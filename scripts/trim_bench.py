@@ -336,18 +336,16 @@ def corner_run(folder, header, netlist, vdd, corner, kind):
     print(f"last_column = {chosen['last_column']}")
     print(f"sense_margin_ps = {chosen['margin'] * 1e12:.6g}")
     if corner in SAMPLED_CORNERS:
-        reference = sample_reads(folder, header, netlist, vdd, corner, kind, "reference")
+        reference = sample_reads(folder, header, netlist, vdd, chosen["trip"], sample_code(corner), kind, "reference")
         print(f"reference_crossing_ps = {reference['latest'] * 1e12:.6g}")
         print(f"reference_margin_ps = {reference['margin'] * 1e12:.6g}")
 
 
-def sample_reads(folder, header, netlist, vdd, corner, kind, name):
-    """The reads of a mismatch sample at the corner's sample code: that code's figures, with the wrong bits of every
-    read in all_errors."""
-    code = sample_code(corner)
+def sample_reads(folder, header, netlist, vdd, trip, code, kind, name):
+    """The reads of a mismatch sample at code: that code's figures, with the wrong bits of every read in all_errors."""
     reads = sample_schedule(code)
     simulate(folder, name, deck(header, netlist, reads, kind))
-    found = measure(waves.read(folder / "trim.dat"), reads, vdd, trip_point(folder, header, netlist, vdd))
+    found = measure(waves.read(folder / "trim.dat"), reads, vdd, trip)
     found[code]["all_errors"] = sum(each["errors"] for each in found.values())
     return found[code]
 
@@ -359,16 +357,17 @@ def sample_run(folder, header, netlist, vdd, corner, kind):
     the deltas command."""
     if corner not in SAMPLED_CORNERS:
         raise BenchError(f"the corner run at {corner} makes no reference for mismatch samples")
-    chosen = sample_reads(folder, header, netlist, vdd, corner, kind, "sample")
+    code = sample_code(corner)
+    chosen = sample_reads(folder, header, netlist, vdd, trip_point(folder, header, netlist, vdd), code, kind, "sample")
     print(f"latest_crossing_ps = {chosen['latest'] * 1e12:.6g}")
     print(f"last_column = {chosen['last_column']}")
     if corner in SEARCHED_SAMPLES:
-        print(f"trim_code = {sample_code(corner)}")
+        print(f"trim_code = {code}")
         if chosen["errors"]:
-            raise BenchError(f"the read at the corner's code {sample_code(corner)} came back wrong")
+            raise BenchError(f"the read at the corner's code {code} came back wrong")
         print(f"sense_margin_ps = {chosen['margin'] * 1e12:.6g}")
     else:
-        print(f"default_code = {sample_code(corner)}")
+        print(f"default_code = {code}")
         print(f"default_margin_ps = {chosen['margin'] * 1e12:.6g}")
         print(f"default_code_errors = {chosen['all_errors']}")
 
