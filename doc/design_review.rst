@@ -90,7 +90,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R14
      - A read stack of about 100 uA makes the data crossing at ss_cold 0.28 to 0.40 ns while the code-0 path keeps its fixed 0.58 ns, so code 0 reads right unless m_f is above 240 ps, and the search rejects every such die.
      - serious
-     - The read stack grew by width only, from 0.42/0.60 to 0.55/0.60 (54 uA at tt, 43 uA at ss_cold), and the replica stacks follow it. The replica bitline carries the drawn column's extracted wiring and the sae driver carries all 16 latches. Code 0 reads wrong at every corner, its sae at least 118 ps ahead of the crossing and at least 249 ps short of m_f (ff_hot).
+     - The read stack first grew by width, from 0.42/0.60 to 0.55/0.60, and then to 0.65/0.40, the widest that the pitch holds with a shorter gate at 0.79 times the area (104 uA at tt, 75 uA at ss_cold, 47 uA at fs_hot for one stack), and the replica stacks follow it. Code 0 no longer waits on the replica bitline: an a21o lets the replica wordline itself fire sae at code 0, so code 0 reads wrong however strong the stack is. In the trim bench its sae comes 70 ps (ff_hot) to 148 ps (fs_hot) ahead of the latest crossing, at least 165 ps short of m_f. The replica bitline carries the drawn column's extracted wiring and the sae driver carries all 16 latches.
      - trim bench at every corner prints the margin and pass at code 0 and the first failing code; macro read access at every corner
    * - R15
      - A mismatch sample loses delta, the extra delay of its latest crossing, from the m_f plus one step that the search guarantees. The margin at the last passing code overstates m_f by up to one step.
@@ -110,7 +110,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R18
      - At fs_hot the default code 3 had 237 ps of margin against an m_f of 235 ps, but the margin came from a 50 ps step that reads 20 to 55 ps high. At a 10 ps step code 3 reads wrong at fs_hot with no mismatch.
      - serious
-     - The trim deck runs at a truncation-error tolerance of 1 with its 50 ps cap, within 6 ps of a 10 ps run at fs_hot. The default code is now 4, the lowest that reads right at every corner at that accuracy. Its guard, margin less m_f, is held to the mean plus 3 sigma of delta (136 ps, from the ss_cold samples with every deck starting the dummy register in one state) by the default_guard row, which code 4 meets at every corner since the replica's load stacks were held off their wordline (139.3 ps at fs_hot). fs_hot gets ten mismatch samples at the default code.
+     - The trim deck runs at a truncation-error tolerance of 1 with its 50 ps cap, within 6 ps of a 10 ps run at fs_hot. The default code became 4, the lowest that read right at every corner at that accuracy. With the stronger read stack of R22 it is now 2. Its guard, margin less m_f, is held to the mean plus 3 sigma of delta (136 ps, from the ss_cold samples with every deck starting the dummy register in one state) by the default_guard row, which code 2 meets at every corner (143.8 ps at ff_hot in the trim bench). fs_hot gets ten mismatch samples at the default code.
      - make step-check (trim bench at tt, ss_cold and fs_hot); default_guard at every corner; default_code_mismatch, 10 samples at fs_hot
    * - R19
      - The macro bench ran at a 100 ps step where sae lands 100 to 240 ps late, more than the default code's guard, so its errors row passed whether or not the latch read right.
@@ -130,7 +130,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R22
      - A guarded default code adds a step, and with today's read current even perfect tracking leaves about 3.55 ns at ss_cold, so 3.3 ns cannot be met by the sae leg alone.
      - serious
-     - Not built yet. The read current is the main lever, with code 0 kept wrong by a code-0 path that does not wait on the replica. The read access targets stand in the pending list as read_access_budget.
+     - The read stack went to 0.65/0.40 (1.86 times the current), code 0 got its own path from the replica wordline, a small stage 0 sets code 1's margin, and the read decoder and its replica copy went one size up. The default code is now 2. The macro's read access at the default code is given in the README's section Read path, with the three recorded changes in the failure notes (section Read access over the stage's targets).
      - README, read path at every corner; macro read access at every corner
    * - R23
      - An enable sped up on its own would leave the address complements about 0.05 ns ahead of it, so an old row's wordline pulses.
@@ -165,10 +165,10 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R29
      - A target on the spread of the margin alone is broken at code 0 already, because the steps follow logic speed and the crossing follows the NMOS stack.
      - moderate
-     - The target is the spread of the guard at the default code over the five corners, 150 ps or less. The trim bench prints the guard at every corner. With the replica's load stacks held off their wordline the spread is 149.9 ps (139.3 ps at fs_hot to 289.2 ps at sf_cold), 0.1 ps inside the target.
+     - The target is the spread of the guard at the default code over the five corners, 150 ps or less. The trim bench prints the guard at every corner. At the default code 2, with the 0.65/0.40 stack and the small stage 0, the spread is 121.6 ps (143.8 ps at ff_hot to 265.4 ps at ss_cold). At code 4 with the old stack and the replica's load stacks held off their wordline it was 149.9 ps.
      - default_guard_ps at every corner; python3 scripts/trim_bench.py guards RUN CORNERS
    * - R30
      - In the drawn column the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB, and one of them falls inside every write's read window, so a read beside a write crosses earlier than a read alone.
      - serious
-     - The trim bench, which sets the default code, times reads alone, and every read deck starts the dummy register low, so each read of ones comes at the later of the register's two phases (the margin differs by 1 ps or less between them). The macro bench prints the sae lead of reads alone and beside a write, and how far a bitline that reads a zero beside a write stays above the trip point. The shield between the bitlines is not drawn yet (pending as rbl_shield).
+     - The trim bench, which sets the default code, times reads alone, and every read deck starts the dummy register low, so each read of ones comes at the later of the register's two phases (the margin differs by 1 ps or less between them). The macro bench prints the sae lead of reads alone and beside a write, and how far a bitline that reads a zero beside a write stays above the trip point. The bitcell now draws a supply track in metal 2 between the read bitline and each write bitline, and the extracted coupling fell to 0.29 fF to WBL and 0.68 fF to WBLB, most of it outside the array. Reads beside a write now lead reads alone by -6 to +1 ps, against 48 to 98 ps before.
      - rbl_to_wbl_ff and rbl_to_wblb_ff from the trim bench; sae_lead_alone_min_ps, sae_lead_beside_write_min_ps and rbl_high_headroom_min_mv from the macro bench at every corner

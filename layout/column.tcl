@@ -98,8 +98,8 @@ set w_pd 0.55          ;# pull-downs and write access
 set l_pd 0.15
 set w_pu 0.42
 set l_pu 0.40          ;# long pull-ups for standby current
-set w_read 0.55        ;# read stack
-set l_read 0.60
+set w_read 0.65        ;# read stack: the widest whose gate end stays inside the pitch
+set l_read 0.40        ;# 1.9 times the read current of 0.55/0.60, at 0.79 times the gate area
 set bit_wwl 1.125      ;# word line taps, also q to the second inverter
 set bit_rwl 2.15
 
@@ -156,14 +156,19 @@ proc draw_bitcell {} {
     rect li [expr {$x_inv1 - 0.085}] [expr {$y_upper - 0.085}] [expr {$x_qb + 0.085}] [expr {$y_upper + 0.085}]
 
     # read stack
-    set x_read 4.08
-    set y_rd 1.20
-    set y_ra [expr {$y_rd + $l_read + 0.21}]
-    set y_rbl [expr {$y_ra + $l_read + 0.14}]
+    # The access gate keeps its lower edge, so that the read word line's tap still lands on it,
+    # and the data gate sits 0.21 below it. The bitline contact sits 0.16 above the access gate,
+    # where its jumper clears the read word line's via by 0.145.
+    set x_read 4.13
+    set y_ra 2.01
+    set y_rd [expr {$y_ra - 0.21 - $l_read}]
+    set y_rbl [expr {$y_ra + $l_read + 0.16}]
     set x_left [expr {$x_read - $w_read / 2}]
     set x_right [expr {$x_read + $w_read / 2}]
     rect ndiff $x_left $n_bottom $x_right [expr {$y_rbl + 0.125}]
     dcont ndc $x_read $y_n x
+    dcont ndc $x_read [expr {$y_rd - 0.20}]  ;# a second source contact next to the data gate
+    rect li [expr {$x_read - 0.085}] $y_n [expr {$x_read + 0.085}] [expr {$y_rd - 0.20}]
     dcont ndc $x_read $y_rbl
     rect poly [expr {$x_left - 0.13}] $y_rd [expr {$x_right + 0.13}] [expr {$y_rd + $l_read}]
     rect poly [expr {$x_left - 0.13}] $y_ra [expr {$x_right + 0.13}] [expr {$y_ra + $l_read}]
@@ -211,8 +216,8 @@ proc draw_bitcell {} {
     mcon [expr {$x_pg1 - 0.125}] $y_lower
     mcon [expr {$x_pg2 + 0.125}] $y_lower
     rect m1 [expr {$x_pg1 - 0.27}] [expr {$y_lower - 0.115}] [expr {$x_pg2 + 0.27}] [expr {$y_lower + 0.115}]
-    via1 1.775 $y_lower
-    via2 1.775 $y_lower
+    via1 1.91 $y_lower
+    via2 1.91 $y_lower
     strip $y_lower
 
     # q to the read stack
@@ -228,6 +233,18 @@ proc draw_bitcell {} {
     strip $y_ra_tap
 
     tracks $h {vss wbl rbl wblb vdd}
+
+    # read bitline shields
+    # A supply track on each side of RBL, next to the write bitline, so that a write bitline's
+    # fall no longer couples into a read. The right one runs whole and meets vss at the lower rail.
+    # On the left the write bitline's via and the write word line's via leave no room for one
+    # straight track: the lower part meets vss, the upper part vdd, 0.14 apart.
+    rect m2 2.94 0 3.08 $h
+    via1 2.94 0.16
+    rect m2 1.52 0 1.66 0.735
+    via1 1.66 0.16
+    rect m2 1.49 0.875 1.63 $h
+    via1 1.63 [expr {$h - 0.16}]
 
     set index 0
     foreach {name layer x y} [list wwl m3 0.2 $y_lower rwl m3 0.2 $y_ra_tap wbl m2 1.25 1.6 \

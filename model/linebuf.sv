@@ -5,15 +5,16 @@ module linebuf #(
   // Defaults are the typical corner, model/corners/tt.args rounded. A corner's set comes from the model bench
   // (model/corners/CORNER.args) and is passed as plusargs of the same names in lower case (+t_enable_ns=1.03),
   // which override these.
-  parameter real T_ENABLE_NS   = 0.64,  // clock to read enable at the predecoder
-  parameter real T_WORDLINE_NS = 0.47,  // read enable to the selected wordline's half-current voltage
-  parameter real C_BITLINE_FF  = 35.2,  // read bitline, extracted column
-  parameter real V_SWING_V     = 0.784, // precharge level to the sense trip point
-  parameter real I_READ_UA     = 50.3,  // read stack less the half-keeper, over the swing
-  parameter real T_SAE_BASE_NS = 0.87,  // read enable to sae at code 0, through the replica
-  parameter real T_STEP_NS     = 0.143, // trim step
-  parameter real M_F_NS        = 0.155, // smallest margin at which the latch still reads right
-  parameter real T_LATCH_NS    = 0.29   // sae to rdata at one standard-cell input
+  parameter real T_ENABLE_NS    = 0.66,  // clock to read enable at the predecoder
+  parameter real T_WORDLINE_NS  = 0.365, // read enable to the selected wordline's half-current voltage
+  parameter real C_BITLINE_FF   = 37.6,  // read bitline, extracted column
+  parameter real V_SWING_V      = 0.784, // precharge level to the sense trip point
+  parameter real I_READ_UA      = 87.0,  // read stack less the half-keeper, over the swing
+  parameter real T_SAE_BASE_NS  = 0.748, // read enable to sae, the replica's line taken back to code 0
+  parameter real T_STEP_NS      = 0.125, // trim step
+  parameter real T_SAE_CODE0_NS = 0.60,  // read enable to sae at code 0, from the replica wordline
+  parameter real M_F_NS         = 0.115, // smallest margin at which the latch still reads right
+  parameter real T_LATCH_NS     = 0.281  // sae to rdata at one standard-cell input
 ) (
   input  logic        clk,
   input  logic        wen,
@@ -26,7 +27,7 @@ module linebuf #(
 );
 
   // PARAMETERS OF THIS RUN
-  real t_enable, t_wordline, c_bitline, v_swing, i_read, t_sae_base, t_step, m_f, t_latch;
+  real t_enable, t_wordline, c_bitline, v_swing, i_read, t_sae_base, t_step, t_sae_code0, m_f, t_latch;
 
   initial begin
     if (!$value$plusargs("t_enable_ns=%f", t_enable)) t_enable = T_ENABLE_NS;
@@ -36,6 +37,7 @@ module linebuf #(
     if (!$value$plusargs("i_read_ua=%f", i_read)) i_read = I_READ_UA;
     if (!$value$plusargs("t_sae_base_ns=%f", t_sae_base)) t_sae_base = T_SAE_BASE_NS;
     if (!$value$plusargs("t_step_ns=%f", t_step)) t_step = T_STEP_NS;
+    if (!$value$plusargs("t_sae_code0_ns=%f", t_sae_code0)) t_sae_code0 = T_SAE_CODE0_NS;
     if (!$value$plusargs("m_f_ns=%f", m_f)) m_f = M_F_NS;
     if (!$value$plusargs("t_latch_ns=%f", t_latch)) t_latch = T_LATCH_NS;
   end
@@ -50,8 +52,10 @@ module linebuf #(
     return t_enable + t_wordline + t_bitline();
   endfunction
 
+  // Code 0 fires sae from the replica wordline, without waiting for the replica's crossing; every other code
+  // adds its steps to the replica's line.
   function automatic real t_sae(input logic [2:0] code);
-    return t_enable + t_sae_base + code * t_step;
+    return code == 0 ? t_enable + t_sae_code0 : t_enable + t_sae_base + code * t_step;
   endfunction
 
   function automatic real sense_margin(input logic [2:0] code);

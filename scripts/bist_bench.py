@@ -14,7 +14,7 @@ CELL_FAULTS = ROOT / "tests" / "cases" / "cell_faults"
 CONTROLLER = [ROOT / "rtl" / "march_controller.sv", ROOT / "rtl" / "linebuf_test.sv"]
 TOP = ROOT / "rtl" / "linebuf_top.sv"
 
-SLOW_READ = "+t_latch_ns=1.91"  # read access of 3.99 ns at code 4, just inside the specification's limit
+SLOW_READ = "+t_latch_ns=2.33"  # read access of 3.99 ns at code 2 with the typical defaults, just inside the limit
 
 # name, test_trim, expected result, tests in a row, model plusargs
 SCENARIOS = [

@@ -16,11 +16,12 @@ WORDS = BITS = 16
 PERIOD = read_decks.PERIOD
 FIRST_EDGE = read_decks.FIRST_EDGE
 ROW = read_decks.ONES_ROW
-# sae lay on a line from code 1 to 6 within 1 ps, and 10 to 30 ps late at code 0 (CI run of c9f6146), so the line
-# is fitted where the search decides
-CODES = (6, 4, 3, 1)
+# sae lies on a line from code 1 to 6 within 1 ps (CI run of c9f6146), so the line is fitted where the search
+# decides. Code 0 fires sae from the replica wordline and is timed on its own.
+LINE_CODES = (6, 4, 3, 1)
+CODES = LINE_CODES + (0,)
 PARAMETERS = ("t_enable_ns", "t_wordline_ns", "c_bitline_ff", "v_swing_v", "i_read_ua",
-              "t_sae_base_ns", "t_step_ns", "m_f_ns", "t_latch_ns")
+              "t_sae_base_ns", "t_step_ns", "t_sae_code0_ns", "m_f_ns", "t_latch_ns")
 
 
 # BITLINE CURRENT
@@ -174,11 +175,11 @@ def port_timing(folder, header, netlist, vdd, loads, wordline_on):
         enable.append(ren_en - clock)
         wordline.append(first_rise(wave, f"v(rwl{row})", wordline_on, clock) - ren_en)
         sae[code] = max(sae.get(code, -math.inf), first_rise(wave, "v(sae)", vdd / 2, clock) - ren_en)
-    base, step, residual = fit_line(list(sae.items()))
+    base, step, residual = fit_line([(code, sae[code]) for code in LINE_CODES])
     if step <= 0:
         raise BenchError(f"sae comes earlier at a higher code (step {step * 1e12:.1f} ps)")
     return {"t_enable": max(enable), "t_wordline": max(wordline), "t_sae_base": base, "t_step": step,
-            "sae_residual": residual, "sae": sae}
+            "t_sae_code0": sae[0], "sae_residual": residual, "sae": sae}
 
 
 # LATCH
@@ -309,7 +310,7 @@ def main():
         parameters = {"t_enable_ns": port["t_enable"] * 1e9, "t_wordline_ns": port["t_wordline"] * 1e9,
                       "c_bitline_ff": bitline * 1e15, "v_swing_v": vdd - trip, "i_read_ua": current * 1e6,
                       "t_sae_base_ns": port["t_sae_base"] * 1e9, "t_step_ns": port["t_step"] * 1e9,
-                      "m_f_ns": m_f * 1e9, "t_latch_ns": latch * 1e9}
+                      "t_sae_code0_ns": port["t_sae_code0"] * 1e9, "m_f_ns": m_f * 1e9, "t_latch_ns": latch * 1e9}
         (folder / "model.args").write_text("\n".join(model_arguments(parameters)) + "\n")
         for name in PARAMETERS:
             print(f"{name} = {parameters[name]:.6g}")

@@ -22,7 +22,8 @@ CORNERS_DIR = ROOT / "model" / "corners"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 SOURCES = [ROOT / "benches" / "bist" / "tester_tb.sv", ROOT / "rtl" / "march_controller.sv",
            ROOT / "rtl" / "linebuf_test.sv", ROOT / "rtl" / "linebuf_top.sv", ROOT / "model" / "linebuf.sv"]
-ARGUMENT = re.compile(r"\+[a-z_]+=-?[0-9.eE+-]+")
+ARGUMENT = re.compile(r"\+[a-z_][a-z0-9_]*=-?[0-9.eE+-]+")
+COUNT = 10  # the model's parameters, one a line
 LAST_LINE = "end = 1"
 
 
@@ -58,8 +59,8 @@ def corner_arguments(corner):
     if not path.is_file():
         raise RecordError(f"missing {path}; make it with 'model_records.py corners RUN'")
     arguments = [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if len(arguments) != 9 or not all(ARGUMENT.fullmatch(each) for each in arguments):
-        raise RecordError(f"{path} does not hold the model's nine +name=value arguments")
+    if len(arguments) != COUNT or not all(ARGUMENT.fullmatch(each) for each in arguments):
+        raise RecordError(f"{path} does not hold the model's {COUNT} +name=value arguments")
     return arguments
 
 

@@ -13,7 +13,7 @@ ONES_ROW, ZEROS_ROW = 15, 0  # the far row reads all ones, the near row all zero
 FILLER = 1  # every other row stores 1, the most leakage against a read of zeros
 EDGE = 100e-12
 BLOCKS = ("replica_column", "row_decoder", "read_timing")  # levels above the leaf cells
-DEFAULT_CODE = 4  # on the pins of an untrimmed part, and in test mode until the search has run
+DEFAULT_CODE = 2  # on the pins of an untrimmed part, and in test mode until the search has run
 TRIM_SETTLE = 1e-9  # a new code is applied this long before the next clock edge
 # Time step. With ngspice's default truncation tolerance (trtol 7), a 50 ps largest step read the margins 20 to
 # 55 ps above a 10 ps run, and 100 ps put sae 100 to 240 ps late. A tolerance of 1 keeps the 50 ps cap in the

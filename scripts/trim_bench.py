@@ -16,7 +16,7 @@ SAMPLE_BEFORE_EDGE = 0.3e-9
 # The code that the search picks at each corner without mismatch. A mismatch sample cannot see its corner's run,
 # so the locked mismatch run reads its samples at the code recorded here, and every corner run prints its own code
 # against the record, which a row holds at zero. Samples at other corners are read at the default code.
-RECORDED_CODES = {"tt": 4, "ss_cold": 4, "ff_hot": 4, "sf_cold": 4, "fs_hot": 5}
+RECORDED_CODES = {"tt": 2, "ss_cold": 2, "ff_hot": 2, "sf_cold": 2, "fs_hot": 2}
 SEARCHED_SAMPLES = ("ss_cold",)
 SAMPLED_CORNERS = ("ss_cold", "fs_hot")  # the corners of the mismatch runs, whose reads of a sample the corner run repeats
 

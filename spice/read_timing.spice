@@ -51,14 +51,14 @@ xinv_precharge ren_en_late vss vss vdd vdd ren_en_late_b sky130_fd_sc_hd__inv_1
 xprecharge set_b keep_b ren_en_late_b vss vss vdd vdd rpre_b sky130_fd_sc_hd__nand3_4 $ 17 precharge gates along 80 um
 
 * REPLICA WORDLINE
-* A copy of one decoder path from ren_en, so rwl_rep rises with the selected wordline
-xreplica_nand3 ren_en vdd vdd vss vss vdd vdd replica_line_b sky130_fd_sc_hd__nand3_1
-xreplica_line replica_line_b vss vss vdd vdd replica_line sky130_fd_sc_hd__inv_2
-xreplica_load1 replica_line vss vss vss vdd vdd replica_load1 sky130_fd_sc_hd__nand2_1
-xreplica_load2 replica_line vss vss vss vdd vdd replica_load2 sky130_fd_sc_hd__nand2_1
-xreplica_load3 replica_line vss vss vss vdd vdd replica_load3 sky130_fd_sc_hd__nand2_1
+* A copy of one decoder path from ren_en, so rwl_rep rises with the selected wordline; each gate is the decoder's own size
+xreplica_nand3 ren_en vdd vdd vss vss vdd vdd replica_line_b sky130_fd_sc_hd__nand3_2
+xreplica_line replica_line_b vss vss vdd vdd replica_line sky130_fd_sc_hd__inv_4
+xreplica_load1 replica_line vss vss vss vdd vdd replica_load1 sky130_fd_sc_hd__nand2_2
+xreplica_load2 replica_line vss vss vss vdd vdd replica_load2 sky130_fd_sc_hd__nand2_2
+xreplica_load3 replica_line vss vss vss vdd vdd replica_load3 sky130_fd_sc_hd__nand2_2
 cwire_replica_line replica_line vss 7f $ wire estimate, a predecode line
-xreplica_nand2 replica_line vdd vss vss vdd vdd replica_wl_b sky130_fd_sc_hd__nand2_1
-xreplica_drive replica_wl_b vss vss vdd vdd rwl_rep sky130_fd_sc_hd__inv_4
+xreplica_nand2 replica_line vdd vss vss vdd vdd replica_wl_b sky130_fd_sc_hd__nand2_2
+xreplica_drive replica_wl_b vss vss vdd vdd rwl_rep sky130_fd_sc_hd__inv_8
 
 .ends read_timing

@@ -39,17 +39,17 @@ xgate11 rwl_rep vdd vss vss replica_cell
 
 * BITLINE WIRE
 * The replica is not drawn, so its bitline takes the wiring of the drawn data column's rbl:
-* 20.8 fF extracted, 9.0 fF of it to the rails and the rest to the write bitlines, wordlines
-* and other nets, spread over four segments of four stacks.
+* 21.9 fF extracted, 14.2 fF of it to the rails and their shields, 1.0 fF to the write bitlines
+* and the rest to the wordlines and other nets, spread over four segments of four stacks.
 rrbl0 rbl rbl1 sky130_fd_pr__res_generic_m1 w=0.14 l=6
 rrbl1 rbl1 rbl2 sky130_fd_pr__res_generic_m1 w=0.14 l=12
 rrbl2 rbl2 rbl3 sky130_fd_pr__res_generic_m1 w=0.14 l=12
 rrbl3 rbl3 rbl4 sky130_fd_pr__res_generic_m1 w=0.14 l=12
-crbl0 rbl vss 2.6f
-crbl1 rbl1 vss 5.2f
-crbl2 rbl2 vss 5.2f
-crbl3 rbl3 vss 5.2f
-crbl4 rbl4 vss 2.6f
+crbl0 rbl vss 2.7f
+crbl1 rbl1 vss 5.5f
+crbl2 rbl2 vss 5.5f
+crbl3 rbl3 vss 5.5f
+crbl4 rbl4 vss 2.7f
 
 * PRECHARGE AND SENSE
 * The latch of this sense cell is unused (sae tied low). The cell is there for its skewed inverter,
@@ -70,9 +70,15 @@ xdecode5 trim0 trim1_b trim2 vss vss vdd vdd enable5 sky130_fd_sc_hd__and3_1
 xdecode6 trim0_b trim1 trim2 vss vss vdd vdd enable6 sky130_fd_sc_hd__and3_1
 xdecode7 trim0 trim1 trim2 vss vss vdd vdd enable7 sky130_fd_sc_hd__and3_1
 
+* CODE-0 PATH
+* Code 0 fires sae from the replica wordline itself, three gates after it rises, without waiting for
+* the replica bitline, so code 0 reads wrong at every corner however strong the read stack is. In
+* every other code enable0 is low and stage 0 is gated by sense_out, one gate later.
+xcode0 enable0 rwl_rep sense_out vss vss vdd vdd sensed0 sky130_fd_sc_hd__a21o_1
+
 * TRIM DELAY LINE
-* The replica edge enters at the stage picked by the code and runs back to stage 0. Code 0 adds only
-* one OR-AND-invert, so code 0 reads wrong, and each code adds one stage to the code below it.
+* The replica edge enters at the stage picked by the code and runs back to stage 0, and each code
+* adds one stage to the code below it. Code 1 adds only stage 0 after the replica's crossing.
 * Every stage is also gated by sense_out, so sae falls as soon as the replica bitline is restored
 * rather than after the edge has run back through the line.
 xstage7 enable7 vss sense_out vss vss vdd vdd tap7_b sky130_fd_sc_hd__o21ai_1
@@ -96,8 +102,12 @@ xinvert2 slow2_b vss vss vdd vdd late1 sky130_fd_sc_hd__inv_1
 xstage1 enable1 late1 sense_out vss vss vdd vdd tap1_b sky130_fd_sc_hd__o21ai_1
 xdelay1 tap1_b vss vss vdd vdd slow1_b sky130_fd_sc_hd__buf_1
 xinvert1 slow1_b vss vss vdd vdd late0 sky130_fd_sc_hd__inv_1
-xstage0 enable0 late0 sense_out vss vss vdd vdd tap0_b sky130_fd_sc_hd__o21ai_2 $ drives the sae driver input
+xstage0 enable0 late0 sensed0 vss vss vdd vdd tap0_b sky130_fd_sc_hd__o21ai_1 $ sets code 1's margin, see below
 
 * SAE DRIVER
+* Stage 0 is the small o21ai_1, whose slow fall into the inv_8 sets code 1's margin over the replica's
+* crossing. That lifts the guard at the default code over the mean plus 3 sigma of delta at every
+* corner for less read access than one more code, and its delay grows less from ff_hot to ss_cold
+* than two inverters' did, which narrows the guard's spread over the corners.
 xsae_driver tap0_b vss vss vdd vdd sae sky130_fd_sc_hd__inv_8 $ 16 latch clocks and 80 um of wire
 .ends

@@ -9,7 +9,7 @@ import trim_search
 
 CASES = pathlib.Path(__file__).parent / "cases" / "model_records"
 TT = ["+t_enable_ns=0.64", "+t_wordline_ns=0.47", "+c_bitline_ff=35.2", "+v_swing_v=0.784", "+i_read_ua=50.3",
-      "+t_sae_base_ns=0.76", "+t_step_ns=0.144", "+m_f_ns=0.155", "+t_latch_ns=0.286"]
+      "+t_sae_base_ns=0.76", "+t_step_ns=0.144", "+t_sae_code0_ns=0.55", "+m_f_ns=0.155", "+t_latch_ns=0.286"]
 
 
 def trim_run(tmp_path, case):

@@ -2,7 +2,7 @@
 
 lark-linebuf is a 16-word by 16-bit SRAM macro with one write port and one read port, for the line buffer of an image sensor's pixel pipeline. It is built in SKY130 from nfet_01v8 and pfet_01v8 devices, with sky130_fd_sc_hd cells for its registers and timing logic, and runs at 100 MHz from 1.62 to 1.98 V over -40 to 85 C. Both ports sample on the rising clock edge. A read of the row that is written in the same cycle is undefined.
 
-Each bit is an 8T cell: a 6T latch written differentially through two access devices, and a two-transistor read stack (0.55/0.60 um) on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A read is self-timed. A replica bitline with four always-on stacks, and twelve load stacks held off like unselected rows, crosses the sense trip point well ahead of any data bitline, and a delay set by a 3-bit trim code (lower is earlier) turns that crossing into the sense-latch clock, sae. The code is registered at the rising clock edge, so a change of the pins reaches only the next read. The default code on the pins is 4.
+Each bit is an 8T cell: a 6T latch written differentially through two access devices, and a two-transistor read stack (0.65/0.40 um) on a single-ended read bitline, which a supply track shields from each write bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A read is self-timed. A replica bitline with four always-on stacks, and twelve load stacks held off like unselected rows, crosses the sense trip point well ahead of any data bitline, and a delay set by a 3-bit trim code (lower is earlier) turns that crossing into the sense-latch clock, sae. Code 0 fires sae from the replica wordline without waiting for the replica bitline, so it reads wrong at every corner. The code is registered at the rising clock edge, so a change of the pins reaches only the next read. The default code on the pins is 2.
 
 ```
  clk  wen waddr[3:0] wdata[15:0]          ren raddr[3:0]        trim[2:0]

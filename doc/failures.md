@@ -197,3 +197,27 @@ The first read is late in the replica. In the model's port deck at tt, with the 
 ## Read access followed the sense latches' power-up state
 
 At ss_cold the macro bench with device bypass gave read access 3.676 ns, against 3.726 ns in the clean-clone CI run of c9f6146 without it, while every other printed time moved by 1 ps or less. The whole difference sat in the first read, the one after the longest idle, whose sae came 53 ps later than any other read's while the replica's load stacks shared its wordline (section Model's sae line took the first read). In the CI run the operating point had left bits 5 to 15 of rdata high, so five bits fell in that read, and a falling rdata is the slower edge (3.726 ns). With bypass the operating point left nearly every bit low, the first read only raised bits, and the slowest read was a later fall (3.676 ns). The worst read of the pattern thus hung on an arbitrary power-up state. The stimulus now starts every sense latch at the inverse of the first word read (`.ic` on the extracted latch's slave nodes, from scripts/gen_macro_stimulus.py), so every bit of the slowest read changes, half of them falling, and macro_post fails a run in which rdata did not start there.
+
+## Read access over the stage's targets
+
+The plan asks for 3.3 ns at ss_cold and 2.0 ns at tt at a guarded default code. At code 4 the macro read in 3.628 ns at ss_cold and 2.284 ns at tt (clean-clone CI run of cf99e5a). Three changes were made against it:
+1. The replica's load stacks were held off their wordline (section Model's sae line took the first read): 3.726 to 3.628 ns at ss_cold and 2.327 to 2.284 ns at tt, against the clean-clone CI run of c9f6146.
+2. The read stack went from 0.55/0.60 to 0.65/0.40 in the bitcell and the replica: 1.86 times the current at every corner (one stack with both gates and its drain at vdd: 104 against 56 uA at tt, 75 against 41 uA at ss_cold, 47 against 26 uA at fs_hot). 0.65 is the widest stack whose gate end stays inside the pitch, so the rest came from length, at 0.79 times the gate area (Vt sigma about 1.13 times). Code 0 now fires sae from the replica wordline, and a fixed delay before the sae driver sets code 1's margin (section Default code 2 short of its guard; two inverters at that time). The default code went from 4 to 2. In `signoff sim` runs of the macro bench on that tree, read access was 3.199 ns at ss_cold and 2.003 ns at tt, 3 ps over the tt target.
+3. The read decoder and its replica copy went one size up (NAND3 and predecode inverter, row NAND2 and wordline driver). In a decoder-only deck at tt this took 60 ps off enable to the far wordline. In the model bench the enable came 34 ps later, under the doubled load of the NAND3 inputs on ren_en, and its transistor read at tt and code 2 came 21 ps earlier (1.943 against 1.965 ns). With stage 0 then made an o21ai_1 in place of the two inverters, it read in 1.925 ns.
+
+## Default code 2 short of its guard after the stronger stack
+
+With the 0.65/0.40 stack and the code-0 path, code 1 failed and code 2 passed at every corner, but code 2's guard was 91.9 ps at tt, 92.3 ps at ff_hot and 100.0 ps at fs_hot (`signoff sim` of the trim bench). The 20 ss_cold samples gave a delta target of 123.5 ps, and the `default_guard` row holds 136 ps. Code 3 held the guard everywhere, but its spread over the corners was 179 ps against the plan's 150 ps. It would also have cost a whole step of read access: 124 ps at tt and 196 ps at ss_cold.
+
+Three ways of adding a fixed delay to every code were tried in the trim bench at the five corners:
+- A replica with two active stacks instead of four put code 1 over m_f at every corner, but the guard at code 2 spread over 170 ps.
+- Two inv_1 before the sae driver added about 60 ps at tt, 50 ps at ff_hot and 95 ps at ss_cold. The guard at code 2 ran from 142.1 ps (ff_hot) to 265.8 ps (ss_cold). Once the decoder went one size up (section Read access over the stage's targets), the spread was 150.9 ps.
+- Stage 0 as an o21ai_1, whose slow fall drives the sae driver, in place of the two inverters after an o21ai_2. In a deck of the stage and the driver alone this added 33 ps at ff_hot, 46 ps at tt and 75 ps at ss_cold, against 51, 74 and 138 ps for the two inverters. It was kept.
+
+Code 1 now reads right at every corner, and code 0 alone fails. The guard at code 2 is 157.9 ps at tt, 265.4 ps at ss_cold, 143.8 ps at ff_hot, 241.8 ps at sf_cold and 186.3 ps at fs_hot, a spread of 121.6 ps.
+
+The delta target fell less than the read current rose: 123.5 ps from the 20 ss_cold samples (mean 28.2 ps, sigma 31.7 ps), against 135.3 ps at the old stack.
+
+## Read bitline shields 0.075 apart
+
+The first drawing of the left shield ran as two parts on different supplies, 0.075 apart, to clear both the write bitline's via and the write word line's via. Metal 2 needs 0.14 between them, and Magic and KLayout both flagged it in every cell. The lower part now ends at 0.735, 0.14 below the upper one. The upper part starts at 0.875, so that it clears the write bitline's via pad corner by 0.14.
