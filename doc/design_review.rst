@@ -130,7 +130,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R22
      - A guarded default code adds a step, and with today's read current even perfect tracking leaves about 3.55 ns at ss_cold, so 3.3 ns cannot be met by the sae leg alone.
      - serious
-     - The read stack went to 0.65/0.40 (1.86 times the current), code 0 got its own path from the replica wordline, a small stage 0 sets code 1's margin, and the read decoder and its replica copy went one size up. The default code is now 2. The macro's read access at the default code is given in the README's section Read path, with the three recorded changes in the failure notes (section Read access over the stage's targets).
+     - The read stack went to 0.65/0.40 (1.86 times the current), code 0 got its own path from the replica wordline, a small stage 0 sets code 1's margin, and the row decoder, which both ports use, and the replica's copy of its path went one size up. The default code is now 2. The macro's read access at the default code is given in the README's section Read path, with the three recorded changes in the failure notes (section Read access over the stage's targets).
      - README, read path at every corner; macro read access at every corner
    * - R23
      - An enable sped up on its own would leave the address complements about 0.05 ns ahead of it, so an old row's wordline pulses.

@@ -50,49 +50,39 @@ Figures come from the extracted column wherever a bench simulates one (macro, tr
 
 ### Read path
 
-The default code is 4, the lowest that reads right at every corner at a true time step, and its guard holds the mean plus 3 sigma of delta at every corner. The read path at each corner, from the macro runs of the same CI run (extracted column, code 4). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin. Every sense latch starts at the inverse of the first word read, so every bit of the first read changes (Design failures, section Read access followed the sense latches' power-up state). The sae lead is sae's rise less the latest crossing of the sense trip point by a bitline that reads a one, the smallest over the reads alone and over the reads beside a write. The last two columns give how far a bitline that reads a zero beside a write stays above the trip point, and how long after the address complements settle at the predecoder the read enable starts.
+The default code is 2, the lowest whose guard holds the mean plus 3 sigma of delta at every corner at a true time step. The read path at each corner, from the macro runs of the same CI run (extracted column, code 2). Each time is the latest over every read of the pattern, from the clock's rising edge at the macro pin. Every sense latch starts at the inverse of the first word read, so every bit of the first read changes (Design failures, section Read access followed the sense latches' power-up state). The sae lead is sae's rise less the latest crossing of the sense trip point by a bitline that reads a one, the smallest over the reads alone and over the reads beside a write. The last two columns give how far a bitline that reads a zero beside a write stays above the trip point, and how long after the address complements settle at the predecoder the read enable starts.
 
 | corner | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | power (mW) | sae lead, reads alone (ps) | sae lead, beside a write (ps) | zero bitline above trip (mV) | enable behind address (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.63 | 1.01 | 2.00 | 2.284 | 0.94 | 316 | 391 | 680 | 156 |
-| ss_cold | 1.04 | 1.65 | 3.13 | 3.628 | 0.73 | 588 | 654 | 755 | 257 |
-| ff_hot | 0.48 | 0.78 | 1.55 | 1.749 | 1.22 | 282 | 345 | 546 | 105 |
-| sf_cold | 0.90 | 1.45 | 2.69 | 3.107 | 0.72 | 539 | 587 | 801 | 215 |
-| fs_hot | 0.77 | 1.24 | 2.51 | 2.864 | 0.78 | 386 | 484 | 485 | 203 |
+{MACRO_TABLE}
 
-Reads beside a write lead reads alone by 48 to 98 ps, since the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB in the drawn column and one of them falls in every write. The trim bench, which sets the default code, times reads alone. The highest trip point is at ff_hot (1322 mV), where a bitline that reads a zero beside a write still stays 546 mV above it. The shield between the bitlines is not drawn yet (`rbl_shield` in `signoff/pending`).
+The bitcell draws a supply track in metal 2 between the read bitline and each write bitline, and the read bitline now couples {WBL} fF to WBL and {WBLB} fF to WBLB in the drawn column, against 2.18 and 3.03 fF before. Reads beside a write and reads alone now lead by the same time within {LEADDIFF} ps, where reads beside a write had led by 48 to 98 ps. The highest trip point is at ff_hot (1322 mV), where a bitline that reads a zero beside a write stays {HEADFF} mV above it.
 
-The plan's targets for this stage are 3.3 ns at ss_cold and 2.0 ns at tt at a guarded default code. At code 4 the read takes 3.628 ns at ss_cold (1.04 ns to the enable, 0.61 ns to the wordline, 1.48 ns to sae, 0.50 ns in the latch and output) and 2.284 ns at tt, so both stand in `signoff/pending` as `read_access_budget`. Against the clean-clone CI run of c9f6146, the replica change of this stage (section Trim and the default code) moved the latest sae 44 ps earlier at tt, 99 ps at ss_cold and 106 ps at sf_cold, and 16 ps later at fs_hot. No change to the read current or the latch has been tried yet.
+The plan's targets for this stage are 3.3 ns at ss_cold and 2.0 ns at tt at a guarded default code. {BUDGET_SENTENCE} Three changes were made against them, each recorded in the design failures (section Read access over the stage's targets): the replica's load stacks held off their wordline; the read stack from 0.55/0.60 to 0.65/0.40 in the bitcell and the replica (1.86 times the current), with code 0's own path from the replica wordline, a small stage 0 that sets code 1's margin and the default code from 4 to 2; and the row decoder, which both ports use, and the replica's copy of its path one size up. At code 4 on the old stack the read took 3.628 ns at ss_cold and 2.284 ns at tt (clean-clone CI run of cf99e5a).
 
 ### Trim and the default code
 
-The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Every read deck starts the dummy register of the read timing low, so each read of ones comes at the later of its two phases (section Time step). The replica's four active stacks share rwl_rep, while its twelve load stacks keep their gates at vss like unselected rows, and twelve gates with their drains at vdd keep rwl_rep's load at sixteen gates (Design failures, section Model's sae line took the first read). Figures from the clean-clone CI run of cf99e5a:
+The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Every read deck starts the dummy register of the read timing low, so each read of ones comes at the later of its two phases (section Time step). The replica's four active stacks share rwl_rep, while its twelve load stacks keep their gates at vss like unselected rows, and twelve gates with their drains at vdd keep rwl_rep's load at sixteen gates (Design failures, section Model's sae line took the first read). Code 0 fires sae from rwl_rep through an a21o, three gates after it rises, without waiting for the replica bitline, and stage 0 is a small o21ai_1 whose slow fall into the sae driver sets code 1's margin (Design failures, section Default code 2 short of its guard after the stronger stack). Figures from the clean-clone CI run of {CI}:
 
-| corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at code 4 (ps) | m_f (ps) | guard at code 4 (ps) | smallest step (ps) | data and replica bitline (fF) |
+| corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at code 2 (ps) | m_f (ps) | guard at code 2 (ps) | smallest step (ps) | data and replica bitline (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -218 | 2 | 4 | 300 | 300 | 160 | 140.0 | 122 | 35.2, 35.4 |
-| ss_cold | 769 | -260 | 2 | 4 | 563 | 563 | 285 | 278.7 | 196 | 35.7, 36.0 |
-| ff_hot | 1322 | -140 | 2 | 4 | 268 | 268 | 125 | 143.1 | 97 | 35.6, 35.6 |
-| sf_cold | 717 | -212 | 2 | 4 | 509 | 509 | 220 | 289.2 | 169 | 34.6, 34.8 |
-| fs_hot | 1045 | -267 | 3 | 5 | 529 | 374 | 235 | 139.3 | 153 | 36.3, 36.5 |
+{TRIM_TABLE}
 
-Code 0 reads wrong at every corner, and the step is monotonic. Code 3, the old default, reads wrong at fs_hot, which the earlier 50 ps step had hidden. The guard at code 4 runs from 139.3 ps (fs_hot) to 289.2 ps (sf_cold), a spread of 149.98 ps against the plan's 150 ps, and holds the 136 ps target at every corner. With the load stacks on rwl_rep, as before this stage's replica change, the guard ran from 101.6 ps (fs_hot) to 367.8 ps (sf_cold) in `signoff sim` runs on the bench code of 6d3812b, a spread of 266 ps, and sf_cold searched to code 3. `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 1.0 to 1.01 times the data bitline's capacitance (`replica_load_ratio`).
+Code 0 reads wrong at every corner, 70 ps (ff_hot) to 148 ps (fs_hot) ahead of the latest crossing, and code 1 reads right at every corner, so the search picks code 2 everywhere, which the `recorded_code` row holds. The step is monotonic from code 1 up. The default code 2's guard runs from {GMIN} to {GMAX}, a spread of {SPREAD} against the plan's 150 ps, and holds the 136 ps target at every corner. `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 0.99 to 1.00 times the data bitline's capacitance (`replica_load_ratio`), and the data bitline couples {WBL} fF to WBL and {WBLB} fF to WBLB in the drawn column (`rbl_to_wbl_ff`, `rbl_to_wblb_ff`), against 2.18 and 3.03 fF before the shields.
 
-A mismatch sample reads zeros at the code above its own, then ones and zeros at its own: the code recorded for ss_cold (4) in the ss_cold run, which every corner run's `recorded_code` row holds to its own search, and the default code 4 in the fs_hot run. The corner run at ss_cold and at fs_hot makes the same reads without mismatch and prints their latest crossing (`reference_crossing_ps`), and every sample prints its own (`latest_crossing_ps`). `python3 scripts/trim_bench.py deltas RUN_FOLDER/spec/trim ss_cold fs_hot` gives each sample's delta, the extra delay of its latest crossing, and the mean plus 3 sigma (sample standard deviation) at each corner. From the same CI run, and from a `signoff sim` run of the trim bench at ss_cold and fs_hot with 20 samples at each on the tree of cf99e5a:
+A mismatch sample reads zeros at the code above its own, then ones and zeros at its own: the code recorded for ss_cold (2) in the ss_cold run, which every corner run's `recorded_code` row holds to its own search, and the default code 2 in the fs_hot run. The corner run at ss_cold and at fs_hot makes the same reads without mismatch and prints their latest crossing (`reference_crossing_ps`), and every sample prints its own (`latest_crossing_ps`). `python3 scripts/trim_bench.py deltas RUN_FOLDER/spec/trim ss_cold fs_hot` gives each sample's delta, the extra delay of its latest crossing, and the mean plus 3 sigma (sample standard deviation) at each corner:
 
 | corner | samples | delta (ps) | mean (ps) | sigma (ps) | mean plus 3 sigma (ps) | margins (ps) | run |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 20 | -26.1 to +106.8 | 30.8 | 34.8 | 135.3 | 462 to 591 | CI |
-| fs_hot | 10 | -14.7 to +42.9 | 16.0 | 20.3 | 76.9 | 328 to 374 | CI |
-| fs_hot | 20 | -14.7 to +106.7 | 31.2 | 31.0 | 124.2 | 283 to 395 | signoff sim |
+{DELTA_TABLE}
 
-The guard target is the larger, 136 ps (135.3 ps rounded up) from ss_cold, and the `default_guard` row holds it. The replica change moved every data column's mismatch draw, since twelve more devices come before them in the draw, and the same 20 seeds at ss_cold had given 120.4 ps before it (mean 30.2 ps, sigma 30.1 ps). Twenty draws fix sigma to about 16 %, which is about how far the two sets differ. The 158 ps before both came from samples that repeated their reads without mismatch and took the dummy register's state from their own operating point, five of which crossed at the other phase from their reference (Design failures, section Delta follows the dummy register's power-up state). Every fs_hot sample reads right at the default code.
+The `default_guard` row holds 136 ps, the mean plus 3 sigma of the ss_cold samples at the 0.55/0.60 stack (135.3 ps rounded up, from the clean-clone CI run of cf99e5a), which is above every figure from the 0.65/0.40 stack. The stronger stack cut delta's target less than it raised the current: 123.5 ps from 20 ss_cold samples in a `signoff sim` run before the decoder and stage 0 changed, whose draws differ from CI's since the replica's devices come before the data columns' in the draw. Twenty draws fix sigma to about 16 %. Every fs_hot sample reads right at the default code.
 
 `make trim-compare` compared the full deck (16 whole extracted columns) with the reduced one at tt and ss_cold at the old step and default code on 2026-12-24: the same first failing code and chosen code, and margins within 6.0 ps. It has not been rerun at the new tolerance.
 
 ### Time step
 
-`make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at a quarter of their time steps (trim deck 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1 with device bypass) and compares every time figure that they print with the bench at its own step. Its quarter-step runs were made on 2026-12-25 on the tree of b2636b5 (`python3 scripts/step_check.py quarter`), whose trim and macro benches read at these corners as those of cf99e5a, and compared with the clean-clone CI run of cf99e5a (`python3 scripts/step_check.py compare`): 82 time figures agree within 3.1 ps (the samples' reference crossing at fs_hot, 2273.4 against 2270.4 ps), and every code, pass and error count is the same. Read access at quarter step is 2.2846, 3.6284 and 2.8646 ns at tt, ss_cold and fs_hot, and the guard at code 4 is 139.2, 277.3 and 137.9 ps, so fs_hot's guard stays 1.9 ps above its 136 ps target at the quarter step. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made. The same comparison on the tree of 466b7df, before these changes, gave 78 figures within 3.7 ps.
+`make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at a quarter of their time steps (trim deck 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1 with device bypass) and compares every time figure that they print with the bench at its own step. Its quarter-step runs were made on 2026-12-25 on the tree of fe89c3c (`python3 scripts/step_check.py quarter`), whose trim and macro benches are those of {CI}, and compared with the clean-clone CI run of {CI} (`python3 scripts/step_check.py compare`): {STEP_RESULT} The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made. The same comparison on the tree of b2636b5, with the 0.55/0.60 stack and code 4, gave 82 figures within 3.1 ps, and on the tree of 466b7df 78 figures within 3.7 ps.
 
 The read decks and the macro deck also run with device bypass, which ngspice leaves off: a device whose voltages have not moved is not evaluated again. On the same deck without it, the model's port deck at tt moved every edge by 2 ps or less, and the macro at fs_hot every printed time by 1 ps or less (read access 2.8470 against 2.8466 ns, the clean-clone CI run of c9f6146). Every read deck starts the dummy register of the read timing low, through its slave latch, since the operating point left it in either state on the smallest difference, and bypass alone flipped it in the model's read deck, moving every sae there by about 40 ps. Started in each state, the sample reads at code 4 without mismatch gave margins within 1 ps of each other at all five corners, while the latest crossing moved by 22 ps (ff_hot) to 85 ps (ss_cold), so the register's phase moves absolute times but not the margins. Low puts each read of ones at the later phase.
 

@@ -48,7 +48,7 @@ rdata changes only after sae and holds until the next read's sae, also through c
 
 ### Trim code
 
-trim[2:0] sets the delay from the replica's crossing to sae. Code 0 is designed to read wrong at every corner, and each higher code adds one delay stage. The default code 4 is the lowest that reads right at every corner without trimming. Its guard over m_f is 139 ps or more at every corner, above the 136 ps that mismatch asks for (Sense margin and trim codes).
+trim[2:0] sets the delay from the replica's crossing to sae. Code 0 fires sae from the replica wordline without waiting for the replica bitline, so it reads wrong at every corner. Each higher code adds one delay stage after the replica's crossing. The default code 2 is the lowest whose guard over m_f holds what mismatch asks for at every corner: 143.8 ps or more against 136 ps (Sense margin and trim codes). Code 1 also reads right at every corner without mismatch.
 
 The trim pins are registered at the rising clock edge by three flip-flops in the read timing, and a read uses the code registered at its own edge. A change of the pins at any other time reaches only the next read, so the host can reload the code, and the tester can switch test_mode, while a read is in flight. A change inside the setup and hold window gives the next read an undefined code, which can mix old and new bits (a change from 3 to 4 can be taken as 0).
 
@@ -174,7 +174,7 @@ The five corners of the timing table are the sign-off corners. Beside them, the 
 
 ## Model
 
-The real-number model (model/linebuf.sv) times a read as the sum of its steps: clock to read enable, enable to the wordline's half-current voltage, the bitline's fall to the sense trip point (C dV / I), the sense margin at the code and the latch. sae(code) is the replica's time at code 0 plus code times the step, and a read whose margin is below m_f returns 0 where 1 is stored, as the transistors do. The model bench takes every parameter from block runs at the same corner (the read port with the columns as their capacitances, one extracted column's bitline current and capacitance, the latch, and an m_f bisection) and compares the model with the transistor read path at the default code 4.
+The real-number model (model/linebuf.sv) times a read as the sum of its steps: clock to read enable, enable to the wordline's half-current voltage, the bitline's fall to the sense trip point (C dV / I), the sense margin at the code and the latch. sae(code) is the replica's line, a base plus code times the step, at codes 1 to 7, and code 0's own time from the replica wordline at code 0. A read whose margin is below m_f returns 0 where 1 is stored, as the transistors do. The model bench takes every parameter from block runs at the same corner (the read port with the columns as their capacitances, one extracted column's bitline current and capacitance, the latch, and an m_f bisection) and compares the model with the transistor read path at the default code 2.
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
@@ -184,11 +184,11 @@ The real-number model (model/linebuf.sv) times a read as the sum of its steps: c
 | sf_cold | 3.020 | 3.084 | 2.13 % |
 | fs_hot | 2.823 | 2.838 | 0.54 % |
 
-The figures are from the model bench. The model fits sae's line over codes 6, 4, 3 and 1, each read at both phases of the dummy register after a warm-up read. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
+The figures are from the model bench. The model fits sae's line over codes 6, 4, 3 and 1 and times code 0 on its own, each read at both phases of the dummy register after a warm-up read. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
 
 ### Corner files and records
 
-model/corners/CORNER.args hold the model's nine parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). They are typed out by `scripts/model_records.py corners` from the model benches of the clean-clone CI run of c6be2f6 (model against extracted column), before the trim register and the default code 4, and have not been typed out again; `make model-records` makes its own `signoff sim` run of the model and trim benches and types them out from that. From such a run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
+model/corners/CORNER.args hold the model's ten parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). They are typed out by `scripts/model_records.py corners` from the model benches of the clean-clone CI run of c6be2f6 (model against extracted column), before the trim register and the default code 4, and have not been typed out again; `make model-records` makes its own `signoff sim` run of the model and trim benches and types them out from that. From such a run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
 
 | corner | March C- on the model, codes 7 to 0 | model's first failing code | model's chosen code | trim bench's first failing code | trim bench's chosen code |
 |---|---|---|---|---|---|

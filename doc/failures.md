@@ -203,7 +203,7 @@ At ss_cold the macro bench with device bypass gave read access 3.676 ns, against
 The plan asks for 3.3 ns at ss_cold and 2.0 ns at tt at a guarded default code. At code 4 the macro read in 3.628 ns at ss_cold and 2.284 ns at tt (clean-clone CI run of cf99e5a). Three changes were made against it:
 1. The replica's load stacks were held off their wordline (section Model's sae line took the first read): 3.726 to 3.628 ns at ss_cold and 2.327 to 2.284 ns at tt, against the clean-clone CI run of c9f6146.
 2. The read stack went from 0.55/0.60 to 0.65/0.40 in the bitcell and the replica: 1.86 times the current at every corner (one stack with both gates and its drain at vdd: 104 against 56 uA at tt, 75 against 41 uA at ss_cold, 47 against 26 uA at fs_hot). 0.65 is the widest stack whose gate end stays inside the pitch, so the rest came from length, at 0.79 times the gate area (Vt sigma about 1.13 times). Code 0 now fires sae from the replica wordline, and a fixed delay before the sae driver sets code 1's margin (section Default code 2 short of its guard; two inverters at that time). The default code went from 4 to 2. In `signoff sim` runs of the macro bench on that tree, read access was 3.199 ns at ss_cold and 2.003 ns at tt, 3 ps over the tt target.
-3. The read decoder and its replica copy went one size up (NAND3 and predecode inverter, row NAND2 and wordline driver). In a decoder-only deck at tt this took 60 ps off enable to the far wordline. In the model bench the enable came 34 ps later, under the doubled load of the NAND3 inputs on ren_en, and its transistor read at tt and code 2 came 21 ps earlier (1.943 against 1.965 ns). With stage 0 then made an o21ai_1 in place of the two inverters, it read in 1.925 ns.
+3. The row decoder, which both ports use, and the replica's copy of its path went one size up (NAND3 and predecode inverter, row NAND2 and wordline driver). In a decoder-only deck at tt this took 60 ps off enable to the far wordline. In the model bench the enable came 34 ps later, under the doubled load of the NAND3 inputs on ren_en, and its transistor read at tt and code 2 came 21 ps earlier (1.943 against 1.965 ns). With stage 0 then made an o21ai_1 in place of the two inverters, it read in 1.925 ns.
 
 ## Default code 2 short of its guard after the stronger stack
 
