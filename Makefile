@@ -4,11 +4,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bitcell replica_cell rbl_precharge rbl_sense wbl_precharge write_driver
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
-# A macro run on the extracted column holds 3.5 GB and every other run 1.7 GB or less. There are five macro
+# A macro run on the extracted column holds 4.05 GB and a trim run 1.96 GB (ngspice holds about 0.8 MB for
+# each transistor instance, and the row decoder's larger cells added about 540 to a macro run). There are five macro
 # runs, one a corner, and signoff starts them first, so it gets five jobs for them and one for each further
-# 1.75 GB after 1 GB for the system, and never more jobs than cores: eight on the 25.3 GB, 8-core CI machine.
-# In the clean-clone CI run five macro runs and three trim runs left 1.3 GB of memory available.
-JOBS := $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print 5 + int(($$2 * 1.024 - 5 * 3600000 - 1000000) / 1750000)}' /proc/meminfo); j=$$(( n < m ? n : m )); echo $$(( j < 1 ? 1 : j )))
+# 1.96 GB after 1 GB for the system, and never more jobs than cores: seven on the 25.3 GB, 8-core CI machine.
+# Eight jobs overfilled it once the decoder grew: the clean-clone CI run of 96afe56 lost a macro run.
+JOBS := $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print 5 + int(($$2 * 1.024 - 5 * 4050000 - 1000000) / 1960000)}' /proc/meminfo); j=$$(( n < m ? n : m )); echo $$(( j < 1 ? 1 : j )))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_LEAVES := bitcell rbl_precharge rbl_sense wbl_precharge write_driver

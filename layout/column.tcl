@@ -99,7 +99,7 @@ set l_pd 0.15
 set w_pu 0.42
 set l_pu 0.40          ;# long pull-ups for standby current
 set w_read 0.65        ;# read stack: the widest whose gate end stays inside the pitch
-set l_read 0.40        ;# 1.9 times the read current of 0.55/0.60, at 0.79 times the gate area
+set l_read 0.40        ;# 1.86 times the read current of 0.55/0.60, at 0.79 times the gate area
 set bit_wwl 1.125      ;# word line taps, also q to the second inverter
 set bit_rwl 2.15
 

@@ -74,17 +74,13 @@ With test_mode high, test_trim overrides trim and the March C- controller drives
 
 ## Timing
 
-The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. Every sense latch starts at the inverse of the first word read, so every bit of that read changes. The source is the extracted column at the default code 4, macro bench.
+The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. Every sense latch starts at the inverse of the first word read, so every bit of that read changes. The source is the extracted column at the default code 2, macro bench, from the clean-clone CI run of {CI}.
 
 | corner | process | vdd (V) | temp (C) | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | limit (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.80 | 27 | 0.63 | 1.01 | 2.00 | 2.284 | 4.0 |
-| ss_cold | ss, res and cap high | 1.62 | -40 | 1.04 | 1.65 | 3.13 | 3.628 | 4.0 |
-| ff_hot | ff, res and cap low | 1.98 | 85 | 0.48 | 0.78 | 1.55 | 1.749 | 4.0 |
-| sf_cold | sf | 1.62 | -40 | 0.90 | 1.45 | 2.69 | 3.107 | 4.0 |
-| fs_hot | fs | 1.62 | 85 | 0.77 | 1.24 | 2.51 | 2.864 | 4.0 |
+{DS_TIMING}
 
-The worst read access is 3.628 ns at ss_cold, 0.37 ns inside the limit. At tt it is 2.284 ns, inside the specification's stretch figure of 2.5 ns. The plot below is from the clean-clone CI run of c6be2f6 at the old default code 3 and step, and has not been drawn again.
+{DS_WORST} The plot below is from the clean-clone CI run of c6be2f6 at the old default code 3, stack and step, and has not been drawn again.
 
 ![Read access by corner](read_access.png)
 
@@ -94,11 +90,7 @@ The macro runs printed design figures that have no limit of their own, each the 
 
 | figure | worst | corner |
 |---|---|---|
-| peak voltage on an unselected wordline, from the second cycle on | 23.0 mV | fs_hot |
-| lowest voltage on the write bitline that must stay high, while the wordline is up | 1.097 V | sf_cold |
-| far-end write wordline falling to the write precharge turning on | 164.7 ps | ff_hot |
-| sae rising to the read wordline falling | 528.8 ps | ff_hot |
-| sae rising to the read precharge turning on | 751.3 ps | ff_hot |
+{DS_DESIGN}
 
 The read state latch has no reset, and rdata is undefined until the first read after power-up. Earlier macro runs at ss_cold saw the latch come up set and fire one read in the first cycle, which the replica cleared within the cycle (Design failures, section Read path after the predecoder copy was removed). In the clean-clone CI run of cce43ad no read enable, read wordline or sae rose in the first 30 ns at any corner.
 
@@ -132,45 +124,15 @@ The snm bench also prints the SNM with the write wordline high and both write bi
 
 The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The guard is the margin at the default code less m_f. Every read starts with the dummy register of the read timing low, so each read of ones comes at the later of its two phases, and the margin is the same at either phase within 1 ps. The replica's twelve load stacks keep their gates at vss, like unselected rows. The source is the extracted column, trim bench. The limit is 150 ps at the code that the search chooses.
 
-| corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 4 (ps) | m_f (ps) | guard at code 4 (ps) |
+| corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 2 (ps) | m_f (ps) | guard at code 2 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -218 | 2 | 4 | 300 | 300 | 160 | 140 |
-| ss_cold | 769 | -260 | 2 | 4 | 563 | 563 | 285 | 279 |
-| ff_hot | 1322 | -140 | 2 | 4 | 268 | 268 | 125 | 143 |
-| sf_cold | 717 | -212 | 2 | 4 | 509 | 509 | 220 | 289 |
-| fs_hot | 1045 | -267 | 3 | 5 | 529 | 374 | 235 | 139 |
+{DS_TRIM}
 
 ![Sense margin by trim code](sense_margin.png)
 
-The plot is from the clean-clone CI run of c6be2f6 at the old step and has not been drawn again; at that step every margin read 20 to 55 ps high.
+The table is from the clean-clone CI run of {CI}. The plot is from the clean-clone CI run of c6be2f6, with the old stack and step, and has not been drawn again; at that step every margin read 20 to 55 ps high.
 
-In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 4, and their margins lie between 462 and 591 ps. delta, the extra delay of a sample's latest crossing over the same reads without mismatch, lies between -26 and +107 ps (mean 31 ps, sigma 35 ps, mean plus 3 sigma 135 ps). Ten samples at fs_hot, read at the default code 4, all read right, with margins of 328 to 374 ps and delta from -15 to +43 ps.
-
-Code 0 reads wrong at every corner. The default code 4 reads right at every corner, and its guard over m_f, 139 ps or more, holds the mean plus 3 sigma of delta (136 ps from the ss_cold samples) at every corner, with 3 ps to spare at fs_hot. The guard spreads over the corners by 150 ps. A trimmed part gets one guard step above its last pass.
-
-## Area
-
-The column is drawn and measured from its layout. The rest of the macro is not drawn, and its area is the sum of its cells' areas, so it leaves out routing, well taps and the replica wordline wire. The replica column is built from the same leaf cells as a data column and is counted as one more drawn column, plus its standard cells. Standard-cell areas are the SIZE of each sky130_fd_sc_hd cell in the kit's LEF, counted from the instances in the SPICE netlists.
-
-| block | copies | source | area each (um2) | area (um2) |
-|---|---|---|---|---|
-| port_timing | 1 | 98 standard cells | 1044.8 | 1044.8 |
-| row_decoder | 2 | 52 standard cells | 245.2 | 490.5 |
-| column | 16 | drawn | 326.2 | 5219.0 |
-| replica_column | 1 | one drawn column and 34 standard cells | 495.1 | 495.1 |
-| total | | | | 7249.3 |
-
-The drawn column is 4.60 um wide and 70.91 um tall (326.2 um2, which the column's sign-off run also reports), of which 19.39 um is the periphery below row 0. The bitcell is 4.60 um wide at a row pitch of 3.22 um (14.81 um2), since mirrored pairs share their contacts. The table comes from `python3 scripts/macro_area.py` after `make layout`, on the netlists of cce43ad with the trim register added to the read timing (three sky130_fd_sc_hd__dfxtp_1 and a sky130_fd_sc_hd__clkbuf_1, 63.8 um2). The replica's twelve wordline-load gates, added later, are not in it: the replica still counts as one drawn column.
-
-## Operating range
-
-| parameter | range |
-|---|---|
-| supply | 1.62 to 1.98 V |
-| temperature | -40 to 85 C |
-| clock | 100 MHz |
-
-The five corners of the timing table are the sign-off corners. Beside them, the snm, write_margin, standby, timing and column benches were run once at seven crossings of the ranges that the sign-off corners leave out (`make crossings`, recorded in Crossings, section Results), and every row held there. The macro and trim benches were not run at the crossings, so read access, sense margin and power are known only at the five sign-off corners.
+{DS_MISMATCH}
 
 ## Model
 
@@ -178,13 +140,9 @@ The real-number model (model/linebuf.sv) times a read as the sum of its steps: c
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 2.245 | 2.262 | 0.76 % |
-| ss_cold | 3.541 | 3.592 | 1.44 % |
-| ff_hot | 1.729 | 1.733 | 0.25 % |
-| sf_cold | 3.020 | 3.084 | 2.13 % |
-| fs_hot | 2.823 | 2.838 | 0.54 % |
+{DS_MODEL}
 
-The figures are from the model bench. The model fits sae's line over codes 6, 4, 3 and 1 and times code 0 on its own, each read at both phases of the dummy register after a warm-up read. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
+The figures are from the model bench in the clean-clone CI run of {CI}. The model fits sae's line over codes 6, 4, 3 and 1 and times code 0 on its own, each read at both phases of the dummy register after a warm-up read. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
 
 ### Corner files and records
 
