@@ -170,5 +170,5 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R30
      - In the drawn column the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB, and one of them falls inside every write's read window, so a read beside a write crosses earlier than a read alone.
      - serious
-     - The trim bench, which sets the default code, times reads alone, and every read deck starts the dummy register low, so each read of ones comes at the later of the register's two phases (the margin differs by 1 ps or less between them). The macro bench prints the sae lead of reads alone and beside a write, and how far a bitline that reads a zero beside a write stays above the trip point. The bitcell now draws a supply track in metal 2 between the read bitline and each write bitline, and the extracted coupling fell to 0.29 fF to WBL and 0.68 fF to WBLB, most of it outside the array. Reads beside a write now lead reads alone by -6 to +1 ps, against 48 to 98 ps before.
+     - The trim bench, which sets the default code, times reads alone, and every read deck starts the dummy register low, so each read of ones comes at the later of the register's two phases (the margin differs by 1 ps or less between them). The macro bench prints the sae lead of reads alone and beside a write, and how far a bitline that reads a zero beside a write stays above the trip point. The bitcell now draws a supply track in metal 2 between the read bitline and each write bitline, and the extracted coupling fell to 0.29 fF to WBL and 0.68 fF to WBLB, most of it outside the array. Reads beside a write now lead reads alone by -1.9 to +2.8 ps (clean-clone CI run of b232642), against 48 to 98 ps before.
      - rbl_to_wbl_ff and rbl_to_wblb_ff from the trim bench; sae_lead_alone_min_ps, sae_lead_beside_write_min_ps and rbl_high_headroom_min_mv from the macro bench at every corner

@@ -64,7 +64,7 @@ Setup and hold are measured between mid-supply crossings at the pins, clk and tr
 
 The trim_change bench runs the trim bench's read path (read timing, decoder, replica and 16 reduced columns cut from the extracted column) at the trim deck's time step (50 ps largest step, truncation-error tolerance 1). It reads ones (row 15) three times and zeros (row 0) once while the trim pins change at every phase of the read: just outside the setup time before the edge, across the edge, and at the read enable, the wordline, the replica crossing, sae and 300 ps after sae. The changes run between 3 and 4, whose steps pass through code 0 since the falling bits move 100 ps ahead of the rising ones, and between 7 and 0. A change that would start within 220 ps of the one before it, plus the difference of the pin buffers' rise and fall delays, starts that long after it instead, so at ff_hot the change at the crossing comes up to 28 ps late and, in the read at code 0, the change at sae 107 ps late (the bench's trim_change_reads.txt lists each). It counts the rdata bits that come back wrong where a read at the constant code registered at the edge, in a second run, comes back right, and the largest difference of sae from that run.
 
-At a 10 ps largest step with the default tolerance, no bit came back wrong at tt, ss_cold, ff_hot and fs_hot, and sae lay within 0.47 ps (tt), 0.46 ps (ss_cold), 0.20 ps (ff_hot) and 0.31 ps (fs_hot) of the constant-code read (extracted column, `signoff sim` on 2026-12-25). At tt a run at a 2.5 ps step gave 0 wrong bits and a shift of 0.006 ps, and put every sae within 7 ps of the 10 ps run's. At the trim deck's step the run at tt read no bit wrong with sae within 2.0 ps of the constant-code read. sf_cold has not been run. CI runs the bench at ss_cold and ff_hot. With bit 2 wired past its flip-flop, the planted fault of the bench, the run at tt read 16 bits wrong and moved sae by 513 ps.
+At a 10 ps largest step with the default tolerance, no bit came back wrong at tt, ss_cold, ff_hot and fs_hot, and sae lay within 0.47 ps (tt), 0.46 ps (ss_cold), 0.20 ps (ff_hot) and 0.31 ps (fs_hot) of the constant-code read (extracted column, `signoff sim` on 2026-12-25). At tt a run at a 2.5 ps step gave 0 wrong bits and a shift of 0.006 ps, and put every sae within 7 ps of the 10 ps run's. At the trim deck's step the run at tt read no bit wrong with sae within 2.0 ps of the constant-code read. sf_cold has not been run. Those runs were made with the 0.55/0.60 read stack and code 4. CI runs the bench at ss_cold and ff_hot on the present read path. With bit 2 wired past its flip-flop, the planted fault of the bench, a patched copy of the present read path read 16 bits wrong at ss_cold and ff_hot and moved sae by 926 and 479 ps (`signoff sim`); with the old stack the run at tt had read 16 bits wrong and moved sae by 513 ps.
 
 In production the trim search steps the code down from 7 and stops at the first code whose read fails, then sets the code one guard step above the last pass. The die is rejected when its pass log is empty or garbled, when code 7 fails, when the last pass is at code 7, or when code 0 passes. The tester writes the pass log from bist_pass, one line a code tried, 'CODE pass' or 'CODE fail', as production/trim_search.py describes; benches/bist/tester_tb.sv is that loop on the model.
 
@@ -74,13 +74,17 @@ With test_mode high, test_trim overrides trim and the March C- controller drives
 
 ## Timing
 
-The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. Every sense latch starts at the inverse of the first word read, so every bit of that read changes. The source is the extracted column at the default code 2, macro bench, from the clean-clone CI run of {CI}.
+The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. Every sense latch starts at the inverse of the first word read, so every bit of that read changes. The source is the extracted column at the default code 2, macro bench, from the clean-clone CI run of b232642.
 
 | corner | process | vdd (V) | temp (C) | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | limit (ns) |
 |---|---|---|---|---|---|---|---|---|
-{DS_TIMING}
+| tt | tt | 1.80 | 27 | 0.67 | 0.99 | 1.67 | 1.959 | 4.0 |
+| ss_cold | ss, res and cap high | 1.62 | -40 | 1.10 | 1.61 | 2.61 | 3.109 | 4.0 |
+| ff_hot | ff, res and cap low | 1.98 | 85 | 0.51 | 0.77 | 1.30 | 1.499 | 4.0 |
+| sf_cold | sf | 1.62 | -40 | 0.95 | 1.40 | 2.24 | 2.654 | 4.0 |
+| fs_hot | fs | 1.62 | 85 | 0.81 | 1.22 | 2.10 | 2.470 | 4.0 |
 
-{DS_WORST} The plot below is from the clean-clone CI run of c6be2f6 at the old default code 3, stack and step, and has not been drawn again.
+The worst read access is 3.109 ns at ss_cold, 0.89 ns inside the limit. At tt it is 1.959 ns, inside the specification's stretch figure of 2.5 ns. The plot below is from the clean-clone CI run of c6be2f6 at the old default code 3, stack and step, and has not been drawn again.
 
 ![Read access by corner](read_access.png)
 
@@ -90,7 +94,11 @@ The macro runs printed design figures that have no limit of their own, each the 
 
 | figure | worst | corner |
 |---|---|---|
-{DS_DESIGN}
+| peak voltage on an unselected wordline, from the second cycle on | 19.0 mV | ff_hot |
+| lowest voltage on the write bitline that must stay high, while the wordline is up | 1.311 V | sf_cold |
+| far-end write wordline falling to the write precharge turning on | 173.6 ps | ff_hot |
+| sae rising to the read wordline falling | 532.8 ps | ff_hot |
+| sae rising to the read precharge turning on | 780.0 ps | ff_hot |
 
 The read state latch has no reset, and rdata is undefined until the first read after power-up. Earlier macro runs at ss_cold saw the latch come up set and fire one read in the first cycle, which the replica cleared within the cycle (Design failures, section Read path after the predecoder copy was removed). In the clean-clone CI run of cce43ad no read enable, read wordline or sae rose in the first 30 ns at any corner.
 
@@ -126,13 +134,19 @@ The sense margin is the time from sae to the latest of the 16 read-bitline cross
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 2 (ps) | m_f (ps) | guard at code 2 (ps) |
 |---|---|---|---|---|---|---|---|---|
-{DS_TRIM}
+| tt | 1016 | -124 | 0 | 2 | 273 | 273 | 115 | 158 |
+| ss_cold | 769 | -135 | 0 | 2 | 450 | 450 | 185 | 265 |
+| ff_hot | 1322 | -70 | 0 | 2 | 239 | 239 | 95 | 144 |
+| sf_cold | 717 | -109 | 0 | 2 | 392 | 392 | 150 | 242 |
+| fs_hot | 1045 | -148 | 0 | 2 | 356 | 356 | 170 | 186 |
 
 ![Sense margin by trim code](sense_margin.png)
 
-The table is from the clean-clone CI run of {CI}. The plot is from the clean-clone CI run of c6be2f6, with the old stack and step, and has not been drawn again; at that step every margin read 20 to 55 ps high.
+The table is from the clean-clone CI run of b232642. The plot is from the clean-clone CI run of c6be2f6, with the old stack and step, and has not been drawn again; at that step every margin read 20 to 55 ps high.
 
-{DS_MISMATCH}
+In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 2, and their margins lie between 400 and 459 ps. delta, the extra delay of a sample's latest crossing over the same reads without mismatch, has a mean of 20.9 ps and a sigma of 25.1 ps (mean plus 3 sigma 96.3 ps). Ten samples at fs_hot, read at the default code 2, all read right, with margins of 320 to 350 ps (delta mean 10.7 ps, sigma 15.9 ps).
+
+Code 0 reads wrong at every corner, and code 1 reads right at every corner without mismatch. The default code 2's guard over m_f, 143.8 ps or more, holds the 136 ps that the `default_guard` row keeps from the earlier stack's samples, at every corner; the guard spreads over the corners by 121.6 ps. A trimmed part gets one guard step above its last pass.
 
 ## Model
 
@@ -140,13 +154,17 @@ The real-number model (model/linebuf.sv) times a read as the sum of its steps: c
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-{DS_MODEL}
+| tt | 1.925 | 1.937 | 0.64 % |
+| ss_cold | 3.023 | 3.070 | 1.54 % |
+| ff_hot | 1.480 | 1.482 | 0.11 % |
+| sf_cold | 2.559 | 2.623 | 2.51 % |
+| fs_hot | 2.432 | 2.438 | 0.26 % |
 
-The figures are from the model bench in the clean-clone CI run of {CI}. The model fits sae's line over codes 6, 4, 3 and 1 and times code 0 on its own, each read at both phases of the dummy register after a warm-up read. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
+The figures are from the model bench in the clean-clone CI run of b232642. The model fits sae's line over codes 6, 4, 3 and 1 and times code 0 on its own, each read at both phases of the dummy register after a warm-up read. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
 
 ### Corner files and records
 
-model/corners/CORNER.args hold the model's ten parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). They are typed out by `scripts/model_records.py corners` from the model benches of the clean-clone CI run of c6be2f6 (model against extracted column), before the trim register and the default code 4, and have not been typed out again; `make model-records` makes its own `signoff sim` run of the model and trim benches and types them out from that. From such a run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
+model/corners/CORNER.args hold the model's parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). The committed files were typed out by `scripts/model_records.py corners` from the model benches of the clean-clone CI run of c6be2f6 (model against extracted column), before the trim register, the 0.65/0.40 stack and the default code 2, and hold nine parameters, without code 0's own time, which the model now takes as a tenth; the records refuse them until they are typed out again; `make model-records` makes its own `signoff sim` run of the model and trim benches and types them out from that. From such a run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
 
 | corner | March C- on the model, codes 7 to 0 | model's first failing code | model's chosen code | trim bench's first failing code | trim bench's chosen code |
 |---|---|---|---|---|---|
@@ -160,6 +178,6 @@ The table is from scripts/model_records.py on the model and trim runs of the cle
 
 ## Open items
 
-- Read access at the default code is 3.628 ns at ss_cold and 2.284 ns at tt, against the design's targets of 3.3 and 2.0 ns.
 - The sense trip point is below mid-supply at ss_cold (769 mV) and sf_cold (717 mV).
-- The model's corner files and the tester loop's records are from the read path before the trim register and code 4; at that time the model's search picked code 3 at ff_hot, one below the trim bench's code 4.
+- The model's corner files and the tester loop's records are from the read path before the trim register, the 0.65/0.40 stack and code 2, and hold nine of the model's ten parameters; at that time the model's search picked code 3 at ff_hot, one below the trim bench's code 4.
+- Mismatch samples time every column against a spare sense stage's trip point, not by each column's own sense stage.

@@ -221,3 +221,7 @@ The delta target fell less than the read current rose: 123.5 ps from the 20 ss_c
 ## Read bitline shields 0.075 apart
 
 The first drawing of the left shield ran as two parts on different supplies, 0.075 apart, to clear both the write bitline's via and the write word line's via. Metal 2 needs 0.14 between them, and Magic and KLayout both flagged it in every cell. The lower part now ends at 0.735, 0.14 below the upper one. The upper part starts at 0.875, so that it clears the write bitline's via pad corner by 0.14.
+
+## CI lost a macro run to memory
+
+The clean-clone CI run of 96afe56 ended in SIGNOFF ERROR: the kernel's out-of-memory killer stopped the macro run at sf_cold (exit code -9), so `func` and `read_access` had no value there. signoff ran five macro runs and three trim runs at once on eight jobs, as the Makefile's job count allowed. ngspice holds about 0.8 MB for each transistor instance with the kit's models (1000 inv_1 took 1.35 GB, 1000 bare nfets 0.8 GB), so the row decoder's larger cells took a macro run from 3.5 to 4.05 GB and a trim search from 1.7 to 1.96 GB. The Makefile now counts jobs from those figures, which gives seven on this machine. A read decoder sized apart from the write decoder would save about 270 transistors, 0.22 GB, in each macro run.
