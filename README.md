@@ -40,7 +40,7 @@ Figures come from the extracted column wherever a bench simulates one (macro, tr
 | guard at the default code 2, margin less m_f (project row) | 136 ps | 143.8 ps (ff_hot), 157.9 ps at tt, 186.3 ps at fs_hot | extracted column | trim, all five corners |
 | searched code less the recorded code (project row) | 0 | 0 at every corner | extracted column | trim, all five corners |
 | wrong bits in the mismatch run at fs_hot, default code 2 (project row) | 0 | 0 in all 10 samples | extracted column | trim, 10 samples at fs_hot |
-| wrong bits with the trim pins changing at every phase of a read (project row) | 0 | 0; sae within 2.1 ps of the constant-code read | extracted column | trim_change, ss_cold and ff_hot |
+| wrong bits with the trim pins changing at every phase of a read (project row) | 0 | 0; sae within 3.0 ps of the constant-code read | extracted column | trim_change, ss_cold and ff_hot |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
 | model read access against the transistors, default code 2 | 10 % | 2.51 % (sf_cold), 0.64 % at tt, 1.54 % ss_cold, 0.11 % ff_hot, 0.26 % fs_hot | model against extracted column | model, all five corners |
 | trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | not run since the trim register, the 0.65/0.40 stack and code 2 (pending, `model_records`); at c6be2f6 the same at four corners, 3 against 4 at ff_hot | model against extracted column | `make model-records` |
@@ -85,7 +85,7 @@ A mismatch sample reads zeros at the code above its own, then ones and zeros at 
 | ss_cold | 20 | -14.1 to +74.9 | 20.9 | 25.1 | 96.3 | 400 to 459 | CI |
 | fs_hot | 10 | -9.2 to +40.5 | 10.7 | 15.9 | 58.3 | 320 to 350 | CI |
 
-The `default_guard` row holds 136 ps, the mean plus 3 sigma of the ss_cold samples at the 0.55/0.60 stack (135.3 ps rounded up, from the clean-clone CI run of cf99e5a), which is above every figure from the 0.65/0.40 stack. The stronger stack cut delta's target less than it raised the current: 123.5 ps from 20 ss_cold samples in a `signoff sim` run before the decoder and stage 0 changed, whose draws differ from CI's since the replica's devices come before the data columns' in the draw. Twenty draws fix sigma to about 16 %. Every fs_hot sample reads right at the default code.
+The `default_guard` row holds 136 ps, the mean plus 3 sigma of the ss_cold samples at the 0.55/0.60 stack (135.3 ps rounded up, from the clean-clone CI run of cf99e5a), which is above every figure from the 0.65/0.40 stack. The stronger stack cut delta's target less than it raised the current: 123.5 ps from 20 ss_cold samples in a `signoff sim` run before the decoder and stage 0 changed, and 96.3 ps from the CI run's 20; their draws differ, since devices added ahead of the data columns in the netlist move the columns' draws. Twenty draws fix sigma to about 16 %. Every fs_hot sample reads right at the default code.
 
 `make trim-compare` compared the full deck (16 whole extracted columns) with the reduced one at tt and ss_cold at the old step and default code on 2026-12-24: the same first failing code and chosen code, and margins within 6.0 ps. It has not been rerun at the new tolerance.
 
@@ -168,6 +168,6 @@ The clean-clone `.ci/run` of f9c10b3, which differs from cf99e5a only in comment
 
 The clean-clone `.ci/run` of 96afe56 (2026-12-25 from 19:28 UTC, empty HOME), the first with the 0.65/0.40 stack and the larger row decoder, failed: the kernel's out-of-memory killer stopped the macro run at sf_cold (exit code -9, the kernel log names ngspice) while five macro runs and three trim runs shared the machine, so `func` and `read_access` had no value at sf_cold and linebuf gave SIGNOFF ERROR after 40 minutes of rows (2414 s). Every other row was met. ngspice holds about 0.8 MB for each transistor instance with the kit's models (1000 inv_1 took 1.35 GB), so the row decoder's larger cells, about 540 more transistors in a macro run and 270 in a trim run, took a macro run from 3.5 to 4.05 GB and a trim run from 1.7 to 1.96 GB. The Makefile's job count follows those figures and now gives signoff seven jobs on this machine. The run was stopped in its faults.
 
-The clean-clone `.ci/run` of b232642 (2026-12-25 from 20:19 UTC, empty HOME, seven jobs) gave every figure in this README; its verdict is in the paragraph below when it came before this was written.
+The clean-clone `.ci/run` of b232642 (2026-12-25 from 20:19 UTC, empty HOME, seven jobs): pytest 210 passed, column SIGNOFF PASS, and linebuf's rows 20 of 20 met in 2565 s (42.8 minutes), with about 0.6 GB of memory available while five macro runs and two trim runs shared the machine. Its faults were still running when this was written, so its verdict and whole wall time are not recorded here.
 
 Memory is the peak resident size of one ngspice run: 4.05 GB for a macro run and 1.96 GB for a trim search since the row decoder grew (3.5 GB and 1.6 to 1.7 GB before, from `/usr/bin/time -v` on `signoff sim`), 0.9 GB for the model's port deck, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.
