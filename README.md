@@ -168,6 +168,6 @@ The clean-clone `.ci/run` of f9c10b3, which differs from cf99e5a only in comment
 
 The clean-clone `.ci/run` of 96afe56 (2026-12-25 from 19:28 UTC, empty HOME), the first with the 0.65/0.40 stack and the larger row decoder, failed: the kernel's out-of-memory killer stopped the macro run at sf_cold (exit code -9, the kernel log names ngspice) while five macro runs and three trim runs shared the machine, so `func` and `read_access` had no value at sf_cold and linebuf gave SIGNOFF ERROR after 40 minutes of rows (2414 s). Every other row was met. ngspice holds about 0.8 MB for each transistor instance with the kit's models (1000 inv_1 took 1.35 GB), so the row decoder's larger cells, about 540 more transistors in a macro run and 270 in a trim run, took a macro run from 3.5 to 4.05 GB and a trim run from 1.7 to 1.96 GB. The Makefile's job count follows those figures and now gives signoff seven jobs on this machine. The run was stopped in its faults.
 
-The clean-clone `.ci/run` of b232642 (2026-12-25 from 20:19 UTC, empty HOME, seven jobs): pytest 210 passed, column SIGNOFF PASS, and linebuf's rows 20 of 20 met in 2565 s (42.8 minutes), with about 0.6 GB of memory available while five macro runs and two trim runs shared the machine. Its faults were still running when this was written, so its verdict and whole wall time are not recorded here.
+The clean-clone `.ci/run` of b232642 (2026-12-25 from 20:19 UTC, empty HOME, seven jobs): pytest 210 passed, column SIGNOFF PASS, and linebuf's rows 20 of 20 met in 2565 s (42.8 minutes), with about 0.6 GB of memory available while five macro runs and two trim runs shared the machine. The faults took 828 s, with the two replica stack faults missed as listed, and linebuf ended SIGNOFF OPEN. The whole run passed in 56.8 minutes of wall time and 320 CPU minutes (`time`: 316 user, 5 system), inside the hour by 3.2 minutes.
 
 Memory is the peak resident size of one ngspice run: 4.05 GB for a macro run and 1.96 GB for a trim search since the row decoder grew (3.5 GB and 1.6 to 1.7 GB before, from `/usr/bin/time -v` on `signoff sim`), 0.9 GB for the model's port deck, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.
