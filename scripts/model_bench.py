@@ -179,7 +179,7 @@ def port_timing(folder, header, netlist, vdd, loads, wordline_on):
     if step <= 0:
         raise BenchError(f"sae comes earlier at a higher code (step {step * 1e12:.1f} ps)")
     return {"t_enable": max(enable), "t_wordline": max(wordline), "t_sae_base": base, "t_step": step,
-            "t_sae_code0": sae[0], "sae_residual": residual, "sae": sae}
+            "sae_residual": residual, "sae": sae}
 
 
 # LATCH
@@ -310,7 +310,7 @@ def main():
         parameters = {"t_enable_ns": port["t_enable"] * 1e9, "t_wordline_ns": port["t_wordline"] * 1e9,
                       "c_bitline_ff": bitline * 1e15, "v_swing_v": vdd - trip, "i_read_ua": current * 1e6,
                       "t_sae_base_ns": port["t_sae_base"] * 1e9, "t_step_ns": port["t_step"] * 1e9,
-                      "t_sae_code0_ns": port["t_sae_code0"] * 1e9, "m_f_ns": m_f * 1e9, "t_latch_ns": latch * 1e9}
+                      "t_sae_code0_ns": port["sae"][0] * 1e9, "m_f_ns": m_f * 1e9, "t_latch_ns": latch * 1e9}
         (folder / "model.args").write_text("\n".join(model_arguments(parameters)) + "\n")
         for name in PARAMETERS:
             print(f"{name} = {parameters[name]:.6g}")

@@ -17,13 +17,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "production"))
 
 import trim_search
+from model_bench import PARAMETERS
 
 CORNERS_DIR = ROOT / "model" / "corners"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 SOURCES = [ROOT / "benches" / "bist" / "tester_tb.sv", ROOT / "rtl" / "march_controller.sv",
            ROOT / "rtl" / "linebuf_test.sv", ROOT / "rtl" / "linebuf_top.sv", ROOT / "model" / "linebuf.sv"]
 ARGUMENT = re.compile(r"\+[a-z_][a-z0-9_]*=-?[0-9.eE+-]+")
-COUNT = 10  # the model's parameters, one a line
+COUNT = len(PARAMETERS)  # the model's parameters, one a line
 LAST_LINE = "end = 1"
 
 
