@@ -216,11 +216,12 @@ def toggle_start(text):
     return f".ic v(xread.toggle)=0 v(xread.xreg_toggle.{same})=0 v(xread.xreg_toggle.{inverted})={{vdd}}"
 
 
-def transient(saved, stop, data, step=STEP):
-    """The time-step options, the saved nodes and the control block of a read deck."""
+def transient(saved, stop, data, step=STEP, after=()):
+    """The time-step options, the saved nodes and the control block of a read deck, with the control lines of after
+    once the transient is written out."""
     return ["", f".option trtol={TRUNCATION_TOLERANCE:g} bypass={BYPASS}", ".save " + " ".join(saved), ".control",
             "set wr_singlescale", "set wr_vecnames", f"tran {step * 1e12:g}p {stop * 1e9:g}n",
-            f"wrdata {data} " + " ".join(saved), ".endc", ".end", ""]
+            f"wrdata {data} " + " ".join(saved), *after, ".endc", ".end", ""]
 
 
 def read_port(netlist):
@@ -234,10 +235,11 @@ def read_port(netlist):
             *gen_linebuf.replica_wordline(ground="0")]
 
 
-def deck(header, netlist, reads, kind="reduced", extra_saved=()):
+def deck(header, netlist, reads, kind="reduced", extra_saved=(), own_trips=None):
     """One idle cycle, then the reads, one a cycle, up to the edge after the last read.
 
-    The trim code moves just before the edge of a read at a new code."""
+    The trim code moves just before the edge of a read at a new code. With own_trips, (supply, centre) in volts, the
+    deck then finds each column's own sense trip point near centre (own_trip_lines), which own_trips_from reads."""
     if kind not in DECKS:
         raise BenchError(f"unknown deck {kind!r}, not one of {', '.join(DECKS)}")
     names = gen_linebuf.names
@@ -267,8 +269,48 @@ def deck(header, netlist, reads, kind="reduced", extra_saved=()):
 
     saved = ["v(sae)", *extra_saved]
     saved += [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(xcolumn{bit}.rbl)" for bit in range(BITS)]
-    lines += transient(saved, stop, "trim.dat")
+    after = []
+    if own_trips is not None:
+        probe, after = own_trip_lines(*own_trips)
+        lines += ["", "* OWN SENSE TRIP POINTS, OPEN DURING THE READS"] + probe
+        saved += [f"v(xcolumn{bit}.sense_out)" for bit in range(BITS)]
+    lines += transient(saved, stop, "trim.dat", after=after)
     return "\n".join(lines)
+
+
+# OWN SENSE TRIP POINTS
+
+# Under mismatch each column's skewed inverter trips at its own level, and a spare sense stage in a deck of its own
+# carries a draw of its own, so it cannot stand for the columns that read. The read deck itself finds each column's
+# trip point after the reads, on the same draws: every column's bitline hangs from one source through TRIP_OPEN
+# during the reads (2 pA at most, against the keeper's microamps), which then closes to TRIP_CLOSED, and the source
+# sweeps TRIP_WINDOW either side of the spare stage's trip point. A column's trip point is its bitline's level where
+# its sense_out crosses mid-supply, as the spare stage's is. Each point of the sweep solves the whole deck (0.7 s at
+# ss_cold), so the step is coarse: on a 10 mV grid the interpolated trip points of one ss_cold sample lay within
+# 0.02 mV of a 1 mV grid's, and the 16 columns spread over 20 mV.
+TRIP_OPEN, TRIP_CLOSED = 1e12, 1.0
+TRIP_SWEEP_STEP = 10e-3
+TRIP_WINDOW = 120e-3
+
+
+def own_trip_lines(vdd, centre):
+    """The probe's netlist lines, and the control lines that sweep it and print own_tripN for every column."""
+    low, high = max(centre - TRIP_WINDOW, 0.0), min(centre + TRIP_WINDOW, vdd)
+    probe = ["vtrip trip_in 0 0"] + [f"rtrip{bit} xcolumn{bit}.rbl trip_in {TRIP_OPEN:g}" for bit in range(BITS)]
+    control = [f"alter rtrip{bit} = {TRIP_CLOSED:g}" for bit in range(BITS)]
+    control += [f"dc vtrip {low:.4f} {high:.4f} {TRIP_SWEEP_STEP * 1e3:g}m"]
+    control += [f"meas dc own_trip{bit} find v(xcolumn{bit}.rbl) when v(xcolumn{bit}.sense_out)={vdd / 2:.6g}"
+                for bit in range(BITS)]
+    return probe, control
+
+
+def own_trips_from(output, vdd):
+    """Each column's own trip point, in volts, as the deck of own_trip_lines printed it."""
+    trips = [printed(output, f"own_trip{bit}") for bit in range(BITS)]
+    outside = [bit for bit, value in enumerate(trips) if not 0 < value < vdd]
+    if outside:
+        raise BenchError(f"the own trip point of column {outside[0]} lies outside the supply")
+    return trips
 
 
 def simulate(folder, name, text):

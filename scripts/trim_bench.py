@@ -9,8 +9,8 @@ sys.path.append(str(pathlib.Path(__file__).resolve().parents[1] / "production"))
 import trim_search
 import waves
 from read_decks import (BITS, DECKS, DEFAULT_CODE, ONES_ROW, PERIOD, ZEROS_ROW, BenchError, bitline_capacitances,
-                        column_loads, column_subcircuit, deck, latch_column_deck, netlist_text, pwl, read_edge, simulate,
-                        spice_value, trip_point)
+                        column_loads, column_subcircuit, deck, latch_column_deck, netlist_text, own_trips_from, pwl,
+                        read_edge, simulate, spice_value, trip_point)
 
 SAMPLE_BEFORE_EDGE = 0.3e-9
 # The code that the search picks at each corner without mismatch. A mismatch sample cannot see its corner's run,
@@ -53,11 +53,13 @@ def sample_schedule(code):
 
 # MEASUREMENT
 
-def measure(wave, reads, vdd, trip):
+def measure(wave, reads, vdd, trip, column_trips=None):
     """Per code: the wrong bits over its reads, the sense margin, and the latest crossing and its column.
 
     The margin is sae behind the latest bitline crossing of the 16 columns, and that crossing is timed
-    from the read's clock edge."""
+    from the read's clock edge. Each column crosses trip, or its own trip point in column_trips where given."""
+    if column_trips is not None and len(column_trips) != BITS:
+        raise BenchError(f"{len(column_trips)} own trip points for {BITS} columns")
     time = wave["time"]
     results = {}
     for index, (code, row, word) in enumerate(reads):
@@ -74,7 +76,8 @@ def measure(wave, reads, vdd, trip):
         if not sae:
             raise BenchError(f"sae never rose in the read at {edge * 1e9:.0f} ns")
         for bit in range(BITS):
-            falls = waves.crossings(time, wave[f"v(xcolumn{bit}.rbl)"], trip, rising=False, start=edge, stop=edge + PERIOD)
+            level = trip if column_trips is None else column_trips[bit]
+            falls = waves.crossings(time, wave[f"v(xcolumn{bit}.rbl)"], level, rising=False, start=edge, stop=edge + PERIOD)
             fall = falls[0] if falls else math.inf
             found["margin"] = min(found["margin"], sae[0] - fall)
             if fall - edge > found["latest"]:
@@ -339,15 +342,32 @@ def corner_run(folder, header, netlist, vdd, corner, kind):
         reference = sample_reads(folder, header, netlist, vdd, chosen["trip"], sample_code(corner), kind, "reference")
         print(f"reference_crossing_ps = {reference['latest'] * 1e12:.6g}")
         print(f"reference_margin_ps = {reference['margin'] * 1e12:.6g}")
+        print(f"reference_own_trip_low_mv = {min(reference['own_trips']) * 1e3:.6g}")
+        print(f"reference_own_trip_high_mv = {max(reference['own_trips']) * 1e3:.6g}")
 
 
-def sample_reads(folder, header, netlist, vdd, trip, code, kind, name):
-    """The reads of a mismatch sample at code: that code's figures, with the wrong bits of every read in all_errors."""
+def sample_reads(folder, header, netlist, vdd, spare, code, kind, name):
+    """The reads of a mismatch sample at code, each column timed by its own sense stage, whose trip point is sought
+    around the spare stage's (spare): that code's figures, with the wrong bits of every read in all_errors and the
+    columns' own trip points in own_trips."""
     reads = sample_schedule(code)
-    simulate(folder, name, deck(header, netlist, reads, kind))
-    found = measure(waves.read(folder / "trim.dat"), reads, vdd, trip)
+    output = simulate(folder, name, deck(header, netlist, reads, kind, own_trips=(vdd, spare)))
+    trips = own_trips_from(output, vdd)
+    found = measure(waves.read(folder / "trim.dat"), reads, vdd, None, trips)
     found[code]["all_errors"] = sum(each["errors"] for each in found.values())
+    found[code]["own_trips"] = trips
     return found[code]
+
+
+def print_own_trips(found, spare, spare_found):
+    """The spread of the columns' own trip points and the latest column's, then the spare sense stage's trip point,
+    which carries a draw of its own, and the margin that the same reads give against it."""
+    trips = found["own_trips"]
+    print(f"own_trip_low_mv = {min(trips) * 1e3:.6g}")
+    print(f"own_trip_high_mv = {max(trips) * 1e3:.6g}")
+    print(f"last_column_trip_mv = {trips[found['last_column']] * 1e3:.6g}")
+    print(f"spare_trip_mv = {spare * 1e3:.6g}")
+    print(f"spare_trip_margin_ps = {spare_found['margin'] * 1e12:.6g}")
 
 
 def sample_run(folder, header, netlist, vdd, corner, kind):
@@ -358,9 +378,11 @@ def sample_run(folder, header, netlist, vdd, corner, kind):
     if corner not in SAMPLED_CORNERS:
         raise BenchError(f"the corner run at {corner} makes no reference for mismatch samples")
     code = sample_code(corner)
-    chosen = sample_reads(folder, header, netlist, vdd, trip_point(folder, header, netlist, vdd), code, kind, "sample")
+    spare = trip_point(folder, header, netlist, vdd)
+    chosen = sample_reads(folder, header, netlist, vdd, spare, code, kind, "sample")
     print(f"latest_crossing_ps = {chosen['latest'] * 1e12:.6g}")
     print(f"last_column = {chosen['last_column']}")
+    print_own_trips(chosen, spare, measure(waves.read(folder / "trim.dat"), sample_schedule(code), vdd, spare)[code])
     if corner in SEARCHED_SAMPLES:
         print(f"trim_code = {code}")
         if chosen["errors"]:

@@ -19,6 +19,32 @@ def test_trip_point_is_read_from_the_sweep_and_checked():
         read_decks.trip_from("Error: measure trip_point failed\n", VDD)
 
 
+def test_own_trip_points_are_read_for_every_column_and_checked():
+    output = "".join(f"own_trip{bit}          =  {0.80 + bit * 1e-3:.6e}\n" for bit in range(read_decks.BITS))
+    trips = read_decks.own_trips_from(output, VDD)
+    assert trips[0] == pytest.approx(0.80) and trips[15] == pytest.approx(0.815)
+    with pytest.raises(BenchError, match="printed no own_trip15"):
+        read_decks.own_trips_from(output.replace("own_trip15", "Error: measure own_trip15 failed"), VDD)
+    with pytest.raises(BenchError, match="column 3 lies outside the supply"):
+        read_decks.own_trips_from(output.replace("own_trip3          =  8.030000e-01", "own_trip3 = -0.1"), VDD)
+
+
+def test_own_trip_sweep_closes_every_probe_and_keeps_inside_the_supply():
+    probe, control = read_decks.own_trip_lines(VDD, 1.75)
+    assert len(probe) == 1 + read_decks.BITS and probe[1] == "rtrip0 xcolumn0.rbl trip_in 1e+12"
+    assert control[read_decks.BITS - 1] == "alter rtrip15 = 1"
+    assert control[read_decks.BITS] == "dc vtrip 1.6300 1.8000 10m"
+    assert control[-1] == "meas dc own_trip15 find v(xcolumn15.rbl) when v(xcolumn15.sense_out)=0.9"
+
+
+def test_read_deck_finds_own_trip_points_after_the_reads(tmp_path):
+    text = read_decks.deck("header", column_netlist(tmp_path), [(1, 15, 0xFFFF), (1, 0, 0x0000)], own_trips=(VDD, 1.0))
+    assert text.index("wrdata trim.dat") < text.index("alter rtrip0 = 1") < text.index("dc vtrip 0.8800 1.1200 10m")
+    assert "v(xcolumn15.sense_out)" in text.split(".save")[1].splitlines()[0]
+    plain = read_decks.deck("header", column_netlist(tmp_path), [(1, 15, 0xFFFF), (1, 0, 0x0000)])
+    assert "rtrip" not in plain and ".sense_out)" not in plain
+
+
 # BITLINE CAPACITANCE
 
 def test_capacitance_of_a_pure_capacitor():

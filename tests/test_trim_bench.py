@@ -87,6 +87,26 @@ def test_latest_column_is_found_in_either_order():
         assert found["latest"] == pytest.approx(1.6e-9, abs=10e-12)
 
 
+def test_each_column_crosses_its_own_trip_point():
+    reads = trim_bench.schedule([2])
+    wave = bench_wave(reads, crossings_with(0, 15, reads, late=1.15e-9))
+    found = trim_bench.measure(wave, reads, VDD, TRIP)[2]
+    assert found["last_column"] == 15
+    # 0.2 V lower on a bitline falling 8 mV/ps crosses 25 ps later, behind column 15
+    trips = [TRIP] * BITS
+    trips[14] = TRIP - 0.2
+    found = trim_bench.measure(wave, reads, VDD, None, trips)[2]
+    assert found["last_column"] == 14
+    assert found["latest"] == pytest.approx(1.165e-9, abs=6e-12)
+    assert found["margin"] == pytest.approx(2.0e-9 - 1.165e-9, abs=6e-12)
+
+
+def test_own_trip_points_must_cover_every_column():
+    reads = trim_bench.schedule([2])
+    with pytest.raises(BenchError, match="15 own trip points"):
+        trim_bench.measure(bench_wave(reads, crossings_with(0, 3, reads)), reads, VDD, None, [TRIP] * 15)
+
+
 def test_a_wrong_bit_fails_the_code():
     reads = trim_bench.schedule([2])
     found = trim_bench.measure(bench_wave(reads, crossings_with(0, 3, reads), wrong_bit=4), reads, VDD, TRIP)[2]

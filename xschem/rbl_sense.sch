@@ -4,13 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {SKEWED INVERTER} -40 -360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSENSEP L=0.15 W=5.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {SKEWED INVERTER} -40 -720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSENSEP0 L=0.15 W=1.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=MSENSEP1 L=0.15 W=1.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -350 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -320 0 0 {name=l105 sig_type=std_logic lab=rbl}
+C {devices/lab_pin.sym} 20 -290 0 1 {name=l106 sig_type=std_logic lab=sense_out}
+C {devices/lab_pin.sym} 20 -320 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -440 0 0 {name=MSENSEP2 L=0.15 W=1.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -440 0 0 {name=l109 sig_type=std_logic lab=rbl}
+C {devices/lab_pin.sym} 20 -410 0 1 {name=l110 sig_type=std_logic lab=sense_out}
+C {devices/lab_pin.sym} 20 -440 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MSENSEP3 L=0.15 W=1.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -590 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -560 0 0 {name=l113 sig_type=std_logic lab=rbl}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l114 sig_type=std_logic lab=sense_out}
+C {devices/lab_pin.sym} 20 -560 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=rbl}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=sense_out}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {wide, lifts the trip point and speeds the rising edge} -40 -300 0 0 0.2 0.2 {}
+T {5 um in all, lifts the trip point and speeds the rising edge; four fingers of 1.25 um as drawn,
+since the kit's model bins by the finger's width and one 5 um device trips 21 mV lower (ss_cold)} -40 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MSENSEN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l5 sig_type=std_logic lab=sense_out}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l6 sig_type=std_logic lab=rbl}
