@@ -125,8 +125,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R21
      - A mismatch sample times its columns against a trip point from a spare sense stage with its own draw, and leaves out each column's own sense offset.
      - moderate
-     - Not built yet. Each column is to be timed by its own sense stage. Listed in the pending list as own_sense_timing.
-     - none yet
+     - Each column is timed by its own sense stage. After a sample's reads the same deck, on the same draws, ties every bitline to one source and sweeps it 120 mV either side of the spare stage's trip point; a column's trip point is its bitline's level where its own sense_out crosses mid-supply, and the sample's margin and latest crossing, so its delta, are taken against those. The corner run's reference reads are timed the same way. Built, the sweep showed that the spare stage itself tripped 15 to 42 mV below the drawn one, since the schematic drew the sense PMOS as one 5 um device where the layout has four 1.25 um fingers; the schematic now draws the fingers (Design failures, section Schematic sense stage tripped below the drawn one).
+     - sense_margin_mismatch (20 samples at ss_cold) and default_code_mismatch (10 samples at fs_hot), each sample printing its columns' own trip points and the margin against the spare stage's (own_trip_low_mv, own_trip_high_mv, spare_trip_margin_ps); reference_own_trip_low_mv and reference_own_trip_high_mv from the corner runs at ss_cold and fs_hot
    * - R22
      - A guarded default code adds a step, and with today's read current even perfect tracking leaves about 3.55 ns at ss_cold, so 3.3 ns cannot be met by the sae leg alone.
      - serious

@@ -15,7 +15,7 @@ Every figure below names its source: the extracted column (the column drawn in M
 | ren | in | read enable, active high |
 | raddr[3:0] | in | read row |
 | rdata[15:0] | out | latched read data, drives one standard-cell input |
-| trim[2:0] | in | sense-timing code, lower clocks the sense latch earlier, 4 by default, registered at the clock |
+| trim[2:0] | in | sense-timing code, lower clocks the sense latch earlier, 2 by default, registered at the clock |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The test wrapper adds these pins around the macro.
@@ -164,20 +164,18 @@ The figures are from the model bench in the clean-clone CI run of b232642. The m
 
 ### Corner files and records
 
-model/corners/CORNER.args hold the model's parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). The committed files were typed out by `scripts/model_records.py corners` from the model benches of the clean-clone CI run of c6be2f6 (model against extracted column), before the trim register, the 0.65/0.40 stack and the default code 2, and hold nine parameters, without code 0's own time, which the model now takes as a tenth; the records refuse them until they are typed out again; `make model-records` makes its own `signoff sim` run of the model and trim benches and types them out from that. From such a run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
+model/corners/CORNER.args hold the model's ten parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). `make model-records` makes its own `signoff sim` run of the model and trim benches at the five corners and types them out from its model benches (`scripts/model_records.py corners`); the committed files come from such a run on 2026-12-26 on the tree of 54ed0df (model against extracted column), the read path of this datasheet. From that run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
 
 | corner | March C- on the model, codes 7 to 0 | model's first failing code | model's chosen code | trim bench's first failing code | trim bench's chosen code |
 |---|---|---|---|---|---|
-| tt | pass to 3, fail from 2 | 2 | 4 | 2 | 4 |
-| ss_cold | pass to 3, fail from 2 | 2 | 4 | 2 | 4 |
-| ff_hot | pass to 2, fail from 1 | 1 | 3 | 2 | 4 |
-| sf_cold | pass to 2, fail from 1 | 1 | 3 | 1 | 3 |
-| fs_hot | pass to 3, fail from 2 | 2 | 4 | 2 | 4 |
+| tt | pass to 1, fail at 0 | 0 | 2 | 0 | 2 |
+| ss_cold | pass to 1, fail at 0 | 0 | 2 | 0 | 2 |
+| ff_hot | pass to 1, fail at 0 | 0 | 2 | 0 | 2 |
+| sf_cold | pass to 1, fail at 0 | 0 | 2 | 0 | 2 |
+| fs_hot | pass to 1, fail at 0 | 0 | 2 | 0 | 2 |
 
-The table is from scripts/model_records.py on the model and trim runs of the clean-clone CI run of c6be2f6; an earlier `signoff sim` run on 2026-12-24 from 16:23 UTC, with m_f from the bisection over whole idle columns, gave the same table. The model picks the transistors' code at four corners. At ff_hot it passes code 2, which the transistors fail by 7 ps (margin 118 ps against an m_f of 125 ps): the model's margin there is 152 ps, 34 ps high, the same error as at code 3 (263 against 229 ps), so it picks code 3 where the trim bench picks 4. A tester that trimmed on the model at ff_hot would set a code whose margin on the transistors is 228 ps, one step less than the search gives, with 103 ps above m_f. This is in `signoff/pending` as `model_trim_code`.
+The model picks the transistors' code at every corner. Its margin at code 2 is still high at the hot corners (307.0 against 286.8 ps at tt, 273.4 against 248.7 ps at ff_hot, 427.7 against 388.1 ps at fs_hot, and within 4.4 ps at ss_cold and sf_cold, model bench in the same run), but no decision turns on it: code 0 fails on its own path in both, and code 1 clears m_f on the transistors by 22.0 ps at fs_hot and by more elsewhere. On the read path before the trim register, the 0.65/0.40 stack and code 2, the model had picked code 3 at ff_hot where the transistors picked 4 (Design failures, section Model's trim code one below the transistors' at ff_hot).
 
 ## Open items
 
-- The sense trip point is below mid-supply at ss_cold (769 mV) and sf_cold (717 mV).
-- The model's corner files and the tester loop's records are from the read path before the trim register, the 0.65/0.40 stack and code 2, and hold nine of the model's ten parameters; at that time the model's search picked code 3 at ff_hot, one below the trim bench's code 4.
-- Mismatch samples time every column against a spare sense stage's trip point, not by each column's own sense stage.
+- Two planted replica faults, four or all twelve of the replica's load stacks typed as active ones, move sae earlier by about 65 and 92 ps at tt. The default code's guard absorbs both, so the transistors and the model still read right at every corner and no row catches them; they stand in `signoff/pending` as listed misses.

@@ -147,7 +147,7 @@ In the first tester loop (benches/bist/tester_tb.sv) a `break` out of the loop o
 
 ## Model's trim code one below the transistors' at ff_hot
 
-On the tester loop's pass log, the model picks code 3 at ff_hot where the trim bench picks code 4 (`make model-records`, run of 2026-12-24 16:23 UTC, and the same on the clean-clone CI run of c6be2f6). The transistors fail code 2 by 7 ps (margin 118 ps against m_f 125 ps), and the model's margin there is 34 ps high: its bitline crossing is 58 ps early at ff_hot and 66 ps early at fs_hot, against 7 to 9 ps at tt and ss_cold. Not mended; it stands in `signoff/pending` as `model_trim_code`.
+On the tester loop's pass log, the model picks code 3 at ff_hot where the trim bench picks code 4 (`make model-records`, run of 2026-12-24 16:23 UTC, and the same on the clean-clone CI run of c6be2f6). The transistors fail code 2 by 7 ps (margin 118 ps against m_f 125 ps), and the model's margin there is 34 ps high: its bitline crossing is 58 ps early at ff_hot and 66 ps early at fs_hot, against 7 to 9 ps at tt and ss_cold. Not mended then; it stood in `signoff/pending` as `model_trim_code`. On the present read path the model picks the trim bench's code 2 at all five corners (`make model-records` on the tree of 54ed0df, 2026-12-26): code 0 fails on its own path in both, and code 1's margin clears m_f on the transistors by 22 ps (fs_hot) to 69 ps (sf_cold), more than the model's margin error, which is still high at the hot corners (at code 2, 24.7 ps at ff_hot and 39.6 ps at fs_hot).
 
 ## Schematic read access over the 3.2 ns budget
 
@@ -225,3 +225,11 @@ The first drawing of the left shield ran as two parts on different supplies, 0.0
 ## CI lost a macro run to memory
 
 The clean-clone CI run of 96afe56 ended in SIGNOFF ERROR: the kernel's out-of-memory killer stopped the macro run at sf_cold (exit code -9), so `func` and `read_access` had no value there. signoff ran five macro runs and three trim runs at once on eight jobs, as the Makefile's job count allowed. ngspice holds about 0.8 MB for each transistor instance with the kit's models (1000 inv_1 took 1.35 GB, 1000 bare nfets 0.8 GB), so the row decoder's larger cells took a macro run from 3.5 to 4.05 GB and a trim search from 1.7 to 1.96 GB. The Makefile now counts jobs from those figures, which gives seven on this machine. A read decoder sized apart from the write decoder would save about 270 transistors, 0.22 GB, in each macro run.
+
+## Schematic sense stage tripped below the drawn one
+
+The first mismatch samples timed by each column's own sense stage (next section) found the 16 columns of the reference reads at ss_cold, without mismatch, all tripping at 791.4 mV, against 768.9 mV from the spare sense stage that every bench had taken its trip point from. The schematic drew the skewed inverter's PMOS as one 5 um device and the layout as four fingers of 1.25 um, which netgen merges into one device, so LVS matched. The kit's model bins by a device's width: in a deck of the stages alone at ss_cold, four 1.25 um devices trip at 791.5 mV and one 5 um device at 770.1 mV (and one 5 um device with nf=4 at 827.9 mV, like neither). The schematic now draws four 1.25 um devices, as laid out; every other device of the leaves matches the extracted column one for one. The replica column, still a schematic, takes the same cell for its sense stage, so the replica now crosses at the level that its drawn copy will, and its three more devices, ahead of the data columns in the netlist, give the data columns' mismatch draws other values. The trip point moved up by 30.0 mV at tt, 21.5 mV at ss_cold, 18.2 mV at ff_hot, 14.8 mV at sf_cold and 42.0 mV at fs_hot (trim bench in `make model-records` on the tree of 54ed0df). Margin and m_f are timed from the same level, so both moved, and the guard at code 2 moved by -0.3 ps at tt, +3.6 ps at ss_cold, +0.4 ps at ff_hot, +4.9 ps at sf_cold and -8.0 ps at fs_hot, where m_f grew by 40.0 ps and the margin by 32.0 ps. The model's swing follows the spare stage, so its corner files were typed out again.
+
+## Own trip points by a DC sweep of the whole read deck
+
+A column's own trip point must come from the deck that reads, since a deck of its own draws its devices again. The first try tied every bitline through 1 ohm to one source after the reads and swept it from 0 V to the supply at 0.5 mV. Each point solves the whole trim deck, and most points of the first sweep fell back to gmin stepping, about 6 s a point, so 3240 points would have taken hours; the run was stopped. Alone, without the reads before it, the same deck's sweep took 0.7 s a point. The sweep now covers 120 mV either side of the spare stage's trip point at 10 mV: on one ss_cold sample the 16 interpolated trip points lay within 0.02 mV of a 1 mV sweep's, and the sweep adds about 10 s to a sample. The 16 columns of that sample, drawn before the schematic change above, tripped between 779.4 and 799.4 mV.
