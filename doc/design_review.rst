@@ -110,7 +110,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R18
      - At fs_hot the default code 3 had 237 ps of margin against an m_f of 235 ps, but the margin came from a 50 ps step that reads 20 to 55 ps high. At a 10 ps step code 3 reads wrong at fs_hot with no mismatch.
      - serious
-     - The trim deck runs at a truncation-error tolerance of 1 with its 50 ps cap, within 6 ps of a 10 ps run at fs_hot. The default code became 4, the lowest that read right at every corner at that accuracy. With the stronger read stack of R22 it is now 2. Its guard, margin less m_f, is held to the mean plus 3 sigma of delta (136 ps, from the ss_cold samples with every deck starting the dummy register in one state) by the default_guard row, which code 2 meets at every corner (143.8 ps at ff_hot in the trim bench). fs_hot gets ten mismatch samples at the default code.
+     - The trim deck runs at a truncation-error tolerance of 1 with its 50 ps cap, within 6 ps of a 10 ps run at fs_hot. The default code became 4, the lowest that read right at every corner at that accuracy. With the stronger read stack of R22 it is now 2. Its guard, margin less m_f, is held to the mean plus 3 sigma of delta (136 ps, from the ss_cold samples with every deck starting the dummy register in one state) by the default_guard row, which code 2 meets at every corner (144.2 ps at ff_hot in the trim bench, clean-clone CI run of a0a0ea0). fs_hot gets ten mismatch samples at the default code.
      - make step-check (trim bench at tt, ss_cold and fs_hot); default_guard at every corner; default_code_mismatch, 10 samples at fs_hot
    * - R19
      - The macro bench ran at a 100 ps step where sae lands 100 to 240 ps late, more than the default code's guard, so its errors row passed whether or not the latch read right.
@@ -165,7 +165,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R29
      - A target on the spread of the margin alone is broken at code 0 already, because the steps follow logic speed and the crossing follows the NMOS stack.
      - moderate
-     - The target is the spread of the guard at the default code over the five corners, 150 ps or less. The trim bench prints the guard at every corner. At the default code 2, with the 0.65/0.40 stack and the small stage 0, the spread is 121.6 ps (143.8 ps at ff_hot to 265.4 ps at ss_cold). At code 4 with the old stack and the replica's load stacks held off their wordline it was 149.9 ps.
+     - The target is the spread of the guard at the default code over the five corners, 150 ps or less. The trim bench prints the guard at every corner. At the default code 2, with the 0.65/0.40 stack and the small stage 0, the spread is 124.8 ps (144.2 ps at ff_hot to 269.0 ps at ss_cold, clean-clone CI run of a0a0ea0). At code 4 with the old stack and the replica's load stacks held off their wordline it was 149.9 ps.
      - default_guard_ps at every corner; python3 scripts/trim_bench.py guards RUN CORNERS
    * - R30
      - In the drawn column the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB, and one of them falls inside every write's read window, so a read beside a write crosses earlier than a read alone.

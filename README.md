@@ -24,26 +24,26 @@ The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance o
 
 ## Results
 
-Figures come from the extracted column wherever a bench simulates one (macro, trim, trim_change and model) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of b232642 on 2026-12-25 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`), bench and corner as named. The trim and macro decks run at a truncation-error tolerance of 1 with device bypass, and every time figure of theirs lies within 10 ps of a run at a quarter of its step (section Time step). Earlier figures from a 50 ps or 100 ps step at the default tolerance read the margins 20 to 55 ps high and put sae up to 240 ps late (Design failures, sections Default code 3 read wrong at fs_hot at a true time step and Macro bench blind to a late sae).
+Figures come from the extracted column wherever a bench simulates one (macro, trim, trim_change and model) and from the schematic elsewhere. Unless marked, each is from the clean-clone `.ci/run` of a0a0ea0 on 2026-12-26 (`signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`), bench and corner as named. The trim and macro decks run at a truncation-error tolerance of 1 with device bypass, and every time figure of theirs lies within 10 ps of a run at a quarter of its step (section Time step). Earlier figures from a 50 ps or 100 ps step at the default tolerance read the margins 20 to 55 ps high and put sae up to 240 ps late (Design failures, sections Default code 3 read wrong at fs_hot at a true time step and Macro bench blind to a late sae).
 
 | figure | limit | value | source | bench and corner |
 |---|---|---|---|---|
 | errors, checkerboard and inverse with reads beside writes | 0 | 0 at every corner | extracted column | macro, all five corners |
-| read access, clock to latched rdata, default code 2 | 4.0 ns | 3.109 ns (ss_cold) | extracted column | macro, all five corners |
+| read access, clock to latched rdata, default code 2 | 4.0 ns | 3.105 ns (ss_cold) | extracted column | macro, all five corners |
 | read access at typical (stretch) | 2.5 ns | 1.959 ns | extracted column | macro, tt |
 | power, simultaneous read and write at 100 MHz | 2.0 mW | 1.01 mW | extracted column | macro, tt |
 | hold and read SNM at 1.62 V, mean minus 3 sigma, worst corner | 200 mV | 454 mV (sf_cold, -40 C) | schematic | snm, 30 samples at each corner and temperature |
 | write margin at 1.62 V, mean minus 3 sigma, worst corner | 250 mV | 466 mV (fs_hot, -40 C) | schematic | write_margin, 30 samples at each corner and temperature |
 | array standby at 1.98 V, 85 C | 2.0 uA | 0.014 uA | schematic | standby, ff_hot |
-| sense margin at the code that the search chooses | 150 ps | 239 ps (ff_hot) | extracted column | trim, all five corners |
-| sense margin in the mismatch run, every sample | 150 ps | 400 ps (worst of 20) | extracted column | trim, 20 samples at ss_cold |
-| guard at the default code 2, margin less m_f (project row) | 136 ps | 143.8 ps (ff_hot), 157.9 ps at tt, 186.3 ps at fs_hot | extracted column | trim, all five corners |
+| sense margin at the code that the search chooses | 150 ps | 249 ps (ff_hot) | extracted column | trim, all five corners |
+| sense margin in the mismatch run, every sample, each column timed by its own sense stage | 150 ps | 409 ps (worst of 20) | extracted column | trim, 20 samples at ss_cold |
+| guard at the default code 2, margin less m_f (project row) | 136 ps | 144.2 ps (ff_hot), 157.6 ps at tt, 178.3 ps at fs_hot | extracted column | trim, all five corners |
 | searched code less the recorded code (project row) | 0 | 0 at every corner | extracted column | trim, all five corners |
 | wrong bits in the mismatch run at fs_hot, default code 2 (project row) | 0 | 0 in all 10 samples | extracted column | trim, 10 samples at fs_hot |
-| wrong bits with the trim pins changing at every phase of a read (project row) | 0 | 0; sae within 3.0 ps of the constant-code read | extracted column | trim_change, ss_cold and ff_hot |
+| wrong bits with the trim pins changing at every phase of a read (project row) | 0 | 0; sae within 2.1 ps of the constant-code read | extracted column | trim_change, ss_cold and ff_hot |
 | drawn column: DRC, LVS and function | 0 errors, a match | SIGNOFF PASS, 0 errors at tt, ss_cold and ff_hot | extracted column | column |
-| model read access against the transistors, default code 2 | 10 % | 2.51 % (sf_cold), 0.64 % at tt, 1.54 % ss_cold, 0.11 % ff_hot, 0.26 % fs_hot | model against extracted column | model, all five corners |
-| trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | not run since the trim register, the 0.65/0.40 stack and code 2 (pending, `model_records`); at c6be2f6 the same at four corners, 3 against 4 at ff_hot | model against extracted column | `make model-records` |
+| model read access against the transistors, default code 2 | 10 % | 2.48 % (sf_cold), 0.69 % at tt, 1.57 % ss_cold, 0.13 % ff_hot, 0.20 % fs_hot | model against extracted column | model, all five corners |
+| trim code from the tester loop's pass log on the model, against the trim bench's on the transistors | none | the same, code 2, at all five corners | model against extracted column | `make model-records` on the tree of 54ed0df, 2026-12-26 |
 | March C- bench: own checks that fail | 0 | 0; all four planted cell faults flagged | model | bist |
 | reset test: unknown logic outputs | 0 | 0 | RTL in Icarus | bist |
 | self-test logic through the stock OpenROAD flow: setup, hold slack at slow and fast Liberty with 5 % derate, route violations | 0 ns, 0 ns, 0 | 1.705 ns, 0.139 ns, 0 | routed logic | flow |
@@ -54,44 +54,46 @@ The default code is 2, the lowest whose guard holds the mean plus 3 sigma of del
 
 | corner | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | power (mW) | sae lead, reads alone (ps) | sae lead, beside a write (ps) | zero bitline above trip (mV) | enable behind address (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.67 | 0.99 | 1.67 | 1.959 | 1.01 | 277 | 278 | 772 | 91 |
-| ss_cold | 1.10 | 1.61 | 2.61 | 3.109 | 0.79 | 458 | 458 | 834 | 160 |
-| ff_hot | 0.51 | 0.77 | 1.30 | 1.499 | 1.30 | 243 | 243 | 651 | 47 |
-| sf_cold | 0.95 | 1.40 | 2.24 | 2.654 | 0.77 | 404 | 402 | 893 | 114 |
-| fs_hot | 0.81 | 1.22 | 2.10 | 2.470 | 0.84 | 360 | 362 | 568 | 137 |
+| tt | 0.67 | 0.99 | 1.67 | 1.959 | 1.01 | 292 | 294 | 745 | 90 |
+| ss_cold | 1.10 | 1.61 | 2.60 | 3.105 | 0.79 | 470 | 471 | 813 | 160 |
+| ff_hot | 0.51 | 0.77 | 1.30 | 1.502 | 1.30 | 253 | 253 | 633 | 47 |
+| sf_cold | 0.95 | 1.40 | 2.24 | 2.656 | 0.77 | 412 | 411 | 878 | 114 |
+| fs_hot | 0.81 | 1.22 | 2.10 | 2.464 | 0.84 | 391 | 394 | 526 | 137 |
 
-The bitcell draws a supply track in metal 2 between the read bitline and each write bitline, and the read bitline now couples 0.29 fF to WBL and 0.68 fF to WBLB in the drawn column, against 2.18 and 3.03 fF before. Reads beside a write and reads alone now lead by the same time within 3 ps, where reads beside a write had led by 48 to 98 ps. The highest trip point is at ff_hot (1322 mV), where a bitline that reads a zero beside a write stays 651 mV above it.
+The bitcell draws a supply track in metal 2 between the read bitline and each write bitline, and the read bitline now couples 0.29 fF to WBL and 0.68 fF to WBLB in the drawn column, against 2.18 and 3.03 fF before. Reads beside a write and reads alone now lead by the same time within 3 ps, where reads beside a write had led by 48 to 98 ps. The highest trip point is at ff_hot (1340 mV), where a bitline that reads a zero beside a write stays 633 mV above it. The sae lead and the zero bitline's headroom are taken against the trip point of a spare sense stage on the bench supply, drawn as the column's since the schematic gained the sense PMOS's four fingers (section Trim and the default code); with it they moved by 8 to 31 ps and by -15 to -42 mV against the clean-clone CI run of b232642, and read access by 6 ps or less, since the replica's sense stage is the same cell.
 
-The plan's targets for this stage are 3.3 ns at ss_cold and 2.0 ns at tt at a guarded default code. At the default code 2 the read takes 3.109 ns at ss_cold (1.10 ns to the enable, 0.51 ns to the wordline, 1.00 ns to sae, 0.50 ns in the latch and output) and 1.959 ns at tt, so both are met, and `read_access_budget` is off the pending list. The enable is 0.06 ns later at ss_cold than at code 4 on the old decoder, under the doubled load of the larger NAND3s on ren_en. Three changes were made against them, each recorded in the design failures (section Read access over the stage's targets): the replica's load stacks held off their wordline; the read stack from 0.55/0.60 to 0.65/0.40 in the bitcell and the replica (1.86 times the current), with code 0's own path from the replica wordline, a small stage 0 that sets code 1's margin and the default code from 4 to 2; and the row decoder, which both ports use, and the replica's copy of its path one size up. At code 4 on the old stack the read took 3.628 ns at ss_cold and 2.284 ns at tt (clean-clone CI run of cf99e5a).
+The plan's targets for this stage are 3.3 ns at ss_cold and 2.0 ns at tt at a guarded default code. At the default code 2 the read takes 3.105 ns at ss_cold (1.10 ns to the enable, 0.51 ns to the wordline, 0.99 ns to sae, 0.50 ns in the latch and output) and 1.959 ns at tt, so both are met, and `read_access_budget` is off the pending list. The enable is 0.06 ns later at ss_cold than at code 4 on the old decoder, under the doubled load of the larger NAND3s on ren_en. Three changes were made against them, each recorded in the design failures (section Read access over the stage's targets): the replica's load stacks held off their wordline; the read stack from 0.55/0.60 to 0.65/0.40 in the bitcell and the replica (1.86 times the current), with code 0's own path from the replica wordline, a small stage 0 that sets code 1's margin and the default code from 4 to 2; and the row decoder, which both ports use, and the replica's copy of its path one size up. At code 4 on the old stack the read took 3.628 ns at ss_cold and 2.284 ns at tt (clean-clone CI run of cf99e5a).
 
 ### Trim and the default code
 
-The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Every read deck starts the dummy register of the read timing low, so each read of ones comes at the later of its two phases (section Time step). The replica's four active stacks share rwl_rep, while its twelve load stacks keep their gates at vss like unselected rows, and twelve gates with their drains at vdd keep rwl_rep's load at sixteen gates (Design failures, section Model's sae line took the first read). Code 0 fires sae from rwl_rep through an a21o, three gates after it rises, without waiting for the replica bitline, and stage 0 is a small o21ai_1 whose slow fall into the sae driver sets code 1's margin (Design failures, section Default code 2 short of its guard after the stronger stack). Figures from the clean-clone CI run of b232642:
+The trim bench reads back-to-back at every code from 7 down to 0 through the real read timing, trim register, decoder, replica and 16 reduced columns cut from the extracted column (rows 0 and 15 whole, the other rows' read stacks holding their value), and hands the pass log to the production search (`production/trim_search.py`). m_f comes from a bisection on one column, with sae from an inv_8 like the replica's driver and the other 15 columns as their capacitances on sae and rpre_b. The guard is the margin at the default code less m_f. Every read deck starts the dummy register of the read timing low, so each read of ones comes at the later of its two phases (section Time step). The replica's four active stacks share rwl_rep, while its twelve load stacks keep their gates at vss like unselected rows, and twelve gates with their drains at vdd keep rwl_rep's load at sixteen gates (Design failures, section Model's sae line took the first read). Code 0 fires sae from rwl_rep through an a21o, three gates after it rises, without waiting for the replica bitline, and stage 0 is a small o21ai_1 whose slow fall into the sae driver sets code 1's margin (Design failures, section Default code 2 short of its guard after the stronger stack). The trip point is a spare sense stage's, swept in a deck of its own, and the spare stage is drawn as the column's: its PMOS as four fingers of 1.25 um, which the kit's model bins apart from one 5 um device; drawn as one, it had tripped 15 to 42 mV low (Design failures, section Schematic sense stage tripped below the drawn one). Without mismatch every column of the trim deck trips within 0.4 mV of the spare stage (`reference_own_trip_low_mv`, `reference_own_trip_high_mv` at ss_cold and fs_hot). The plan puts the trip point above mid-supply at typical (1046 mV of 1.8 V at tt) and lets the slow PMOS pull it lower at the cold corners (790 mV at ss_cold and 731 mV at sf_cold, 48.8 and 45.1 % of 1.62 V), which the timing allows for, since the margins and m_f are timed from it alike. Figures from the clean-clone CI run of a0a0ea0:
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at code 2 (ps) | m_f (ps) | guard at code 2 (ps) | smallest step (ps) | data and replica bitline (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -124 | 0 | 2 | 273 | 273 | 115 | 157.9 | 124 | 37.6, 37.5 |
-| ss_cold | 769 | -135 | 0 | 2 | 450 | 450 | 185 | 265.4 | 197 | 38.2, 38.2 |
-| ff_hot | 1322 | -70 | 0 | 2 | 239 | 239 | 95 | 143.8 | 98 | 37.8, 37.6 |
-| sf_cold | 717 | -109 | 0 | 2 | 392 | 392 | 150 | 241.8 | 169 | 36.9, 36.8 |
-| fs_hot | 1045 | -148 | 0 | 2 | 356 | 356 | 170 | 186.3 | 155 | 38.9, 38.7 |
+| tt | 1046 | -108 | 0 | 2 | 288 | 288 | 130 | 157.6 | 124 | 37.6, 37.6 |
+| ss_cold | 790 | -122 | 0 | 2 | 464 | 464 | 195 | 269.0 | 197 | 38.2, 38.2 |
+| ff_hot | 1340 | -62 | 0 | 2 | 249 | 249 | 105 | 144.2 | 98 | 37.8, 37.7 |
+| sf_cold | 731 | -102 | 0 | 2 | 401 | 401 | 155 | 246.7 | 170 | 36.9, 36.9 |
+| fs_hot | 1087 | -111 | 0 | 2 | 388 | 388 | 210 | 178.3 | 155 | 38.9, 39.0 |
 
-Code 0 reads wrong at every corner, 70 ps (ff_hot) to 148 ps (fs_hot) ahead of the latest crossing, and code 1 reads right at every corner, so the search picks code 2 everywhere, which the `recorded_code` row holds. The step is monotonic from code 1 up. The default code 2's guard runs from 143.8 ps (ff_hot) to 265.4 ps (ss_cold), a spread of 121.6 ps against the plan's 150 ps, and holds the 136 ps target at every corner. `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 0.99 to 1.00 times the data bitline's capacitance (`replica_load_ratio`), and the data bitline couples 0.29 fF to WBL and 0.68 fF to WBLB in the drawn column (`rbl_to_wbl_ff`, `rbl_to_wblb_ff`), against 2.18 and 3.03 fF before the shields.
+Code 0 reads wrong at every corner, 62 ps (ff_hot) to 122 ps (ss_cold) ahead of the latest crossing, and code 1 reads right at every corner, so the search picks code 2 everywhere, which the `recorded_code` row holds. The step is monotonic from code 1 up. The default code 2's guard runs from 144.2 ps (ff_hot) to 269.0 ps (ss_cold), a spread of 124.8 ps against the plan's 150 ps, and holds the 136 ps target at every corner. `python3 scripts/trim_bench.py guards RUN_FOLDER/spec/trim CORNERS` prints the guard at each corner and its spread from a finished run. The replica's bitline carries 0.998 to 1.002 times the data bitline's capacitance (`replica_load_ratio`), and the data bitline couples 0.29 fF to WBL and 0.68 fF to WBLB in the drawn column (`rbl_to_wbl_ff`, `rbl_to_wblb_ff`), against 2.18 and 3.03 fF before the shields.
 
-A mismatch sample reads zeros at the code above its own, then ones and zeros at its own: the code recorded for ss_cold (2) in the ss_cold run, which every corner run's `recorded_code` row holds to its own search, and the default code 2 in the fs_hot run. The corner run at ss_cold and at fs_hot makes the same reads without mismatch and prints their latest crossing (`reference_crossing_ps`), and every sample prints its own (`latest_crossing_ps`). `python3 scripts/trim_bench.py deltas RUN_FOLDER/spec/trim ss_cold fs_hot` gives each sample's delta, the extra delay of its latest crossing, and the mean plus 3 sigma (sample standard deviation) at each corner:
+A mismatch sample reads zeros at the code above its own, then ones and zeros at its own: the code recorded for ss_cold (2) in the ss_cold run, which every corner run's `recorded_code` row holds to its own search, and the default code 2 in the fs_hot run. Each column is timed by its own sense stage, whose devices carry the sample's own draw. After the reads the same deck, on the same draws, ties every read bitline through 1 ohm to one source (1 Tohm during the reads) and sweeps it 120 mV either side of the spare stage's trip point in 10 mV steps, and a column's trip point is its bitline's level where its own sense_out crosses mid-supply (Design failures, section Own trip points by a DC sweep of the whole read deck). The sample's margin and its latest crossing are taken against those; it also prints the lowest and highest of its columns' trip points (`own_trip_low_mv`, `own_trip_high_mv`) and the margin that the spare stage's trip point, with a draw of its own, would have given (`spare_trip_margin_ps`). The corner run at ss_cold and at fs_hot makes the same reads without mismatch, timed the same way, and prints their latest crossing (`reference_crossing_ps`), and every sample prints its own (`latest_crossing_ps`). `python3 scripts/trim_bench.py deltas RUN_FOLDER/spec/trim ss_cold fs_hot` gives each sample's delta, the extra delay of its latest crossing, and the mean plus 3 sigma (sample standard deviation) at each corner:
 
-| corner | samples | delta (ps) | mean (ps) | sigma (ps) | mean plus 3 sigma (ps) | margins (ps) | run |
-|---|---|---|---|---|---|---|---|
-| ss_cold | 20 | -14.1 to +74.9 | 20.9 | 25.1 | 96.3 | 400 to 459 | CI |
-| fs_hot | 10 | -9.2 to +40.5 | 10.7 | 15.9 | 58.3 | 320 to 350 | CI |
+| corner | samples | delta (ps) | mean (ps) | sigma (ps) | mean plus 3 sigma (ps) | margins (ps) | columns' own trip points (mV) | run |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 20 | -16.7 to +78.5 | 17.1 | 26.4 | 96.2 | 409 to 492 | 767.5 to 818.7, 18.8 to 47.1 apart within a sample | CI |
+| fs_hot | 10 | -9.9 to +40.6 | 9.1 | 17.7 | 62.3 | 343 to 400 | 1069.6 to 1108.7, 13.5 to 31.2 apart within a sample | CI |
 
-The `default_guard` row holds 136 ps, the mean plus 3 sigma of the ss_cold samples at the 0.55/0.60 stack (135.3 ps rounded up, from the clean-clone CI run of cf99e5a), which is above every figure from the 0.65/0.40 stack. The stronger stack cut delta's target less than it raised the current: 123.5 ps from 20 ss_cold samples in a `signoff sim` run before the decoder and stage 0 changed, and 96.3 ps from the CI run's 20; their draws differ, since devices added ahead of the data columns in the netlist move the columns' draws. Twenty draws fix sigma to about 16 %. Every fs_hot sample reads right at the default code.
+Against the spare stage's trip point the same reads would have given margins from 21.1 ps lower to 14.9 ps higher at ss_cold, and from 8.3 ps lower to 15.0 ps higher at fs_hot: the error that timing each column by its own sense stage takes out.
+
+The `default_guard` row holds 136 ps, the mean plus 3 sigma of the ss_cold samples at the 0.55/0.60 stack (135.3 ps rounded up, from the clean-clone CI run of cf99e5a), which is above every figure from the 0.65/0.40 stack. The stronger stack cut delta's target less than it raised the current: 123.5 ps from 20 ss_cold samples in a `signoff sim` run before the decoder and stage 0 changed, 96.3 ps from the 20 of the clean-clone CI run of b232642 against the spare stage's trip point, and 96.2 ps from the 20 above, timed by each column's own sense stage; their draws differ, since devices added ahead of the data columns in the netlist move the columns' draws. Twenty draws fix sigma to about 16 %. Every fs_hot sample reads right at the default code.
 
 `make trim-compare` compared the full deck (16 whole extracted columns) with the reduced one at tt and ss_cold at the old step and default code on 2026-12-24: the same first failing code and chosen code, and margins within 6.0 ps. It has not been rerun at the new tolerance.
 
 ### Time step
 
-`make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at a quarter of their time steps (trim deck 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1 with device bypass) and compares every time figure that they print with the bench at its own step. Its quarter-step runs were made on 2026-12-25 on the tree of fe89c3c (`python3 scripts/step_check.py quarter`), whose trim and macro benches are those of b232642, and compared with the clean-clone CI run of b232642 (`python3 scripts/step_check.py compare`): 82 time figures agree within 2.7 ps (sae to the read precharge at ss_cold, 1579.9 against 1582.6 ps), and every code, pass and error count is the same. Read access at quarter step is 1.9586, 3.1093 and 2.4693 ns at tt, ss_cold and fs_hot, and the guard at code 2 is 157.4, 264.6 and 186.4 ps. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made. The same comparison on the tree of b2636b5, with the 0.55/0.60 stack and code 4, gave 82 figures within 3.1 ps, and on the tree of 466b7df 78 figures within 3.7 ps.
+`make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at a quarter of their time steps (trim deck 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1 with device bypass) and compares every time figure that they print with the bench at its own step. Its quarter-step runs were made on 2026-12-26 on the tree of 7ea5ae1 (`python3 scripts/step_check.py quarter build/step_check 6`), whose trim and macro benches are those of a0a0ea0, and compared with the clean-clone CI run of a0a0ea0 (`python3 scripts/step_check.py compare`): 82 time figures agree within 3.3 ps (read access at ss_cold, 3105.5 against 3108.8 ps), and every code, pass and error count is the same. Read access at quarter step is 1.9590, 3.1088 and 2.4659 ns at tt, ss_cold and fs_hot, and the guard at code 2 is 157.6, 267.2 and 178.2 ps. The quarter-step runs time the reference reads at ss_cold and fs_hot by each column's own sense stage, but no mismatch sample has been run at a quarter step. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made. The same comparison on the tree of fe89c3c, before the sense stage's fingers, gave 82 figures within 2.7 ps, on the tree of b2636b5, with the 0.55/0.60 stack and code 4, 82 figures within 3.1 ps, and on the tree of 466b7df 78 figures within 3.7 ps.
 
 The read decks and the macro deck also run with device bypass, which ngspice leaves off: a device whose voltages have not moved is not evaluated again. On the same deck without it, the model's port deck at tt moved every edge by 2 ps or less, and the macro at fs_hot every printed time by 1 ps or less (read access 2.8470 against 2.8466 ns, the clean-clone CI run of c9f6146). Every read deck starts the dummy register of the read timing low, through its slave latch, since the operating point left it in either state on the smallest difference, and bypass alone flipped it in the model's read deck, moving every sae there by about 40 ps. Started in each state, the sample reads at code 4 without mismatch gave margins within 1 ps of each other at all five corners, while the latest crossing moved by 22 ps (ff_hot) to 85 ps (ss_cold), so the register's phase moves absolute times but not the margins. Low puts each read of ones at the later phase.
 
@@ -101,7 +103,7 @@ The drawn column is 4.60 um wide and 70.91 um tall (326.2 um2, from LVS). The bi
 
 ![Drawn column](doc/column_layout.png)
 
-The crossings outside the sign-off corners are in `doc/crossings.md` (`make crossings`). Every row held at all seven.
+The crossings outside the sign-off corners are in `doc/crossings.md` (`make crossings`). Every row held at all seven in its run of 2026-12-24, which has not been repeated on the later read path.
 
 ## Use
 
@@ -150,8 +152,8 @@ The read path's figures come from a truncation-error tolerance of 1 in the trim 
 |---|---|---|---|---|
 | macro (extracted column, 52 cycles, trtol 1 with a 100 ps cap, device bypass) | 5 | 35 (fs_hot), 39 to 48 in CI | 31.6 to 37.4 | 174 |
 | trim, corner run (search, m_f bisection, capacitances; at ss_cold and fs_hot also the samples' reads without mismatch) | 5 | 7.0 (ss_cold) | 5.5 to 7.0 | 31 |
-| trim, mismatch sample at ss_cold (three reads with its draw, at the recorded code) | 20 | 3.7 | 1.3 | 26 |
-| trim, mismatch sample at fs_hot (the same, at the default code) | 10 | 3.0 | 1.1 | 11 |
+| trim, mismatch sample at ss_cold (three reads with its draw, at the recorded code; since a0a0ea0 then its columns' own trip points) | 20 | 3.7 | 1.3; 1.3 to 2.1 wall in the CI run of a0a0ea0 | 26; about 34 since a0a0ea0 |
+| trim, mismatch sample at fs_hot (the same, at the default code) | 10 | 3.0 | 1.1; 1.2 to 1.4 wall in the CI run of a0a0ea0 | 11; about 13 since a0a0ea0 |
 | trim_change (register sweep, then a constant-code and a changing run of four reads) | 2 | 4.3 (tt) | 3.7 to 3.8 | 8 |
 | model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 3.5 (ff_hot, in CI) | 2.1 to 2.5 | 11 |
 | snm, write_margin, standby, column configuration, flow, bist | 604 | | | 11 |
@@ -169,5 +171,9 @@ The clean-clone `.ci/run` of f9c10b3, which differs from cf99e5a only in comment
 The clean-clone `.ci/run` of 96afe56 (2026-12-25 from 19:28 UTC, empty HOME), the first with the 0.65/0.40 stack and the larger row decoder, failed: the kernel's out-of-memory killer stopped the macro run at sf_cold (exit code -9, the kernel log names ngspice) while five macro runs and three trim runs shared the machine, so `func` and `read_access` had no value at sf_cold and linebuf gave SIGNOFF ERROR after 40 minutes of rows (2414 s). Every other row was met. ngspice holds about 0.8 MB for each transistor instance with the kit's models (1000 inv_1 took 1.35 GB), so the row decoder's larger cells, about 540 more transistors in a macro run and 270 in a trim run, took a macro run from 3.5 to 4.05 GB and a trim run from 1.7 to 1.96 GB. The Makefile's job count follows those figures and now gives signoff seven jobs on this machine. The run was stopped in its faults.
 
 The clean-clone `.ci/run` of b232642 (2026-12-25 from 20:19 UTC, empty HOME, seven jobs): pytest 210 passed, column SIGNOFF PASS, and linebuf's rows 20 of 20 met in 2565 s (42.8 minutes), with about 0.6 GB of memory available while five macro runs and two trim runs shared the machine. The faults took 828 s, with the two replica stack faults missed as listed, and linebuf ended SIGNOFF OPEN. The whole run passed in 56.8 minutes of wall time and 320 CPU minutes (`time`: 316 user, 5 system), inside the hour by 3.2 minutes.
+
+Each mismatch sample now also finds its columns' own trip points after its reads, by a DC sweep of the whole read deck in 25 steps, which took 6 to 31 s of a sample's wall time in the CI run of a0a0ea0 (the samples then took 1.3 to 2.1 minutes each at ss_cold and 1.2 to 1.4 at fs_hot), about 8 CPU minutes more in all.
+
+The clean-clone `.ci/run` of a0a0ea0 (2026-12-26 from 03:10 UTC, empty HOME, seven jobs, `git clone . ../ci-check && cd ../ci-check && HOME=$(mktemp -d) CI=true bash .ci/run`): pytest 215 passed, column SIGNOFF PASS, and linebuf's rows 20 of 20 met in 2436 s (40.6 minutes), paced by the macro runs of 30.5 to 35.3 minutes, with about 0.55 GB of memory available while five macro runs and two trim runs shared the machine. The faults took 785 s, with the two replica stack faults missed as listed, and linebuf ended SIGNOFF OPEN. The whole run passed (exit 0) in 54.0 minutes of wall time and 305 CPU minutes (`time`: 300.5 user, 4.5 system), inside the hour by 6 minutes.
 
 Memory is the peak resident size of one ngspice run: 4.05 GB for a macro run and 1.96 GB for a trim search since the row decoder grew (3.5 GB and 1.6 to 1.7 GB before, from `/usr/bin/time -v` on `signoff sim`), 0.9 GB for the model's port deck, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.

@@ -2,7 +2,7 @@
 
 lark-linebuf is a 16-word by 16-bit SRAM macro with one write port and one read port, built in SKY130 for the line buffer of an image sensor's pixel pipeline. It runs at 100 MHz from 1.62 to 1.98 V over -40 to 85 C. Each bit is an 8T cell, a 6T latch written differentially through two access devices, with a two-transistor read stack on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A word is one row, so a write always writes all 16 cells of its row and no cell is ever half-selected. The registers and timing logic are sky130_fd_sc_hd cells.
 
-Every figure below names its source: the extracted column (the column drawn in Magic, extracted with capacitance only, inside the schematic of the rest of the macro), the schematic, or the model. Unless a figure says otherwise it comes from the clean-clone CI run of cf99e5a (2026-12-25), which ran `signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`; the cell margins, standby and area are from the clean-clone CI run of cce43ad, and did not change. The trim and macro decks run at a truncation-error tolerance of 1 with device bypass, and agree within 3.1 ps with runs at a quarter of their steps (README, section Time step).
+Every figure below names its source: the extracted column (the column drawn in Magic, extracted with capacitance only, inside the schematic of the rest of the macro), the schematic, or the model. Unless a figure says otherwise it comes from the clean-clone CI run of a0a0ea0 (2026-12-26), which ran `signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`; the cell margins' means and sigmas are from the clean-clone CI run of cce43ad, and the run of a0a0ea0 gave the same mean minus 3 sigma. The trim and macro decks run at a truncation-error tolerance of 1 with device bypass, and agree within 3.3 ps with runs at a quarter of their steps (README, section Time step).
 
 ## Ports
 
@@ -48,7 +48,7 @@ rdata changes only after sae and holds until the next read's sae, also through c
 
 ### Trim code
 
-trim[2:0] sets the delay from the replica's crossing to sae. Code 0 fires sae from the replica wordline without waiting for the replica bitline, so it reads wrong at every corner. Each higher code adds one delay stage after the replica's crossing. The default code 2 is the lowest whose guard over m_f holds what mismatch asks for at every corner: 143.8 ps or more against 136 ps (Sense margin and trim codes). Code 1 also reads right at every corner without mismatch.
+trim[2:0] sets the delay from the replica's crossing to sae. Code 0 fires sae from the replica wordline without waiting for the replica bitline, so it reads wrong at every corner. Each higher code adds one delay stage after the replica's crossing. The default code 2 is the lowest whose guard over m_f holds what mismatch asks for at every corner: 144.2 ps or more against 136 ps (Sense margin and trim codes). Code 1 also reads right at every corner without mismatch.
 
 The trim pins are registered at the rising clock edge by three flip-flops in the read timing, and a read uses the code registered at its own edge. A change of the pins at any other time reaches only the next read, so the host can reload the code, and the tester can switch test_mode, while a read is in flight. A change inside the setup and hold window gives the next read an undefined code, which can mix old and new bits (a change from 3 to 4 can be taken as 0).
 
@@ -74,17 +74,17 @@ With test_mode high, test_trim overrides trim and the March C- controller drives
 
 ## Timing
 
-The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. Every sense latch starts at the inverse of the first word read, so every bit of that read changes. The source is the extracted column at the default code 2, macro bench, from the clean-clone CI run of b232642.
+The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. Every sense latch starts at the inverse of the first word read, so every bit of that read changes. The source is the extracted column at the default code 2, macro bench.
 
 | corner | process | vdd (V) | temp (C) | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | limit (ns) |
 |---|---|---|---|---|---|---|---|---|
 | tt | tt | 1.80 | 27 | 0.67 | 0.99 | 1.67 | 1.959 | 4.0 |
-| ss_cold | ss, res and cap high | 1.62 | -40 | 1.10 | 1.61 | 2.61 | 3.109 | 4.0 |
-| ff_hot | ff, res and cap low | 1.98 | 85 | 0.51 | 0.77 | 1.30 | 1.499 | 4.0 |
-| sf_cold | sf | 1.62 | -40 | 0.95 | 1.40 | 2.24 | 2.654 | 4.0 |
-| fs_hot | fs | 1.62 | 85 | 0.81 | 1.22 | 2.10 | 2.470 | 4.0 |
+| ss_cold | ss, res and cap high | 1.62 | -40 | 1.10 | 1.61 | 2.60 | 3.105 | 4.0 |
+| ff_hot | ff, res and cap low | 1.98 | 85 | 0.51 | 0.77 | 1.30 | 1.502 | 4.0 |
+| sf_cold | sf | 1.62 | -40 | 0.95 | 1.40 | 2.24 | 2.656 | 4.0 |
+| fs_hot | fs | 1.62 | 85 | 0.81 | 1.22 | 2.10 | 2.464 | 4.0 |
 
-The worst read access is 3.109 ns at ss_cold, 0.89 ns inside the limit. At tt it is 1.959 ns, inside the specification's stretch figure of 2.5 ns. The plot below is from the clean-clone CI run of c6be2f6 at the old default code 3, stack and step, and has not been drawn again.
+The worst read access is 3.105 ns at ss_cold, 0.89 ns inside the limit. At tt it is 1.959 ns, inside the specification's stretch figure of 2.5 ns. The plot below is drawn from the same run (`make datasheet-plots`).
 
 ![Read access by corner](read_access.png)
 
@@ -96,11 +96,11 @@ The macro runs printed design figures that have no limit of their own, each the 
 |---|---|---|
 | peak voltage on an unselected wordline, from the second cycle on | 19.0 mV | ff_hot |
 | lowest voltage on the write bitline that must stay high, while the wordline is up | 1.311 V | sf_cold |
-| far-end write wordline falling to the write precharge turning on | 173.6 ps | ff_hot |
-| sae rising to the read wordline falling | 532.8 ps | ff_hot |
-| sae rising to the read precharge turning on | 780.0 ps | ff_hot |
+| far-end write wordline falling to the write precharge turning on | 173.4 ps | ff_hot |
+| sae rising to the read wordline falling | 532.7 ps | ff_hot |
+| sae rising to the read precharge turning on | 780.1 ps | ff_hot |
 
-The read state latch has no reset, and rdata is undefined until the first read after power-up. Earlier macro runs at ss_cold saw the latch come up set and fire one read in the first cycle, which the replica cleared within the cycle (Design failures, section Read path after the predecoder copy was removed). In the clean-clone CI run of cce43ad no read enable, read wordline or sae rose in the first 30 ns at any corner.
+The read state latch has no reset, and rdata is undefined until the first read after power-up. Earlier macro runs at ss_cold saw the latch come up set and fire one read in the first cycle, which the replica cleared within the cycle (Design failures, section Read path after the predecoder copy was removed). In the clean-clone CI run of cce43ad no read enable, read wordline or sae rose in the first 30 ns at any corner; the run of a0a0ea0 was not looked at for it.
 
 ## Power and standby
 
@@ -108,13 +108,13 @@ Power is the macro's own supply averaged over the 16 cycles of the pattern that 
 
 | corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| power (mW) | 0.94 | 0.73 | 1.22 | 0.72 | 0.78 |
+| power (mW) | 1.01 | 0.79 | 1.30 | 0.77 | 0.84 |
 
-The array standby current is 0.0135 uA at ff_hot (1.98 V, 85 C) against a limit of 2.0 uA, from the schematic (standby bench, clean-clone CI run of cce43ad). It counts the 256 cells' supply and everything that the precharge cells feed into the bitlines, with the wordlines low and the bitlines precharged. That includes the leakage of the 16 off write drivers (0.0020 uA), so it is an upper bound. The sense cells and wordline drivers draw 3.34 uA more in the same run. The decoders' other gates and the port timing are not in the standby bench, so no standby figure for the whole macro is given.
+The array standby current is 0.0140 uA at ff_hot (1.98 V, 85 C) against a limit of 2.0 uA, from the schematic (standby bench). It counts the 256 cells' supply and everything that the precharge cells feed into the bitlines, with the wordlines low and the bitlines precharged. That includes the leakage of the 16 off write drivers (0.0020 uA), so it is an upper bound. The sense cells and wordline drivers draw 4.82 uA more in the same run. The decoders' other gates and the port timing are not in the standby bench, so no standby figure for the whole macro is given.
 
 ## Cell margins
 
-The snm and write_margin benches run one schematic bitcell at 1.62 V, with 30 fixed-seed mismatch samples at each of the five corners at both -40 C and 85 C. Write margin is the highest write-bitline voltage that still writes. The table gives the worst corner of each figure (clean-clone CI run of cce43ad).
+The snm and write_margin benches run one schematic bitcell at 1.62 V, with 30 fixed-seed mismatch samples at each of the five corners at both -40 C and 85 C. Write margin is the highest write-bitline voltage that still writes. The table gives the worst corner of each figure (clean-clone CI run of cce43ad; the run of a0a0ea0 gave 454.1 mV for both SNMs and 466.2 mV for the write margin, at the same corners).
 
 | figure | worst corner | mean (mV) | sigma (mV) | mean minus 3 sigma (mV) | limit (mV) |
 |---|---|---|---|---|---|
@@ -130,23 +130,23 @@ The snm bench also prints the SNM with the write wordline high and both write bi
 
 ## Sense margin and trim codes
 
-The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The guard is the margin at the default code less m_f. Every read starts with the dummy register of the read timing low, so each read of ones comes at the later of its two phases, and the margin is the same at either phase within 1 ps. The replica's twelve load stacks keep their gates at vss, like unselected rows. The source is the extracted column, trim bench. The limit is 150 ps at the code that the search chooses.
+The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The guard is the margin at the default code less m_f. Every read starts with the dummy register of the read timing low, so each read of ones comes at the later of its two phases, and the margin is the same at either phase within 1 ps. The replica's twelve load stacks keep their gates at vss, like unselected rows. The trip point is a spare sense stage's, drawn as the column's, swept in a deck of its own. The source is the extracted column, trim bench. The limit is 150 ps at the code that the search chooses.
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 2 (ps) | m_f (ps) | guard at code 2 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1016 | -124 | 0 | 2 | 273 | 273 | 115 | 158 |
-| ss_cold | 769 | -135 | 0 | 2 | 450 | 450 | 185 | 265 |
-| ff_hot | 1322 | -70 | 0 | 2 | 239 | 239 | 95 | 144 |
-| sf_cold | 717 | -109 | 0 | 2 | 392 | 392 | 150 | 242 |
-| fs_hot | 1045 | -148 | 0 | 2 | 356 | 356 | 170 | 186 |
+| tt | 1046 | -108 | 0 | 2 | 288 | 288 | 130 | 158 |
+| ss_cold | 790 | -122 | 0 | 2 | 464 | 464 | 195 | 269 |
+| ff_hot | 1340 | -62 | 0 | 2 | 249 | 249 | 105 | 144 |
+| sf_cold | 731 | -102 | 0 | 2 | 401 | 401 | 155 | 247 |
+| fs_hot | 1087 | -111 | 0 | 2 | 388 | 388 | 210 | 178 |
 
 ![Sense margin by trim code](sense_margin.png)
 
-The table is from the clean-clone CI run of b232642. The plot is from the clean-clone CI run of c6be2f6, with the old stack and step, and has not been drawn again; at that step every margin read 20 to 55 ps high.
+The plot is drawn from the same run (`make datasheet-plots`).
 
-In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 2, and their margins lie between 400 and 459 ps. delta, the extra delay of a sample's latest crossing over the same reads without mismatch, has a mean of 20.9 ps and a sigma of 25.1 ps (mean plus 3 sigma 96.3 ps). Ten samples at fs_hot, read at the default code 2, all read right, with margins of 320 to 350 ps (delta mean 10.7 ps, sigma 15.9 ps).
+In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 2, and their margins lie between 409 and 492 ps. Each column is timed by its own sense stage: after the reads the same deck, on the sample's draws, sweeps every read bitline and takes each column's trip point where its own sense stage switches (767.5 to 818.7 mV over the 20 samples). delta, the extra delay of a sample's latest crossing over the same reads without mismatch, has a mean of 17.1 ps and a sigma of 26.4 ps (mean plus 3 sigma 96.2 ps). Ten samples at fs_hot, read at the default code 2, all read right, with margins of 343 to 400 ps (delta mean 9.1 ps, sigma 17.7 ps).
 
-Code 0 reads wrong at every corner, and code 1 reads right at every corner without mismatch. The default code 2's guard over m_f, 143.8 ps or more, holds the 136 ps that the `default_guard` row keeps from the earlier stack's samples, at every corner; the guard spreads over the corners by 121.6 ps. A trimmed part gets one guard step above its last pass.
+Code 0 reads wrong at every corner, and code 1 reads right at every corner without mismatch. The default code 2's guard over m_f, 144.2 ps or more, holds the 136 ps that the `default_guard` row keeps from the earlier stack's samples, at every corner; the guard spreads over the corners by 124.8 ps. A trimmed part gets one guard step above its last pass.
 
 ## Model
 
@@ -154,13 +154,13 @@ The real-number model (model/linebuf.sv) times a read as the sum of its steps: c
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 1.925 | 1.937 | 0.64 % |
-| ss_cold | 3.023 | 3.070 | 1.54 % |
-| ff_hot | 1.480 | 1.482 | 0.11 % |
-| sf_cold | 2.559 | 2.623 | 2.51 % |
-| fs_hot | 2.432 | 2.438 | 0.26 % |
+| tt | 1.924 | 1.937 | 0.69 % |
+| ss_cold | 3.021 | 3.069 | 1.57 % |
+| ff_hot | 1.483 | 1.485 | 0.13 % |
+| sf_cold | 2.562 | 2.626 | 2.48 % |
+| fs_hot | 2.428 | 2.433 | 0.20 % |
 
-The figures are from the model bench in the clean-clone CI run of b232642. The model fits sae's line over codes 6, 4, 3 and 1 and times code 0 on its own, each read at both phases of the dummy register after a warm-up read. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
+The figures are from the model bench. The model fits sae's line over codes 6, 4, 3 and 1 and times code 0 on its own, each read at both phases of the dummy register after a warm-up read. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
 
 ### Corner files and records
 
