@@ -287,7 +287,8 @@ def deck(header, netlist, reads, kind="reduced", extra_saved=(), own_trips=None)
 # sweeps TRIP_WINDOW either side of the spare stage's trip point. A column's trip point is its bitline's level where
 # its sense_out crosses mid-supply, as the spare stage's is. Each point of the sweep solves the whole deck (0.7 s at
 # ss_cold), so the step is coarse: on a 10 mV grid the interpolated trip points of one ss_cold sample lay within
-# 0.02 mV of a 1 mV grid's, and the 16 columns spread over 20 mV.
+# 0.02 mV of a 1 mV grid's. In the 20 ss_cold samples of the clean-clone CI run of a0a0ea0 a sample's 16 columns lay
+# 18.8 to 47.1 mV apart, within 29 mV of the trip point without mismatch and 44 mV of the sweep's centre.
 TRIP_OPEN, TRIP_CLOSED = 1e12, 1.0
 TRIP_SWEEP_STEP = 10e-3
 TRIP_WINDOW = 120e-3
