@@ -216,10 +216,10 @@ def toggle_start(text):
     return f".ic v(xread.toggle)=0 v(xread.xreg_toggle.{same})=0 v(xread.xreg_toggle.{inverted})={{vdd}}"
 
 
-def transient(saved, stop, data, step=STEP, after=()):
+def transient(saved, stop, data, step=STEP, after=(), kept=()):
     """The time-step options, the saved nodes and the control block of a read deck, with the control lines of after
-    once the transient is written out."""
-    return ["", f".option trtol={TRUNCATION_TOLERANCE:g} bypass={BYPASS}", ".save " + " ".join(saved), ".control",
+    once the transient is written out. kept are saved for after's analyses but not written with the transient."""
+    return ["", f".option trtol={TRUNCATION_TOLERANCE:g} bypass={BYPASS}", ".save " + " ".join([*saved, *kept]), ".control",
             "set wr_singlescale", "set wr_vecnames", f"tran {step * 1e12:g}p {stop * 1e9:g}n",
             f"wrdata {data} " + " ".join(saved), *after, ".endc", ".end", ""]
 
@@ -269,12 +269,12 @@ def deck(header, netlist, reads, kind="reduced", extra_saved=(), own_trips=None)
 
     saved = ["v(sae)", *extra_saved]
     saved += [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(xcolumn{bit}.rbl)" for bit in range(BITS)]
-    after = []
+    after, kept = [], []
     if own_trips is not None:
         probe, after = own_trip_lines(*own_trips)
         lines += ["", "* OWN SENSE TRIP POINTS, OPEN DURING THE READS"] + probe
-        saved += [f"v(xcolumn{bit}.sense_out)" for bit in range(BITS)]
-    lines += transient(saved, stop, "trim.dat", after=after)
+        kept = [f"v(xcolumn{bit}.sense_out)" for bit in range(BITS)]
+    lines += transient(saved, stop, "trim.dat", after=after, kept=kept)
     return "\n".join(lines)
 
 
@@ -307,11 +307,7 @@ def own_trip_lines(vdd, centre):
 
 def own_trips_from(output, vdd):
     """Each column's own trip point, in volts, as the deck of own_trip_lines printed it."""
-    trips = [printed(output, f"own_trip{bit}") for bit in range(BITS)]
-    outside = [bit for bit, value in enumerate(trips) if not 0 < value < vdd]
-    if outside:
-        raise BenchError(f"the own trip point of column {outside[0]} lies outside the supply")
-    return trips
+    return [trip_from(output, vdd, f"own_trip{bit}", f"the own trip point of column {bit}") for bit in range(BITS)]
 
 
 def simulate(folder, name, text):
@@ -336,10 +332,11 @@ def trip_deck(header, netlist, vdd):
                       f"meas dc trip_point find v(trip_in) when v(trip_out)={vdd / 2:.6g}", ".endc", ".end", ""])
 
 
-def trip_from(output, vdd):
-    value = printed(output, "trip_point")
+def trip_from(output, vdd, name="trip_point", what="the sense trip point"):
+    """The trip point that a sweep printed as name, which must lie inside the supply."""
+    value = printed(output, name)
     if not 0 < value < vdd:
-        raise BenchError(f"the sense trip point {value:.4g} V lies outside the supply")
+        raise BenchError(f"{what} lies outside the supply ({value:.4g} V)")
     return value
 
 

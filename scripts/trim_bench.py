@@ -348,18 +348,20 @@ def corner_run(folder, header, netlist, vdd, corner, kind):
 
 def sample_reads(folder, header, netlist, vdd, spare, code, kind, name):
     """The reads of a mismatch sample at code, each column timed by its own sense stage, whose trip point is sought
-    around the spare stage's (spare): that code's figures, with the wrong bits of every read in all_errors and the
-    columns' own trip points in own_trips."""
+    around the spare stage's (spare): that code's figures, with the wrong bits of every read in all_errors, the
+    columns' own trip points in own_trips and the margin against the spare stage's trip point in spare_margin."""
     reads = sample_schedule(code)
     output = simulate(folder, name, deck(header, netlist, reads, kind, own_trips=(vdd, spare)))
     trips = own_trips_from(output, vdd)
-    found = measure(waves.read(folder / "trim.dat"), reads, vdd, None, trips)
+    wave = waves.read(folder / "trim.dat")
+    found = measure(wave, reads, vdd, None, trips)
     found[code]["all_errors"] = sum(each["errors"] for each in found.values())
     found[code]["own_trips"] = trips
+    found[code]["spare_margin"] = measure(wave, reads, vdd, spare)[code]["margin"]
     return found[code]
 
 
-def print_own_trips(found, spare, spare_found):
+def print_own_trips(found, spare):
     """The spread of the columns' own trip points and the latest column's, then the spare sense stage's trip point,
     which carries a draw of its own, and the margin that the same reads give against it."""
     trips = found["own_trips"]
@@ -367,7 +369,7 @@ def print_own_trips(found, spare, spare_found):
     print(f"own_trip_high_mv = {max(trips) * 1e3:.6g}")
     print(f"last_column_trip_mv = {trips[found['last_column']] * 1e3:.6g}")
     print(f"spare_trip_mv = {spare * 1e3:.6g}")
-    print(f"spare_trip_margin_ps = {spare_found['margin'] * 1e12:.6g}")
+    print(f"spare_trip_margin_ps = {found['spare_margin'] * 1e12:.6g}")
 
 
 def sample_run(folder, header, netlist, vdd, corner, kind):
@@ -382,7 +384,7 @@ def sample_run(folder, header, netlist, vdd, corner, kind):
     chosen = sample_reads(folder, header, netlist, vdd, spare, code, kind, "sample")
     print(f"latest_crossing_ps = {chosen['latest'] * 1e12:.6g}")
     print(f"last_column = {chosen['last_column']}")
-    print_own_trips(chosen, spare, measure(waves.read(folder / "trim.dat"), sample_schedule(code), vdd, spare)[code])
+    print_own_trips(chosen, spare)
     if corner in SEARCHED_SAMPLES:
         print(f"trim_code = {code}")
         if chosen["errors"]:
