@@ -93,7 +93,7 @@ The `default_guard` row holds 136 ps, the mean plus 3 sigma of the ss_cold sampl
 
 ### Time step
 
-`make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at a quarter of their time steps (trim deck 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1 with device bypass) and compares every time figure that they print with the bench at its own step. Its quarter-step runs were made on 2026-12-26 on the tree of 7ea5ae1 (`python3 scripts/step_check.py quarter build/step_check 6`), whose trim and macro benches are those of a0a0ea0, and compared with the clean-clone CI run of a0a0ea0 (`python3 scripts/step_check.py compare`): 82 time figures agree within 3.3 ps (read access at ss_cold, 3105.5 against 3108.8 ps), and every code, pass and error count is the same. Read access at quarter step is 1.9590, 3.1088 and 2.4659 ns at tt, ss_cold and fs_hot, and the guard at code 2 is 157.6, 267.2 and 178.2 ps. The quarter-step runs time the reference reads at ss_cold and fs_hot by each column's own sense stage, but no mismatch sample has been run at a quarter step. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made. The same comparison on the tree of fe89c3c, before the sense stage's fingers, gave 82 figures within 2.7 ps, on the tree of b2636b5, with the 0.55/0.60 stack and code 4, 82 figures within 3.1 ps, and on the tree of 466b7df 78 figures within 3.7 ps.
+`make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at a quarter of their time steps (trim deck 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1 with device bypass) and compares every time figure that they print with the bench at its own step. Its quarter-step runs were made on 2026-12-26 on the tree of 7ea5ae1 (`python3 scripts/step_check.py quarter build/step_check 6`), whose trim and macro benches are those of a0a0ea0, and compared with the clean-clone CI run of a0a0ea0 (`python3 scripts/step_check.py compare`): 82 time figures agree within 3.3 ps (read access at ss_cold, 3105.5 against 3108.8 ps), and every code, pass and error count is the same; against the clean-clone CI run of 85b0f5f the comparison printed the same 82 lines. Read access at quarter step is 1.9590, 3.1088 and 2.4659 ns at tt, ss_cold and fs_hot, and the guard at code 2 is 157.6, 267.2 and 178.2 ps. The quarter-step runs time the reference reads at ss_cold and fs_hot by each column's own sense stage, but no mismatch sample has been run at a quarter step. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made. The same comparison on the tree of fe89c3c, before the sense stage's fingers, gave 82 figures within 2.7 ps, on the tree of b2636b5, with the 0.55/0.60 stack and code 4, 82 figures within 3.1 ps, and on the tree of 466b7df 78 figures within 3.7 ps.
 
 The read decks and the macro deck also run with device bypass, which ngspice leaves off: a device whose voltages have not moved is not evaluated again. On the same deck without it, the model's port deck at tt moved every edge by 2 ps or less, and the macro at fs_hot every printed time by 1 ps or less (read access 2.8470 against 2.8466 ns, the clean-clone CI run of c9f6146). Every read deck starts the dummy register of the read timing low, through its slave latch, since the operating point left it in either state on the smallest difference, and bypass alone flipped it in the model's read deck, moving every sae there by about 40 ps. Started in each state, the sample reads at code 4 without mismatch gave margins within 1 ps of each other at all five corners, while the latest crossing moved by 22 ps (ff_hot) to 85 ps (ss_cold), so the register's phase moves absolute times but not the margins. Low puts each read of ones at the later phase.
 
@@ -158,7 +158,7 @@ The read path's figures come from a truncation-error tolerance of 1 in the trim 
 | model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 3.5 (ff_hot, in CI) | 2.1 to 2.5 | 11 |
 | snm, write_margin, standby, column configuration, flow, bist | 604 | | | 11 |
 | faults: standby, March order, eight and sixteen replica stacks (the model bench at five corners each), trim bit 2 past its register (trim_change at two corners) | 14 | | | 30 |
-| total | | about 420 | | 301 (measured) |
+| total | | about 420 | | 301 (measured, cf99e5a); 305 (a0a0ea0) and 346 (85b0f5f), measured |
 
 Four changes pay for it. Device bypass, which ngspice leaves off, skips a device's evaluation while its voltages stay put, and saves 17 % of a macro run and 18 to 28 % of a read deck, with every printed time of the macro at fs_hot within 1 ps. A mismatch sample no longer repeats its reads without mismatch, since the corner run makes that reference once. The model's port deck reads four codes at both phases of the dummy register rather than eight, after a warm-up read. And a mismatch sample reads at its corner's recorded code rather than repeating the search, as before. signoff gets eight jobs: only the five macro runs hold 3.5 GB and every other run 1.7 GB or less, so five macro runs and three others fit in the CI machine's memory. signoff divides its jobs among the faults, so each of the five faults gets one job and the two replica faults each run the model bench five times in a row, about 11 minutes after the rows end.
 
@@ -175,5 +175,7 @@ The clean-clone `.ci/run` of b232642 (2026-12-25 from 20:19 UTC, empty HOME, sev
 Each mismatch sample now also finds its columns' own trip points after its reads, by a DC sweep of the whole read deck in 25 steps, which took 6 to 31 s of a sample's wall time in the CI run of a0a0ea0 (the samples then took 1.3 to 2.1 minutes each at ss_cold and 1.2 to 1.4 at fs_hot), about 8 CPU minutes more in all.
 
 The clean-clone `.ci/run` of a0a0ea0 (2026-12-26 from 03:10 UTC, empty HOME, seven jobs, `git clone . ../ci-check && cd ../ci-check && HOME=$(mktemp -d) CI=true bash .ci/run`): pytest 215 passed, column SIGNOFF PASS, and linebuf's rows 20 of 20 met in 2436 s (40.6 minutes), paced by the macro runs of 30.5 to 35.3 minutes, with about 0.55 GB of memory available while five macro runs and two trim runs shared the machine. The faults took 785 s, with the two replica stack faults missed as listed, and linebuf ended SIGNOFF OPEN. The whole run passed (exit 0) in 54.0 minutes of wall time and 305 CPU minutes (`time`: 300.5 user, 4.5 system), inside the hour by 6 minutes.
+
+The clean-clone `.ci/run` of 85b0f5f (2026-12-26 from 04:16 UTC, `git clone . ../ci-check && cd ../ci-check && HOME=$(mktemp -d) bash .ci/run`), whose benches differ from a0a0ea0's only in reading a sample's wave once and not writing the columns' sense_out into trim.dat, gave every figure of a0a0ea0 to the printed digit and the same verdicts: pytest 215 passed, column SIGNOFF PASS, linebuf's rows 20 of 20 met in 2750 s (45.8 minutes, macro runs of 32.8 to 38.0 minutes), faults 959 s with the two listed replica misses, linebuf SIGNOFF OPEN. It passed (exit 0) but took 62.2 minutes of wall time and 346 CPU minutes (`time`: 340.7 user, 4.9 system), over the hour: the same simulations took 13 % more CPU time than in the run of a0a0ea0 two hours before on the same machine, with nothing else running. The whole run thus lies at 54 to 62 minutes, and `ci_time` stands in `signoff/pending` until it is brought well under the hour.
 
 Memory is the peak resident size of one ngspice run: 4.05 GB for a macro run and 1.96 GB for a trim search since the row decoder grew (3.5 GB and 1.6 to 1.7 GB before, from `/usr/bin/time -v` on `signoff sim`), 0.9 GB for the model's port deck, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.
