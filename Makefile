@@ -59,9 +59,9 @@ trim-compare: netlists layout
 	-TRIM_DECK=reduced signoff sim signoff/linebuf.toml trim --corner tt,ss_cold --samples 0 -j 2 --out build/trim_compare/reduced
 	$(PYTHON) scripts/trim_bench.py compare build/trim_compare/full/spec/trim build/trim_compare/reduced/spec/trim tt ss_cold
 
-# The trim and macro benches at their time step and at a quarter of it, at tt, ss_cold and fs_hot, outside CI.
-# Every time figure must agree within 10 ps and every decision exactly (scripts/step_check.py). The quarter-step
-# macro runs take over an hour each, and the target runs three jobs for each tree.
+# The trim, guard and macro benches at their time step and at a quarter of it, at tt, ss_cold, ff_hot and fs_hot,
+# outside CI. Every time figure must agree within 10 ps and every decision exactly (scripts/step_check.py). The
+# quarter-step macro runs take over an hour each, and the target runs three jobs for each tree.
 .PHONY: step-check
 step-check: netlists layout
 	$(PYTHON) scripts/step_check.py build/step_check 3
@@ -103,6 +103,11 @@ model-records: netlists layout
 	signoff sim signoff/linebuf.toml model trim --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 5 --out build/records
 	$(PYTHON) scripts/model_records.py corners build/records
 	$(PYTHON) scripts/model_records.py build/records build/model_records
+
+# The wire budget of the drawn core at ss_cold and ff_hot, from the kit's Liberty and sheet resistances (doc/wire_budget.md)
+.PHONY: wire-budget
+wire-budget:
+	$(PYTHON) scripts/wire_budget.py
 
 # Datasheet plots from a finished sign-off run, outside CI (needs matplotlib)
 .PHONY: datasheet-plots macro-area

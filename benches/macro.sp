@@ -6,6 +6,9 @@ lark-linebuf macro bench: checkerboard and inverse at 100 MHz, reads beside writ
 .include ../build/netlist/wbl_precharge.spice
 .include ../build/netlist/write_driver.spice
 .include ../spice/replica_column.spice
+.include ../spice/replica_timing.spice
+.include ../spice/predecoder.spice
+.include ../spice/row_driver.spice
 .include ../spice/row_decoder.spice
 .include ../spice/write_timing.spice
 .include ../spice/read_timing.spice
@@ -72,7 +75,7 @@ xtrip trip_in 0 trip_out trip_q vdd_bench 0 rbl_sense
 .save
 + v(xdut.xcolumn0.rbl) v(xdut.xcolumn1.rbl) v(xdut.xcolumn2.rbl) v(xdut.xcolumn3.rbl) v(xdut.xcolumn4.rbl) v(xdut.xcolumn5.rbl) v(xdut.xcolumn6.rbl) v(xdut.xcolumn7.rbl)
 + v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl)
-+ v(xdut.xread_decoder.a0_b) v(xdut.xread_decoder.a1_b) v(xdut.xread_decoder.a2_b) v(xdut.xread_decoder.a3_b)
++ v(xdut.xread_decoder.xpredecode.a0_b) v(xdut.xread_decoder.xpredecode.a1_b) v(xdut.xread_decoder.xpredecode.a2_b) v(xdut.xread_decoder.xpredecode.a3_b)
 + v(trip_in) v(trip_out)
 
 * TIME STEP
@@ -102,7 +105,7 @@ wrdata macro.dat i(vmacro)
 + v(xdut.xcolumn9.wblb) v(xdut.xcolumn10.wblb) v(xdut.xcolumn11.wblb) v(xdut.xcolumn12.wblb) v(xdut.xcolumn13.wblb) v(xdut.xcolumn14.wblb) v(xdut.xcolumn15.wblb)
 + v(xdut.xcolumn0.rbl) v(xdut.xcolumn1.rbl) v(xdut.xcolumn2.rbl) v(xdut.xcolumn3.rbl) v(xdut.xcolumn4.rbl) v(xdut.xcolumn5.rbl) v(xdut.xcolumn6.rbl) v(xdut.xcolumn7.rbl)
 + v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl)
-+ v(xdut.xread_decoder.a0_b) v(xdut.xread_decoder.a1_b) v(xdut.xread_decoder.a2_b) v(xdut.xread_decoder.a3_b)
++ v(xdut.xread_decoder.xpredecode.a0_b) v(xdut.xread_decoder.xpredecode.a1_b) v(xdut.xread_decoder.xpredecode.a2_b) v(xdut.xread_decoder.xpredecode.a3_b)
 + v(trip_in) v(trip_out)
 .endc
 .end

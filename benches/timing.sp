@@ -1,4 +1,6 @@
 lark-linebuf port timing and row decoders
+.include ../spice/predecoder.spice
+.include ../spice/row_driver.spice
 .include ../spice/row_decoder.spice
 .include ../spice/write_timing.spice
 .include ../spice/read_timing.spice
@@ -226,15 +228,15 @@ xsae_load_p sae sae_far_p vdd pmos_line cwire=1.5f wgate=3.36
 
 .control
 save clk wen_en wdrv wpre_b ren_en rpre_b rwl_rep_far sae vdd
-save wa0 wa1 wa2 wa3 xwdec.a0_b xwdec.a1_b xwdec.a2_b xwdec.a3_b
-save ra0 ra1 ra2 ra3 xrdec.a0_b xrdec.a1_b xrdec.a2_b xrdec.a3_b
+save wa0 wa1 wa2 wa3 xwdec.xpredecode.a0_b xwdec.xpredecode.a1_b xwdec.xpredecode.a2_b xwdec.xpredecode.a3_b
+save ra0 ra1 ra2 ra3 xrdec.xpredecode.a0_b xrdec.xpredecode.a1_b xrdec.xpredecode.a2_b xrdec.xpredecode.a3_b
 save d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 save db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15
 save wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 save rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 save wwl_far0 wwl_far1 wwl_far14 wwl_far15 wwl_far5 rwl_far0 rwl_far1 rwl_far14 rwl_far15 rwl_far5
-save xwdec.wl0_b xwdec.wl1_b xwdec.wl14_b xwdec.wl15_b xwdec.wl5_b
-save xrdec.wl0_b xrdec.wl1_b xrdec.wl14_b xrdec.wl15_b xrdec.wl5_b
+save xwdec.xrow0.wl_b xwdec.xrow1.wl_b xwdec.xrow14.wl_b xwdec.xrow15.wl_b xwdec.xrow5.wl_b
+save xrdec.xrow0.wl_b xrdec.xrow1.wl_b xrdec.xrow14.wl_b xrdec.xrow15.wl_b xrdec.xrow5.wl_b
 run
 
 let supply = v(vdd)[0]
@@ -298,7 +300,7 @@ foreach n 1 2 3 4 5 6 7
     meas tran t_wdrv_rise when v(wdrv)=$&mid rise=1 td=$&start > /dev/null
     meas tran t_wdrv_off when v(wdrv)=$&high fall=1 td=$&start > /dev/null
     meas tran t_wpre_on when v(wpre_b)=$&high fall=1 td=$&start > /dev/null
-    meas tran t_driver_in when v(xwdec.wl$write_row[$n]_b)=$&mid fall=1 td=$&start > /dev/null
+    meas tran t_driver_in when v(xwdec.xrow$write_row[$n].wl_b)=$&mid fall=1 td=$&start > /dev/null
     meas tran t_wl_rise when v(wwl_far$write_row[$n])=$&mid rise=1 td=$&start > /dev/null
     meas tran t_wl_fall when v(wwl_far$write_row[$n])=$&mid fall=1 td=$&start > /dev/null
     meas tran t_wl_low when v(wwl_far$write_row[$n])=$&low fall=1 td=$&start > /dev/null
@@ -315,7 +317,7 @@ foreach n 1 2 3 4 5 6 7
 
     * settled means past 10 % and 90 % of the swing
     let last = start
-    foreach net wa0 wa1 wa2 wa3 xwdec.a0_b xwdec.a1_b xwdec.a2_b xwdec.a3_b
+    foreach net wa0 wa1 wa2 wa3 xwdec.xpredecode.a0_b xwdec.xpredecode.a1_b xwdec.xpredecode.a2_b xwdec.xpredecode.a3_b
       meas tran v_top max v($net) from=$&start to=$&settled > /dev/null
       meas tran v_bottom min v($net) from=$&start to=$&settled > /dev/null
       if v_top - v_bottom > mid
@@ -378,7 +380,7 @@ foreach n 1 2 3 4 5 6 7
     meas tran t_rpre_off when v(rpre_b)=$&high rise=1 td=$&start > /dev/null
     meas tran t_rpre_fall when v(rpre_b)=$&mid fall=1 td=$&start > /dev/null
     meas tran t_rpre_on when v(rpre_b)=$&high fall=1 td=$&start > /dev/null
-    meas tran t_driver_in when v(xrdec.wl$read_row[$n]_b)=$&mid fall=1 td=$&start > /dev/null
+    meas tran t_driver_in when v(xrdec.xrow$read_row[$n].wl_b)=$&mid fall=1 td=$&start > /dev/null
     meas tran t_wl_start when v(rwl$read_row[$n])=$&low rise=1 td=$&start > /dev/null
     meas tran t_wl_rise when v(rwl_far$read_row[$n])=$&mid rise=1 td=$&start > /dev/null
     meas tran t_wl_end when v(rwl$read_row[$n])=$&high fall=1 td=$&start > /dev/null
@@ -398,7 +400,7 @@ foreach n 1 2 3 4 5 6 7
     let rpre_b_on_to_next_clk[k] = t_clk_next - t_rpre_fall
 
     let last = start
-    foreach net ra0 ra1 ra2 ra3 xrdec.a0_b xrdec.a1_b xrdec.a2_b xrdec.a3_b
+    foreach net ra0 ra1 ra2 ra3 xrdec.xpredecode.a0_b xrdec.xpredecode.a1_b xrdec.xpredecode.a2_b xrdec.xpredecode.a3_b
       meas tran v_top max v($net) from=$&start to=$&settled > /dev/null
       meas tran v_bottom min v($net) from=$&start to=$&settled > /dev/null
       if v_top - v_bottom > mid

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). A second round on the revised read path, CI budget and column layout added R14 to R17. A third round on the signed-off design and the plan beyond the specification added R18 to R30, the last found by simulation while R18 was checked. Fixes that later stages carry name their stage, and rows whose fix is not built yet say so and stand in the pending list. No limit was eased.
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). A second round on the revised read path, CI budget and column layout added R14 to R17. A third round on the signed-off design and the plan beyond the specification added R18 to R30, the last found by simulation while R18 was checked. A fourth round on the read path with a default code that holds at every corner, before the core's leaves are drawn, added R31 to R35. Fixes that later stages carry name their stage, and rows whose fix is not built yet say so and stand in the pending list. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,28 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - serious
      - The trim bench, which sets the default code, times reads alone, and every read deck starts the dummy register low, so each read of ones comes at the later of the register's two phases (the margin differs by 1 ps or less between them). The macro bench prints the sae lead of reads alone and beside a write, and how far a bitline that reads a zero beside a write stays above the trip point. The bitcell now draws a supply track in metal 2 between the read bitline and each write bitline, and the extracted coupling fell to 0.29 fF to WBL and 0.68 fF to WBLB, most of it outside the array. Reads beside a write now lead reads alone by -1.9 to +2.8 ps (clean-clone CI run of b232642), against 48 to 98 ps before.
      - rbl_to_wbl_ff and rbl_to_wblb_ff from the trim bench; sae_lead_alone_min_ps, sae_lead_beside_write_min_ps and rbl_high_headroom_min_mv from the macro bench at every corner
+   * - R31
+     - CI took 56.8 minutes on the CI machine and 60.7 on a 24.7 GB machine at six jobs, and runs spread by about a fifth. Five macro runs of 4.05 GB fill the memory, so stage 6's whole-extraction deck cannot overlap them and adds its length at the end.
+     - serious
+     - The README holds each stage's table of CPU minutes and peak memory for every run. The two replica faults, which ran the model bench at five corners in a row (11 to 16 minutes each), are aimed at the guard bench (1.4 to 1.6 minutes a corner). No row, corner, sample count or accuracy was given up. Less memory per macro-sized run is not built: ngspice holds a copy of every model bin for each kit MOSFET instance, and the macro's 5380 instances are the circuit.
+     - README, CI section (table and the clean-clone wall time of each stage); ci_time in the pending list while the run is over 50 minutes
+   * - R32
+     - The guard at ff_hot is 143.8 ps against 136 ps, less room than the 10 ps accuracy held, and ff_hot is not in the step check. A drawn predecoded line on the data path that the replica's copy does not carry takes more than that room.
+     - serious
+     - The step check covers ff_hot. Every wire that the drawing adds is budgeted from the floorplan at ss_cold and ff_hot before it is drawn, the replica's wordline path carries the same drawn wire as a data row's, and the trim delay line and sae driver sit beside the replica. The wire budget and the drawing are not built yet and stand in the pending list.
+     - make step-check at ff_hot (README, section Time step); guard bench at every corner
+   * - R33
+     - With capacitance-only extraction a long row wire is one node, so a wordline on li1 or poly (about 100 ps across 78 um of li1) would look as fast at the far column as at the near one.
+     - moderate
+     - Long row wires run on metal 1 or above, with poly only as gate stubs (the drawn column's wordlines are on metal 3), and each new leaf's bench prints the drawn R and R times C of its long wires. Not built yet: the new leaves are not drawn.
+     - each new leaf's configuration (pending)
+   * - R34
+     - The replica column held the trim decode, the delay line and the sae driver, and the row decoder the predecoders, while the drawn leaves will hold neither, so LVS of the drawn leaves would fail and sae and the predecoded lines would go undriven.
+     - moderate
+     - Both blocks are split along the layout's cut: replica_column (stacks, precharge, keeper, sense stage, the twelve gates on rwl_rep) and replica_timing (trim decode, code-0 path, delay line, sae driver), predecoder and row_driver (the last NAND2 and the wordline driver of one row), with row_decoder placing one predecoder and 16 row drivers. The split netlists hold the same devices on the same nets, and the benches were rerun on them.
+     - the clean-clone CI run after the split (README, section CI), against the run before it
+   * - R35
+     - The stock flow gives each constant load its own tie cell and inserts antenna diodes in global route, so the routed logic no longer matches the netlist that the benches simulate.
+     - moderate
+     - Stage 6: each constant input has its own tie cell in the hand netlist, tie-fanout and antenna repair are off, antenna violations are cleared by layer choice, and the flow script compares instance counts before and after, beside LVS.
+     - stage 6, LVS of the logic block and the instance count (pending)

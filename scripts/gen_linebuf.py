@@ -23,6 +23,12 @@ def replica_wordline(ground="vss"):
     return lines
 
 
+def replica(ground):
+    """The replica column and, beside it, its timing: the trim decode, the delay line and the sae driver."""
+    return [f"xreplica rwl_rep_{BITS + 1} rpre_b replica_sense vdd {ground} replica_column",
+            f"xreplica_timing rwl_rep_{BITS + 1} replica_sense trim_q0 trim_q1 trim_q2 sae vdd {ground} replica_timing"]
+
+
 def netlist():
     pins = " ".join(["clk wen", names("waddr", 4), names("wdata", BITS), "ren", names("raddr", 4),
                      names("rdata", BITS), names("trim", 3), "vdd vss"])
@@ -45,8 +51,7 @@ def netlist():
     for bit in range(BITS):
         lines.append(f"xcolumn{bit} " + " ".join([names("wwl", WORDS), names("rwl", WORDS),
                                                   f"rpre_b sae wpre_b wdrv d{bit} db{bit} rdata{bit} vdd vss column"]))
-    lines += ["", "* REPLICA AT THE FAR END OF THE ROW",
-              f"xreplica rwl_rep_{BITS + 1} rpre_b trim_q0 trim_q1 trim_q2 sae vdd vss replica_column", ""]
+    lines += ["", "* REPLICA AT THE FAR END OF THE ROW"] + replica("vss") + [""]
 
     lines += ["* REPLICA WORDLINE"] + replica_wordline()
     lines += [".ends linebuf", ""]

@@ -259,7 +259,7 @@ def address_to_enable_guard(wave, steps, edges, vdd):
         window_stop = edge + macro_pattern.PERIOD / 2
         settled = []
         for bit in range(4):
-            net = wave[f"v(xdut.xread_decoder.a{bit}_b)"]
+            net = wave[f"v(xdut.xread_decoder.xpredecode.a{bit}_b)"]
             if np.ptp(waves.window(time, net, edge, window_stop)) <= vdd / 2:
                 continue
             moments = [moment for level in (0.1 * vdd, 0.9 * vdd)

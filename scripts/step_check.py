@@ -1,9 +1,11 @@
-"""Runs the trim and macro benches at their time step and at a quarter of it, and compares their time figures.
+"""Runs the trim, guard and macro benches at their time step and at a quarter of it, and compares their time figures.
 
-    step_check.py OUT [JOBS]            both runs at tt, ss_cold and fs_hot, into OUT/base and OUT/quarter, then
-                                        the comparison, printed and written to OUT/step_check.txt
+    step_check.py OUT [JOBS]            both runs at tt, ss_cold, ff_hot and fs_hot, into OUT/base and OUT/quarter,
+                                        then the comparison, printed and written to OUT/step_check.txt
     step_check.py quarter OUT [JOBS]    the quarter-step run alone, into OUT/quarter
     step_check.py compare BASE QUARTER  compares two finished runs (signoff sim --out folders, or build/signoff/NAME)
+
+--corners A,B and --benches A,B before the other arguments take some of the corners or benches, in every mode.
 
 It exits 1 when a time figure moves by more than 10 ps, a decision moves at all, or a figure is missing.
 """
@@ -16,8 +18,8 @@ import sys
 import trim_bench
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCHES = ("trim", "macro")
-CORNERS = ("tt", "ss_cold", "fs_hot")
+BENCHES = ("trim", "guard", "macro")
+CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot")  # ff_hot has the smallest guard at the default code
 TOLERANCE_PS = 10.0
 EXACT = re.compile(r"(trim_code|first_fail_code|pass_code\d+|errors)$")  # decisions that must not move at all
 
@@ -61,8 +63,8 @@ def quarter_tree(folder):
     return folder
 
 
-def start(tree, out, jobs):
-    command = ["signoff", "sim", "signoff/linebuf.toml", *BENCHES, "--corner", ",".join(CORNERS),
+def start(tree, out, jobs, corners=CORNERS, benches=BENCHES):
+    command = ["signoff", "sim", "signoff/linebuf.toml", *benches, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(jobs), "--out", str(out)]
     out.mkdir(parents=True, exist_ok=True)
     with open(out.with_suffix(".log"), "w") as log:
@@ -72,11 +74,11 @@ def start(tree, out, jobs):
 PRINTED = ("command.log", "post.log")  # a command bench's output, and a deck's post script's
 
 
-def values(out):
+def values(out, corners=CORNERS, benches=BENCHES):
     """{(bench, corner): {figure: value}} from what each run printed."""
     found = {}
-    for bench in BENCHES:
-        for corner in CORNERS:
+    for bench in benches:
+        for corner in corners:
             folder = pathlib.Path(out) / "spec" / bench / corner
             paths = [folder / name for name in PRINTED if (folder / name).exists()]
             if not paths:
@@ -96,12 +98,12 @@ def in_ps(name, value):
     return None
 
 
-def compare(base, quarter):
+def compare(base, quarter, corners=CORNERS, benches=BENCHES):
     """Lines of the comparison, and the problems: a time figure that moves by more than TOLERANCE_PS, a decision
     that moves at all, or a figure that one run lacks."""
     lines, problems = [], []
-    for bench in BENCHES:
-        for corner in CORNERS:
+    for bench in benches:
+        for corner in corners:
             one, two = base.get((bench, corner)), quarter.get((bench, corner))
             if one is None or two is None:
                 problems.append(f"{bench} at {corner}: no figures in the {'base' if one is None else 'quarter'} run")
@@ -125,8 +127,8 @@ def compare(base, quarter):
     return lines, problems
 
 
-def report(base, quarter, out):
-    lines, problems = compare(values(base), values(quarter))
+def report(base, quarter, out, corners=CORNERS, benches=BENCHES):
+    lines, problems = compare(values(base, corners, benches), values(quarter, corners, benches), corners, benches)
     text = "\n".join([f"base: {base}", f"quarter: {quarter}", "",
                       f"{'bench':6} {'corner':8} {'figure':32} {'step':>10} {'quarter':>10}", *lines, "",
                       *[f"step check: {problem}" for problem in problems],
@@ -138,9 +140,19 @@ def report(base, quarter, out):
 
 def main(arguments):
     try:
+        chosen = {"--corners": CORNERS, "--benches": BENCHES}
+        while arguments[:1] and arguments[0] in chosen and len(arguments) > 1:
+            known = chosen[arguments[0]]
+            picked = tuple(arguments[1].split(","))
+            unknown = [each for each in picked if each not in known]
+            if unknown:
+                raise StepCheckError(f"{', '.join(unknown)} is not one of {', '.join(known)}")
+            chosen[arguments[0]] = picked
+            arguments = arguments[2:]
+        corners, benches = chosen["--corners"], chosen["--benches"]
         if arguments[:1] == ["compare"] and len(arguments) == 3:
             base, quarter = (pathlib.Path(each).resolve() for each in arguments[1:])
-            return report(base, quarter, quarter.parent)
+            return report(base, quarter, quarter.parent, corners, benches)
         only_quarter = arguments[:1] == ["quarter"]
         arguments = arguments[1:] if only_quarter else arguments
         if len(arguments) not in (1, 2):
@@ -148,15 +160,15 @@ def main(arguments):
             return 2
         out = pathlib.Path(arguments[0]).resolve()
         jobs = int(arguments[1]) if len(arguments) == 2 else 3
-        runs = [start(quarter_tree(out / "tree"), out / "quarter", jobs)]
+        runs = [start(quarter_tree(out / "tree"), out / "quarter", jobs, corners, benches)]
         if not only_quarter:
-            runs.append(start(ROOT, out / "base", jobs))
+            runs.append(start(ROOT, out / "base", jobs, corners, benches))
         codes = [run.wait() for run in runs]
         if any(codes):
             print(f"step check: signoff sim exited {codes}; comparing what was printed", file=sys.stderr)
         if only_quarter:
             return 1 if any(codes) else 0
-        return report(out / "base", out / "quarter", out) or (1 if any(codes) else 0)
+        return report(out / "base", out / "quarter", out, corners, benches) or (1 if any(codes) else 0)
     except (StepCheckError, OSError, ValueError, subprocess.CalledProcessError) as error:
         print(f"step check: {error}", file=sys.stderr)
         return 1

@@ -278,37 +278,6 @@ def compare_main(arguments):
     return 1 if problems else 0
 
 
-# GUARD OVER THE CORNERS
-
-GUARD_SPREAD_LIMIT_PS = 150
-
-
-def guards(folder, corners):
-    """Each corner's guard at the default code from a finished run, and the spread of those guards."""
-    found = {}
-    for corner in corners:
-        printed = figures(pathlib.Path(folder) / corner / "command.log")
-        if "default_guard_ps" not in printed:
-            raise BenchError(f"the run at {corner} printed no default_guard_ps")
-        found[corner] = printed["default_guard_ps"]
-    return found, max(found.values()) - min(found.values())
-
-
-def guards_main(arguments):
-    if len(arguments) < 2:
-        print("usage: trim_bench.py guards RUNS CORNER...", file=sys.stderr)
-        return 2
-    try:
-        found, spread = guards(arguments[0], arguments[1:])
-    except BenchError as error:
-        print(f"trim guards: {error}", file=sys.stderr)
-        return 1
-    for corner, value in found.items():
-        print(f"{corner:8} {value:8.1f} ps")
-    print(f"spread   {spread:8.1f} ps (at most {GUARD_SPREAD_LIMIT_PS} ps is the target)")
-    return 0
-
-
 # MAIN
 
 def corner_run(folder, header, netlist, vdd, corner, kind):
@@ -325,8 +294,6 @@ def corner_run(folder, header, netlist, vdd, corner, kind):
         if not steps:
             raise BenchError("no two neighbouring codes have a margin, so there is no step")
         print(f"m_f_plus_step_ps = {(m_f + steps[0]) * 1e12:.6g}")
-        print(f"default_margin_ps = {results[DEFAULT_CODE]['margin'] * 1e12:.6g}")
-        print(f"default_guard_ps = {(results[DEFAULT_CODE]['margin'] - m_f) * 1e12:.6g}")
         bitlines = bitline_capacitances(folder, header, netlist, vdd)
         print(f"data_bitline_ff = {bitlines['data'] * 1e15:.6g}")
         print(f"reduced_bitline_ff = {bitlines['reduced'] * 1e15:.6g}")
@@ -465,8 +432,6 @@ def main():
 if __name__ == "__main__":
     if sys.argv[1:2] == ["compare"]:
         sys.exit(compare_main(sys.argv[2:]))
-    if sys.argv[1:2] == ["guards"]:
-        sys.exit(guards_main(sys.argv[2:]))
     if sys.argv[1:2] == ["deltas"]:
         sys.exit(deltas_main(sys.argv[2:]))
     sys.exit(main())

@@ -35,7 +35,7 @@ READS = (
 )
 
 SAVED = ("v(clk)", "v(ren_en)", f"v(rwl{read_decks.ONES_ROW})", f"v(rwl{read_decks.ZEROS_ROW})",
-         "v(xreplica.sense_out)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim_q0)", "v(trim_q1)", "v(trim_q2)")
+         "v(replica_sense)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim_q0)", "v(trim_q1)", "v(trim_q2)")
 
 # SETUP AND HOLD
 # The read timing block alone, clocked at four edges: one that clears the register, one for setup, one that
@@ -242,7 +242,7 @@ def read_figures(wave, reads, codes, vdd):
         end = clock + PERIOD - trim_bench.SAMPLE_BEFORE_EDGE
         moments = {"clk": clock}
         for name, vector in (("enable", "v(ren_en)"), ("wordline", f"v(rwl{row})"),
-                             ("crossing", "v(xreplica.sense_out)"), ("sae", "v(sae)")):
+                             ("crossing", "v(replica_sense)"), ("sae", "v(sae)")):
             moments[name] = first(time, wave[vector], vdd / 2, True, clock, end, f"{vector} in read {index}")
         pulses = len(waves.crossings(time, wave["v(sae)"], vdd / 2, rising=True, start=clock, stop=end))
         sample = read_decks.read_edge(index) + PERIOD - trim_bench.SAMPLE_BEFORE_EDGE

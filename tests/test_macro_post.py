@@ -432,11 +432,11 @@ def guard_wave(time, steps, enable_delays, settles, flat=()):
         edge = ramp(time, step.edge + settle - 50e-12 + 10e-12, not high, 100e-12)
         level = np.where(time > step.edge, edge, level)
         high = not high
-    wave["v(xdut.xread_decoder.a0_b)"] = level
+    wave["v(xdut.xread_decoder.xpredecode.a0_b)"] = level
     for bit in range(1, 4):
-        wave[f"v(xdut.xread_decoder.a{bit}_b)"] = np.full(time.shape, VDD)
+        wave[f"v(xdut.xread_decoder.xpredecode.a{bit}_b)"] = np.full(time.shape, VDD)
     for bit in flat:
-        wave[f"v(xdut.xread_decoder.a{bit}_b)"] = np.full(time.shape, VDD)
+        wave[f"v(xdut.xread_decoder.xpredecode.a{bit}_b)"] = np.full(time.shape, VDD)
     return wave
 
 
@@ -461,12 +461,12 @@ def test_guard_leaves_out_small_bumps_and_reads_without_a_change():
     time = timeline(2)
     steps = [Cycle(0, read_row=1), Cycle(1, read_row=1)]
     wave = guard_wave(time, steps, [0.9e-9, 0.9e-9], [0.4e-9, 0.4e-9])
-    wave["v(xdut.xread_decoder.a2_b)"] = np.where(np.abs(time - steps[0].edge - 2e-9) < 30e-12, 0.8 * VDD, VDD)
-    wave["v(xdut.xread_decoder.a0_b)"] = np.where(time > steps[1].edge, wave["v(xdut.xread_decoder.a0_b)"][np.searchsorted(time, steps[1].edge)],
-                                                  wave["v(xdut.xread_decoder.a0_b)"])
+    wave["v(xdut.xread_decoder.xpredecode.a2_b)"] = np.where(np.abs(time - steps[0].edge - 2e-9) < 30e-12, 0.8 * VDD, VDD)
+    wave["v(xdut.xread_decoder.xpredecode.a0_b)"] = np.where(time > steps[1].edge, wave["v(xdut.xread_decoder.xpredecode.a0_b)"][np.searchsorted(time, steps[1].edge)],
+                                                  wave["v(xdut.xread_decoder.xpredecode.a0_b)"])
     guard = macro_post.address_to_enable_guard(wave, steps, [step.edge for step in steps], VDD)
     assert guard == pytest.approx(0.5e-9, abs=2 * STEP)
-    wave["v(xdut.xread_decoder.a0_b)"] = np.full(time.shape, VDD)
+    wave["v(xdut.xread_decoder.xpredecode.a0_b)"] = np.full(time.shape, VDD)
     assert macro_post.address_to_enable_guard(wave, steps, [step.edge for step in steps], VDD) is None
 
 
@@ -514,6 +514,6 @@ def test_guard_fails_on_a_complement_stuck_between_the_rails():
     time = timeline(1)
     steps = [Cycle(0, read_row=1)]
     wave = guard_wave(time, steps, [0.9e-9], [0.4e-9])
-    wave["v(xdut.xread_decoder.a1_b)"] = np.where(time > steps[0].edge + 0.5e-9, 0.2 * VDD, 0.8 * VDD)
+    wave["v(xdut.xread_decoder.xpredecode.a1_b)"] = np.where(time > steps[0].edge + 0.5e-9, 0.2 * VDD, 0.8 * VDD)
     with pytest.raises(waves.WaveError, match="a1_b"):
         macro_post.address_to_enable_guard(wave, steps, [steps[0].edge], VDD)

@@ -99,3 +99,20 @@ def test_compare_command_writes_its_verdict(tmp_path):
     write_runs(tmp_path / "late", "margin_code3_ps = 160.0\nerrors = 0\n")
     assert step_check.main(["compare", str(base), str(tmp_path / "late")]) == 1
     assert "FAIL" in (tmp_path / "step_check.txt").read_text()
+
+
+# CHOSEN CORNERS AND BENCHES
+
+def test_compare_takes_only_the_chosen_corners_and_benches():
+    found = {key: value for key, value in figures().items() if key == ("guard", "ff_hot")}
+    lines, problems = step_check.compare(found, found, ("ff_hot",), ("guard",))
+    assert not problems
+    assert lines and all(line.startswith("guard  ff_hot") for line in lines)
+    lines, problems = step_check.compare(found, found, ("ff_hot", "tt"), ("guard",))
+    assert problems == ["guard at tt: no figures in the base run"]
+
+
+def test_an_unknown_corner_or_bench_fails(tmp_path, capsys):
+    assert step_check.main(["--corners", "ff_hot,nowhere", "compare", str(tmp_path), str(tmp_path)]) == 1
+    assert step_check.main(["--benches", "snm", "compare", str(tmp_path), str(tmp_path)]) == 1
+    assert "nowhere" in capsys.readouterr().err

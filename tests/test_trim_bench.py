@@ -316,24 +316,3 @@ def test_coupling_fails_without_a_column_or_on_a_garbled_value():
         trim_bench.coupling(".subckt other a b\nC1 a b 1f\n.ends other\n")
     with pytest.raises(BenchError):
         trim_bench.coupling(".subckt column rbl wbl\nC1 rbl wbl lots\n.ends column\n")
-
-
-# GUARD OVER THE CORNERS
-
-def test_guards_and_their_spread_in_either_order(tmp_path):
-    for corner, guard in (("tt", "154.2"), ("fs_hot", "98.5"), ("sf_cold", "365.0")):
-        (tmp_path / corner).mkdir()
-        (tmp_path / corner / "command.log").write_text(f"trim_code = 4\ndefault_guard_ps = {guard}\n")
-    for corners in (["tt", "fs_hot", "sf_cold"], ["sf_cold", "tt", "fs_hot"]):
-        found, spread = trim_bench.guards(tmp_path, corners)
-        assert found["fs_hot"] == pytest.approx(98.5)
-        assert spread == pytest.approx(266.5)
-
-
-def test_guards_fail_on_a_missing_figure_or_run(tmp_path):
-    (tmp_path / "tt").mkdir()
-    (tmp_path / "tt" / "command.log").write_text("trim_code = 4\n")
-    with pytest.raises(BenchError):
-        trim_bench.guards(tmp_path, ["tt"])
-    with pytest.raises(BenchError):
-        trim_bench.guards(tmp_path, ["ss_cold"])

@@ -127,7 +127,7 @@ def read_wave(sae_delay=1.85e-9, wrong=(), held=3, stop_reads=1, extra_sae=False
     time = np.arange(0, edge + read_decks.PERIOD, 5e-12)
     wave = {"time": time, "v(clk)": ramp(time, edge, True)}
     for name, delay in (("v(ren_en)", 0.6e-9), (f"v(rwl{read_decks.ONES_ROW})", 0.95e-9),
-                        ("v(xreplica.sense_out)", 1.3e-9)):
+                        ("v(replica_sense)", 1.3e-9)):
         wave[name] = ramp(time, edge + delay, True)
     wave["v(sae)"] = ramp(time, edge + sae_delay, True) - ramp(time, edge + sae_delay + 1e-9, True)
     if extra_sae:
@@ -160,7 +160,7 @@ def test_a_read_without_sae_or_with_a_missing_vector_fails():
     with pytest.raises(BenchError, match="v\\(sae\\) in read 0 never rose"):
         bench.read_figures(wave, READ, [3], VDD)
     wave = read_wave()
-    del wave["v(xreplica.sense_out)"]
+    del wave["v(replica_sense)"]
     with pytest.raises(KeyError):
         bench.read_figures(wave, READ, [3], VDD)
 

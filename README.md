@@ -11,16 +11,17 @@ Each bit is an 8T cell: a 6T latch written differentially through two access dev
  | port_timing: port and trim registers, dummy register, sequencing     |
  +----------------------------------------------------------------------+
    | wen_en, wa        | wdrv, d/db, wpre_b   | ren_en, ra     | rpre_b   | rwl_rep, trim_q
- +---------+   +--------------------------------+   +---------+  +-------------+
- | write   |   | column x16 (drawn): 16 bitcells|   | read    |  | replica     |
- | decoder |-->| write precharge and driver,    |<--| decoder |  | column,     |
- +---------+   | read precharge, half-keeper,   |   +---------+  | trim delay  |
-               | skewed inverter, sense latch   |<------ sae -----+-------------+
-               +---------------+----------------+
+ +-----------+ +--------------------------------+ +-----------+ +-------------+
+ | write     | | column x16 (drawn): 16 bitcells| | read      | | replica     |
+ | decoder:  |>| write precharge and driver,    |<| decoder:  | | column      |
+ | predecoder| | read precharge, half-keeper,   | | predecoder| +-------------+
+ | and 16 row| | skewed inverter, sense latch   | | and 16 row| | replica     |
+ | drivers   | |                                |<----- sae --| timing      |
+ +-----------+ +---------------+----------------+ +-----------+ +-------------+
                                v rdata[15:0]
 ```
 
-The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance only) into every bench that simulates it. The replica column, decoders and port timing stay schematic, with estimated wires where the drawn column does not hold them.
+The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance only) into every bench that simulates it. The replica column, decoders and port timing stay schematic, with estimated wires where the drawn column does not hold them. They are cut where the layout will cut them: the replica column (stacks, precharge, keeper, sense stage and the gates that load rwl_rep) apart from its timing (trim decode, code-0 path, delay line and sae driver), and each decoder into its predecoder and 16 row drivers (the last NAND2 and the wordline driver of one row). The drawn leaves will hold only the analog part, and the logic goes to the stock flow. The wire budget of that drawing is in `doc/wire_budget.md`.
 
 ## Results
 
@@ -128,14 +129,14 @@ Outside CI, `make step-check` runs the trim and macro benches at tt, ss_cold and
 | folder | contents |
 |---|---|
 | xschem | leaf cells: bitcell, replica_cell, rbl_precharge, rbl_sense, wbl_precharge, write_driver |
-| spice | hand-written levels above: column, replica_column, row_decoder, write_timing, read_timing, port_timing; linebuf is typed out by scripts/gen_linebuf.py |
-| layout | column.tcl, the Magic script that draws the bitcell, the periphery cells and the column |
+| spice | hand-written levels above: column, replica_column, replica_timing, predecoder, row_driver, row_decoder, write_timing, read_timing, port_timing; linebuf is typed out by scripts/gen_linebuf.py |
+| layout | column.tcl, the Magic script that draws the bitcell, the periphery cells and the column, over the drawing primitives of primitives.tcl |
 | benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, column_function, timing; the model's read bench (model/), and the March C- bench, the reset test and the tester's trim loop (bist/) |
-| scripts | bench post-processing, the trim, trim change, model, bist and flow benches, the step check, the read-path deck builders that the trim and model benches share (read_decks.py), the model's records, the datasheet plots, the macro area and the layout plot |
+| scripts | bench post-processing, the trim, guard, trim change, model, bist and flow benches, the step check, the wire budget, the read-path deck builders that the trim and model benches share (read_decks.py), the model's records, the datasheet plots, the macro area and the layout plot |
 | production | trim_search.py, the production trim search that picks a die's code from the tester's pass log (`python3 production/trim_search.py PASS_LOG`) |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configurations of the crossings run, outside CI |
-| doc | datasheet and its plots, design review, design failures, crossings and the column plot |
+| doc | datasheet and its plots, design review, design failures, wire budget, crossings and the column plot |
 | model | linebuf.sv, the real-number model of the macro; corners/*.args, its parameters at each sign-off corner, typed out by scripts/model_records.py from a model bench run |
 | rtl | the March C- controller, the test wrapper linebuf_test and the simulation top linebuf_top |
 | flow | the stock OpenROAD flow's configuration and SDC for linebuf_test, run by scripts/flow_bench.py |

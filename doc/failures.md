@@ -233,3 +233,7 @@ The first mismatch samples timed by each column's own sense stage (next section)
 ## Own trip points by a DC sweep of the whole read deck
 
 A column's own trip point must come from the deck that reads, since a deck of its own draws its devices again. The first try tied every bitline through 1 ohm to one source after the reads and swept it from 0 V to the supply at 0.5 mV. Each point solves the whole trim deck, and most points of the first sweep fell back to gmin stepping, about 6 s a point, so 3240 points would have taken hours; the run was stopped. Alone, without the reads before it, the same deck's sweep took 0.7 s a point. The sweep now covers 120 mV either side of the spare stage's trip point at 10 mV: on one ss_cold sample the 16 interpolated trip points lay within 0.02 mV of a 1 mV sweep's, and the sweep adds about 10 s to a sample. The 16 columns of that sample, drawn before the schematic change above, tripped between 779.4 and 799.4 mV.
+
+## Replica faults that no row caught
+
+Both planted replica faults, four or all twelve of the replica's load stacks typed as active ones, stood as listed misses since the stage-4 read path: they move sae 66 and 92 ps earlier at tt, but the row they were aimed at, `model_agreement`, compares the model with the transistors, and the model takes its sae base from the same faulty replica, so both moved together (agreement 0.11 to 2.59 %). What the replica sets is the guard at the default code, which the trim bench judged, but a trim corner run takes 6 to 8 minutes and a fault reruns its row at every corner on one job. The guard now has a bench of its own: a trip point, a read of zeros at code 3, a read of ones at the default code 2 and the m_f bisection, 1.4 to 1.6 minutes a corner. With four load stacks active, the guard bench gave 91.1 ps at tt and 95.2 ps at ff_hot, against 157.4 and 143.7 ps without the fault, so `default_guard` (136 ps) now fails under either fault. The guard bench's figures lie within 2 ps of the trim search's margin at code 2 less m_f (267.1 against 269.0 ps at ss_cold, 0.2 to 0.5 ps apart at the other corners), since its read of ones comes second rather than fourteenth in its deck.
