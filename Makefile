@@ -1,7 +1,7 @@
 # Build and test lark-linebuf. Netlists come from the xschem leaf cells; the levels above are hand-written SPICE.
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bitcell replica_cell rbl_precharge rbl_sense wbl_precharge write_driver
+CELLS := bitcell replica_cell rbl_precharge rbl_sense wbl_precharge write_driver row_driver
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 # A macro run on the extracted column holds 4.05 GB and a trim run 1.96 GB (ngspice holds about 0.8 MB for
@@ -41,10 +41,14 @@ signoff: netlists generated layout
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config -j $(JOBS) || exit 1; done
 
-layout: $(COLUMN_LEAVES:%=build/netlist/%.spice)
+layout: $(COLUMN_LEAVES:%=build/netlist/%.spice) build/netlist/row_driver.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null
 	@test -s build/layout/column.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica_column.tcl </dev/null
+	@test -s build/layout/replica_column.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/row_driver.tcl </dev/null
+	@test -s build/layout/row_driver.mag
 
 check: test signoff
 

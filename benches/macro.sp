@@ -5,10 +5,9 @@ lark-linebuf macro bench: checkerboard and inverse at 100 MHz, reads beside writ
 .include ../build/netlist/rbl_sense.spice
 .include ../build/netlist/wbl_precharge.spice
 .include ../build/netlist/write_driver.spice
-.include ../spice/replica_column.spice
 .include ../spice/replica_timing.spice
 .include ../spice/predecoder.spice
-.include ../spice/row_driver.spice
+.include ../build/netlist/row_driver.spice
 .include ../spice/row_decoder.spice
 .include ../spice/write_timing.spice
 .include ../spice/read_timing.spice

@@ -1,6 +1,6 @@
 lark-linebuf port timing and row decoders
 .include ../spice/predecoder.spice
-.include ../spice/row_driver.spice
+.include ../build/netlist/row_driver.spice
 .include ../spice/row_decoder.spice
 .include ../spice/write_timing.spice
 .include ../spice/read_timing.spice

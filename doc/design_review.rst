@@ -166,7 +166,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - A target on the spread of the margin alone is broken at code 0 already, because the steps follow logic speed and the crossing follows the NMOS stack.
      - moderate
      - The target is the spread of the guard at the default code over the five corners, 150 ps or less. The trim bench prints the guard at every corner. At the default code 2, with the 0.65/0.40 stack and the small stage 0, the spread is 124.8 ps (144.2 ps at ff_hot to 269.0 ps at ss_cold, clean-clone CI run of a0a0ea0). At code 4 with the old stack and the replica's load stacks held off their wordline it was 149.9 ps.
-     - default_guard_ps at every corner; python3 scripts/trim_bench.py guards RUN CORNERS
+     - default_guard_ps of the guard bench at every corner; python3 scripts/guard_bench.py guards RUN/spec/guard CORNERS
    * - R30
      - In the drawn column the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB, and one of them falls inside every write's read window, so a read beside a write crosses earlier than a read alone.
      - serious
@@ -180,18 +180,18 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R32
      - The guard at ff_hot is 143.8 ps against 136 ps, less room than the 10 ps accuracy held, and ff_hot is not in the step check. A drawn predecoded line on the data path that the replica's copy does not carry takes more than that room.
      - serious
-     - The step check covers ff_hot. Every wire that the drawing adds is budgeted from the floorplan at ss_cold and ff_hot before it is drawn, the replica's wordline path carries the same drawn wire as a data row's, and the trim delay line and sae driver sit beside the replica. The wire budget and the drawing are not built yet and stand in the pending list.
+     - The step check covers ff_hot. Every wire that the drawing adds is budgeted from the floorplan at ss_cold and ff_hot before it is drawn (doc/wire_budget.md): drawn to its rules the guard moves by +2.1 ps at ss_cold and +0.8 ps at ff_hot, and the predecoded lines, the largest term, must be drawn alike on the data path and on the replica's copy. rwl_rep is driven by the same drawn row driver as a data row. The trim delay line and sae driver are to sit beside the replica (stage 6).
      - make step-check at ff_hot (README, section Time step); guard bench at every corner
    * - R33
      - With capacitance-only extraction a long row wire is one node, so a wordline on li1 or poly (about 100 ps across 78 um of li1) would look as fast at the far column as at the near one.
      - moderate
-     - Long row wires run on metal 1 or above, with poly only as gate stubs (the drawn column's wordlines are on metal 3), and each new leaf's bench prints the drawn R and R times C of its long wires. Not built yet: the new leaves are not drawn.
-     - each new leaf's configuration (pending)
+     - Long row wires run on metal 1 or above, with poly only as gate stubs (the drawn column's wordlines are on metal 3, rwl_rep runs on metal 2 in the replica). The row driver's bench prints the R and R times C of the read wordline that it drives, and the replica's bench those of its bitline track from the kit's sheet resistance, since the extraction gives no R.
+     - row_driver and replica_column configurations (wordline_wire_ohm, wordline_rc_ps, and the replica bench's track R and R times C)
    * - R34
      - The replica column held the trim decode, the delay line and the sae driver, and the row decoder the predecoders, while the drawn leaves will hold neither, so LVS of the drawn leaves would fail and sae and the predecoded lines would go undriven.
      - moderate
-     - Both blocks are split along the layout's cut: replica_column (stacks, precharge, keeper, sense stage, the twelve gates on rwl_rep) and replica_timing (trim decode, code-0 path, delay line, sae driver), predecoder and row_driver (the last NAND2 and the wordline driver of one row), with row_decoder placing one predecoder and 16 row drivers. The split netlists hold the same devices on the same nets, and the benches were rerun on them.
-     - the clean-clone CI run after the split (README, section CI), against the run before it
+     - Both blocks are split along the layout's cut: replica_column (stacks, precharge, keeper, sense stage, the twelve gates on rwl_rep) and replica_timing (trim decode, code-0 path, delay line, sae driver), predecoder and row_driver (the last NAND2 and the wordline driver of one row), with row_decoder placing one predecoder and 16 row drivers. On the split netlists, before any leaf was drawn, the macro bench at tt printed every figure of the clean-clone CI run of 85b0f5f to the last digit, and so did the model bench at tt, and the trim bench at ff_hot every figure but the replica bitline's capacitance (37.84 against 37.74 fF), since its deck had left the replica's sense_out without the delay line's gates; the deck now keeps them. The replica column and the row driver are then drawn, DRC and LVS clean, and every bench simulates them extracted.
+     - signoff/replica_column.toml and signoff/row_driver.toml (DRC, LVS); the split-netlist runs of 2026-12-26 (README, section CI)
    * - R35
      - The stock flow gives each constant load its own tie cell and inserts antenna diodes in global route, so the routed logic no longer matches the netlist that the benches simulate.
      - moderate

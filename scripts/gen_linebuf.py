@@ -24,8 +24,9 @@ def replica_wordline(ground="vss"):
 
 
 def replica(ground):
-    """The replica column and, beside it, its timing: the trim decode, the delay line and the sae driver."""
-    return [f"xreplica rwl_rep_{BITS + 1} rpre_b replica_sense vdd {ground} replica_column",
+    """The replica column, which the read wordlines cross, and beside it its timing: the trim decode, the delay line
+    and the sae driver."""
+    return [f"xreplica rwl_rep_{BITS + 1} rpre_b replica_sense {names('rwl', WORDS)} vdd {ground} replica_column",
             f"xreplica_timing rwl_rep_{BITS + 1} replica_sense trim_q0 trim_q1 trim_q2 sae vdd {ground} replica_timing"]
 
 

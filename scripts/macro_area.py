@@ -10,10 +10,8 @@ TOP = "linebuf"
 LAMBDA_UM = {"sky130A": 0.01}
 CELL_LIBRARY = "sky130_fd_sc_hd__"
 
-# Drawn blocks take their layout's bounding box. The replica column is built from the same leaf
-# cells as a data column and is not drawn, so its leaf cells count as one drawn column.
-DRAWN = {"column": "column"}
-DRAWN_LIKE = {"replica_column": "column"}
+# Drawn cells take their layout's bounding box, wherever they are placed
+DRAWN = ("column", "replica_column", "row_driver")
 BITCELL = "bitcell"
 
 
@@ -92,12 +90,12 @@ def subcircuits(paths):
     return found
 
 
-def leaf_counts(circuits, name):
-    """Leaf cells under one subcircuit, counted through every level."""
+def leaf_counts(circuits, name, drawn=()):
+    """Leaf cells under one subcircuit, counted through every level down to the drawn cells."""
     counts = collections.Counter()
     for _, cell in circuits[name]:
-        if cell in circuits:
-            counts.update(leaf_counts(circuits, cell))
+        if cell in circuits and cell not in drawn:
+            counts.update(leaf_counts(circuits, cell, drawn))
         else:
             counts[cell] += 1
     return counts
@@ -168,11 +166,7 @@ def area_table(spice_paths, top, lef_path, layouts):
     if top not in circuits:
         raise AreaError(f"no subcircuit {top} in the SPICE files")
     sizes = lef_sizes(lef_path)
-    drawn = {}
-    for block, layout in DRAWN.items():
-        if layout not in layouts:
-            raise AreaError(f"no layout given for the drawn block {block}")
-        drawn[block] = mag_cell(layouts[layout])
+    drawn = {name: mag_cell(path) for name, path in layouts.items()}
 
     copies = collections.Counter(cell for _, cell in circuits[top])
     rows = []
@@ -183,9 +177,12 @@ def area_table(spice_paths, top, lef_path, layouts):
             continue
         if block not in circuits:
             raise AreaError(f"{top} places {block}, which is neither drawn nor defined in the SPICE files")
-        area, leaves, cells = 0.0, [], 0
-        for cell, number in sorted(leaf_counts(circuits, block).items()):
-            if cell.startswith(CELL_LIBRARY):
+        area, leaves, cells, placed = 0.0, [], 0, []
+        for cell, number in sorted(leaf_counts(circuits, block, drawn).items()):
+            if cell in drawn:
+                area += number * drawn[cell]["width"] * drawn[cell]["height"]
+                placed.append(f"{number} drawn {cell}")
+            elif cell.startswith(CELL_LIBRARY):
                 if cell not in sizes:
                     raise AreaError(f"{cell} in {block} has no SIZE in {lef_path}")
                 width, height = sizes[cell]
@@ -193,13 +190,9 @@ def area_table(spice_paths, top, lef_path, layouts):
                 cells += number
             else:
                 leaves.append(cell)
-        source = f"{cells} standard cells"
         if leaves:
-            if block not in DRAWN_LIKE:
-                raise AreaError(f"{block} holds leaf cells {', '.join(leaves)}, which have no area here")
-            box = drawn[DRAWN_LIKE[block]]
-            area += box["width"] * box["height"]
-            source = f"one drawn {DRAWN_LIKE[block]} and {source}"
+            raise AreaError(f"{block} holds leaf cells {', '.join(leaves)}, which have no area here")
+        source = " and ".join(placed + [f"{cells} standard cells"])
         rows.append((block, count, source, area))
     return [(block, count, source, each, count * each) for block, count, source, each in rows]
 
@@ -210,6 +203,7 @@ def main(argv):
     parser.add_argument("--spice", default=str(ROOT / "spice"), help="folder of the SPICE levels")
     parser.add_argument("--lef", help="standard-cell LEF (default: the kit's sky130_fd_sc_hd.lef under $PDK_ROOT)")
     parser.add_argument("--top", default=TOP)
+    parser.add_argument("--drawn", default=",".join(DRAWN), help="the drawn cells, with commas between them")
     options = parser.parse_args(argv[1:])
 
     lef = options.lef
@@ -223,9 +217,11 @@ def main(argv):
     try:
         if not spice:
             raise AreaError(f"{options.spice}: no SPICE files")
-        layouts = {name: layout / f"{name}.mag" for name in set(DRAWN.values())}
+        layouts = {name: layout / f"{name}.mag" for name in options.drawn.split(",")}
+        if "column" not in layouts:
+            raise AreaError("the column must be among the drawn cells")
         rows = area_table(spice, options.top, lef, layouts)
-        column = mag_cell(layouts[DRAWN["column"]])
+        column = mag_cell(layouts["column"])
         width, pitch, cells = cell_pitch(column, BITCELL)
     except AreaError as error:
         print(f"macro_area: {error}", file=sys.stderr)

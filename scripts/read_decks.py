@@ -12,7 +12,7 @@ FIRST_EDGE = 2e-9  # the idle cycle's edge; the operating point already holds th
 ONES_ROW, ZEROS_ROW = 15, 0  # the far row reads all ones, the near row all zeros
 FILLER = 1  # every other row stores 1, the most leakage against a read of zeros
 EDGE = 100e-12
-BLOCKS = ("replica_column", "replica_timing", "predecoder", "row_driver", "row_decoder", "read_timing")  # levels above the leaf cells
+BLOCKS = ("replica_timing", "predecoder", "row_decoder", "read_timing")  # levels above the leaf cells
 DEFAULT_CODE = 2  # on the pins of an untrimmed part, and in test mode until the search has run
 TRIM_SETTLE = 1e-9  # a new code is applied this long before the next clock edge
 # Time step. With ngspice's default truncation tolerance (trtol 7), a 50 ps largest step read the margins 20 to
@@ -428,13 +428,13 @@ def capacitance_deck(header, netlist):
     column_subcircuit(netlist_text(netlist))
     lines = ["bitline capacitance: whole column, reduced column and replica, precharged",
              f'.include "{header}"', f'.include "{netlist}"',
-             *[f'.include "{ROOT / "spice" / name}.spice"' for name in ("replica_column", "replica_timing")], "",
+             f'.include "{ROOT / "spice" / "replica_timing"}.spice"', "",
              reduced_from(netlist),
              "vsupply vdd 0 {vdd}", "",
              "* READ PRECHARGE OFF, WORDLINES LOW, WRITE PORT IDLE",
              "xwhole " + " ".join(["0"] * 2 * WORDS) + " vdd 0 0 0 0 0 q_whole vdd 0 column",
              "xreduced " + " ".join(["0"] * 2 * WORDS) + " vdd 0 0 0 0 0 q_reduced vdd 0 reduced_column",
-             "xreplica 0 vdd replica_sense vdd 0 replica_column",
+             "xreplica 0 vdd replica_sense " + " ".join(["0"] * WORDS) + " vdd 0 replica_column",
              "xreplica_timing 0 replica_sense 0 0 0 sae vdd 0 replica_timing", ""]
     lines += [f"i{name} 0 {node} dc 0 ac 1" for name, node in BITLINES.items()]
     lines += [".nodeset " + " ".join(f"v({node})={{vdd}}" for node in BITLINES.values()), "",

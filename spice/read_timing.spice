@@ -58,7 +58,6 @@ xreplica_load1 replica_line vss vss vss vdd vdd replica_load1 sky130_fd_sc_hd__n
 xreplica_load2 replica_line vss vss vss vdd vdd replica_load2 sky130_fd_sc_hd__nand2_2
 xreplica_load3 replica_line vss vss vss vdd vdd replica_load3 sky130_fd_sc_hd__nand2_2
 cwire_replica_line replica_line vss 7f $ wire estimate, a predecode line
-xreplica_nand2 replica_line vdd vss vss vdd vdd replica_wl_b sky130_fd_sc_hd__nand2_2
-xreplica_drive replica_wl_b vss vss vdd vdd rwl_rep sky130_fd_sc_hd__inv_8
+xreplica_driver replica_line vdd rwl_rep vdd vss row_driver $ the drawn row driver of a data row
 
 .ends read_timing

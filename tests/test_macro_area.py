@@ -55,7 +55,7 @@ def test_unknown_kit_fails():
 
 def test_command_prints_the_total(capsys):
     code = macro_area.main(["macro_area.py", "--layout", str(CASE / "layout"), "--spice", str(CASE / "spice"),
-                            "--lef", str(CASE / "cells.lef")])
+                            "--lef", str(CASE / "cells.lef"), "--drawn", "column"])
     printed = capsys.readouterr().out
     assert code == 0
     assert f"| total | | | | {3 * INV_1 + 2 * NAND2_1 + 3 * COLUMN + INV_1:.1f} |" in printed

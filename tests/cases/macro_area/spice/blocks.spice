@@ -12,8 +12,8 @@ xnand0 a a vss vss vdd vdd n sky130_fd_sc_hd__nand2_1
 xnand1 n n vss vss vdd vdd y sky130_fd_sc_hd__nand2_1
 .ends
 
-* REPLICA, ONE LEAF CELL AND ONE INV_1
+* REPLICA, A DRAWN CELL ONE LEVEL DOWN AND ONE INV_1
 .subckt replica_column a y vdd vss
-xstack a y vss vss replica_cell
+xstack a y vdd vss column
 xdrive y a vss vss vdd vdd sky130_fd_sc_hd__inv_1
 .ends

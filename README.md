@@ -21,7 +21,7 @@ Each bit is an 8T cell: a 6T latch written differentially through two access dev
                                v rdata[15:0]
 ```
 
-The column is drawn in Magic by `layout/column.tcl` and extracted (capacitance only) into every bench that simulates it. The replica column, decoders and port timing stay schematic, with estimated wires where the drawn column does not hold them. They are cut where the layout will cut them: the replica column (stacks, precharge, keeper, sense stage and the gates that load rwl_rep) apart from its timing (trim decode, code-0 path, delay line and sae driver), and each decoder into its predecoder and 16 row drivers (the last NAND2 and the wordline driver of one row). The drawn leaves will hold only the analog part, and the logic goes to the stock flow. The wire budget of that drawing is in `doc/wire_budget.md`.
+The core's leaves are drawn in Magic, one script each, and extracted (capacitance only) into every bench that simulates them: the column (`layout/column.tcl`), the replica column (`layout/replica_column.tcl`), drawn from the column's own cells with replica stacks in place of bitcells, and the row driver (`layout/row_driver.tcl`), the last NAND2 and the wordline driver of one row in the bitcell's row pitch, which both ports' decoders place 16 times and the read timing once for rwl_rep. The logic stays schematic, with estimated wires where the drawn leaves do not hold them: the port timing, the predecoders and the replica's timing (trim decode, code-0 path, delay line and sae driver), which the stock flow will place. The wire budget of the drawing is in `doc/wire_budget.md`.
 
 ## Results
 
@@ -110,7 +110,7 @@ The crossings outside the sign-off corners are in `doc/crossings.md` (`make cros
 
 The project needs the sign-off command `signoff`, ngspice, xschem, Magic, Netgen, Icarus Verilog (iverilog and vvp), patch, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every open item is on the pending list, `signoff/pending`.
 
-Draw the column and write its GDS into `build/layout`:
+Draw the column, the replica column and the row driver and write their GDS into `build/layout`:
 
     make layout
 
@@ -122,19 +122,19 @@ Build everything and run the tests and the sign-off, as CI does:
 
     make check
 
-Outside CI, `make step-check` runs the trim and macro benches at tt, ss_cold and fs_hot at their time step and at a quarter of it and compares every time figure (section Time step), `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make trim-compare` checks the reduced trim deck against the full one at tt and ss_cold, and `make model-records` runs the model and trim benches at the five corners, types out the model's parameter files model/corners/*.args, runs a whole March C- on the model at every corner and code, and compares the production search on the tester loop's pass log with the trim bench's code (datasheet, section Model).
+Outside CI, `make step-check` runs the trim, guard and macro benches at tt, ss_cold, ff_hot and fs_hot at their time step and at a quarter of it and compares every time figure (section Time step), `make wire-budget` types out the wire budget of `doc/wire_budget.md`, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make trim-compare` checks the reduced trim deck against the full one at tt and ss_cold, and `make model-records` runs the model and trim benches at the five corners, types out the model's parameter files model/corners/*.args, runs a whole March C- on the model at every corner and code, and compares the production search on the tester loop's pass log with the trim bench's code (datasheet, section Model).
 
 ## Files
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells: bitcell, replica_cell, rbl_precharge, rbl_sense, wbl_precharge, write_driver |
-| spice | hand-written levels above: column, replica_column, replica_timing, predecoder, row_driver, row_decoder, write_timing, read_timing, port_timing; linebuf is typed out by scripts/gen_linebuf.py |
-| layout | column.tcl, the Magic script that draws the bitcell, the periphery cells and the column, over the drawing primitives of primitives.tcl |
-| benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, column_function, timing; the model's read bench (model/), and the March C- bench, the reset test and the tester's trim loop (bist/) |
+| xschem | leaf cells: bitcell, replica_cell, rbl_precharge, rbl_sense, wbl_precharge, write_driver, row_driver |
+| spice | hand-written levels above: column, replica_column, replica_timing, predecoder, row_decoder, write_timing, read_timing, port_timing; linebuf is typed out by scripts/gen_linebuf.py |
+| layout | the Magic scripts of the drawn leaves, over the drawing primitives of primitives.tcl: column.tcl (the bitcell, the periphery cells and the column), replica_column.tcl and row_driver.tcl |
+| benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, timing, and one for each drawn leaf (column_function, replica_column, row_driver); the model's read bench (model/), and the March C- bench, the reset test and the tester's trim loop (bist/) |
 | scripts | bench post-processing, the trim, guard, trim change, model, bist and flow benches, the step check, the wire budget, the read-path deck builders that the trim and model benches share (read_decks.py), the model's records, the datasheet plots, the macro area and the layout plot |
 | production | trim_search.py, the production trim search that picks a die's code from the tester's pass log (`python3 production/trim_search.py PASS_LOG`) |
-| signoff | the configurations, the locked limits and the pending list |
+| signoff | the configurations (linebuf, the macro; column, replica_column and row_driver, the drawn leaves), the locked limits, the leaves' own limits and the pending list |
 | crossings | the configurations of the crossings run, outside CI |
 | doc | datasheet and its plots, design review, design failures, wire budget, crossings and the column plot |
 | model | linebuf.sv, the real-number model of the macro; corners/*.args, its parameters at each sign-off corner, typed out by scripts/model_records.py from a model bench run |
@@ -145,38 +145,28 @@ Outside CI, `make step-check` runs the trim and macro benches at tt, ss_cold and
 
 `.ci/run` installs what it uses and runs `make check`: the netlists from the xschem schematics, a check that the generated netlists match their scripts, the pytest tests, the column's layout, then `signoff run` on each configuration in `signoff/`. SIGNOFF OPEN passes CI and SIGNOFF FAIL fails it.
 
-### This stage's CPU budget
+### CPU time and memory
 
-The read path's figures come from a truncation-error tolerance of 1 in the trim and macro decks, which costs more a run, and the stage adds mismatch samples at fs_hot and the trim_change bench. The ceiling is 480 CPU minutes in an hour on 8 cores. The first column is from `/usr/bin/time -v` on `signoff sim` of one bench at one corner on 2026-12-25 before the changes below, with six to eight runs sharing the 8 cores. The second is the wall time of each run folder in the clean-clone CI run of cf99e5a, where eight runs shared the 8 cores, so about a CPU minute a minute.
+The ceiling is 480 CPU minutes in an hour on 8 cores and 25 GB of memory. Every run is one ngspice thread, so a run's wall time with no more runs than cores is about its CPU time. The CPU column is the wall time of each run folder in the clean-clone CI run of 85b0f5f, where seven runs shared the 8 cores, except the guard bench's, which is from `signoff sim` of it at the five corners at once on 2026-12-26. The memory column is the peak resident size of one run from `/usr/bin/time -v` on `signoff sim` of that bench at one corner on 2026-12-26 (macro, guard, model and trim_change at tt on the tree of a60e546 and the split netlists; trim from the clean-clone CI run of b232642's measure; the rest on this tree).
 
-| bench | runs in CI | CPU min a run, c9f6146 | CPU min a run, now | CPU min, now |
+| run | runs in CI | CPU minutes a run | peak memory a run | CPU minutes in all |
 |---|---|---|---|---|
-| macro (extracted column, 52 cycles, trtol 1 with a 100 ps cap, device bypass) | 5 | 35 (fs_hot), 39 to 48 in CI | 31.6 to 37.4 | 174 |
-| trim, corner run (search, m_f bisection, capacitances; at ss_cold and fs_hot also the samples' reads without mismatch) | 5 | 7.0 (ss_cold) | 5.5 to 7.0 | 31 |
-| trim, mismatch sample at ss_cold (three reads with its draw, at the recorded code; since a0a0ea0 then its columns' own trip points) | 20 | 3.7 | 1.3; 1.3 to 2.1 wall in the CI run of a0a0ea0 | 26; about 34 since a0a0ea0 |
-| trim, mismatch sample at fs_hot (the same, at the default code) | 10 | 3.0 | 1.1; 1.2 to 1.4 wall in the CI run of a0a0ea0 | 11; about 13 since a0a0ea0 |
-| trim_change (register sweep, then a constant-code and a changing run of four reads) | 2 | 4.3 (tt) | 3.7 to 3.8 | 8 |
-| model (block runs, m_f bisection, the transistor read path, the model in Icarus) | 5 | 3.5 (ff_hot, in CI) | 2.1 to 2.5 | 11 |
-| snm, write_margin, standby, column configuration, flow, bist | 604 | | | 11 |
-| faults: standby, March order, eight and sixteen replica stacks (the model bench at five corners each), trim bit 2 past its register (trim_change at two corners) | 14 | | | 30 |
-| total | | about 420 | | 301 (measured, cf99e5a); 305 (a0a0ea0) and 346 (85b0f5f), measured |
+| macro (whole macro, extracted column, 52 cycles) | 5 | 32.8 to 38.0 | 4.08 GB | 178 |
+| trim, corner run (search, m_f, capacitances, and at ss_cold and fs_hot the samples' reference reads) | 5 | 6.3 to 7.9 | 1.96 GB | 35 |
+| trim, mismatch sample at ss_cold (reads, then the columns' own trip points) | 20 | 1.6 to 2.2 | 1.96 GB | 37 |
+| trim, mismatch sample at fs_hot | 10 | 1.6 to 2.1 | 1.96 GB | 18 |
+| guard (trip point, two reads at codes 3 and 2, m_f) | 5 | 1.4 to 1.6 | 1.90 GB | 8 |
+| model (block runs, m_f, the transistor read path, the model in Icarus) | 5 | 3.2 to 3.6 | 1.90 GB | 17 |
+| trim_change | 2 | 4.4 to 4.6 | 1.91 GB | 9 |
+| standby (the whole array at ff_hot) | 1 | 1.2 | 2.40 GB | 1 |
+| snm and write_margin (30 samples at two temperatures at each corner) | 600 | under 0.05 | 0.10 GB | 5 |
+| flow | 1 | 1.5 | 0.61 GB | 2 |
+| bist | 1 | under 0.1 | 0.10 GB | 0 |
+| column configuration (DRC, LVS, extraction, column bench at three corners) | 1 | 0.5 | 0.41 GB | 1 |
+| faults: standby sizing (standby at ff_hot), March order (bist), two replica stack faults (guard at the five corners each), trim bit 2 past its register (trim_change at ss_cold and ff_hot) | 5 | | 2.40 GB at most | about 26 |
+| total | | | | about 337 |
 
-Four changes pay for it. Device bypass, which ngspice leaves off, skips a device's evaluation while its voltages stay put, and saves 17 % of a macro run and 18 to 28 % of a read deck, with every printed time of the macro at fs_hot within 1 ps. A mismatch sample no longer repeats its reads without mismatch, since the corner run makes that reference once. The model's port deck reads four codes at both phases of the dummy register rather than eight, after a warm-up read. And a mismatch sample reads at its corner's recorded code rather than repeating the search, as before. signoff gets eight jobs: only the five macro runs hold 3.5 GB and every other run 1.7 GB or less, so five macro runs and three others fit in the CI machine's memory. signoff divides its jobs among the faults, so each of the five faults gets one job and the two replica faults each run the model bench five times in a row, about 11 minutes after the rows end.
+signoff starts the five macro runs first and gives the other runs the remaining jobs. The Makefile counts those jobs from the memory: five macro runs of 4.05 GB, 1 GB for the system and 1.96 GB for each further run, which gives seven on the 25.3 GB CI machine. The standby run, 2.40 GB, is 0.44 GB over that count, which the 0.55 GB left free in the CI runs of a0a0ea0 and 85b0f5f covers. Eight jobs would need every run beside the macro runs under 1.35 GB.
 
-The clean-clone `.ci/run` of c9f6146 (2026-12-25 from 08:16 UTC, empty HOME) passed in 68.6 minutes of wall time and 424 CPU minutes: 51 minutes to the end of the rows, five macro runs of 39 to 48 minutes setting the pace while the other three jobs worked through the trim, sample and model runs, then 17 minutes of faults (1040 s). That was over CI's hour.
+The rows take about the total CPU of the rows over seven jobs, 40 to 46 minutes, since the runs beside the macro runs outlast them. The faults then run with one job each, so the longest fault sets their length. The two replica faults ran the model bench at five corners in a row, 13 to 16 minutes; aimed at the guard bench they take about 8 minutes, and the trim-bit fault's two trim_change runs, about 9 minutes, now set the pace.
 
-The clean-clone `.ci/run` of cf99e5a (2026-12-25 from 13:07 UTC, empty HOME) passed in 49.5 minutes of wall time and 301 CPU minutes (`time`: 296 user, 5 system): pytest 210 passed, column SIGNOFF PASS, and linebuf SIGNOFF OPEN with every specification and project row met and only the listed miss `replica_eight_stacks` open. The rows took 37.4 minutes (2245 s), paced by the macro runs of 31.6 to 37.4 minutes, and the faults 11.7 minutes (701 s), paced by the two replica faults' five model runs each. Memory was the tight side: with five macro runs and three others, 1 GB stayed available.
-
-The clean-clone `.ci/run` of f9c10b3, which differs from cf99e5a only in comments and documents, passed again (2026-12-25 from 13:59 UTC, empty HOME, exit 0) in 47.3 minutes of wall time and 292 CPU minutes (rows 36.5 minutes, faults 10.5 minutes), with the same figures and the same verdicts.
-
-The clean-clone `.ci/run` of 96afe56 (2026-12-25 from 19:28 UTC, empty HOME), the first with the 0.65/0.40 stack and the larger row decoder, failed: the kernel's out-of-memory killer stopped the macro run at sf_cold (exit code -9, the kernel log names ngspice) while five macro runs and three trim runs shared the machine, so `func` and `read_access` had no value at sf_cold and linebuf gave SIGNOFF ERROR after 40 minutes of rows (2414 s). Every other row was met. ngspice holds about 0.8 MB for each transistor instance with the kit's models (1000 inv_1 took 1.35 GB), so the row decoder's larger cells, about 540 more transistors in a macro run and 270 in a trim run, took a macro run from 3.5 to 4.05 GB and a trim run from 1.7 to 1.96 GB. The Makefile's job count follows those figures and now gives signoff seven jobs on this machine. The run was stopped in its faults.
-
-The clean-clone `.ci/run` of b232642 (2026-12-25 from 20:19 UTC, empty HOME, seven jobs): pytest 210 passed, column SIGNOFF PASS, and linebuf's rows 20 of 20 met in 2565 s (42.8 minutes), with about 0.6 GB of memory available while five macro runs and two trim runs shared the machine. The faults took 828 s, with the two replica stack faults missed as listed, and linebuf ended SIGNOFF OPEN. The whole run passed in 56.8 minutes of wall time and 320 CPU minutes (`time`: 316 user, 5 system), inside the hour by 3.2 minutes.
-
-Each mismatch sample now also finds its columns' own trip points after its reads, by a DC sweep of the whole read deck in 25 steps, which took 6 to 31 s of a sample's wall time in the CI run of a0a0ea0 (the samples then took 1.3 to 2.1 minutes each at ss_cold and 1.2 to 1.4 at fs_hot), about 8 CPU minutes more in all.
-
-The clean-clone `.ci/run` of a0a0ea0 (2026-12-26 from 03:10 UTC, empty HOME, seven jobs, `git clone . ../ci-check && cd ../ci-check && HOME=$(mktemp -d) CI=true bash .ci/run`): pytest 215 passed, column SIGNOFF PASS, and linebuf's rows 20 of 20 met in 2436 s (40.6 minutes), paced by the macro runs of 30.5 to 35.3 minutes, with about 0.55 GB of memory available while five macro runs and two trim runs shared the machine. The faults took 785 s, with the two replica stack faults missed as listed, and linebuf ended SIGNOFF OPEN. The whole run passed (exit 0) in 54.0 minutes of wall time and 305 CPU minutes (`time`: 300.5 user, 4.5 system), inside the hour by 6 minutes.
-
-The clean-clone `.ci/run` of 85b0f5f (2026-12-26 from 04:16 UTC, `git clone . ../ci-check && cd ../ci-check && HOME=$(mktemp -d) bash .ci/run`), whose benches differ from a0a0ea0's only in reading a sample's wave once and not writing the columns' sense_out into trim.dat, gave every figure of a0a0ea0 to the printed digit and the same verdicts: pytest 215 passed, column SIGNOFF PASS, linebuf's rows 20 of 20 met in 2750 s (45.8 minutes, macro runs of 32.8 to 38.0 minutes), faults 959 s with the two listed replica misses, linebuf SIGNOFF OPEN. It passed (exit 0) but took 62.2 minutes of wall time and 346 CPU minutes (`time`: 340.7 user, 4.9 system), over the hour: the same simulations took 13 % more CPU time than in the run of a0a0ea0 two hours before on the same machine, with nothing else running. The whole run thus lies at 54 to 62 minutes, and `ci_time` stands in `signoff/pending` until it is brought well under the hour.
-
-Memory is the peak resident size of one ngspice run: 4.05 GB for a macro run and 1.96 GB for a trim search since the row decoder grew (3.5 GB and 1.6 to 1.7 GB before, from `/usr/bin/time -v` on `signoff sim`), 0.9 GB for the model's port deck, and little for the rest. A 2-core machine would need over three hours for the same work, past CI's two.
