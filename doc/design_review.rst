@@ -111,12 +111,12 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - At fs_hot the default code 3 had 237 ps of margin against an m_f of 235 ps, but the margin came from a 50 ps step that reads 20 to 55 ps high. At a 10 ps step code 3 reads wrong at fs_hot with no mismatch.
      - serious
      - The trim deck runs at a truncation-error tolerance of 1 with its 50 ps cap, within 6 ps of a 10 ps run at fs_hot. The default code became 4, the lowest that read right at every corner at that accuracy. With the stronger read stack of R22 it is now 2. Its guard, margin less m_f, is held to the mean plus 3 sigma of delta (136 ps, from the ss_cold samples with every deck starting the dummy register in one state) by the default_guard row, which code 2 meets at every corner (144.2 ps at ff_hot in the trim bench, clean-clone CI run of a0a0ea0). fs_hot gets ten mismatch samples at the default code.
-     - make step-check (trim bench at tt, ss_cold and fs_hot); default_guard at every corner; default_code_mismatch, 10 samples at fs_hot
+     - make step-check (trim and guard benches at tt, ss_cold, ff_hot and fs_hot); default_guard at every corner; default_code_mismatch, 10 samples at fs_hot
    * - R19
      - The macro bench ran at a 100 ps step where sae lands 100 to 240 ps late, more than the default code's guard, so its errors row passed whether or not the latch read right.
      - serious
      - The macro deck keeps its 100 ps cap at a truncation-error tolerance of 1, which at fs_hot lies within 1 ps of a 25 ps run and within 7 ps of a 10 ps run for 1.7 times the old run's time. It prints every read's sae lead and the smallest for reads alone and reads beside a write.
-     - make step-check (macro bench at tt, ss_cold and fs_hot); sae_lead_alone_min_ps and sae_lead_beside_write_min_ps at every corner
+     - make step-check (macro bench at tt, ss_cold, ff_hot and fs_hot); sae_lead_alone_min_ps and sae_lead_beside_write_min_ps at every corner
    * - R20
      - The trim pins reached the decode unclocked, so a change from 3 to 4 during a read could pass through code 0 and fire sae about 0.2 ns early.
      - moderate
@@ -165,7 +165,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R29
      - A target on the spread of the margin alone is broken at code 0 already, because the steps follow logic speed and the crossing follows the NMOS stack.
      - moderate
-     - The target is the spread of the guard at the default code over the five corners, 150 ps or less. The trim bench prints the guard at every corner. At the default code 2, with the 0.65/0.40 stack and the small stage 0, the spread is 124.8 ps (144.2 ps at ff_hot to 269.0 ps at ss_cold, clean-clone CI run of a0a0ea0). At code 4 with the old stack and the replica's load stacks held off their wordline it was 149.9 ps.
+     - The target is the spread of the guard at the default code over the five corners, 150 ps or less. The guard bench prints the guard at every corner. At the default code 2, with the 0.65/0.40 stack, the small stage 0 and the replica column and row drivers drawn, the spread is 135.9 ps (158.3 ps at ff_hot to 294.1 ps at ss_cold, clean-clone CI run of eacbe3b); before they were drawn it was 124.8 ps (clean-clone CI run of a0a0ea0), and at code 4 with the old stack and the replica's load stacks held off their wordline 149.9 ps.
      - default_guard_ps of the guard bench at every corner; python3 scripts/guard_bench.py guards RUN/spec/guard CORNERS
    * - R30
      - In the drawn column the read bitline couples 2.18 fF to WBL and 3.03 fF to WBLB, and one of them falls inside every write's read window, so a read beside a write crosses earlier than a read alone.
@@ -175,12 +175,12 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R31
      - CI took 56.8 minutes on the CI machine and 60.7 on a 24.7 GB machine at six jobs, and runs spread by about a fifth. Five macro runs of 4.05 GB fill the memory, so stage 6's whole-extraction deck cannot overlap them and adds its length at the end.
      - serious
-     - The README holds each stage's table of CPU minutes and peak memory for every run. The two replica faults, which ran the model bench at five corners in a row (11 to 16 minutes each), are aimed at the guard bench (1.4 to 1.6 minutes a corner). No row, corner, sample count or accuracy was given up. Less memory per macro-sized run is not built: ngspice holds a copy of every model bin for each kit MOSFET instance, and the macro's 5380 instances are the circuit.
-     - README, CI section (table and the clean-clone wall time of each stage); ci_time in the pending list while the run is over 50 minutes
+     - The README holds each stage's table of CPU minutes and peak memory for every run. The two replica faults, which ran the model bench at five corners in a row (13 to 16 minutes), are aimed at the guard bench and took 5.8 and 6.0 minutes, and the faults 7.9 minutes in all against 13 to 16. No row, corner, sample count or accuracy was given up. The whole run took 54.9 minutes on the clean clone of eacbe3b, the rows 46 of them, about their CPU time over seven jobs. Less memory per macro-sized run is not built: ngspice holds a copy of every model bin for each kit MOSFET instance (48 bins of nfet_01v8), and the macro's 5380 instances are the circuit.
+     - README, CI section (table and the clean-clone wall time of each run); ci_time in the pending list while the run is over 50 minutes
    * - R32
      - The guard at ff_hot is 143.8 ps against 136 ps, less room than the 10 ps accuracy held, and ff_hot is not in the step check. A drawn predecoded line on the data path that the replica's copy does not carry takes more than that room.
      - serious
-     - The step check covers ff_hot. Every wire that the drawing adds is budgeted from the floorplan at ss_cold and ff_hot before it is drawn (doc/wire_budget.md): drawn to its rules the guard moves by +2.1 ps at ss_cold and +0.8 ps at ff_hot, and the predecoded lines, the largest term, must be drawn alike on the data path and on the replica's copy. rwl_rep is driven by the same drawn row driver as a data row. The trim delay line and sae driver are to sit beside the replica (stage 6).
+     - The step check covers ff_hot, where on the drawn leaves the guard is 157.8 ps at a quarter step against 158.3 ps at the bench's step. Every wire that the drawing adds is budgeted from the floorplan at ss_cold and ff_hot before it is drawn (doc/wire_budget.md): drawn to its rules the guard moves by +2.1 ps at ss_cold and +0.8 ps at ff_hot, and the predecoded lines, the largest term, must be drawn alike on the data path and on the replica's copy. rwl_rep is driven by the same drawn row driver as a data row. The trim delay line and sae driver are to sit beside the replica (stage 6).
      - make step-check at ff_hot (README, section Time step); guard bench at every corner
    * - R33
      - With capacitance-only extraction a long row wire is one node, so a wordline on li1 or poly (about 100 ps across 78 um of li1) would look as fast at the far column as at the near one.

@@ -163,7 +163,7 @@ def plot_read_access(pyplot, path_by_corner, path):
     axis.invert_yaxis()
     axis.set_xlim(0, READ_ACCESS_LIMIT_NS * 1.15)
     axis.set_xlabel("time from the clock's rising edge (ns), latest over every read")
-    axis.set_title(f"Read access at the default code {DEFAULT_CODE}, extracted column, macro bench", fontsize=10)
+    axis.set_title(f"Read access at the default code {DEFAULT_CODE}, extracted leaves, macro bench", fontsize=10)
     axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=4, frameon=False)
     figure.tight_layout()
     save(figure, path)
@@ -191,7 +191,7 @@ def plot_sense_margin(pyplot, margins, path):
     axis.set_xticks(list(CODES))
     axis.set_xlabel("trim code (lower clocks the latch earlier)")
     axis.set_ylabel("sense margin (ps)")
-    axis.set_title("Sense margin by code, extracted column, trim bench\n"
+    axis.set_title("Sense margin by code, extracted leaves, trim bench\n"
                    "filled: read right, hollow: read wrong, star: code that the search chooses", fontsize=9)
     axis.legend(fontsize=7, loc="upper left")
     figure.tight_layout()

@@ -2,7 +2,7 @@
 
 lark-linebuf is a 16-word by 16-bit SRAM macro with one write port and one read port, built in SKY130 for the line buffer of an image sensor's pixel pipeline. It runs at 100 MHz from 1.62 to 1.98 V over -40 to 85 C. Each bit is an 8T cell, a 6T latch written differentially through two access devices, with a two-transistor read stack on a single-ended read bitline. The latch never sees the read bitline, so read SNM equals hold SNM. A word is one row, so a write always writes all 16 cells of its row and no cell is ever half-selected. The registers and timing logic are sky130_fd_sc_hd cells.
 
-Every figure below names its source: the extracted column (the column drawn in Magic, extracted with capacitance only, inside the schematic of the rest of the macro), the schematic, or the model. Unless a figure says otherwise it comes from the clean-clone CI run of a0a0ea0 (2026-12-26), which ran `signoff run signoff/linebuf.toml` and `signoff run signoff/column.toml`; the cell margins' means and sigmas are from the clean-clone CI run of cce43ad, and the run of a0a0ea0 gave the same mean minus 3 sigma. The trim and macro decks run at a truncation-error tolerance of 1 with device bypass, and agree within 3.3 ps with runs at a quarter of their steps (README, section Time step).
+Every figure below names its source: the extracted leaves (the column, the replica column and the row driver drawn in Magic, extracted with capacitance only, inside the schematic of the rest of the macro), the schematic, or the model. Unless a figure says otherwise it comes from the clean-clone CI run of eacbe3b (2026-12-26), which ran `signoff run` on signoff/column.toml, linebuf.toml, replica_column.toml and row_driver.toml; the cell margins' means and sigmas are from the clean-clone CI run of cce43ad, and the run of eacbe3b gave the same mean minus 3 sigma. The trim, guard and macro decks run at a truncation-error tolerance of 1 with device bypass, and their time figures are held against runs at a quarter of their steps (README, section Time step).
 
 ## Ports
 
@@ -48,7 +48,7 @@ rdata changes only after sae and holds until the next read's sae, also through c
 
 ### Trim code
 
-trim[2:0] sets the delay from the replica's crossing to sae. Code 0 fires sae from the replica wordline without waiting for the replica bitline, so it reads wrong at every corner. Each higher code adds one delay stage after the replica's crossing. The default code 2 is the lowest whose guard over m_f holds what mismatch asks for at every corner: 144.2 ps or more against 136 ps (Sense margin and trim codes). Code 1 also reads right at every corner without mismatch.
+trim[2:0] sets the delay from the replica's crossing to sae. Code 0 fires sae from the replica wordline without waiting for the replica bitline, so it reads wrong at every corner. Each higher code adds one delay stage after the replica's crossing. The default code 2 is the lowest whose guard over m_f holds what mismatch asks for at every corner: 158.3 ps or more against 136 ps (Sense margin and trim codes). Code 1 also reads right at every corner without mismatch.
 
 The trim pins are registered at the rising clock edge by three flip-flops in the read timing, and a read uses the code registered at its own edge. A change of the pins at any other time reaches only the next read, so the host can reload the code, and the tester can switch test_mode, while a read is in flight. A change inside the setup and hold window gives the next read an undefined code, which can mix old and new bits (a change from 3 to 4 can be taken as 0).
 
@@ -62,7 +62,7 @@ The trim pins are registered at the rising clock edge by three flip-flops in the
 
 Setup and hold are measured between mid-supply crossings at the pins, clk and trim each driven through a sky130_fd_sc_hd__buf_2 from 100 ps source edges, and each is the worse of a rising and a falling pin. A change is taken when the register output moves within 110 % of its clean clock-to-output delay, and held off when the output moves by less than 10 % of the supply. A negative setup means that the pin may still change after the clock's crossing, since the register's own clock buffer delays its edge. The source is the schematic read timing, swept by the trim_change bench (`TRIM_CHANGE_SWEEP_ONLY=1 signoff sim signoff/linebuf.toml trim_change` at the five corners on 2026-12-25, 5 ps largest time step, bisection to 6 ps). A sweep at a 1.25 ps step at sf_cold and tt moved no figure by more than 0.2 ps. The worst corner is sf_cold, so the trim pins must be stable from 50 ps before to 100 ps after the clock's rising edge.
 
-The trim_change bench runs the trim bench's read path (read timing, decoder, replica and 16 reduced columns cut from the extracted column) at the trim deck's time step (50 ps largest step, truncation-error tolerance 1). It reads ones (row 15) three times and zeros (row 0) once while the trim pins change at every phase of the read: just outside the setup time before the edge, across the edge, and at the read enable, the wordline, the replica crossing, sae and 300 ps after sae. The changes run between 3 and 4, whose steps pass through code 0 since the falling bits move 100 ps ahead of the rising ones, and between 7 and 0. A change that would start within 220 ps of the one before it, plus the difference of the pin buffers' rise and fall delays, starts that long after it instead, so at ff_hot the change at the crossing comes up to 28 ps late and, in the read at code 0, the change at sae 107 ps late (the bench's trim_change_reads.txt lists each). It counts the rdata bits that come back wrong where a read at the constant code registered at the edge, in a second run, comes back right, and the largest difference of sae from that run.
+The trim_change bench runs the trim bench's read path (read timing, decoder, replica and 16 reduced columns cut from the extracted column, with the extracted replica column and row drivers) at the trim deck's time step (50 ps largest step, truncation-error tolerance 1). It reads ones (row 15) three times and zeros (row 0) once while the trim pins change at every phase of the read: just outside the setup time before the edge, across the edge, and at the read enable, the wordline, the replica crossing, sae and 300 ps after sae. The changes run between 3 and 4, whose steps pass through code 0 since the falling bits move 100 ps ahead of the rising ones, and between 7 and 0. A change that would start within 220 ps of the one before it, plus the difference of the pin buffers' rise and fall delays, starts that long after it instead, so at ff_hot the change at the crossing comes up to 28 ps late and, in the read at code 0, the change at sae 107 ps late (the bench's trim_change_reads.txt lists each). It counts the rdata bits that come back wrong where a read at the constant code registered at the edge, in a second run, comes back right, and the largest difference of sae from that run.
 
 At a 10 ps largest step with the default tolerance, no bit came back wrong at tt, ss_cold, ff_hot and fs_hot, and sae lay within 0.47 ps (tt), 0.46 ps (ss_cold), 0.20 ps (ff_hot) and 0.31 ps (fs_hot) of the constant-code read (extracted column, `signoff sim` on 2026-12-25). At tt a run at a 2.5 ps step gave 0 wrong bits and a shift of 0.006 ps, and put every sae within 7 ps of the 10 ps run's. At the trim deck's step the run at tt read no bit wrong with sae within 2.0 ps of the constant-code read. sf_cold has not been run. Those runs were made with the 0.55/0.60 read stack and code 4. CI runs the bench at ss_cold and ff_hot on the present read path. With bit 2 wired past its flip-flop, the planted fault of the bench, a patched copy of the present read path read 16 bits wrong at ss_cold and ff_hot and moved sae by 926 and 479 ps (`signoff sim`); with the old stack the run at tt had read 16 bits wrong and moved sae by 513 ps.
 
@@ -74,17 +74,17 @@ With test_mode high, test_trim overrides trim and the March C- controller drives
 
 ## Timing
 
-The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. Every sense latch starts at the inverse of the first word read, so every bit of that read changes. The source is the extracted column at the default code 2, macro bench.
+The read access is the latest time, over every read of the macro bench's pattern, from the clock's rising edge at the macro pin to the last changing rdata bit crossing half the supply toward its new value. Each rdata pin drives one sky130_fd_sc_hd__inv_1. The other columns give the latest times to the read enable (ren_en), the selected read wordline and sae. Every sense latch starts at the inverse of the first word read, so every bit of that read changes. The source is the extracted leaves at the default code 2, macro bench.
 
 | corner | process | vdd (V) | temp (C) | to ren_en (ns) | to read wordline (ns) | to sae (ns) | read access (ns) | limit (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.80 | 27 | 0.67 | 0.99 | 1.67 | 1.959 | 4.0 |
-| ss_cold | ss, res and cap high | 1.62 | -40 | 1.10 | 1.61 | 2.60 | 3.105 | 4.0 |
-| ff_hot | ff, res and cap low | 1.98 | 85 | 0.51 | 0.77 | 1.30 | 1.502 | 4.0 |
-| sf_cold | sf | 1.62 | -40 | 0.95 | 1.40 | 2.24 | 2.656 | 4.0 |
-| fs_hot | fs | 1.62 | 85 | 0.81 | 1.22 | 2.10 | 2.464 | 4.0 |
+| tt | tt | 1.80 | 27 | 0.67 | 1.03 | 1.72 | 2.017 | 4.0 |
+| ss_cold | ss, res and cap high | 1.62 | -40 | 1.10 | 1.67 | 2.70 | 3.199 | 4.0 |
+| ff_hot | ff, res and cap low | 1.98 | 85 | 0.51 | 0.80 | 1.34 | 1.546 | 4.0 |
+| sf_cold | sf | 1.62 | -40 | 0.95 | 1.45 | 2.33 | 2.740 | 4.0 |
+| fs_hot | fs | 1.62 | 85 | 0.81 | 1.27 | 2.17 | 2.536 | 4.0 |
 
-The worst read access is 3.105 ns at ss_cold, 0.89 ns inside the limit. At tt it is 1.959 ns, inside the specification's stretch figure of 2.5 ns. The plot below is drawn from the same run (`make datasheet-plots`).
+The worst read access is 3.199 ns at ss_cold, 0.80 ns inside the limit. At tt it is 2.017 ns, inside the specification's stretch figure of 2.5 ns. The plot below is drawn from the same run (`make datasheet-plots`).
 
 ![Read access by corner](read_access.png)
 
@@ -94,27 +94,27 @@ The macro runs printed design figures that have no limit of their own, each the 
 
 | figure | worst | corner |
 |---|---|---|
-| peak voltage on an unselected wordline, from the second cycle on | 19.0 mV | ff_hot |
-| lowest voltage on the write bitline that must stay high, while the wordline is up | 1.311 V | sf_cold |
-| far-end write wordline falling to the write precharge turning on | 173.4 ps | ff_hot |
-| sae rising to the read wordline falling | 532.7 ps | ff_hot |
-| sae rising to the read precharge turning on | 780.1 ps | ff_hot |
+| peak voltage on an unselected wordline, from the second cycle on | 16.9 mV | ff_hot |
+| lowest voltage on the write bitline that must stay high, while the wordline is up | 1.308 V | sf_cold |
+| far-end write wordline falling to the write precharge turning on | 158.4 ps | ff_hot |
+| sae rising to the read wordline falling | 548.2 ps | ff_hot |
+| sae rising to the read precharge turning on | 782.6 ps | ff_hot |
 
-The read state latch has no reset, and rdata is undefined until the first read after power-up. Earlier macro runs at ss_cold saw the latch come up set and fire one read in the first cycle, which the replica cleared within the cycle (Design failures, section Read path after the predecoder copy was removed). In the clean-clone CI run of cce43ad no read enable, read wordline or sae rose in the first 30 ns at any corner; the run of a0a0ea0 was not looked at for it.
+The read state latch has no reset, and rdata is undefined until the first read after power-up. Earlier macro runs at ss_cold saw the latch come up set and fire one read in the first cycle, which the replica cleared within the cycle (Design failures, section Read path after the predecoder copy was removed). In the clean-clone CI run of cce43ad no read enable, read wordline or sae rose in the first 30 ns at any corner; the run of eacbe3b was not looked at for it.
 
 ## Power and standby
 
-Power is the macro's own supply averaged over the 16 cycles of the pattern that write and read at once, with a checkerboard and its inverse at 100 MHz. The input buffers and rdata loads of the bench are on a separate supply. The source is the extracted column, macro bench. The limit of 2.0 mW applies at tt.
+Power is the macro's own supply averaged over the 16 cycles of the pattern that write and read at once, with a checkerboard and its inverse at 100 MHz. The input buffers and rdata loads of the bench are on a separate supply. The source is the extracted leaves, macro bench. The limit of 2.0 mW applies at tt.
 
 | corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| power (mW) | 1.01 | 0.79 | 1.30 | 0.77 | 0.84 |
+| power (mW) | 1.03 | 0.80 | 1.33 | 0.79 | 0.86 |
 
 The array standby current is 0.0140 uA at ff_hot (1.98 V, 85 C) against a limit of 2.0 uA, from the schematic (standby bench). It counts the 256 cells' supply and everything that the precharge cells feed into the bitlines, with the wordlines low and the bitlines precharged. That includes the leakage of the 16 off write drivers (0.0020 uA), so it is an upper bound. The sense cells and wordline drivers draw 4.82 uA more in the same run. The decoders' other gates and the port timing are not in the standby bench, so no standby figure for the whole macro is given.
 
 ## Cell margins
 
-The snm and write_margin benches run one schematic bitcell at 1.62 V, with 30 fixed-seed mismatch samples at each of the five corners at both -40 C and 85 C. Write margin is the highest write-bitline voltage that still writes. The table gives the worst corner of each figure (clean-clone CI run of cce43ad; the run of a0a0ea0 gave 454.1 mV for both SNMs and 466.2 mV for the write margin, at the same corners).
+The snm and write_margin benches run one schematic bitcell at 1.62 V, with 30 fixed-seed mismatch samples at each of the five corners at both -40 C and 85 C. Write margin is the highest write-bitline voltage that still writes. The table gives the worst corner of each figure (clean-clone CI run of cce43ad; the run of eacbe3b gave 454.1 mV for both SNMs and 466.2 mV for the write margin, at the same corners).
 
 | figure | worst corner | mean (mV) | sigma (mV) | mean minus 3 sigma (mV) | limit (mV) |
 |---|---|---|---|---|---|
@@ -130,23 +130,23 @@ The snm bench also prints the SNM with the write wordline high and both write bi
 
 ## Sense margin and trim codes
 
-The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder, replica and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The guard is the margin at the default code less m_f. Every read starts with the dummy register of the read timing low, so each read of ones comes at the later of its two phases, and the margin is the same at either phase within 1 ps. The replica's twelve load stacks keep their gates at vss, like unselected rows. The trip point is a spare sense stage's, drawn as the column's, swept in a deck of its own. The source is the extracted column, trim bench. The limit is 150 ps at the code that the search chooses.
+The sense margin is the time from sae to the latest of the 16 read-bitline crossings of the sense trip point. The trim bench reads back-to-back at every code from 7 down to 0 through the read timing, decoder with its extracted row drivers, the extracted replica column and 16 reduced columns cut from the extracted column, and hands the pass log to the production search. m_f, the smallest margin that still latches, comes from a bisection on one column, the other 15 columns loading sae and rpre_b as their capacitances. The guard is the margin at the default code less m_f, which the guard bench measures on its own from a read of zeros at code 3 and a read of ones at code 2. Every read starts with the dummy register of the read timing low, so each read of ones comes at the later of its two phases, and the margin is the same at either phase within 1 ps. The replica's twelve load stacks keep their gates at vss, like unselected rows. The trip point is a spare sense stage's, drawn as the column's, swept in a deck of its own. The source is the extracted leaves, trim bench, and the guard bench for the guard. The limit is 150 ps at the code that the search chooses.
 
 | corner | trip point (mV) | margin at code 0 (ps) | first failing code | chosen code | margin at chosen code (ps) | margin at default code 2 (ps) | m_f (ps) | guard at code 2 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1046 | -108 | 0 | 2 | 288 | 288 | 130 | 158 |
-| ss_cold | 790 | -122 | 0 | 2 | 464 | 464 | 195 | 269 |
-| ff_hot | 1340 | -62 | 0 | 2 | 249 | 249 | 105 | 144 |
-| sf_cold | 731 | -102 | 0 | 2 | 401 | 401 | 155 | 247 |
-| fs_hot | 1087 | -111 | 0 | 2 | 388 | 388 | 210 | 178 |
+| tt | 1046 | -99 | 0 | 2 | 305 | 305 | 130 | 174 |
+| ss_cold | 790 | -103 | 0 | 2 | 492 | 492 | 195 | 294 |
+| ff_hot | 1340 | -55 | 0 | 2 | 264 | 264 | 105 | 158 |
+| sf_cold | 731 | -86 | 0 | 2 | 429 | 429 | 155 | 272 |
+| fs_hot | 1087 | -99 | 0 | 2 | 412 | 412 | 210 | 200 |
 
 ![Sense margin by trim code](sense_margin.png)
 
 The plot is drawn from the same run (`make datasheet-plots`).
 
-In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 2, and their margins lie between 409 and 492 ps. Each column is timed by its own sense stage: after the reads the same deck, on the sample's draws, sweeps every read bitline and takes each column's trip point where its own sense stage switches (767.5 to 818.7 mV over the 20 samples). delta, the extra delay of a sample's latest crossing over the same reads without mismatch, has a mean of 17.1 ps and a sigma of 26.4 ps (mean plus 3 sigma 96.2 ps). Ten samples at fs_hot, read at the default code 2, all read right, with margins of 343 to 400 ps (delta mean 9.1 ps, sigma 17.7 ps).
+In the mismatch run, 20 fixed-seed samples at ss_cold read at ss_cold's recorded code 2, and their margins lie between 437 and 516 ps. Each column is timed by its own sense stage: after the reads the same deck, on the sample's draws, sweeps every read bitline and takes each column's trip point where its own sense stage switches (767.5 to 818.7 mV over the 20 samples). delta, the extra delay of a sample's latest crossing over the same reads without mismatch, has a mean of 17.9 ps and a sigma of 23.5 ps (mean plus 3 sigma 88.3 ps). Ten samples at fs_hot, read at the default code 2, all read right, with margins of 368 to 438 ps (delta mean 10.4 ps, sigma 14.9 ps).
 
-Code 0 reads wrong at every corner, and code 1 reads right at every corner without mismatch. The default code 2's guard over m_f, 144.2 ps or more, holds the 136 ps that the `default_guard` row keeps from the earlier stack's samples, at every corner; the guard spreads over the corners by 124.8 ps. A trimmed part gets one guard step above its last pass.
+Code 0 reads wrong at every corner, and code 1 reads right at every corner without mismatch. The default code 2's guard over m_f, 158.3 ps or more, holds the 136 ps that the `default_guard` row keeps from the earlier stack's samples, at every corner; the guard spreads over the corners by 135.9 ps. A trimmed part gets one guard step above its last pass.
 
 ## Model
 
@@ -154,17 +154,17 @@ The real-number model (model/linebuf.sv) times a read as the sum of its steps: c
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 1.924 | 1.937 | 0.69 % |
-| ss_cold | 3.021 | 3.069 | 1.57 % |
-| ff_hot | 1.483 | 1.485 | 0.13 % |
-| sf_cold | 2.562 | 2.626 | 2.48 % |
-| fs_hot | 2.428 | 2.433 | 0.20 % |
+| tt | 1.981 | 1.994 | 0.67 % |
+| ss_cold | 3.117 | 3.164 | 1.50 % |
+| ff_hot | 1.527 | 1.529 | 0.10 % |
+| sf_cold | 2.644 | 2.709 | 2.44 % |
+| fs_hot | 2.498 | 2.504 | 0.25 % |
 
 The figures are from the model bench. The model fits sae's line over codes 6, 4, 3 and 1 and times code 0 on its own, each read at both phases of the dummy register after a warm-up read. The transistor figure comes from the trim bench's deck reading zeros, ones and zeros, which reads faster than the macro pattern. When either side reads wrong at the default code, the bench prints which (transistor_read_correct, model_read_correct) and leaves the error unprinted, so the row fails.
 
 ### Corner files and records
 
-model/corners/CORNER.args hold the model's ten parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). `make model-records` makes its own `signoff sim` run of the model and trim benches at the five corners and types them out from its model benches (`scripts/model_records.py corners`); the committed files come from such a run on 2026-12-26 on the tree of 54ed0df (model against extracted column), the read path of this datasheet. From that run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
+model/corners/CORNER.args hold the model's ten parameters at each sign-off corner, as plusargs of model/linebuf.sv (`vvp ... $(grep -v '#' model/corners/ss_cold.args)`). `make model-records` makes its own `signoff sim` run of the model and trim benches at the five corners and types them out from its model benches (`scripts/model_records.py corners`); the committed files come from such a run on 2026-12-26 on the tree committed as eacbe3b (model against extracted leaves), the read path of this datasheet. From that run, scripts/model_records.py runs a whole March C- on the model at every corner and code, through the test wrapper with test_trim set, and then the tester loop (benches/bist/tester_tb.sv), which steps test_trim down from 7, starts the test, writes a pass log line from bist_pass and stops at the first fail. The production search (production/trim_search.py) picks the code from that log, and the record compares it with the code that the trim bench's search picks on the transistors at the same corner:
 
 | corner | March C- on the model, codes 7 to 0 | model's first failing code | model's chosen code | trim bench's first failing code | trim bench's chosen code |
 |---|---|---|---|---|---|
@@ -174,8 +174,9 @@ model/corners/CORNER.args hold the model's ten parameters at each sign-off corne
 | sf_cold | pass to 1, fail at 0 | 0 | 2 | 0 | 2 |
 | fs_hot | pass to 1, fail at 0 | 0 | 2 | 0 | 2 |
 
-The model picks the transistors' code at every corner. Its margin at code 2 is still high at the hot corners (307.0 against 286.8 ps at tt, 273.4 against 248.7 ps at ff_hot, 427.7 against 388.1 ps at fs_hot, and within 4.4 ps at ss_cold and sf_cold, model bench in the same run), but no decision turns on it: code 0 fails on its own path in both, and code 1 clears m_f on the transistors by 22.0 ps at fs_hot and by more elsewhere. On the read path before the trim register, the 0.65/0.40 stack and code 2, the model had picked code 3 at ff_hot where the transistors picked 4 (Design failures, section Model's trim code one below the transistors' at ff_hot).
+The model picks the transistors' code at every corner. Its margin at code 2 is still high at the hot corners (324.3 against 303.9 ps at tt, 288.3 against 263.3 ps at ff_hot, 450.3 against 410.0 ps at fs_hot, and within 4.6 ps at ss_cold and sf_cold, model bench in the same run), but no decision turns on it: code 0 fails on its own path in both, and code 1 clears m_f on the transistors by 45.4 ps at fs_hot and by more elsewhere. On the read path before the trim register, the 0.65/0.40 stack and code 2, the model had picked code 3 at ff_hot where the transistors picked 4 (Design failures, section Model's trim code one below the transistors' at ff_hot).
 
 ## Open items
 
-- Two planted replica faults, four or all twelve of the replica's load stacks typed as active ones, move sae earlier by about 65 and 92 ps at tt. The default code's guard absorbs both, so the transistors and the model still read right at every corner and no row catches them; they stand in `signoff/pending` as listed misses.
+- Read access at tt is 2.017 ns, 17 ps over the plan's 2.0 ns, since the replica column and the row drivers were drawn (the specification's stretch row of 2.5 ns is met). The drawn replica's rwl_rep track loads rwl_rep with 15.3 fF that a data wordline does not carry, which delays sae.
+- The drawn row driver takes the far read wordline up in 346.4 ps at ss_cold against the 340.2 ps that its own row allows, which stands in `signoff/pending`.

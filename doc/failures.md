@@ -236,11 +236,11 @@ A column's own trip point must come from the deck that reads, since a deck of it
 
 ## Replica faults that no row caught
 
-Both planted replica faults, four or all twelve of the replica's load stacks typed as active ones, stood as listed misses since the stage-4 read path: they move sae 66 and 92 ps earlier at tt, but the row they were aimed at, `model_agreement`, compares the model with the transistors, and the model takes its sae base from the same faulty replica, so both moved together (agreement 0.11 to 2.59 %). What the replica sets is the guard at the default code, which the trim bench judged, but a trim corner run takes 6 to 8 minutes and a fault reruns its row at every corner on one job. The guard now has a bench of its own: a trip point, a read of zeros at code 3, a read of ones at the default code 2 and the m_f bisection, 1.4 to 1.6 minutes a corner. With four load stacks active, the guard bench gave 91.1 ps at tt and 95.2 ps at ff_hot, against 157.4 and 143.7 ps without the fault, so `default_guard` (136 ps) now fails under either fault. The guard bench's figures lie within 2 ps of the trim search's margin at code 2 less m_f (267.1 against 269.0 ps at ss_cold, 0.2 to 0.5 ps apart at the other corners), since its read of ones comes second rather than fourteenth in its deck.
+Both planted replica faults, four or all twelve of the replica's load stacks typed as active ones, stood as listed misses since the stage-4 read path: they move sae 66 and 92 ps earlier at tt, but the row they were aimed at, `model_agreement`, compares the model with the transistors, and the model takes its sae base from the same faulty replica, so both moved together (agreement 0.11 to 2.59 %). What the replica sets is the guard at the default code, which the trim bench judged, but a trim corner run takes 6 to 8 minutes and a fault reruns its row at every corner on one job. The guard now has a bench of its own: a trip point, a read of zeros at code 3, a read of ones at the default code 2 and the m_f bisection, 1.1 to 1.6 minutes a corner. With four load stacks active, the guard bench gave 91.1 ps at tt and 95.2 ps at ff_hot, against 157.4 and 143.7 ps without the fault, so `default_guard` (136 ps) now fails under either fault. The guard bench's figures lie within 2 ps of the trim search's margin at code 2 less m_f (267.1 against 269.0 ps at ss_cold, 0.2 to 0.5 ps apart at the other corners), since its read of ones comes second rather than fourteenth in its deck.
 
 ## Drawn replica crossed later than its schematic
 
-The first drawn replica crossed 22 ps later than the schematic replica at ss_cold on its own bench (353.3 against 331.0 ps) and missed its row, which allows 20 ps. The schematic gives rwl_rep no wire inside the replica, while the drawing runs it down a metal 2 track (the free wbl track) to every gate that it drives: on the extracted replica at tt that track and its taps put 15.3 fF on rwl_rep, which cost 9.1 ps, and coupled 0.93 fF into the bitline, which cost 5.5 ps more. The twelve gate loads moved from slots 0 to 11 to slots 4 to 15, next to the rwl_rep pin at the top, which shortened the track, and the replica now crosses 16.4 ps later than the schematic at ss_cold (347.4 ps), 9.2 ps at tt and 7.9 ps at ff_hot (`signoff run signoff/replica_column.toml`). In the trim deck the later replica moves sae later, so the guard at the default code grew by 24 to 47 ps. rwl_rep now carries more wire than a data row's wordline, so the replica runs late of the data by that track, which errs towards a larger guard and a longer read.
+The first drawn replica crossed 22 ps later than the schematic replica at ss_cold on its own bench (353.3 against 331.0 ps) and missed its row, which allows 20 ps. The schematic gives rwl_rep no wire inside the replica, while the drawing runs it down a metal 2 track (the free wbl track) to every gate that it drives: on the extracted replica at tt that track and its taps put 15.3 fF on rwl_rep, which cost 9.1 ps, and coupled 0.93 fF into the bitline, which cost 5.5 ps more. The twelve gate loads moved from slots 0 to 11 to slots 4 to 15, next to the rwl_rep pin at the top, which shortened the track, and the replica now crosses 16.4 ps later than the schematic at ss_cold (347.4 ps), 9.2 ps at tt and 7.9 ps at ff_hot (`signoff run signoff/replica_column.toml`). In the read decks the later replica moves sae later: in a guard bench run at the five corners with the drawn replica and the standard-cell row drivers (`signoff sim`, 2026-12-26), the guard at the default code grew by 24 to 47 ps, and with the row drivers drawn too it stands 14.6 to 27.0 ps above the schematic replica's (clean-clone CI run of eacbe3b). rwl_rep now carries more wire than a data row's wordline, so the replica runs late of the data by that track, which errs towards a larger guard and a longer read.
 
 ## Replica sense cell joined the data columns' sae
 
@@ -253,3 +253,5 @@ With the latch area of every slot left empty, the drawn replica's bitline carrie
 ## Drawn row driver over its wordline budget
 
 The drawn row driver, sized as the nand2_2 and inv_8 that it replaces, takes the read wordline to the far column in 346.4 ps at ss_cold, against 340.2 ps: the 300.2 ps of the kit's netlists of those two cells plus the 40 ps that the read path gives the drawn wordline. The kit's cell netlists carry no wiring and no junctions, so the budget started from a driver faster than any layout of it: the kit's own layouts of the same two cells, extracted in the same deck, give 341.0 ps. Against those the drawn cell loses 5.4 ps, from about 1.0 fF of wiring on each input against 0.55 fF in the kit cells. The row stands in the pending list. The same driver now also drives rwl_rep, so the replica sees the same driver delay as a data row.
+
+Once the replica column was drawn, a slip in the schematic no longer reached any bench, which simulates the extracted replica, so both faults moved into the replica's layout script: four of the held-off rows drawn as on stacks, or all of them with rwl_rep's track carried down to row 0. The first try of the second left the track where it was, so rows 0 to 3 had their access gates on a floating island of metal 2 and the transient's operating point failed at four corners; a fault that crashes its bench is no catch, so the patch now carries the track down as a designer drawing all sixteen on would. In the clean-clone CI run of eacbe3b the guard at tt, ff_hot and fs_hot fell to 111.5 to 113.0 ps with eight stacks and to 82.9 to 100.7 ps with sixteen, while the cold corners kept 206 to 216 ps, and both faults were caught, in 5.8 and 6.0 minutes.
