@@ -183,5 +183,6 @@ The rows take about the total CPU of the rows over seven jobs, since the runs be
 | a0a0ea0 | 2026-12-26 03:10 | 54.0 min | 305 | 40.6 min | 13.1 min | pass; linebuf OPEN with the two replica faults missed as listed |
 | 85b0f5f | 2026-12-26 04:16 | 62.2 min | 346 | 45.8 min | 16.0 min | pass; the same figures as a0a0ea0 |
 | eacbe3b | 2026-12-26 07:51 | 54.9 min | 330.5 | 46.2 min | 7.9 min | pass; column, linebuf and replica_column PASS, row_driver OPEN with its listed row |
+| 0154814 | 2026-12-26 09:35 | 53.2 min | 322.3 | 45.1 min | 7.2 min | pass; every figure and verdict the same as eacbe3b's (records only) |
 
 Each was run as `git clone . ../ci-check && cd ../ci-check && HOME=$(mktemp -d) bash .ci/run` on the same 8-core machine with nothing else running, and the wall time is that of the whole `.ci/run`. In the run of eacbe3b pytest passed 226 tests, every row of linebuf was met and all five faults were caught, including both replica stack faults, which no row had caught before. The same simulations took 13 % more CPU time in the run of 85b0f5f than in that of a0a0ea0, two hours apart, so the machine's speed moves a run by several minutes. The rows, at 46 minutes, keep the whole run over the 50 minutes that leave stage 6 room, so `ci_time` stays in the pending list. A 2-core machine would need nearly three hours for the same work, past CI's two.
