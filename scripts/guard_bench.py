@@ -1,10 +1,10 @@
-import os
 import pathlib
 import sys
 
+import read_decks
 import trim_bench
 import waves
-from read_decks import DEFAULT_CODE, BenchError, column_loads, deck, simulate, trip_point
+from read_decks import DEFAULT_CODE, BenchError, deck, simulate, trip_point
 
 # The read of ones at the default code follows a read of zeros at the code above, as in the search and in a mismatch
 # sample, so the margin carries the same code change. Nothing after it moves that read.
@@ -27,7 +27,7 @@ def corner_run(folder, header, netlist, vdd):
     print(f"default_code_errors = {found['errors']}")
     if found["errors"]:
         raise BenchError(f"the reads at the default code {DEFAULT_CODE} came back wrong, so there is no guard")
-    m_f = trim_bench.smallest_margin(folder, header, netlist, vdd, trip, loads=column_loads(folder, header, netlist))
+    m_f = trim_bench.smallest_margin(folder, header, netlist, vdd, trip)
     print(f"latest_crossing_ps = {found['latest'] * 1e12:.6g}")
     print(f"last_column = {found['last_column']}")
     print(f"default_margin_ps = {found['margin'] * 1e12:.6g}")
@@ -69,10 +69,7 @@ def guards_main(arguments):
 # MAIN
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = read_decks.bench_run()
     try:
         corner_run(folder, header, netlist, vdd)
     except (BenchError, waves.WaveError) as error:

@@ -1,5 +1,4 @@
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -295,10 +294,7 @@ def agreement(model, transistors):
 # MAIN
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = read_decks.bench_run()
     try:
         trip = read_decks.trip_point(folder, header, netlist, vdd)
         loads = read_decks.column_loads(folder, header, netlist)

@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -32,6 +33,12 @@ CAPACITANCE_HZ = 1e9  # far above the keeper's corner, far below the bitline wir
 
 class BenchError(RuntimeError):
     pass
+
+
+def bench_run():
+    """A command bench's run folder, header, netlist and supply, as signoff gives them in the environment."""
+    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+            pathlib.Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
 
 
 def read_edge(index):

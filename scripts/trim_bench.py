@@ -6,6 +6,7 @@ import sys
 
 sys.path.append(str(pathlib.Path(__file__).resolve().parents[1] / "production"))
 
+import read_decks
 import trim_search
 import waves
 from read_decks import (BITS, DECKS, DEFAULT_CODE, ONES_ROW, PERIOD, ZEROS_ROW, BenchError, bitline_capacitances,
@@ -412,10 +413,7 @@ def deltas_main(arguments):
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = read_decks.bench_run()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     kind = os.environ.get("TRIM_DECK", "reduced")

@@ -1,5 +1,4 @@
 import os
-import pathlib
 import re
 import sys
 
@@ -358,10 +357,7 @@ def report(folder, reads, changing, reference, moved, compared):
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = read_decks.bench_run()
     step = float(os.environ.get("TRIM_CHANGE_STEP_PS", STEP * 1e12)) * 1e-12
     sweep_only = os.environ.get("TRIM_CHANGE_SWEEP_ONLY") == "1"
     try:

@@ -13,7 +13,6 @@ def run_corner(monkeypatch, capsys, wave):
     monkeypatch.setattr(guard_bench, "trip_point", lambda *arguments: 1.0)
     monkeypatch.setattr(guard_bench, "deck", lambda *arguments: "")
     monkeypatch.setattr(guard_bench, "simulate", lambda *arguments: "")
-    monkeypatch.setattr(guard_bench, "column_loads", lambda *arguments: {})
     monkeypatch.setattr(guard_bench.waves, "read", lambda path: wave)
     monkeypatch.setattr(guard_bench.trim_bench, "smallest_margin", lambda *arguments, **keywords: M_F)
     guard_bench.corner_run(pathlib.Path("run"), None, None, 1.8)
