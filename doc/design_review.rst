@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). A second round on the revised read path, CI budget and column layout added R14 to R17. A third round on the signed-off design and the plan beyond the specification added R18 to R30, the last found by simulation while R18 was checked. A fourth round on the read path with a default code that holds at every corner, before the core's leaves are drawn, added R31 to R35. Fixes that later stages carry name their stage, and rows whose fix is not built yet say so and stand in the pending list. No limit was eased.
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). A second round on the revised read path, CI budget and column layout added R14 to R17. A third round on the signed-off design and the plan beyond the specification added R18 to R30, the last found by simulation while R18 was checked. A fourth round on the read path with a default code that holds at every corner, before the core's leaves are drawn, added R31 to R35. A test of the production trim search on logs that go on after a fail added R36. Fixes that later stages carry name their stage, and rows whose fix is not built yet say so and stand in the pending list. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - moderate
      - Stage 6: each constant input has its own tie cell in the hand netlist, tie-fanout and antenna repair are off, antenna violations are cleared by layer choice, and the flow script compares instance counts before and after, beside LVS.
      - stage 6, LVS of the logic block and the instance count (pending)
+   * - R36
+     - The production search accepted a pass log that goes on after its first failing code when its last line repeats the failing line.
+     - minor
+     - The first failing line must be the log's last line by position.
+     - trim search unit tests on two such logs

@@ -39,7 +39,7 @@ def choose(results):
     """Step down from the top code to the first failing read, then go one guard step above the last pass."""
     expected = TOP
     last_pass = None
-    for code, passed in results:
+    for position, (code, passed) in enumerate(results):
         if code != expected:
             raise RejectedDie(f"code {code} was tried where the search steps to code {expected}")
         if not passed:
@@ -49,7 +49,8 @@ def choose(results):
     else:
         # Code 0 is built to read wrong on every die, so a log that passes it shows a broken test, not a good die.
         raise RejectedDie("no code failed down to code 0")
-    if (code, passed) != results[-1]:
+    # The tester stops at the first failing code, so that line must be the log's last line by position.
+    if position != len(results) - 1:
         raise RejectedDie(f"the log goes on after the first failing code {code}")
     if last_pass is None:
         raise RejectedDie(f"the top code {TOP} fails")

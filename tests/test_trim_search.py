@@ -60,6 +60,13 @@ def test_log_going_on_after_a_fail_rejects():
         choose(read_log("7 pass\n6 fail\n5 pass\n"))
 
 
+@pytest.mark.parametrize("name", ["after_fail_repeats_fail.log", "fail_repeated.log"])
+def test_log_going_on_to_a_copy_of_the_failing_line_rejects(name):
+    # Each log goes on after its first failing code 5 and ends on a copy of that line.
+    with pytest.raises(RejectedDie, match="goes on after the first failing code 5"):
+        choose(read_log((CASES / name).read_text()))
+
+
 def test_empty_log_rejects():
     with pytest.raises(RejectedDie, match="empty"):
         read_log((CASES / "empty.log").read_text())

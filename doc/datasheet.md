@@ -66,7 +66,7 @@ The trim_change bench runs the trim bench's read path (read timing, decoder, rep
 
 At a 10 ps largest step with the default tolerance, no bit came back wrong at tt, ss_cold, ff_hot and fs_hot, and sae lay within 0.47 ps (tt), 0.46 ps (ss_cold), 0.20 ps (ff_hot) and 0.31 ps (fs_hot) of the constant-code read (extracted column, `signoff sim` on 2026-12-25). At tt a run at a 2.5 ps step gave 0 wrong bits and a shift of 0.006 ps, and put every sae within 7 ps of the 10 ps run's. At the trim deck's step the run at tt read no bit wrong with sae within 2.0 ps of the constant-code read. sf_cold has not been run. Those runs were made with the 0.55/0.60 read stack and code 4. CI runs the bench at ss_cold and ff_hot on the present read path. With bit 2 wired past its flip-flop, the planted fault of the bench, a patched copy of the present read path read 16 bits wrong at ss_cold and ff_hot and moved sae by 926 and 479 ps (`signoff sim`); with the old stack the run at tt had read 16 bits wrong and moved sae by 513 ps.
 
-In production the trim search steps the code down from 7 and stops at the first code whose read fails, then sets the code one guard step above the last pass. The die is rejected when its pass log is empty or garbled, when code 7 fails, when the last pass is at code 7, or when code 0 passes. The tester writes the pass log from bist_pass, one line a code tried, 'CODE pass' or 'CODE fail', as production/trim_search.py describes; benches/bist/tester_tb.sv is that loop on the model.
+In production the trim search steps the code down from 7 and stops at the first code whose read fails, then sets the code one guard step above the last pass. The die is rejected when its pass log is empty or garbled, when code 7 fails, when the last pass is at code 7, when code 0 passes, or when the log goes on after its first failing code. The tester writes the pass log from bist_pass, one line a code tried, 'CODE pass' or 'CODE fail', as production/trim_search.py describes; benches/bist/tester_tb.sv is that loop on the model.
 
 ### Test mode
 

@@ -255,3 +255,7 @@ With the latch area of every slot left empty, the drawn replica's bitline carrie
 The drawn row driver, sized as the nand2_2 and inv_8 that it replaces, takes the read wordline to the far column in 346.4 ps at ss_cold, against 340.2 ps: the 300.2 ps of the kit's netlists of those two cells plus the 40 ps that the read path gives the drawn wordline. The kit's cell netlists carry no wiring and no junctions, so the budget started from a driver faster than any layout of it: the kit's own layouts of the same two cells, extracted in the same deck, give 341.0 ps. Against those the drawn cell loses 5.4 ps, from about 1.0 fF of wiring on each input against 0.55 fF in the kit cells. The row stands in the pending list. The same driver now also drives rwl_rep, so the replica sees the same driver delay as a data row.
 
 Once the replica column was drawn, a slip in the schematic no longer reached any bench, which simulates the extracted replica, so both faults moved into the replica's layout script: four of the held-off rows drawn as on stacks, or all of them with rwl_rep's track carried down to row 0. The first try of the second left the track where it was, so rows 0 to 3 had their access gates on a floating island of metal 2 and the transient's operating point failed at four corners; a fault that crashes its bench is no catch, so the patch now carries the track down as a designer drawing all sixteen on would. In the clean-clone CI run of eacbe3b the guard at tt, ff_hot and fs_hot fell to 111.5 to 113.0 ps with eight stacks and to 82.9 to 100.7 ps with sixteen, while the cold corners kept 206 to 216 ps, and both faults were caught, in 5.8 and 6.0 minutes.
+
+## Trim search took a log that went on after its first fail
+
+The production search checked that a pass log ends at its first failing code by comparing that line's code and result with the last line's, not by the line's position. A log that went on after the fail and ended on a copy of the failing line, such as 7 pass, 6 pass, 5 fail, 4 pass, 5 fail, or 7 pass, 6 pass, 5 fail, 5 fail, gave trim_code = 7 and exit 0. The code was still the one that the first fail sets, so no die took a wrong code, but a tester that wrote a broken log went unseen; the only test of such a log ended on a line unlike the failing one. The search now rejects any log whose first failing line is not its last line by position, and both logs stand as test cases (`tests/cases/trim/after_fail_repeats_fail.log`, `fail_repeated.log`).
