@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -250,19 +251,34 @@ def model_arguments(parameters):
     return [f"+{name}={parameters[name]:.6g}" for name in PARAMETERS]
 
 
-def run_model(folder, parameters, code):
-    """The model's read of zeros, ones and zeros at the code, in Icarus: its printed figures."""
+COMMITTED = ROOT / "model" / "corners"
+ARGUMENT = re.compile(r"\+([a-z_][a-z0-9_]*)=-?[0-9.eE+-]+")
+
+
+def committed_arguments(path):
+    """The plusargs of a model parameter file such as model/corners/CORNER.args, one for each parameter."""
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    arguments = [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    names = [match[1] if (match := ARGUMENT.fullmatch(each)) else None for each in arguments]
+    if sorted(filter(None, names)) != sorted(PARAMETERS) or None in names:
+        raise BenchError(f"{path} does not hold the model's {len(PARAMETERS)} +name=value arguments")
+    return arguments
+
+
+def run_model(folder, arguments, code, name="model"):
+    """The model's read of zeros, ones and zeros at the code, in Icarus, from its plusargs: its printed figures."""
     program = folder / "read_access.vvp"
     sources = [ROOT / "benches" / "model" / "read_access.sv", ROOT / "model" / "linebuf.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
-    ran = subprocess.run(["vvp", "-n", str(program), f"+code={code}", *model_arguments(parameters)],
+    ran = subprocess.run(["vvp", "-n", str(program), f"+code={code}", *arguments],
                          capture_output=True, text=True, timeout=60)
-    (folder / "model.log").write_text(ran.stdout + ran.stderr)
+    (folder / f"{name}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode or not re.search(r"(?m)^done$", ran.stdout):
-        raise BenchError(f"the model run did not finish; see {folder / 'model.log'}")
+        raise BenchError(f"the model run did not finish; see {folder / f'{name}.log'}")
     found = {name: read_decks.printed(ran.stdout, name) for name in ("errors", "read_access_ns", "crossing_ns", "sense_margin_ns")}
     found["correct"] = found["errors"] == 0
     return found
@@ -288,6 +304,19 @@ def agreement(model, transistors):
     error = (model["read_access_ns"] - access) / access * 100
     figures += [("transistor_read_access_ns", access), ("model_read_access_ns", model["read_access_ns"]),
                 ("read_access_signed_error_pct", error), ("read_access_error_pct", abs(error))]
+    return figures, None
+
+
+def committed_agreement(model, transistors):
+    """The committed model's read access at the default code against the transistors', as agreement gives it for
+    the model fitted at this corner."""
+    figures = [("committed_model_read_correct", int(model["correct"]))]
+    if not (model["correct"] and transistors["correct"]):
+        return figures, "the committed model or the transistors read wrong at the default code"
+    access = transistors["read_access"] * 1e9
+    error = (model["read_access_ns"] - access) / access * 100
+    figures += [("committed_model_read_access_ns", model["read_access_ns"]),
+                ("committed_model_signed_error_pct", error), ("committed_model_error_pct", abs(error))]
     return figures, None
 
 
@@ -319,13 +348,15 @@ def main():
         for node, value in loads.items():
             print(f"column_{node}_ff = {value * 1e15:.6g}")
 
-        model = run_model(folder, parameters, DEFAULT_CODE)
+        model = run_model(folder, model_arguments(parameters), DEFAULT_CODE)
         transistors = transistor_read(folder, header, netlist, vdd, trip, DEFAULT_CODE)
-        figures, reason = agreement(model, transistors)
-        for name, value in figures:
-            print(f"{name} = {value:.6g}")
-        if reason:
-            print(f"model bench: {reason}", file=sys.stderr)
+        committed = run_model(folder, committed_arguments(COMMITTED / f'{os.environ["SIGNOFF_CORNER"]}.args'), DEFAULT_CODE, "committed_model")
+        for compared in (agreement(model, transistors), committed_agreement(committed, transistors)):
+            figures, reason = compared
+            for name, value in figures:
+                print(f"{name} = {value:.6g}")
+            if reason:
+                print(f"model bench: {reason}", file=sys.stderr)
     except (BenchError, waves.WaveError, subprocess.TimeoutExpired) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -17,14 +17,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "production"))
 
 import trim_search
-from model_bench import PARAMETERS
+from model_bench import PARAMETERS, committed_arguments
+from read_decks import BenchError
 
 CORNERS_DIR = ROOT / "model" / "corners"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 SOURCES = [ROOT / "benches" / "bist" / "tester_tb.sv", ROOT / "rtl" / "march_controller.sv",
            ROOT / "rtl" / "linebuf_test.sv", ROOT / "rtl" / "linebuf_top.sv", ROOT / "model" / "linebuf.sv"]
 ARGUMENT = re.compile(r"\+[a-z_][a-z0-9_]*=-?[0-9.eE+-]+")
-COUNT = len(PARAMETERS)  # the model's parameters, one a line
 LAST_LINE = "end = 1"
 
 
@@ -56,13 +56,10 @@ def write_corners(run, label=None):
 
 
 def corner_arguments(corner):
-    path = CORNERS_DIR / f"{corner}.args"
-    if not path.is_file():
-        raise RecordError(f"missing {path}; make it with 'model_records.py corners RUN'")
-    arguments = [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if len(arguments) != COUNT or not all(ARGUMENT.fullmatch(each) for each in arguments):
-        raise RecordError(f"{path} does not hold the model's {COUNT} +name=value arguments")
-    return arguments
+    try:
+        return committed_arguments(CORNERS_DIR / f"{corner}.args")
+    except BenchError as error:
+        raise RecordError(f"{error}; make it with 'model_records.py corners RUN'") from None
 
 
 # TRIM BENCH ON THE TRANSISTORS

@@ -212,12 +212,12 @@ PORT_IDLE = ".ic v(ren_en)=0"
 # at one of its phases, while the margin moves by 1 ps or less. The operating point leaves the register in either
 # state on the smallest numerical difference (device bypass alone flipped it), so a mismatch sample could cross at
 # the other phase from its reference. Every read deck starts it low, which puts each read of ones at the later phase.
-TOGGLE_NODES = ("a_891_413#", "a_1059_315#")  # the slave latch of the kit's dfxtp_2, in phase with Q and inverted
+TOGGLE_NODES = ("a_891_413", "a_1059_315")  # the slave latch of the kit's dfxtp_2 layout, in phase with Q and inverted
 
 
 def toggle_start(text):
     cell = re.search(r"(?ims)^\.subckt\s+sky130_fd_sc_hd__dfxtp_2\s(.*?)^\.ends", text)
-    if not cell or not all(node in cell[1] for node in TOGGLE_NODES):
+    if not cell or not all(re.search(rf"\s{node}\s", cell[1]) for node in TOGGLE_NODES):
         raise BenchError("the netlist's dfxtp_2 has no slave latch nodes " + " and ".join(TOGGLE_NODES))
     same, inverted = TOGGLE_NODES
     return f".ic v(xread.toggle)=0 v(xread.xreg_toggle.{same})=0 v(xread.xreg_toggle.{inverted})={{vdd}}"

@@ -84,3 +84,24 @@ def test_port_deck_times_each_code_at_both_rows_after_a_warm_up_read(tmp_path):
     assert [read for read, _ in timed] == [(code, row) for code in model_bench.CODES for row in (15, 0)]
     assert timed[0][1] == pytest.approx(read_decks.read_edge(1))
     assert "\n.option trtol=1 bypass=1\n" in text and ".ic v(xread.toggle)=0" in text
+
+
+def test_committed_agreement_compares_the_committed_model_with_the_transistors():
+    model, transistors = reads((True, True), (240, 250), (1.8, 2.0))
+    figures, reason = model_bench.committed_agreement(model, transistors)
+    figures = dict(figures)
+    assert reason is None
+    assert figures["committed_model_signed_error_pct"] == pytest.approx(-10.0)
+    assert figures["committed_model_error_pct"] == pytest.approx(10.0)
+
+
+def test_committed_parameter_files_hold_every_parameter():
+    for path in sorted(model_bench.COMMITTED.glob("*.args")):
+        assert len(model_bench.committed_arguments(path)) == len(model_bench.PARAMETERS)
+
+
+def test_a_parameter_file_missing_a_parameter_is_refused(tmp_path):
+    path = tmp_path / "tt.args"
+    path.write_text("\n".join(model_bench.committed_arguments(model_bench.COMMITTED / "tt.args")[:-1]) + "\n")
+    with pytest.raises(BenchError, match="does not hold"):
+        model_bench.committed_arguments(path)

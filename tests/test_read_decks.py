@@ -154,7 +154,7 @@ def test_unknown_deck_fails():
 
 def test_read_decks_start_the_dummy_register_low(tmp_path):
     text = read_decks.deck("header", column_netlist(tmp_path), [(1, 15, 0xFFFF), (1, 0, 0x0000)])
-    assert (".ic v(xread.toggle)=0 v(xread.xreg_toggle.a_891_413#)=0 v(xread.xreg_toggle.a_1059_315#)={vdd}\n"
+    assert (".ic v(xread.toggle)=0 v(xread.xreg_toggle.a_891_413)=0 v(xread.xreg_toggle.a_1059_315)={vdd}\n"
             in text)
     assert "\n.option trtol=1 bypass=1\n" in text
 
@@ -162,3 +162,7 @@ def test_read_decks_start_the_dummy_register_low(tmp_path):
 def test_a_netlist_without_the_dummy_register_nodes_fails():
     with pytest.raises(read_decks.BenchError, match="no slave latch nodes"):
         read_decks.toggle_start(".subckt sky130_fd_sc_hd__dfxtp_2 CLK D VGND VNB VPB VPWR Q\n.ends\n")
+    # the kit's own netlist names the nodes with a trailing '#', which the extracted layout does not
+    with pytest.raises(read_decks.BenchError, match="no slave latch nodes"):
+        read_decks.toggle_start(".subckt sky130_fd_sc_hd__dfxtp_2 CLK D VGND VNB VPB VPWR Q\n"
+                                "X1 a_1059_315# a_891_413# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n")
