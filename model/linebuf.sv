@@ -5,16 +5,16 @@ module linebuf #(
   // Defaults are the typical corner, model/corners/tt.args rounded. A corner's set comes from the model bench
   // (model/corners/CORNER.args) and is passed as plusargs of the same names in lower case (+t_enable_ns=1.03),
   // which override these.
-  parameter real T_ENABLE_NS    = 0.66,  // clock to read enable at the predecoder
-  parameter real T_WORDLINE_NS  = 0.404, // read enable to the selected wordline's half-current voltage
+  parameter real T_ENABLE_NS    = 0.893, // clock to read enable at the predecoder
+  parameter real T_WORDLINE_NS  = 0.442, // read enable to the selected wordline's half-current voltage
   parameter real C_BITLINE_FF   = 37.6,  // read bitline, extracted column
   parameter real V_SWING_V      = 0.754, // precharge level to the sense trip point
   parameter real I_READ_UA      = 87.0,  // read stack less the half-keeper, over the swing
-  parameter real T_SAE_BASE_NS  = 0.805, // read enable to sae, the replica's line taken back to code 0
-  parameter real T_STEP_NS      = 0.125, // trim step
-  parameter real T_SAE_CODE0_NS = 0.65,  // read enable to sae at code 0, from the replica wordline
-  parameter real M_F_NS         = 0.130, // smallest margin at which the latch still reads right
-  parameter real T_LATCH_NS     = 0.281  // sae to rdata at one standard-cell input
+  parameter real T_SAE_BASE_NS  = 0.886, // read enable to sae, the replica's line taken back to code 0
+  parameter real T_STEP_NS      = 0.105, // trim step
+  parameter real T_SAE_CODE0_NS = 0.763, // read enable to sae at code 0, from the replica wordline
+  parameter real M_F_NS         = 0.125, // smallest margin at which the latch still reads right
+  parameter real T_LATCH_NS     = 0.287  // sae to rdata at one standard-cell input
 ) (
   input  logic        clk,
   input  logic        wen,

@@ -41,7 +41,7 @@ SAVED = ("v(clk)", "v(ren_en)", f"v(rwl{read_decks.ONES_ROW})", f"v(rwl{read_dec
 # loads it cleanly and one for hold. Bits 0 and 1 are tested, rising and falling; moments are at the sources.
 SWEEP_PERIOD = 1.5e-9
 SWEEP_EDGES = tuple(0.5e-9 + index * SWEEP_PERIOD for index in range(4))
-SWEEP_STOP = SWEEP_EDGES[-1] + 1.0e-9
+SWEEP_STOP = SWEEP_EDGES[-1] + SWEEP_PERIOD - 0.1e-9  # up to the next edge, well past the slowest clock to output delay (0.91 ns at ss_cold)
 SWEEP_STEP = 5e-12
 SWEEP_HELD = ("ren", "raddr0", "raddr1", "raddr2", "raddr3", "sae")  # held low, so the port never reads
 # (moment after the edge that passes, moment that fails), at the source

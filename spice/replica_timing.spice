@@ -25,26 +25,19 @@ xcode0 enable0 rwl_rep sense_out vss vss vdd vdd sensed0 sky130_fd_sc_hd__a21o_1
 * Every stage is also gated by sense_out, so sae falls as soon as the replica bitline is restored
 * rather than after the edge has run back through the line.
 xstage7 enable7 vss sense_out vss vss vdd vdd tap7_b sky130_fd_sc_hd__o21ai_1
-xdelay7 tap7_b vss vss vdd vdd slow7_b sky130_fd_sc_hd__buf_1 $ sets the step, 110 to 170 ps at tt
-xinvert7 slow7_b vss vss vdd vdd late6 sky130_fd_sc_hd__inv_1
+xinvert7 tap7_b vss vss vdd vdd late6 sky130_fd_sc_hd__inv_1 $ with the stage alone, a step of 80 ps at ff_hot
 xstage6 enable6 late6 sense_out vss vss vdd vdd tap6_b sky130_fd_sc_hd__o21ai_1
-xdelay6 tap6_b vss vss vdd vdd slow6_b sky130_fd_sc_hd__buf_1
-xinvert6 slow6_b vss vss vdd vdd late5 sky130_fd_sc_hd__inv_1
+xinvert6 tap6_b vss vss vdd vdd late5 sky130_fd_sc_hd__inv_1
 xstage5 enable5 late5 sense_out vss vss vdd vdd tap5_b sky130_fd_sc_hd__o21ai_1
-xdelay5 tap5_b vss vss vdd vdd slow5_b sky130_fd_sc_hd__buf_1
-xinvert5 slow5_b vss vss vdd vdd late4 sky130_fd_sc_hd__inv_1
+xinvert5 tap5_b vss vss vdd vdd late4 sky130_fd_sc_hd__inv_1
 xstage4 enable4 late4 sense_out vss vss vdd vdd tap4_b sky130_fd_sc_hd__o21ai_1
-xdelay4 tap4_b vss vss vdd vdd slow4_b sky130_fd_sc_hd__buf_1
-xinvert4 slow4_b vss vss vdd vdd late3 sky130_fd_sc_hd__inv_1
+xinvert4 tap4_b vss vss vdd vdd late3 sky130_fd_sc_hd__inv_1
 xstage3 enable3 late3 sense_out vss vss vdd vdd tap3_b sky130_fd_sc_hd__o21ai_1
-xdelay3 tap3_b vss vss vdd vdd slow3_b sky130_fd_sc_hd__buf_1
-xinvert3 slow3_b vss vss vdd vdd late2 sky130_fd_sc_hd__inv_1
+xinvert3 tap3_b vss vss vdd vdd late2 sky130_fd_sc_hd__inv_1
 xstage2 enable2 late2 sense_out vss vss vdd vdd tap2_b sky130_fd_sc_hd__o21ai_1
-xdelay2 tap2_b vss vss vdd vdd slow2_b sky130_fd_sc_hd__buf_1
-xinvert2 slow2_b vss vss vdd vdd late1 sky130_fd_sc_hd__inv_1
+xinvert2 tap2_b vss vss vdd vdd late1 sky130_fd_sc_hd__inv_1
 xstage1 enable1 late1 sense_out vss vss vdd vdd tap1_b sky130_fd_sc_hd__o21ai_1
-xdelay1 tap1_b vss vss vdd vdd slow1_b sky130_fd_sc_hd__buf_1
-xinvert1 slow1_b vss vss vdd vdd late0 sky130_fd_sc_hd__inv_1
+xinvert1 tap1_b vss vss vdd vdd late0 sky130_fd_sc_hd__inv_1
 xstage0 enable0 late0 sensed0 vss vss vdd vdd tap0_b sky130_fd_sc_hd__o21ai_1 $ sets code 1's margin, see below
 
 * SAE DRIVER
