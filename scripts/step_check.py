@@ -60,6 +60,9 @@ def quarter_tree(folder):
     for name, pattern in STEPS:
         path = folder / name
         path.write_text(quartered(path.read_text(), pattern))
+    # A quarter step takes two to four times as long, so every time-out of the copy is tripled
+    configuration = folder / "signoff" / "linebuf.toml"
+    configuration.write_text("patience = 3\n" + configuration.read_text())
     return folder
 
 
