@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). A second round on the revised read path, CI budget and column layout added R14 to R17. A third round on the signed-off design and the plan beyond the specification added R18 to R30, the last found by simulation while R18 was checked. A fourth round on the read path with a default code that holds at every corner, before the core's leaves are drawn, added R31 to R35. A test of the production trim search on logs that go on after a fail added R36. Fixes that later stages carry name their stage, and rows whose fix is not built yet say so and stand in the pending list. No limit was eased.
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases through it by reading. A second reading of the plan and the specification added two cases (S1, S2). A second round on the revised read path, CI budget and column layout added R14 to R17. A third round on the signed-off design and the plan beyond the specification added R18 to R30, the last found by simulation while R18 was checked. A fourth round on the read path with a default code that holds at every corner, before the core's leaves are drawn, added R31 to R35. A test of the production trim search on logs that go on after a fail added R36. Runs with the logic's kit cells as their extracted layouts added R37 and R38. Fixes that later stages carry name their stage, and rows whose fix is not built yet say so and stand in the pending list. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,13 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - minor
      - The first failing line must be the log's last line by position.
      - trim search unit tests on two such logs
+   * - R37
+     - Benches took the kit's cell netlists, without junctions or cell wiring, so the logic ran about 20 % fast and the model agreed with it.
+     - serious
+     - Kit cells simulated as extracted layouts; trim stage without buf_1; corner files retyped.
+     - committed_model_agreement; guard, trim, macro benches
+   * - R38
+     - The datasheet rated rdata into any cell input and gave trim pins a window without margin over its measurement.
+     - moderate
+     - rdata rated into one inv_1; window with margin at every corner.
+     - trim_change sweep, five corners
