@@ -25,7 +25,7 @@ The core's leaves are drawn in Magic, one script each, and extracted (capacitanc
 
 ## Results
 
-Figures come from the extracted leaves wherever a bench simulates them (macro, trim, guard, trim_change and model take the column, the replica column and the row driver extracted) and from the schematic elsewhere. The logic's sky130_fd_sc_hd cells are the kit's layouts extracted by Magic, with their junction areas and inner wiring, in every bench of linebuf.toml; the column, replica_column and row_driver configurations still drive and load their drawn cell with the kit's cell netlists, which stand outside the block as stimulus and load. Runs up to the clean-clone CI run of 0154814 took them from the kit's netlists, which carry neither, and read the logic about a fifth fast (Design failures, section Logic simulated without its cells' junctions and wiring). Unless marked, each figure is from the clean-clone `.ci/run` of 83ad9e6 on 2026-12-27 (`signoff run` on signoff/column.toml, linebuf.toml, replica_column.toml and row_driver.toml), bench and corner as named. The trim and macro decks run at a truncation-error tolerance of 1 with device bypass, and their time figures are held against runs at a quarter of their steps (section Time step). Earlier figures from a 50 ps or 100 ps step at the default tolerance read the margins 20 to 55 ps high and put sae up to 240 ps late (Design failures, sections Default code 3 read wrong at fs_hot at a true time step and Macro bench blind to a late sae).
+Figures come from the extracted leaves wherever a bench simulates them (macro, trim, guard, trim_change and model take the column, the replica column and the row driver extracted) and from the schematic elsewhere. The logic's sky130_fd_sc_hd cells are the kit's layouts extracted by Magic, with their junction areas and inner wiring, in every bench of linebuf.toml; the column, replica_column and row_driver configurations still drive and load their drawn cell with the kit's cell netlists, which stand outside the block as stimulus and load. Runs up to the clean-clone CI run of 0154814 took them from the kit's netlists, which carry neither, and read the logic about a fifth fast (Design failures, section Logic simulated without its cells' junctions and wiring). Unless marked, each figure is from the clean-clone `.ci/run` of 83ad9e6 on 2026-12-27 (`signoff run` on signoff/column.toml, linebuf.toml, replica_column.toml and row_driver.toml), bench and corner as named. The trim and macro decks run at a truncation-error tolerance of 1 with device bypass, and every time figure of theirs at tt, ss_cold, ff_hot and fs_hot lies within 7.5 ps of a run at a quarter of its step (section Time step). Earlier figures from a 50 ps or 100 ps step at the default tolerance read the margins 20 to 55 ps high and put sae up to 240 ps late (Design failures, sections Default code 3 read wrong at fs_hot at a true time step and Macro bench blind to a late sae).
 
 | figure | limit | value | source | bench and corner |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ The `default_guard` row holds 136 ps, the mean plus 3 sigma of the ss_cold sampl
 
 ### Time step
 
-`make step-check` runs the trim, guard and macro benches at tt, ss_cold, ff_hot and fs_hot at a quarter of their time steps (trim and guard decks 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1 with device bypass) and compares every time figure that they print with the bench at its own step. ff_hot is in it since its guard at the default code is the smallest. No quarter-step run of the read path with the kit cells as their extracted layouts has finished yet, so the figures of the CI run of 83ad9e6 are not yet held against a quarter step. On the kit's netlists, quarter-step runs were made on 2026-12-26 on the tree of eacbe3b (`python3 scripts/step_check.py quarter build/step_check2 6`, with the drawn replica column and row drivers extracted) and compared with the clean-clone CI run of eacbe3b (`python3 scripts/step_check.py compare`): 116 time figures agree within 2.6 ps (sae at ss_cold, 2697.4 against 2700.0 ps), and every code, pass and error count is the same. Read access at quarter step is 2.0166, 3.2014, 1.5460 and 2.5364 ns at tt, ss_cold, ff_hot and fs_hot, and the guard at code 2 is 172.8, 293.4, 157.8 and 198.6 ps, 0.4 to 1.2 ps under the CI run's. The quarter-step runs time the reference reads at ss_cold and fs_hot by each column's own sense stage, but no mismatch sample has been run at a quarter step. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made. The same comparison at tt, ss_cold and fs_hot on the tree of 7ea5ae1, before the split and the drawn leaves, gave 82 figures within 3.3 ps, on the tree of fe89c3c 82 figures within 2.7 ps, on the tree of b2636b5, with the 0.55/0.60 stack and code 4, 82 figures within 3.1 ps, and on the tree of 466b7df 78 figures within 3.7 ps.
+`make step-check` runs the trim, guard and macro benches at tt, ss_cold, ff_hot and fs_hot at a quarter of their time steps (trim and guard decks 12.5 ps, m_f bisection 1.25 ps, macro 25 ps, all at a truncation-error tolerance of 1 with device bypass) and compares every time figure that they print with the bench at its own step. ff_hot is in it since its guard at the default code is the smallest. On the tree of 83ad9e6, with the kit cells as their extracted layouts, the quarter-step runs were made on 2026-12-27 in three parts (`python3 scripts/step_check.py --benches trim,guard quarter build/step_tg 2`, and `--benches macro` with `--corners ss_cold,ff_hot` and `--corners tt,fs_hot`) and compared with the clean-clone CI run of 83ad9e6 (`python3 scripts/step_check.py compare`): 116 time figures agree within 7.5 ps (code 7's margin at fs_hot, 1103.6 against 1096.1 ps; the margins at codes above 2 read up to that much lower at a quarter step, more the longer the delay line), and every code, pass and error count is the same. Read access at quarter step is 2.3007, 3.7063, 1.7458 and 2.9104 ns at tt, ss_cold, ff_hot and fs_hot, within 3.4 ps of the CI run's, and the guard at code 2 is 181.2, 302.3, 162.4 and 217.6 ps, 0.6 to 2.4 ps under it. A quarter-step macro run took 69 to 82 minutes with six runs sharing the machine, a trim corner run 18 to 24 minutes and a guard run 4.5 to 4.9 minutes. On the kit's netlists, the quarter-step runs of the tree of eacbe3b (`python3 scripts/step_check.py quarter build/step_check2 6`, 2026-12-26) had given 116 time figures within 2.6 ps of the clean-clone CI run of eacbe3b. The quarter-step runs time the reference reads at ss_cold and fs_hot by each column's own sense stage, but no mismatch sample has been run at a quarter step. The trim_change bench runs on the trim deck and its step. The model bench's port deck runs at the same tolerance, and its m_f bisection at the trim bench's, but no quarter-step run of the model bench has been made. The same comparison at tt, ss_cold and fs_hot on the tree of 7ea5ae1, before the split and the drawn leaves, gave 82 figures within 3.3 ps, on the tree of fe89c3c 82 figures within 2.7 ps, on the tree of b2636b5, with the 0.55/0.60 stack and code 4, 82 figures within 3.1 ps, and on the tree of 466b7df 78 figures within 3.7 ps.
 
 The read decks and the macro deck also run with device bypass, which ngspice leaves off: a device whose voltages have not moved is not evaluated again. On the same deck without it, the model's port deck at tt moved every edge by 2 ps or less, and the macro at fs_hot every printed time by 1 ps or less (read access 2.8470 against 2.8466 ns, the clean-clone CI run of c9f6146). Every read deck starts the dummy register of the read timing low, through its slave latch, since the operating point left it in either state on the smallest difference, and bypass alone flipped it in the model's read deck, moving every sae there by about 40 ps. Started in each state, the sample reads at code 4 without mismatch gave margins within 1 ps of each other at all five corners, while the latest crossing moved by 22 ps (ff_hot) to 85 ps (ss_cold), so the register's phase moves absolute times but not the margins. Low puts each read of ones at the later phase.
 
@@ -141,7 +141,7 @@ Outside CI, `make step-check` runs the trim, guard and macro benches at tt, ss_c
 | benches | ngspice decks: macro (its stimulus typed out by scripts/gen_macro_stimulus.py), snm, write_margin, standby, timing, and one for each drawn leaf (column_function, replica_column, row_driver); the model's read bench (model/), and the March C- bench, the reset test and the tester's trim loop (bist/) |
 | scripts | bench post-processing, the trim, guard, trim change, model, bist and flow benches, the step check, the wire budget, the read-path deck builders that the trim and model benches share (read_decks.py), the model's records, the datasheet plots, the macro area and the layout plots |
 | production | trim_search.py, the production trim search that picks a die's code from the tester's pass log (`python3 production/trim_search.py PASS_LOG`) |
-| signoff | the configurations (linebuf, the macro; column, replica_column and row_driver, the drawn leaves), the locked limits, the leaves' own limits and the pending list |
+| signoff | the configurations (linebuf, the macro; column, replica_column and row_driver, the drawn leaves), the locked limits, the leaves' own limits, parts/kit_cells.toml (the sky130_fd_sc_hd cells that linebuf's benches take as Magic extracts their layouts) and the pending list |
 | crossings | the configurations of the crossings run, outside CI |
 | doc | datasheet and its plots, design review, design failures, wire budget, crossings and the column plot |
 | model | linebuf.sv, the real-number model of the macro; corners/*.args, its parameters at each sign-off corner, typed out by scripts/model_records.py from a model bench run |
