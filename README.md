@@ -177,7 +177,7 @@ signoff starts the five macro runs first and gives the other runs the remaining 
 
 The rows take about the total CPU of the rows over seven jobs, since the runs beside the macro runs outlast them: the macro runs ended after 60 to 70 minutes and the rest of the rows 18 minutes later. The faults then run with one job each, so the longest fault sets their length: the trim-bit fault's two trim_change runs, 18.2 minutes.
 
-Every figure in this table is about twice that of the clean-clone CI run of eacbe3b (330.5 CPU minutes). The flow bench, whose netlist, script and flow have not changed since eacbe3b, took 2.76 minutes in this run and 2.58 minutes alone beside two ngspice runs later that day (`signoff sim signoff/linebuf.toml flow`), against 1.2 minutes beside six runs in the run of eacbe3b, so the machine ran about twice as slow on 2026-12-27. The kit cells' extracted layouts do not set the macro's length: the macro deck cut to its first 72 ns took 356 s with them and 362 s with the kit's netlists on 2026-12-26, one run each on the same machine. The whole run is over the 60 minutes that CI allows, and `ci_time` stays in the pending list.
+Every figure in this table is about twice that of the clean-clone CI run of eacbe3b (330.5 CPU minutes). The flow bench, whose netlist, script and flow have not changed since eacbe3b, took 2.76 minutes in this run and 2.58 minutes alone beside two ngspice runs later that day (`signoff sim signoff/linebuf.toml flow`), against 1.2 minutes beside six runs in the run of eacbe3b, so the machine ran about twice as slow on 2026-12-27. The kit cells' extracted layouts do not set the macro's length: the whole macro deck at tt took 66.9 minutes with them and 66.9 minutes with the kit's netlists (17431 and 18340 time points), two `signoff sim` runs side by side with nothing else on the machine on 2026-12-27, against 33 to 38 minutes for each macro run, seven runs sharing the machine, in the CI run of eacbe3b. The whole run is over the 60 minutes that CI allows, and `ci_time` stays in the pending list.
 
 ### Runs
 
