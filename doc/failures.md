@@ -264,7 +264,7 @@ The production search checked that a pass log ends at its first failing code by 
 
 Every bench took the sky130_fd_sc_hd cells of the port timing, read timing, predecoders and replica timing from the kit's cell netlists, which give each device its w and l only, with no junction areas and none of the wiring inside the cell. The whole logic of the read path ran fast, and the model, fitted to the same fast path, agreed with it within 2.5 %, so no row saw it. On a whole-macro deck at ss_cold the read took 3.179 ns with the netlists, 3.370 ns with the netlists given the layouts' junction areas and 3.980 ns with the kit's layouts extracted by Magic; for clkdlybuf4s50_1 at tt the kit's Liberty gives 0.474 ns rising, the netlist 0.396 ns and the extracted layout 0.515 ns. A row now compares the model with its committed corner files against the transistors, and on the extracted cells it failed at 18.9 % at tt and 20.6 % at ss_cold. Every bench now takes each kit cell that it uses as Magic extracts the kit's layout, capacitance only, as the drawn leaves are.
 
-On those cells each stage of the trim delay line (o21ai_1, buf_1, inv_1) took 188 ps at tt and 311 ps at ss_cold, against 125 and 198 ps, so the guard at the default code doubled (357 to 606 ps, a spread of 312 ps) and the macro read at ss_cold took 4.008 ns, over the 4.0 ns limit. A stage is now o21ai_1 and inv_1: the guard bench gives 163.1 to 304.7 ps at the five corners, every one over the 136 ps row, and the model's corner files were typed out again from the trim and model runs on the extracted cells.
+On those cells each stage of the trim delay line (o21ai_1, buf_1, inv_1) took 188 ps at tt and 311 ps at ss_cold, against 125 and 198 ps, so the guard at the default code doubled (357 to 606 ps, a spread of 312 ps) and the macro read at ss_cold took 4.008 ns, over the 4.0 ns limit. A stage is now o21ai_1 and inv_1: the guard bench gives 163.1 to 304.7 ps at the five corners, every one over the 136 ps row, and the model's corner files were typed out again from the trim and model runs on the extracted cells. On the present circuit the whole macro reads in 2.301 ns at tt on the extracted cells and in 1.909 ns on the kit's netlists (`signoff sim` of the macro, 2026-12-27).
 
 ## Trim setup and hold sweep ended before a slow capture
 
