@@ -173,7 +173,7 @@ The ceiling is 480 CPU minutes in an hour on 8 cores and 25 GB of memory. Every 
 | faults: standby sizing (standby at ff_hot), March order (bist), two replica stack faults (guard at the five corners each), trim bit 2 past its register (trim_change at ss_cold and ff_hot) | 5 | 0 to 18.2 | 2.40 GB at most | 47 |
 | total | | | | about 640 |
 
-signoff starts the five macro runs first and gives the other runs the remaining jobs. The Makefile counts those jobs from the memory: five macro runs of 4.05 GB, 1 GB for the system and 1.96 GB for each further run, which gives seven on the 25.3 GB CI machine. Five macro runs and two trim runs held 23.4 GB, leaving 0.7 GB free, so the standby run, 2.40 GB, fits only once a macro run has ended, as it did in this run. Eight jobs would need every run beside the macro runs under 1.35 GB.
+signoff starts the five macro runs first and gives the other runs the remaining jobs. The Makefile counts those jobs from the memory: five macro runs of 4.05 GB, 1 GB for the system and 1.96 GB for each further run, which gives seven on the 25.3 GB CI machine. Five macro runs and two trim runs held 23.4 GB, leaving 0.7 GB free, so the standby run, 2.40 GB in place of a 1.89 GB run, leaves about 0.2 GB; when it ran against the macro runs was not read. Eight jobs would need every run beside the macro runs under 1.35 GB.
 
 The rows take about the total CPU of the rows over seven jobs, since the runs beside the macro runs outlast them: the macro runs ended after 60 to 70 minutes and the rest of the rows 18 minutes later. The faults then run with one job each, so the longest fault sets their length: the trim-bit fault's two trim_change runs, 18.2 minutes.
 
